@@ -1,0 +1,182 @@
+"""The one source of truth for relosc's sizes.
+
+`Design` holds the chosen values (the decisions); `derive(design)` computes
+every dependent quantity from the hand analysis and the gm/ID table. Netlists,
+layout and LVS netlists are generated from these numbers, never typed again.
+Planted faults are built by changing a field here (e.g. `c2_scale=0.5`).
+"""
+import math
+from dataclasses import dataclass, field, replace
+
+from relosc import analysis as an
+from relosc import gmid
+
+
+@dataclass(frozen=True)
+class Design:
+    # supply and timing targets
+    vdd_v: float = 1.2
+    f_out_hz: float = 20e3           # 50 % clock (core / 2)
+    divide: int = 2
+    t_pulse_s: float = 1e-6          # PHI2 = 2 % pulse
+    k_cm: float = 0.5                # VCM = k_cm * VDD (X virtual ground)
+    k_th: float = 0.25               # comparator threshold = k_th * VDD
+    # timing passives
+    r_ohm: float = 6.0e6             # rppd reference resistor VDD -> X
+    rppd_w_m: float = 0.5e-6
+    c1_over_c2: float = 2.5          # sets the OUT step C2*VDD/C1
+    c2_scale: float = 1.0            # planted fault: 0.5
+    trim_step: float = 0.016         # relative C2 step per LSB
+    trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
+    # op-amp
+    eps_phi2: float = 1e-4           # PHI2 settling error target
+    t_slew_budget_frac: float = 0.25  # share of the PHI2 budget allowed for slewing
+    t_settle_budget_s: float = 0.6e-6  # PHI2 settling must end here (pulse min 0.8 us, margin)
+    cc_f: float = 0.4e-12
+    cx_f: float = 0.3e-12            # parasitic at X (pair gates, switches, trim array)
+    c_out_f: float = 0.15e-12        # comparator input + wiring at OUT
+    pm_ratio: float = 2.5
+    l_in_m: float = 2e-6             # input pair
+    l_load_m: float = 2e-6           # first-stage PMOS mirror
+    l_out_p_m: float = 0.5e-6        # second-stage PMOS
+    l_sink_m: float = 2e-6           # NMOS current sinks
+    gm_id_in: float = 18.0
+    gm_id_out_p: float = 15.0
+    i_tail_phi1_a: float = 40e-9
+    i2_phi1_over_iref: float = 1.6   # PHI1 stage-2 sink carries Iref plus margin
+    phi2_bias_scale: float = 1.0     # planted fault: 0.25 (PHI2 bias device width)
+    # bias generator (weak-inversion beta multiplier) and pulse one-shot
+    i_bias_a: float = 40e-9
+    k_beta: int = 8
+    n_slope: float = 1.22            # subthreshold slope factor (gm/ID table: 1/(n UT) ~ 31.6)
+    t_comp_pulse_s: float = 0.1e-6   # pulse comparator delay, budgeted in C_P
+    # comparator and rest
+    i_comp_a: float = 40e-9
+    i_comp_pulse_a: float = 40e-9
+    i_div_a: float = 10e-9
+    i_logic_a: float = 20e-9
+    comp_gain: float = 30.0          # ramp comparator preamp gain (sets its noise bandwidth)
+    comp_c_node_f: float = 50e-15    # preamp output node capacitance
+    avt_n_v_m: float = 3.9e-3 * 1e-6  # kit mismatch lib: delvto 3.9 mV*um (nmos)
+    avt_p_v_m: float = 2.2e-3 * 1e-6  # 2.2 mV*um (pmos)
+    vos_pair_target_v: float = 0.8e-3  # input pair offset sigma (sets W_in)
+    w_load_m: float = 8e-6           # first-stage PMOS mirror width (L = l_load_m)
+    fixed_area_m2: float = 3000e-12  # op-amp, comparators, logic, bias devices, wiring
+
+
+@dataclass(frozen=True)
+class Derived:
+    t_core_s: float
+    c2_f: float
+    c1_f: float
+    iref_a: float
+    dv_out_v: float
+    slope_v_per_s: float
+    beta: float
+    c_load_f: float
+    gm1_s: float
+    gm2_s: float
+    i_tail_phi2_a: float
+    i2_phi2_a: float
+    i2_phi1_a: float
+    r_bias_ohm: float
+    c_pulse_f: float
+    sizes: dict = field(default_factory=dict)
+
+
+def size_gm_id(gm_s: float, gm_id: float, l_m: float, device: str, temp_c: float = 27.0) -> dict:
+    """W and ID for a gm target at a chosen gm/ID and L, from the characterisation table."""
+    if gm_s <= 0 or gm_id <= 0:
+        raise ValueError("gm and gm/ID must be positive")
+    p = gmid.point(device, l_m, gm_id, temp_c)
+    id_a = gm_s / gm_id
+    w_m = id_a / p["id_w_a_per_m"]
+    return {"w_m": w_m, "id_a": id_a, "vgs_v": p["vgs_v"], "gm_gds": p["gm_gds"], "ft_hz": p["ft_hz"],
+            "l_m": l_m}
+
+
+def w_in_for_offset_m(d: Design) -> float:
+    """Input-pair width whose Pelgrom offset (pair only) meets vos_pair_target_v."""
+    return 2.0 * (d.avt_n_v_m / d.vos_pair_target_v) ** 2 / d.l_in_m
+
+
+def t_core_s(d: Design) -> float:
+    return 1.0 / (d.f_out_hz * d.divide)
+
+
+def c2_f(d: Design) -> float:
+    """C2 (at mid trim code) from f_core = (1 - k_cm)/(R*C2)."""
+    return (1.0 - d.k_cm) * t_core_s(d) / d.r_ohm * d.c2_scale
+
+
+def r_bias_ohm(d: Design) -> float:
+    """Beta multiplier in weak inversion: I = n*UT*ln(K)/R_b."""
+    return d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta) / d.i_bias_a
+
+
+def c_pulse_f(d: Design) -> float:
+    """One-shot: C_P charged by I_b to V(R_b) = I_b*R_b: t = R_b*C_P + t_comp."""
+    return (d.t_pulse_s - d.t_comp_pulse_s) / r_bias_ohm(d)
+
+
+def derive(d: Design = Design()) -> Derived:
+    t_core = t_core_s(d)
+    c2 = c2_f(d)
+    c2_nom = c2_f(replace(d, c2_scale=1.0))
+    c1 = d.c1_over_c2 * c2_nom
+    iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm)
+    dv_out = c2 * d.vdd_v / c1
+    beta = an.beta_phi2(c1, c2, d.cx_f)
+    c_load = an.c_load_phi2_f(c1, c2, d.cx_f, d.c_out_f)
+    t_slew_budget = d.t_slew_budget_frac * d.t_settle_budget_s
+    i_tail_phi2 = dv_out * d.cc_f / t_slew_budget
+    t_lin = d.t_settle_budget_s - t_slew_budget
+    gm1 = an.gm1_for_settling_s(t_lin, d.eps_phi2, d.cc_f, beta)
+    gm2 = an.gm2_for_phase_margin_s(gm1, d.cc_f, beta, c_load, d.pm_ratio)
+    i2_phi2 = gm2 / d.gm_id_out_p
+    sizes = {
+        "in": size_gm_id(gm1, d.gm_id_in, d.l_in_m, "nmos"),
+        "out_p": size_gm_id(gm2, d.gm_id_out_p, d.l_out_p_m, "pmos"),
+    }
+    sizes["in"]["w_m"] = max(sizes["in"]["w_m"], w_in_for_offset_m(d))
+    # the tail must also carry gm1 at the chosen gm/ID: the larger of slew and gm needs
+    i_tail_phi2 = max(i_tail_phi2, 2 * sizes["in"]["id_a"]) * d.phi2_bias_scale
+    i2_phi2 = i2_phi2 * d.phi2_bias_scale
+    return Derived(t_core_s=t_core, c2_f=c2, c1_f=c1, iref_a=iref, dv_out_v=dv_out,
+                   slope_v_per_s=dv_out / t_core, beta=beta, c_load_f=c_load, gm1_s=gm1, gm2_s=gm2,
+                   i_tail_phi2_a=i_tail_phi2, i2_phi2_a=i2_phi2,
+                   i2_phi1_a=d.i2_phi1_over_iref * iref, r_bias_ohm=r_bias_ohm(d),
+                   c_pulse_f=c_pulse_f(d), sizes=sizes)
+
+
+def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
+    """Average supply current of each part (the power budget split)."""
+    x = x or derive(d)
+    duty_phi2 = d.t_pulse_s / x.t_core_s
+    return {
+        "reference R (Iref)": x.iref_a,
+        "C2 recharge from VDD": x.c2_f * d.vdd_v / x.t_core_s,
+        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": x.i2_phi1_a - x.iref_a,
+        "op-amp kick charge C2*VDD via stage 2": x.c2_f * d.vdd_v / x.t_core_s,
+        "op-amp stage-1 tail, PHI1": d.i_tail_phi1_a,
+        "op-amp PHI2 bias (tail + stage 2) x duty": an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
+        "bias generator (2 branches)": 2 * d.i_bias_a,
+        "comparator (ramp)": d.i_comp_a,
+        "comparator (pulse) + C_P charge": d.i_comp_pulse_a,
+        "VCM / threshold divider": d.i_div_a,
+        "logic (dynamic)": d.i_logic_a,
+    }
+
+
+def main() -> None:
+    d, x = Design(), derive()
+    for k, v in x.__dict__.items():
+        print(f"{k:16s} {v}")
+    cur = supply_currents_a(d, x)
+    for k, v in cur.items():
+        print(f"  {k:45s} {v*1e9:8.1f} nA")
+    print(f"P = {an.power_w(d.vdd_v, cur)*1e6:.3f} uW")
+
+
+if __name__ == "__main__":
+    main()

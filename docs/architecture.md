@@ -1,0 +1,129 @@
+# relosc architecture
+
+A single-opamp relaxation oscillator with constant charge subtraction (section IV.C
+of the reference paper, after Jeong et al. and Hu et al.), drawn for SG13G2 1.2 V
+with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
+(source of truth), reasoning: [hand-analysis.md](hand-analysis.md).
+
+## Block diagram
+
+```
+ VDD ──┬────────────────────────────────────────────────────────────────────────
+       │                              C1 (cmim, 5.2 pF)
+       R (rppd 6 MΩ, Iref ≈ 100 nA)   ┌───||───┐
+       │                              │        │
+       ├──────────── X ───────────────┴─┤-\     │           ┌────────────┐
+       │     (virtual ground at VCM)    │  >────┴── OUT ──▶ │ COMP (ramp)│── CMP
+       │   S2b(Φ2)          VCM ───────┤+/  two-stage       │ OUT < VTH  │
+       │    │                         │ Miller op-amp      └────────────┘
+       │   C2 top ── S1b(Φ1) ── VCM    │ bias: Φ1 low / Φ2 fast        │
+       │   C2 (cmim 2.08 pF at code 7) │                                ▼
+       │   C2 bottom ─ S1a(Φ1) ─ VDD   │                   ┌────────────────────┐
+       │             ─ S2a(Φ2) ─ GND   │                   │ PHASE LOGIC        │
+       │   + TRIM[3:0] binary units    │                   │ CMP↓ sets Φ2 latch │
+       │     of C2 (1.6 %/LSB)         │                   │ PCMP resets it     │
+       │                               │                   └──┬──────────┬──────┘
+  β-multiplier bias (rppd R_b 1.6 MΩ, I_b = 40 nA, K = 8)      │Φ1/Φ2     │Φ2
+       │ mirrors: op-amp Φ1/Φ2, comparators, one-shot          ▼          ▼
+       │                                                ┌─────────┐  ┌───────────┐
+  one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
+  PCMP trips at V(R_b) = I_b·R_b  → t = R_b·C_P ≈ 1 µs   │ ÷2      │  │  CLK50)   │
+                                                        └──┬──────┘  └────┬──────┘
+ VCM / VTH divider (diode stack, 10 nA): VCM = VDD/2, VTH = VDD/4    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
+ GND ──────────────────────────────────────────────────────────────────────────────
+```
+
+## Operation
+
+1. **Φ1 (integrate, about 24 µs of each 25 µs core period).** Iref = (VDD − VCM)/R flows
+   from VDD through R into X; the op-amp keeps X at VCM and OUT ramps down at
+   Iref/C1 ≈ 19 mV/µs. C2's top plate is held at VCM and its bottom plate at VDD
+   (S1a, S1b). The op-amp runs on its low-power bias: it only has to follow a slow
+   ramp and sink Iref, which also presets its operating point for Φ2.
+2. **Threshold.** When OUT falls below VTH = VDD/4 the ramp comparator (CMP) sets the
+   Φ2 latch.
+3. **Φ2 (subtract, 1 µs).** C2's bottom plate goes to GND (S2a) and its top plate to X
+   (S2b): the charge C2·VDD is pulled out of X through C1 and OUT steps up by
+   C2·VDD/C1 ≈ 0.48 V. The op-amp switches to its fast bias (extra tail and stage-2
+   devices switched in) and must settle to ε = 1e-4 within the pulse:
+   t_s = (C1‖C2)·ln(1/ε)/gm (paper eq. 9; C1‖C2 is the series combination the
+   output drives through the feedback path).
+4. **End of Φ2.** The one-shot comparator (PCMP) sees C_P, charged by I_b since Φ2
+   began, cross V(R_b) = I_b·R_b and resets the latch: back to Φ1.
+
+Charge balance per core period: Iref·T = C2·VDD, so f_core = (1 − k_cm)/(R·C2) =
+1/(2·R·C2), independent of VDD, of VTH and of the comparator and logic delays (a
+late edge subtracts the same charge later; the next crossing comes at the
+charge-balanced time). The period is set by R and C2 alone; C1 only sets the swing.
+
+## Op-amp and its two bias states
+
+Two-stage Miller op-amp: nmos input pair (CM = VCM = 0.6 V), pmos mirror load,
+pmos common-source second stage with an nmos current sink, Miller cap Cc = 0.4 pF.
+Each current source is two devices in parallel on one gate bias: a Φ1 device that
+is always on and a Φ2 device whose source is switched in by Φ2. Φ1: tail 40 nA,
+stage-2 sink 1.6·Iref = 160 nA (it must carry Iref while OUT ramps down).
+Φ2: tail 1.33 µA, stage 2 6.1 µA. The gate biases stay static, so Φ2 starts
+without a bias transient. The planted fault "Φ2 bias device at a quarter width"
+is the Φ2 device of the stage-2 sink and tail at 1/4 width.
+
+## Comparators
+
+Ramp comparator: pmos-input preamp (input CM at VDD/4) with a current-source
+load, gain ≈ 30 and a ~50 fF output node that limits its noise bandwidth,
+followed by a current-starved inverter. Its delay and threshold do not enter the
+period. Pulse comparator: the same cell, comparing C_P with V(R_b) ≈ 66 mV
+(pmos inputs work at that low common mode).
+
+## Φ2 pulse width (1 µs, 2 % of the 20 kHz period)
+
+t_pulse = R_b·C_P + t_comp: C_P is charged by I_b and compared with I_b·R_b, so the
+bias current cancels and the width tracks an RC of the same rppd and cmim as the
+period. The trim code that corrects R·C2 also switches binary units of C_P, so
+after trim the pulse stays a fixed fraction of the period (2 % at 20 kHz) over
+process; it drifts with rppd's +152 ppm/K like the period does.
+
+## 50 % clock and 2 % pulse outputs
+
+A toggle flip-flop (transmission-gate master-slave, drawn from transistors)
+clocked by the rising edge of Φ2 gives CLK50 at f_core/2 = 20 kHz. Its duty is the
+ratio of two consecutive core periods, i.e. 50 % independent of the pulse width.
+PULSE = Φ2 AND CLK50-rising-half: every other Φ2, i.e. 1 µs at 20 kHz = 2 %.
+Both outputs are buffered by inverter chains sized for 100 fF loads.
+
+## Reference current, VCM and VTH
+
+Iref comes from R itself into the virtual ground: no separate reference amplifier.
+VCM = VDD/2 and VTH = VDD/4 come from a stack of four identical diode-connected
+pmos, each in its own n-well with source-tied body (10 nA, ratio set by matching,
+not by absolute values); VCM only supplies C2's top plate in Φ1, a small charge
+since X ≈ VCM.
+
+## 4-bit trim
+
+TRIM[3:0] switches cmim units of 1, 2, 4, 8 × 1.6 % of C2 (at code 7) in parallel
+with C2: a unit whose bit is 1 has its bottom plate driven with C2's (VDD in Φ1,
+GND in Φ2), one whose bit is 0 is held at VCM and moves no charge. f ∝ 1/C2(code)
+with C2(code) = C2·(1 + 0.016·(code − 7)): the range corrects R·C from −11.4 % to
++12.6 % (−2.4σ/+2.7σ of the kit's `_stat` spread) with a worst residual of ±0.9 %.
+The same code switches units of C_P for the pulse.
+
+## Start-up
+
+The β-multiplier has a start-up leg (a weak pmos that injects current into the
+nmos diode until the loop conducts, then turns off). At power-up C1 is empty so
+OUT starts near VCM, above VTH, and the first ramp reaches the threshold within
+about 16 µs; the latch is reset at power-up (Φ1) by a power-on node on a cmim.
+If OUT is ever below VTH at the end of Φ2 the latch fires again, so the loop
+cannot stall low.
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| VDD | supply | 1.2 V (1.08..1.32 V) |
+| VSS | ground | |
+| EN | in | enable: low gates the bias and holds Φ1 (optional; tied high in benches) |
+| TRIM[3:0] | in | frequency trim code, 7 = nominal |
+| CLK50 | out | 20 kHz, 50 % duty |
+| PULSE | out | 1 µs pulse at 20 kHz (2 %) |
