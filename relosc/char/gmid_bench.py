@@ -15,10 +15,8 @@ from pathlib import Path
 
 import numpy as np
 
+from relosc.gmid import DEFAULT_CSV, HEADER
 from relosc.sim import lib_lines, run_deck
-
-DATA_DIR = Path(__file__).resolve().parent.parent / "data"
-DEFAULT_CSV = DATA_DIR / "gmid_sg13_lv.csv"
 
 DEVICES = ("nmos", "pmos")
 L_UM = (0.13, 0.5, 1.0, 2.0, 4.0)
@@ -28,10 +26,6 @@ VDD_V = 1.2
 VDS_V = 0.6
 VGS_START_V, VGS_STOP_V, VGS_STEP_V = 0.05, 1.2, 0.025
 PARAMS = ("ids", "gm", "gds", "cgg", "vth")
-
-HEADER = ("device,l_um,temp_c,vgs_v,vds_v,w_um,id_a,gm_s,gds_s,ft_hz,vth_v,"
-          "gm_id,id_w_a_per_um,gm_gds").split(",")
-
 
 def _model(device: str) -> str:
     return f"sg13_lv_{device}"
