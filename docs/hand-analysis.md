@@ -89,7 +89,8 @@ settling error add under 0.1 %. Limit +-1.5 % confirmed.
 ## Supply sensitivity
 
 Ideally zero: Iref and the subtracted charge both scale with VDD. What remains is
-the op-amp offset against Vref-side VDD/2: f ~ 1 - Vos/(VDD/2), i.e.
+the op-amp offset Vos against the resistor drop VDD - VCM = VDD/2:
+Iref ~ VDD/2 - Vos while the subtracted charge stays C2*VDD, so f ~ 1 - Vos/(VDD/2), i.e.
 2*Vos/VDD^2 per volt; 3-sigma Vos = 3.35 mV gives 0.47 %/V. The finite
 gain and eps terms are 0.0001-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
