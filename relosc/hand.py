@@ -5,7 +5,7 @@ comes from relosc.analysis and relosc.sizing. Regenerate with `make hand`.
 """
 import math
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 from scipy.stats import norm
@@ -25,10 +25,6 @@ class Prediction:
     lo: float
     hi: float
     note: str
-
-    def worst(self, row: dict) -> float:
-        """The end of the predicted range nearest a limit."""
-        return min((self.lo, self.hi), key=lambda v: spec.margin(row, v))
 
 
 def _vos_3sigma_v(d: Design, x: sizing.Derived) -> float:

@@ -138,6 +138,10 @@ def derive(d: Design = Design()) -> Derived:
         "in": size_gm_id(gm1, d.gm_id_in, d.l_in_m, "nmos"),
         "out_p": size_gm_id(gm2, d.gm_id_out_p, d.l_out_p_m, "pmos"),
     }
+    # offset, not gm, sets the pair width: the wider pair runs deeper in weak inversion
+    # at the same current (more gm, so settling only improves); vgs_v and gm_gds stay
+    # those of the gm/ID choice, a conservative figure for the gain estimate
+    sizes["in"]["w_gm_m"] = sizes["in"]["w_m"]
     sizes["in"]["w_m"] = max(sizes["in"]["w_m"], w_in_for_offset_m(d))
     # the tail must also carry gm1 at the chosen gm/ID: the larger of slew and gm needs
     i_tail_phi2 = max(i_tail_phi2, 2 * sizes["in"]["id_a"]) * d.phi2_bias_scale

@@ -1,7 +1,5 @@
 """Sizing code: gm/ID sizing, derived design point and the hand predictions."""
 import csv
-from dataclasses import replace
-
 import numpy as np
 import pytest
 
