@@ -1,5 +1,6 @@
 """Sizing code: gm/ID sizing, derived design point and the hand predictions."""
 import csv
+
 import numpy as np
 import pytest
 
