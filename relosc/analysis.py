@@ -3,11 +3,11 @@
 Topology (docs/architecture.md): the op-amp integrates on C1 between its inverting
 input X and its output OUT; X is a virtual ground at VCM = k_cm*VDD. The reference
 current Iref = (VDD - VX)/R flows from VDD through the rppd R into X, so OUT ramps
-down. When OUT crosses the comparator threshold, a PHI2 pulse switches the bottom
-plate of C2 (charged to VDD in PHI1, top plate at VCM) to ground and its top plate
-to X: the charge C2*VDD is pulled out of X through C1 and OUT steps up by C2*VDD/C1.
-Per core cycle the charge balance is Iref*T = C2*Vref (Vref = VDD), whatever the
-comparator delay. A toggle divides the core rate by two for the 50 % clock.
+down. When OUT crosses the comparator threshold, a PHI2 pulse connects C2 (its
+bottom plate on ground, its top plate discharged to ground in PHI1) to X: C2
+charges to VX = VCM, the charge C2*VCM is pulled out of X through C1 and OUT steps
+up by C2*VCM/C1. Per core cycle the charge balance is Iref*T = C2*Vref with
+Vref = VX = VCM, whatever the comparator delay. A toggle divides the core rate by two for the 50 % clock.
 """
 import math
 
@@ -119,8 +119,8 @@ def period_s(c2_f: float, vref_v: float, iref: float, eps: float = 0.0, a0: floa
 
 
 def f_core_ideal_hz(r_ohm: float, c2_f: float, k_cm: float = 0.5) -> float:
-    """Ideal core frequency of this topology: Iref/(C2*VDD) = (1-k_cm)/(R*C2), VDD-free."""
-    return (1.0 - k_cm) / (r_ohm * c2_f)
+    """Ideal core frequency of this topology: Iref/(C2*VCM) = (1-k_cm)/(k_cm*R*C2), VDD-free."""
+    return (1.0 - k_cm) / (k_cm * r_ohm * c2_f)
 
 
 def f_out_hz(t_core_s: float, divide: int = 2) -> float:
@@ -163,7 +163,7 @@ def f_core_model_hz(vdd_v: float, r_ohm: float, c2_f: float, k_cm: float, vos_v:
                     q_inj_c: float = 0.0) -> float:
     """Core frequency with the supply-dependent first-order terms kept."""
     i = iref_a(vdd_v, k_cm, r_ohm, vos_v)
-    return 1.0 / period_s(c2_f, vdd_v, i, eps=eps, a0=a0, beta=beta, q_inj_c=q_inj_c)
+    return 1.0 / period_s(c2_f, k_cm * vdd_v + vos_v, i, eps=eps, a0=a0, beta=beta, q_inj_c=q_inj_c)
 
 
 def supply_sens_pct_per_v(f_of_vdd, vdd_lo_v: float = 1.08, vdd_hi_v: float = 1.32,

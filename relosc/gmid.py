@@ -127,3 +127,17 @@ def point(device: str, l_m: float, gm_id: float, temp_c: float = 27.0, path=DEFA
             "ft_hz": _interp(gm_id, x, rev["ft_hz"], log=True),
             "vth_v": _interp(gm_id, x, rev["vth_v"]),
             "gm_id": float(gm_id)}
+
+
+def vgs_at_density_v(device: str, l_m: float, id_w_a_per_m: float, temp_c: float = 27.0,
+                     path=DEFAULT_CSV) -> float:
+    """|VGS| at which the device carries id_w_a_per_m (A per m of width)."""
+    c = _curve(load(path), device, l_m, float(temp_c))
+    return float(np.interp(np.log(id_w_a_per_m * 1e-6), np.log(c["id_w_a_per_um"]), c["vgs_v"]))
+
+
+def density_at_vgs_a_per_m(device: str, l_m: float, vgs_v: float, temp_c: float = 27.0,
+                           path=DEFAULT_CSV) -> float:
+    """Drain current per m of width at |VGS| = vgs_v."""
+    c = _curve(load(path), device, l_m, float(temp_c))
+    return _interp(vgs_v, c["vgs_v"], c["id_w_a_per_um"], log=True) * 1e6

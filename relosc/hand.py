@@ -55,7 +55,7 @@ def untrimmed_mos_pct(d: Design, x: sizing.Derived) -> tuple[float, float]:
 def power_uw(d: Design, x: sizing.Derived, bias_scale: float = 1.0, iref_scale: float = 1.0) -> float:
     """Power with bias-derived currents scaled (PTAT/R corner) and Iref-derived ones."""
     cur = sizing.supply_currents_a(d, x)
-    iref_parts = ("reference R (Iref)", "C2 recharge from VDD", "op-amp kick charge C2*VDD via stage 2")
+    iref_parts = ("reference R (Iref)", "op-amp kick charge C2*VCM via stage 2")
     total = sum(v * (iref_scale if k in iref_parts else bias_scale) for k, v in cur.items())
     return 1e6 * d.vdd_v * total
 
@@ -194,7 +194,7 @@ Revisions (made once, here, and fixed from now on):
 - Core period T = C2*VDD/Iref with Iref = (VDD - VCM)/R and VCM = {d.k_cm}*VDD, so
   f_core = (1 - k_cm)/(R*C2): VDD and the comparator drop out.
 - R = {d.r_ohm/1e6:g} MOhm (rppd, {an.rppd_squares(d.r_ohm):.0f} squares at w = {d.rppd_w_m*1e6:g} um),
-  C2 = {x.c2_f*1e12:.3f} pF at the nominal code {d.trim_mid}, C1 = {d.c1_over_c2:g}*C2 = {x.c1_f*1e12:.3f} pF.
+  C2 = {x.c2_f*1e12:.3f} pF at the nominal code {d.trim_mid}, C1 = {d.c1_units} units of C2/{d.c2_units} (without trim) = {x.c1_f*1e12:.3f} pF.
 - Iref = {x.iref_a*1e9:.1f} nA; OUT step C2*VDD/C1 = {x.dv_out_v:.3f} V; ramp slope {x.slope_v_per_s:.0f} V/s.
 - The event model `crossing_times_s` (tested) shows a comparator delay moves every
   PHI2 edge by the same amount and leaves the period at C2*VDD/Iref; a reset

@@ -24,7 +24,8 @@ class Design:
     # timing passives
     r_ohm: float = 6.0e6             # rppd reference resistor VDD -> X
     rppd_w_m: float = 0.5e-6
-    c1_over_c2: float = 2.5          # sets the OUT step C2*VDD/C1
+    c2_units: int = 4                # C2 without trim = 4 unit cmim ...
+    c1_units: int = 6                # ... C1 = 6 units: OUT step C2*VCM/C1 ~ 0.45 V
     c2_scale: float = 1.0            # planted fault: 0.5
     trim_step: float = 0.016         # relative C2 step per LSB
     trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
@@ -37,7 +38,7 @@ class Design:
     c_out_f: float = 0.15e-12        # comparator input + wiring at OUT
     pm_ratio: float = 2.5
     l_in_m: float = 2e-6             # input pair
-    l_load_m: float = 2e-6           # first-stage PMOS mirror
+    l_load_m: float = 4e-6           # first-stage PMOS mirror
     l_out_p_m: float = 0.5e-6        # second-stage PMOS
     l_sink_m: float = 2e-6           # NMOS current sinks
     gm_id_in: float = 18.0
@@ -50,9 +51,11 @@ class Design:
     k_beta: int = 8
     n_slope: float = 1.22            # subthreshold slope factor (gm/ID table: 1/(n UT) ~ 31.6)
     t_comp_pulse_s: float = 0.1e-6   # pulse comparator delay, budgeted in C_P
+    ch_units_max: int = 70           # one-shot current: (70 - code) units ...
+    ch_units_per_ib: int = 40        # ... of I_b/40 = 1 nA each
+    i_comp_pulse_phi2_a: float = 0.8e-6  # pulse comparator tail, on in PHI2 only
     # comparator and rest
     i_comp_a: float = 40e-9
-    i_comp_pulse_a: float = 40e-9
     i_div_a: float = 10e-9
     i_logic_a: float = 20e-9
     comp_gain: float = 30.0          # ramp comparator preamp gain (sets its noise bandwidth)
@@ -60,7 +63,7 @@ class Design:
     avt_n_v_m: float = 3.9e-3 * 1e-6  # kit mismatch lib: delvto 3.9 mV*um (nmos)
     avt_p_v_m: float = 2.2e-3 * 1e-6  # 2.2 mV*um (pmos)
     vos_pair_target_v: float = 0.8e-3  # input pair offset sigma (sets W_in)
-    w_load_m: float = 8e-6           # first-stage PMOS mirror width (L = l_load_m)
+    w_load_m: float = 1e-6           # first-stage PMOS mirror width (L = l_load_m)
     fixed_area_m2: float = 3000e-12  # op-amp, comparators, logic, bias devices, wiring
 
 
@@ -105,8 +108,18 @@ def t_core_s(d: Design) -> float:
 
 
 def c2_f(d: Design) -> float:
-    """C2 (at mid trim code) from f_core = (1 - k_cm)/(R*C2)."""
-    return (1.0 - d.k_cm) * t_core_s(d) / d.r_ohm * d.c2_scale
+    """C2 (at mid trim code) from f_core = (1 - k_cm)/(k_cm*R*C2)."""
+    return d.k_cm / (1.0 - d.k_cm) * t_core_s(d) / d.r_ohm * d.c2_scale
+
+
+def c2_main_f(d: Design) -> float:
+    """C2 without its trim units: the trim adds trim_mid LSBs at the nominal code."""
+    return c2_f(d) * (1.0 - d.trim_step * d.trim_mid)
+
+
+def c_unit_f(d: Design) -> float:
+    """The unit cmim of the timing pair (C2 = c2_units, C1 = c1_units of it)."""
+    return c2_main_f(d) / d.c2_units
 
 
 def r_bias_ohm(d: Design) -> float:
@@ -114,18 +127,26 @@ def r_bias_ohm(d: Design) -> float:
     return d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta) / d.i_bias_a
 
 
+def i_charge_a(d: Design, code: int | None = None) -> float:
+    """One-shot charge current: (ch_units_max - code) units of i_bias/ch_units_per_ib.
+    Fewer units at a higher code: the pulse lengthens with C2 (1/63 = 1.6 %/LSB at 7)."""
+    code = d.trim_mid if code is None else code
+    return d.i_bias_a * (d.ch_units_max - code) / d.ch_units_per_ib
+
+
 def c_pulse_f(d: Design) -> float:
-    """One-shot: C_P charged by I_b to V(R_b) = I_b*R_b: t = R_b*C_P + t_comp."""
-    return (d.t_pulse_s - d.t_comp_pulse_s) / r_bias_ohm(d)
+    """One-shot: C_P charged by I_ch up to V(R_b) = I_b*R_b:
+    t = C_P*I_b*R_b/I_ch + t_comp, so I_b cancels and t tracks R_b*C_P."""
+    return (d.t_pulse_s - d.t_comp_pulse_s) * i_charge_a(d) / (d.i_bias_a * r_bias_ohm(d))
 
 
 def derive(d: Design = Design()) -> Derived:
     t_core = t_core_s(d)
     c2 = c2_f(d)
     c2_nom = c2_f(replace(d, c2_scale=1.0))
-    c1 = d.c1_over_c2 * c2_nom
+    c1 = d.c1_units * c_unit_f(replace(d, c2_scale=1.0))
     iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm)
-    dv_out = c2 * d.vdd_v / c1
+    dv_out = c2 * d.k_cm * d.vdd_v / c1
     beta = an.beta_phi2(c1, c2, d.cx_f)
     c_load = an.c_load_phi2_f(c1, c2, d.cx_f, d.c_out_f)
     t_slew_budget = d.t_slew_budget_frac * d.t_settle_budget_s
@@ -153,20 +174,138 @@ def derive(d: Design = Design()) -> Derived:
                    c_pulse_f=c_pulse_f(d), sizes=sizes)
 
 
+# ---------------------------------------------------------------- device table
+# Mirror reference densities (current per um of width at L = 2 um), set by the
+# bias generator below: nbias 10 nA/um, nbias2 80 nA/um, pbias 10 nA/um, pch 2 nA/um.
+L_MIR_M = 2e-6
+L_MIN_M = 0.13e-6
+W_LOGIC_N_M = 0.5e-6
+W_LOGIC_P_M = 1.0e-6
+W_BIAS_DIODE_M = 4e-6          # beta-multiplier unit (nbias and pbias diodes): I_b / 4 um
+W_NBIAS2_DIODE_M = 0.25e-6     # dense nmos reference for the PHI2 bias devices
+I_NBIAS2_A_FRAC = 0.5          # nbias2 leg current / I_b
+W_PCH_DIODE_M = 5e-6           # sparse pmos reference for the one-shot current
+I_PCH_A_FRAC = 0.25            # pch leg current / I_b
+W_CH_UNIT_M = 0.5e-6           # one-shot current unit: I_b/40 at the pch density
+C_CMIM_F_PER_M2 = 1.5e-3       # cmim area capacitance (kit notes: 1.5 fF/um2)
+
+
+def mos(w_m: float, l_m: float, ng: int = 1) -> dict:
+    return {"w": w_m, "l": l_m, "ng": ng}
+
+
+def cap_square(c_f: float) -> dict:
+    """A square cmim of capacitance c_f (area term only)."""
+    side = math.sqrt(c_f / C_CMIM_F_PER_M2)
+    return {"w": round(side * 1e8) / 1e8, "l": round(side * 1e8) / 1e8}
+
+
+def rppd_segments(r_ohm: float, d: Design, seg_l_m: float = 100e-6, rsheet: float = 260.0) -> dict:
+    """R as n equal straight rppd segments (b = 0) joined in metal; the kit model
+    widens the body by 6 nm (weff = w + 0.006 um), counted here."""
+    l_total = r_ohm / rsheet * (d.rppd_w_m + 0.006e-6)
+    n = max(1, math.ceil(l_total / seg_l_m))
+    l_seg = round(l_total / n * 1e8) / 1e8
+    return {"w": d.rppd_w_m, "l": l_seg, "n": n}
+
+
+def _fingers(w_m: float, w_finger_max_m: float = 10e-6) -> int:
+    return max(1, math.ceil(w_m / w_finger_max_m - 1e-9))
+
+
+def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M) -> dict:
+    w = round(i_a / density_a_per_m * 1e8) / 1e8
+    return mos(w, l_m, _fingers(w))
+
+
+def devices(d: Design = Design()) -> dict:
+    """Every device size of the block, by sub-block and name: the netlist, the
+    layout and the LVS netlist are all generated from this table."""
+    x = derive(d)
+    dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
+    dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
+    dch = d.i_bias_a * I_PCH_A_FRAC / W_PCH_DIODE_M        # pch density
+    w_in = round(x.sizes["in"]["w_m"] * 1e8) / 1e8
+    tail2 = x.i_tail_phi2_a - d.i_tail_phi1_a
+    sink2 = x.i2_phi2_a - x.i2_phi1_a
+    # every pmos of the op-amp runs at the density of the PHI1 mirror load, in both
+    # phases: PHI2 legs are added in proportion to the PHI2 currents, so o1 and d1 sit at
+    # the same VSG in PHI1 and PHI2 (no systematic offset, no kick at the phase change)
+    dens_ld = d.i_tail_phi1_a / 2 / d.w_load_m
+    vsg = gmid.vgs_at_density_v("pmos", d.l_load_m, dens_ld)
+    mo1 = mirror(x.i2_phi1_a - x.iref_a, gmid.density_at_vgs_a_per_m("pmos", d.l_load_m, vsg), d.l_load_m)
+    mld2 = mirror((x.i_tail_phi2_a - d.i_tail_phi1_a) / 2,
+                  gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
+    mo = mirror(sink2, gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
+    c_unit = c_unit_f(replace(d, c2_scale=1.0))
+    c_trim_lsb = x.c2_f * d.trim_step
+    ch_mid_units = d.ch_units_max - 15
+    return {
+        "bias": {
+            "mn1": mos(W_BIAS_DIODE_M, L_MIR_M), "mn2": mos(d.k_beta * W_BIAS_DIODE_M, L_MIR_M, d.k_beta),
+            "mp1": mos(W_BIAS_DIODE_M, L_MIR_M), "mp2": mos(W_BIAS_DIODE_M, L_MIR_M),
+            "mst": mos(0.5e-6, 1e-6),
+            "mp_n2": mirror(d.i_bias_a * I_NBIAS2_A_FRAC, dn1), "mn_n2": mos(W_NBIAS2_DIODE_M, L_MIR_M),
+            "mn_ch": mirror(d.i_bias_a * I_PCH_A_FRAC, dn1), "mp_ch": mos(W_PCH_DIODE_M, L_MIR_M),
+            "rb": rppd_segments(x.r_bias_ohm, d),
+        },
+        "divider": {"mp": mos(1.5e-6, 4e-6), "c_vcm": cap_square(1e-12)},
+        "opamp": {
+            "min": mos(w_in, d.l_in_m, _fingers(w_in)), "mld": mos(d.w_load_m, d.l_load_m),
+            "mld2": mld2, "mlds": mos(mld2["w"] / 2, L_MIN_M, _fingers(mld2["w"] / 2)),
+            "mt1": mirror(d.i_tail_phi1_a, dn1), "mt2": mirror(tail2, dn2),
+            "mts": mos(4e-6, L_MIN_M),
+            "mo": mo,
+            "mo1": mo1,
+            "mos": mos(mo["w"] / 2, L_MIN_M, _fingers(mo["w"] / 2)),
+            "c_nbias2": cap_square(1e-12),
+            "ms1": mirror(x.i2_phi1_a, dn1), "ms2": mirror(sink2, dn2),
+            "mss": mos(10e-6, L_MIN_M, 2),
+            "cc": cap_square(d.cc_f),
+        },
+        "comparator": {
+            "mt": mirror(d.i_comp_a, dn1), "min": mos(4e-6, 1e-6), "mld": mos(1e-6, L_MIR_M),
+            "m2": mos(1e-6, L_MIR_M), "m2ld": mirror(d.i_comp_a / 2, dn1),
+        },
+        "pulse_comparator": {
+            "mt": mirror(d.i_comp_pulse_phi2_a, dn1), "mts": mos(10e-6, L_MIN_M),
+            "min": mos(8e-6, 1e-6), "mld": mos(4e-6, 1e-6),
+            "m2": mos(2e-6, 1e-6), "m2ld": mirror(d.i_comp_pulse_phi2_a / 2, dn1),
+            "m2s": mos(5e-6, L_MIN_M), "mpd": mos(0.5e-6, L_MIN_M),
+        },
+        "oneshot": {
+            "mch": mos(ch_mid_units * W_CH_UNIT_M, L_MIR_M, _fingers(ch_mid_units * W_CH_UNIT_M)),
+            "mch_bits": [mos(W_CH_UNIT_M * 2 ** i, L_MIR_M) for i in range(4)],
+            "msw": mos(1e-6, L_MIN_M), "mdis": mos(1e-6, L_MIN_M),
+            "cp": cap_square(x.c_pulse_f),
+        },
+        "core": {
+            "r": rppd_segments(d.r_ohm, d),
+            "c1_unit": cap_square(c_unit), "c1_m": d.c1_units,
+            "c2_unit": cap_square(c_unit * d.c2_scale), "c2_m": d.c2_units,
+            "c_trim": [cap_square(c_trim_lsb * 2 ** i) for i in range(4)],
+            "tg_n": mos(2e-6, L_MIN_M), "tg_p": mos(4e-6, L_MIN_M), "mdis": mos(2e-6, L_MIN_M),
+        },
+        "logic": {"n": mos(W_LOGIC_N_M, L_MIN_M), "p": mos(W_LOGIC_P_M, L_MIN_M),
+                  "n_out": mos(3e-6, L_MIN_M, 2), "p_out": mos(6e-6, L_MIN_M, 2)},
+    }
+
+
 def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
     """Average supply current of each part (the power budget split)."""
     x = x or derive(d)
     duty_phi2 = d.t_pulse_s / x.t_core_s
     return {
         "reference R (Iref)": x.iref_a,
-        "C2 recharge from VDD": x.c2_f * d.vdd_v / x.t_core_s,
         "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": x.i2_phi1_a - x.iref_a,
-        "op-amp kick charge C2*VDD via stage 2": x.c2_f * d.vdd_v / x.t_core_s,
+        "op-amp kick charge C2*VCM via stage 2": x.c2_f * d.k_cm * d.vdd_v / x.t_core_s,
         "op-amp stage-1 tail, PHI1": d.i_tail_phi1_a,
         "op-amp PHI2 bias (tail + stage 2) x duty": an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
         "bias generator (2 branches)": 2 * d.i_bias_a,
         "comparator (ramp)": d.i_comp_a,
-        "comparator (pulse) + C_P charge": d.i_comp_pulse_a,
+        "comparator (pulse, PHI2 only) + C_P charge": an.avg_current_a(
+            1.5 * d.i_comp_pulse_phi2_a + i_charge_a(d), duty_phi2),
+        "one-shot current reference leg": d.i_bias_a / 4,
         "VCM / threshold divider": d.i_div_a,
         "logic (dynamic)": d.i_logic_a,
     }

@@ -1,0 +1,48 @@
+"""Comparators: pmos-input preamp with nmos mirror load, nmos common-source
+second stage with a pmos current load, then two inverters.
+
+ramp_comparator: cmp = 1 while OUT < VTH (sets PHI2); always on, 40 nA.
+pulse_comparator: done = 1 once V(C_P) > V(R_b) (ends PHI2); biased in PHI2 only,
+its output held low in PHI1.
+"""
+from functools import cache
+
+from relosc import sizing
+from relosc.blocks.cell import Cell
+from relosc.blocks.logic import inv
+
+
+@cache
+def ramp_comparator() -> Cell:
+    k = sizing.devices()["comparator"]
+    c = Cell("ramp_comparator", ["inp", "thr", "cmp", "pbias", "vdd", "vss"])
+    c.pmos("mt", k["mt"], "tail", "pbias", "vdd")
+    c.pmos("mina", k["min"], "da", "inp", "tail")
+    c.pmos("minb", k["min"], "o1", "thr", "tail")
+    c.nmos("mlda", k["mld"], "da", "da", "vss")
+    c.nmos("mldb", k["mld"], "o1", "da", "vss")
+    c.nmos("m2", k["m2"], "o2", "o1", "vss")
+    c.pmos("m2ld", k["m2ld"], "o2", "pbias", "vdd")
+    c.inst("i1", inv(), a="o2", y="o3", vdd="vdd", vss="vss")
+    c.inst("i2", inv(), a="o3", y="cmp", vdd="vdd", vss="vss")
+    return c
+
+
+@cache
+def pulse_comparator() -> Cell:
+    k = sizing.devices()["pulse_comparator"]
+    c = Cell("pulse_comparator", ["vcp", "vref", "done", "phi2b", "pbias", "vdd", "vss"])
+    c.pmos("mts", k["mts"], "ts", "phi2b", "vdd")
+    c.pmos("mt", k["mt"], "tail", "pbias", "ts")
+    c.pmos("mina", k["min"], "da", "vref", "tail")
+    c.pmos("minb", k["min"], "o1", "vcp", "tail")
+    c.nmos("mlda", k["mld"], "da", "da", "vss")
+    c.nmos("mldb", k["mld"], "o1", "da", "vss")
+    c.pmos("mpre", k["mpd"], "o1", "phi2", "vdd")   # o1 high before PHI2: no early `done`
+    c.nmos("m2", k["m2"], "o2", "o1", "vss")
+    c.pmos("m2s", k["m2s"], "ls", "phi2b", "vdd")
+    c.pmos("m2ld", k["m2ld"], "o2", "pbias", "ls")
+    c.nmos("mpd", k["mpd"], "o2", "phi2b", "vss")
+    c.inst("i1", inv(), a="o2", y="o3", vdd="vdd", vss="vss")
+    c.inst("i2", inv(), a="o3", y="done", vdd="vdd", vss="vss")
+    return c

@@ -1,0 +1,93 @@
+"""The top cell `relosc` and the netlist writers (SPICE for ngspice, CDL for the kit's LVS)."""
+import io
+import re
+from functools import cache
+from pathlib import Path
+
+import hdl21 as h
+
+from relosc.blocks.bias import bias, divider
+from relosc.blocks.cell import Cell
+from relosc.blocks.comparator import ramp_comparator
+from relosc.blocks.core import core
+from relosc.blocks.logic import outputs, phase_logic
+from relosc.blocks.oneshot import oneshot
+from relosc.blocks.opamp import opamp
+
+PINS = ["vdd", "vss", "trim0", "trim1", "trim2", "trim3", "clk50", "pulse"]
+PIN_DIRS = {"vdd": "B", "vss": "B", "clk50": "O", "pulse": "O", **{f"trim{i}": "I" for i in range(4)}}
+TRIM = {f"trim{i}": f"trim{i}" for i in range(4)}
+
+
+@cache
+def relosc() -> Cell:
+    c = Cell("relosc", PINS)
+    s = {"vdd": "vdd", "vss": "vss"}
+    c.inst("bias", bias(), nbias="nbias", nbias2="nbias2", pbias="pbias", pch="pch", vrb="vrb",
+           vth="vth", **s)
+    c.inst("div", divider(), vcm="vcm", vth="vth", **s)
+    c.inst("amp", opamp(), inp="vcm", inm="x", out="out", phi2b="phi2b", nbias="nbias",
+           nbias2="nbias2", **s)
+    c.inst("tcore", core(), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
+    c.inst("rcmp", ramp_comparator(), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
+    c.inst("os", oneshot(), phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
+           **TRIM, **s)
+    c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
+           phi2b="phi2b", **s)
+    c.inst("obuf", outputs(), phi2="phi2", phi2b="phi2b", clk50="clk50", pulse="pulse", **s)
+    return c
+
+
+def spice_text(cell: Cell | None = None) -> str:
+    """The Hdl21 SPICE netlist (subcircuits only, ngspice syntax)."""
+    buf = io.StringIO()
+    h.netlist((cell or relosc()).m, buf, fmt="spice")
+    return buf.getvalue()
+
+
+def _join_continuations(text: str) -> list[str]:
+    lines: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln.strip())
+    return lines
+
+
+DEVICE_PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
+
+
+def cdl_text(cell: Cell | None = None) -> str:
+    """CDL for the kit's LVS: devices as M/R/C (rppd with b=0), unquoted values,
+    and a PININFO line on the top cell."""
+    top = cell or relosc()
+    out = []
+    for ln in _join_continuations(spice_text(top)):
+        if not ln or ln.startswith("*"):
+            continue
+        toks = ln.replace("'", "").split()
+        if toks[0].lower().startswith("x"):
+            params = [t for t in toks if "=" in t]
+            nodes_model = [t for t in toks[1:] if "=" not in t]
+            model = nodes_model[-1]
+            if model in DEVICE_PREFIX:
+                if model == "rppd":
+                    params = params + ["b=0"]
+                ln = " ".join([DEVICE_PREFIX[model] + toks[0][1:]] + nodes_model + params)
+            else:
+                ln = " ".join(toks)
+        else:
+            ln = " ".join(toks)
+        out.append(ln)
+        if ln.upper().startswith(".SUBCKT") and ln.split()[1] == top.m.name:
+            out.append("*.PININFO " + " ".join(f"{p}:{PIN_DIRS[p]}" for p in top.ports))
+    return "\n".join(out) + "\n"
+
+
+def write_netlists(build_dir: Path) -> dict:
+    build_dir.mkdir(parents=True, exist_ok=True)
+    paths = {"spice": build_dir / "relosc.spice", "cdl": build_dir / "relosc.cdl"}
+    paths["spice"].write_text(spice_text())
+    paths["cdl"].write_text(cdl_text())
+    return paths
