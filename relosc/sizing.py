@@ -63,7 +63,7 @@ class Design:
     avt_n_v_m: float = 3.9e-3 * 1e-6  # kit mismatch lib: delvto 3.9 mV*um (nmos)
     avt_p_v_m: float = 2.2e-3 * 1e-6  # 2.2 mV*um (pmos)
     vos_pair_target_v: float = 0.8e-3  # input pair offset sigma (sets W_in)
-    w_load_m: float = 1e-6           # first-stage PMOS mirror width (L = l_load_m)
+    w_load_m: float = 4e-6           # first-stage PMOS mirror width (L = l_load_m)
     fixed_area_m2: float = 3000e-12  # op-amp, comparators, logic, bias devices, wiring
 
 
@@ -96,6 +96,19 @@ def size_gm_id(gm_s: float, gm_id: float, l_m: float, device: str, temp_c: float
     w_m = id_a / p["id_w_a_per_m"]
     return {"w_m": w_m, "id_a": id_a, "vgs_v": p["vgs_v"], "gm_gds": p["gm_gds"], "ft_hz": p["ft_hz"],
             "l_m": l_m}
+
+
+def size_gm_id_at_w(gm_s: float, w_m: float, l_m: float, device: str, temp_c: float = 27.0) -> dict:
+    """The gm/ID (and current) at which a device of width w_m gives gm_s."""
+    best = None
+    for gm_id in [x / 10 for x in range(50, 316)]:
+        try:
+            sz = size_gm_id(gm_s, gm_id, l_m, device, temp_c)
+        except ValueError:
+            continue
+        if best is None or abs(sz["w_m"] - w_m) < abs(best["w_m"] - w_m):
+            best = sz
+    return best
 
 
 def w_in_for_offset_m(d: Design) -> float:
@@ -163,7 +176,11 @@ def derive(d: Design = Design()) -> Derived:
     # at the same current (more gm, so settling only improves); vgs_v and gm_gds stay
     # those of the gm/ID choice, a conservative figure for the gain estimate
     sizes["in"]["w_gm_m"] = sizes["in"]["w_m"]
-    sizes["in"]["w_m"] = max(sizes["in"]["w_m"], w_in_for_offset_m(d))
+    w_off = w_in_for_offset_m(d)
+    if w_off > sizes["in"]["w_m"]:
+        # the wider pair gives gm1 at a higher gm/ID, hence at less current
+        sizes["in"] = size_gm_id_at_w(gm1, w_off, d.l_in_m, "nmos")
+        sizes["in"]["w_m"] = w_off
     # the tail must also carry gm1 at the chosen gm/ID: the larger of slew and gm needs
     i_tail_phi2 = max(i_tail_phi2, 2 * sizes["in"]["id_a"]) * d.phi2_bias_scale
     i2_phi2 = i2_phi2 * d.phi2_bias_scale
@@ -220,8 +237,10 @@ def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M) -> dict:
 
 def devices(d: Design = Design()) -> dict:
     """Every device size of the block, by sub-block and name: the netlist, the
-    layout and the LVS netlist are all generated from this table."""
-    x = derive(d)
+    layout and the LVS netlist are all generated from this table. A planted fault
+    (c2_scale, phi2_bias_scale) mis-sizes only its own devices: the rest keeps the
+    nominal sizes, as on a wafer where one device came out wrong."""
+    x = derive(replace(d, c2_scale=1.0, phi2_bias_scale=1.0))
     dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
     dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
     dch = d.i_bias_a * I_PCH_A_FRAC / W_PCH_DIODE_M        # pch density
@@ -238,7 +257,7 @@ def devices(d: Design = Design()) -> dict:
                   gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
     mo = mirror(sink2, gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
     c_unit = c_unit_f(replace(d, c2_scale=1.0))
-    c_trim_lsb = x.c2_f * d.trim_step
+    c_trim_lsb = x.c2_f * d.c2_scale * d.trim_step
     ch_mid_units = d.ch_units_max - 15
     return {
         "bias": {
@@ -253,13 +272,13 @@ def devices(d: Design = Design()) -> dict:
         "opamp": {
             "min": mos(w_in, d.l_in_m, _fingers(w_in)), "mld": mos(d.w_load_m, d.l_load_m),
             "mld2": mld2, "mlds": mos(mld2["w"] / 2, L_MIN_M, _fingers(mld2["w"] / 2)),
-            "mt1": mirror(d.i_tail_phi1_a, dn1), "mt2": mirror(tail2, dn2),
+            "mt1": mirror(d.i_tail_phi1_a, dn1), "mt2": mirror(tail2 * d.phi2_bias_scale, dn2),
             "mts": mos(4e-6, L_MIN_M),
             "mo": mo,
             "mo1": mo1,
             "mos": mos(mo["w"] / 2, L_MIN_M, _fingers(mo["w"] / 2)),
             "c_nbias2": cap_square(1e-12),
-            "ms1": mirror(x.i2_phi1_a, dn1), "ms2": mirror(sink2, dn2),
+            "ms1": mirror(x.i2_phi1_a, dn1), "ms2": mirror(sink2 * d.phi2_bias_scale, dn2),
             "mss": mos(10e-6, L_MIN_M, 2),
             "cc": cap_square(d.cc_f),
         },

@@ -75,20 +75,24 @@ def test_comparator_delay_has_no_first_order_effect():
 
 
 def test_f_core_ideal_independent_of_vdd():
-    r, c2 = 6e6, 2.0833e-12
-    f = [1 / an.period_s(c2, v, an.iref_a(v, 0.5, r)) for v in (1.08, 1.2, 1.32)]
-    assert f == pytest.approx([0.5 / (r * c2)] * 3, rel=1e-12)
-    assert an.f_core_ideal_hz(r, c2) == pytest.approx(0.5 / (r * c2))
+    # C2 charged to Vref = VX = VCM = VDD/2 each cycle, Iref = (VDD - VCM)/R:
+    # T = C2*VCM/Iref = R*C2 at k_cm = 0.5, whatever VDD
+    r, c2 = 6e6, 4.1667e-12
+    f = [1 / an.period_s(c2, 0.5 * v, an.iref_a(v, 0.5, r)) for v in (1.08, 1.2, 1.32)]
+    assert f == pytest.approx([1 / (r * c2)] * 3, rel=1e-12)
+    assert an.f_core_ideal_hz(r, c2) == pytest.approx(1 / (r * c2))
+    assert an.f_core_ideal_hz(r, c2, k_cm=0.4) == pytest.approx(0.6 / (0.4 * r * c2))
 
 
 def test_supply_sensitivity_from_offset():
-    # f ~ (VDD/2 - Vos)/(VDD/2): d f/f / dVDD = 2 Vos / VDD^2 at first order
+    # C2 charged to VX = VDD/2 + Vos, Iref = (VDD/2 - Vos)/R:
+    # f ~ (VDD/2 - Vos)/(VDD/2 + Vos): d f/f / dVDD = 4 Vos / VDD^2 at first order
     vos = 3e-3
 
     def f(v):
         return an.f_core_model_hz(v, 6e6, 2e-12, 0.5, vos)
     s = an.supply_sens_pct_per_v(f)
-    assert s == pytest.approx(100 * 2 * vos / 1.2 ** 2, rel=0.02)
+    assert s == pytest.approx(100 * 4 * vos / 1.2 ** 2, rel=0.02)
     assert an.supply_sens_pct_per_v(lambda v: an.f_core_model_hz(v, 6e6, 2e-12, 0.5, 0.0)) == pytest.approx(0.0,
                                                                                                          abs=1e-9)
 

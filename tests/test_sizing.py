@@ -36,8 +36,8 @@ def test_size_gm_id_scales_linearly_with_gm():
 def test_design_point_hits_20khz_and_settles():
     d = Design()
     x = sizing.derive(d)
-    # f_core = (1 - k_cm)/(R*C2) and CLK50 = f_core/2 = 20 kHz
-    assert 0.5 / (d.r_ohm * x.c2_f) / 2 == pytest.approx(20e3)
+    # f_core = (1 - k_cm)/(k_cm*R*C2) = 1/(R*C2) and CLK50 = f_core/2 = 20 kHz
+    assert 1.0 / (d.r_ohm * x.c2_f) / 2 == pytest.approx(20e3)
     # the op-amp as sized settles to eps within the budget (Miller tau, linear part)
     tau = d.cc_f / (x.beta * x.gm1_s)
     assert tau * np.log(1 / d.eps_phi2) <= d.t_settle_budget_s * (1 - d.t_slew_budget_frac) * (1 + 1e-9)
@@ -51,9 +51,17 @@ def test_planted_fault_parameters_change_the_design():
     assert half.c2_f == pytest.approx(base.c2_f / 2)
     assert half.c1_f == pytest.approx(base.c1_f)  # only C2 is mis-sized
     assert quarter.i2_phi2_a == pytest.approx(base.i2_phi2_a / 4)
+    # in the device table a fault mis-sizes only its own devices
+    dev0, dev_h, dev_q = (sizing.devices(Design(**k)) for k in ({}, {"c2_scale": 0.5},
+                                                                  {"phi2_bias_scale": 0.25}))
+    assert dev_h["core"]["c2_unit"]["w"] == pytest.approx(dev0["core"]["c2_unit"]["w"] / 2 ** 0.5, rel=1e-3)
+    assert dev_h["opamp"] == dev0["opamp"] and dev_h["core"]["c1_unit"] == dev0["core"]["c1_unit"]
+    assert dev_q["opamp"]["ms2"]["w"] == pytest.approx(dev0["opamp"]["ms2"]["w"] / 4, rel=1e-3)
+    assert dev_q["opamp"]["mt2"]["w"] == pytest.approx(dev0["opamp"]["mt2"]["w"] / 4, rel=1e-3)
+    assert dev_q["core"] == dev0["core"]
     # half C2 doubles the frequency: far outside every frequency limit
     rows = spec.load()
-    f_half_pct = 100 * (0.5 / (Design().r_ohm * half.c2_f) / 2 / 20e3 - 1)
+    f_half_pct = 100 * (1.0 / (Design().r_ohm * half.c2_f) / 2 / 20e3 - 1)
     assert not spec.passes(rows["f_untrimmed"], f_half_pct)
 
 
@@ -70,9 +78,9 @@ def test_power_budget_sums_parts():
     d = Design()
     cur = sizing.supply_currents_a(d)
     assert hand.predict(d)["power"].hi == pytest.approx(1e6 * d.vdd_v * sum(cur.values()))
-    # Iref, C2 recharge and the kick charge are each C2*VDD*f_core
+    # the reference current and the kick charge C2*VCM*f_core are equal
     x = sizing.derive(d)
-    assert cur["C2 recharge from VDD"] == pytest.approx(x.iref_a)
+    assert cur["op-amp kick charge C2*VCM via stage 2"] == pytest.approx(x.iref_a)
 
 
 def test_hand_doc_is_current():

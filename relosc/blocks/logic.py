@@ -53,18 +53,19 @@ def tgate() -> Cell:
 
 @cache
 def toggle() -> Cell:
-    """Master-slave toggle flip-flop on the rising edge of clk (transmission-gate latches).
-    q toggles; qm is the master output, equal to the old q and stable while clk is high."""
-    c = Cell("toggle", ["clk", "clkb", "q", "qm", "vdd", "vss"])
+    """Master-slave toggle flip-flop on the non-overlapping phases: the master is
+    transparent in PHI1, the slave in PHI2, so no edge skew can race through.
+    q toggles at each PHI2; qm (master output) equals the old q during PHI2."""
+    c = Cell("toggle", ["phi1", "phi1b", "phi2", "phi2b", "q", "qm", "vdd", "vss"])
     s = {"vdd": "vdd", "vss": "vss"}
-    c.inst("tm", tgate(), a="s1", b="m1", en="clkb", enb="clk", **s)    # D = qb = s1
+    c.inst("tm", tgate(), a="s1", b="m1", en="phi1", enb="phi1b", **s)    # D = qb = s1
     c.inst("im", inv(), a="m1", y="qm", **s)
     c.inst("imf", inv(), a="qm", y="m1f", **s)
-    c.inst("tmf", tgate(), a="m1f", b="m1", en="clk", enb="clkb", **s)
-    c.inst("ts", tgate(), a="qm", b="s1", en="clk", enb="clkb", **s)
+    c.inst("tmf", tgate(), a="m1f", b="m1", en="phi1b", enb="phi1", **s)
+    c.inst("ts", tgate(), a="qm", b="s1", en="phi2", enb="phi2b", **s)
     c.inst("is", inv(), a="s1", y="q", **s)
     c.inst("isf", inv(), a="q", y="s1f", **s)
-    c.inst("tsf", tgate(), a="s1f", b="s1", en="clkb", enb="clk", **s)
+    c.inst("tsf", tgate(), a="s1f", b="s1", en="phi2b", enb="phi2", **s)
     return c
 
 
@@ -92,9 +93,9 @@ def phase_logic() -> Cell:
 @cache
 def outputs() -> Cell:
     """Divide-by-two CLK50 and PULSE = PHI2 on every other core cycle, buffered."""
-    c = Cell("outputs", ["phi2", "phi2b", "clk50", "pulse", "vdd", "vss"])
+    c = Cell("outputs", ["phi1", "phi1b", "phi2", "phi2b", "clk50", "pulse", "vdd", "vss"])
     s = {"vdd": "vdd", "vss": "vss"}
-    c.inst("ff", toggle(), clk="phi2", clkb="phi2b", q="q", qm="qm", **s)
+    c.inst("ff", toggle(), phi1="phi1", phi1b="phi1b", phi2="phi2", phi2b="phi2b", q="q", qm="qm", **s)
     c.inst("ib1", inv(), a="q", y="qb", **s)
     c.inst("ib2", inv(True), a="qb", y="clk50", **s)
     c.inst("na", nand2(), a="phi2", b="qm", y="pn", **s)

@@ -34,7 +34,7 @@ def relosc() -> Cell:
            **TRIM, **s)
     c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
            phi2b="phi2b", **s)
-    c.inst("obuf", outputs(), phi2="phi2", phi2b="phi2b", clk50="clk50", pulse="pulse", **s)
+    c.inst("obuf", outputs(), phi1="phi1", phi1b="phi1b", phi2="phi2", phi2b="phi2b", clk50="clk50", pulse="pulse", **s)
     return c
 
 

@@ -1,0 +1,1 @@
+"""Benches: one ngspice control script per measured figure, run through spicelib."""

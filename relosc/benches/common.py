@@ -1,0 +1,117 @@
+"""Shared test-bench pieces: the deck around the DUT, runs, and waveform measures.
+
+A bench builds one deck (ideal sources and loads live here, never in the block),
+runs it with relosc.sim.run_deck, and measures one figure from the written
+vectors. Identical decks are run once per process (a bench reading the same
+steady-state run as another does not simulate it again).
+"""
+import hashlib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from relosc import sim
+from relosc.blocks import top
+from relosc.sizing import Design
+
+BUILD = Path(__file__).resolve().parents[2] / "build"
+LOAD_F = 100e-15          # CLK50 and PULSE loads
+T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 30 us)
+
+
+@dataclass(frozen=True)
+class Cond:
+    """Simulation conditions: kit corner sections, temperature, supply, trim code."""
+    mos: str = "mos_tt"
+    res: str = "res_typ"
+    cap: str = "cap_typ"
+    temp_c: float = 27.0
+    vdd_v: float = 1.2
+    code: int = 7
+
+
+TYP = Cond()
+
+
+def netlist_path(d: Design) -> Path:
+    """Write the SPICE netlist of design `d` (from the generators) and return its path."""
+    from relosc.blocks import regen
+    return regen.spice_for(d)
+
+
+def trim_sources(code: int, vdd: str = "vdd") -> str:
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code must be 0..15, got {code}")
+    lines = []
+    for i in range(4):
+        lines.append(f"Vt{i} t{i} 0 dc 0" if not (code >> i) & 1 else f"Et{i} t{i} 0 {vdd} 0 1")
+    return "\n".join(lines)
+
+
+def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[str], name: str,
+         extra: str = "") -> str:
+    """A full transient deck around the top cell."""
+    net = netlist_path(d)
+    vec = " ".join(saves)
+    return f"""* {title}
+{sim.lib_lines(c.mos, c.res, c.cap)}.include {net}
+.temp {c.temp_c}
+.options method=gear
+Vdd vdd 0 {vdd_src}
+{trim_sources(c.code)}
+Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
+Cl1 clk50 0 {LOAD_F}
+Cl2 pulse 0 {LOAD_F}
+{extra}
+.control
+set wr_singlescale
+save {vec}
+{tran}
+write {name}_data.raw {vec}
+.endc
+.end
+"""
+
+
+_CACHE: dict = {}
+
+
+def run(deck_text: str, name: str) -> dict:
+    """Run a deck (once per identical text) in build/sim/<name>-<hash>."""
+    key = hashlib.sha1(deck_text.encode()).hexdigest()[:12]
+    if key not in _CACHE:
+        _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
+    return _CACHE[key]
+
+
+# ------------------------------------------------------------------ measures
+class MeasureError(RuntimeError):
+    """A waveform does not contain what the measure needs (e.g. too few edges)."""
+
+
+def crossings_s(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True) -> np.ndarray:
+    """Interpolated times where v crosses level (rising or falling)."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
+    frac = a[idx] / (a[idx] - b[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def edges_after(t, v, level, t_from_s, rising=True, need=2, what="signal") -> np.ndarray:
+    e = crossings_s(t, v, level, rising)
+    e = e[e >= t_from_s]
+    if len(e) < need:
+        raise MeasureError(f"{what}: {len(e)} {'rising' if rising else 'falling'} edges after "
+                           f"{t_from_s*1e6:.1f} us, need {need} (no steady oscillation?)")
+    return e
+
+
+def mean_period_s(edges: np.ndarray) -> float:
+    return float((edges[-1] - edges[0]) / (len(edges) - 1))
+
+
+def avg_over_s(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
+    """Time average of y over [t0, t1] (trapezoids on the simulator's own steps)."""
+    m = (t >= t0) & (t <= t1)
+    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))

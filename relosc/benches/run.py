@@ -1,0 +1,137 @@
+"""Run the benches (in parallel, one process per simulation) and collect figures.
+
+`python -m relosc.benches.run [--form short|long] [--design nominal|c2_half|phi2_quarter]`
+writes build/bench/<design>-<form>.json: {figure: value} in the spec table's units.
+"""
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from relosc import analysis as an
+from relosc.benches import common as cm
+from relosc.benches import settling, startup, steady, supply
+from relosc.sizing import Design
+
+DESIGNS = {"nominal": Design(), "c2_half": Design(c2_scale=0.5), "phi2_quarter": Design(phi2_bias_scale=0.25)}
+OUT = cm.BUILD / "bench"
+
+
+def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
+    """One simulation and the figures measured on it (steady_code7 feeds four benches)."""
+    t0 = time.time()
+    c = cm.TYP
+    try:
+        if name.startswith("steady_code"):
+            code = int(name[len("steady_code"):])
+            ck = replace(c, code=code)
+            v = {f"period_code{code}": steady.period_s(d, ck, form)}
+            if code == d.trim_mid:
+                v.update(duty=steady.duty_pct(d, ck, form), pulse_width=steady.pulse_width_s(d, ck, form),
+                         power=steady.power_w(d, ck, form))
+        elif name == "period_half_step":
+            v = {name: steady.period_s(d, c, form, tstep_s=25e-9)}
+        elif name == "supply_freqs":
+            v = {name: supply.core_freqs_hz(d, c, form)}
+        elif name == "startup":
+            v = {name: startup.startup_periods(d, c, form)}
+        elif name == "t_settle":
+            v = {name: settling.t_settle_s(d, c)}
+        else:
+            raise ValueError(f"unknown bench {name}")
+        return name, v, time.time() - t0
+    except (cm.MeasureError, RuntimeError) as e:
+        return name, f"FAILED: {e}", time.time() - t0
+
+
+def bench_names(form: str) -> list[str]:
+    codes = [0, 7, 15] if form == "short" else list(range(16))
+    names = [f"steady_code{k}" for k in codes]
+    names += ["supply_freqs", "startup", "t_settle"]
+    if form == "long":
+        names.append("period_half_step")
+    return names
+
+
+def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None) -> dict:
+    names = names or bench_names(form)
+    jobs = jobs or os.cpu_count() or 2
+    res, times = {}, {}
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = [ex.submit(_task, n, d, form) for n in names]
+        for i, f in enumerate(futs, 1):
+            n, v, dt = f.result()
+            if isinstance(v, dict):
+                res.update(v)
+            else:
+                res[n] = v
+            times[n] = dt
+            print(f"  [{i}/{len(names)}] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)",
+                  flush=True)
+    res["_sim_time_s"] = times
+    return res
+
+
+def figures(d: Design, raw: dict) -> dict:
+    """The spec-table figures (and design checks) from the raw bench values."""
+    def ok(k):
+        return k in raw and not isinstance(raw[k], str)
+
+    fig = {}
+    if ok("period_code7"):
+        fig["f_untrimmed"] = 100.0 * (1.0 / raw["period_code7"] / d.f_out_hz - 1.0)
+        # the tester's procedure: measure at the mid code, pick the code, measure again
+        ratio = d.f_out_hz * raw["period_code7"]  # > 1: too slow -> smaller C2 -> lower code
+        code = an.best_trim_code(1.0 / ratio, d.trim_step, d.trim_mid)
+        fig["trim_code"] = code
+        key = f"period_code{code}"
+        if ok(key):
+            fig["f_trimmed"] = 100.0 * (1.0 / raw[key] / d.f_out_hz - 1.0)
+    if ok("duty"):
+        fig["duty"] = raw["duty"]
+    if ok("pulse_width"):
+        fig["pulse_width"] = raw["pulse_width"] * 1e6
+    if ok("power"):
+        fig["power"] = raw["power"] * 1e6
+    if ok("supply_freqs") and ok("period_code7"):
+        f_lo1, f_hi, f_lo2 = raw["supply_freqs"]
+        f_nom = 2.0 / raw["period_code7"]
+        fig["supply_sens"] = 100.0 * (f_hi - 0.5 * (f_lo1 + f_lo2)) / f_nom / 0.24
+    if ok("startup"):
+        fig["startup"] = raw["startup"]
+    if ok("t_settle"):
+        fig["t_settle_us"] = raw["t_settle"] * 1e6 if math.isfinite(raw["t_settle"]) else float("inf")
+    if ok("period_half_step") and ok("period_code7"):
+        fig["step_check_pct"] = 100.0 * abs(raw["period_half_step"] / raw["period_code7"] - 1.0)
+    return fig
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--form", choices=("short", "long"), default="short")
+    ap.add_argument("--design", choices=sorted(DESIGNS), default="nominal")
+    ap.add_argument("--jobs", type=int, default=None)
+    a = ap.parse_args(argv)
+    d = DESIGNS[a.design]
+    t0 = time.time()
+    print(f"benches ({a.form}) on design {a.design}")
+    raw = run_all(d, a.form, jobs=a.jobs)
+    out = {"design": a.design, "form": a.form, "raw": raw, "figures": figures(d, raw),
+           "wall_s": time.time() - t0}
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / f"{a.design}-{a.form}.json"
+    path.write_text(json.dumps(out, indent=1, default=float))
+    for k, v in out["figures"].items():
+        print(f"  {k:16s} {v:.4g}")
+    fails = [k for k, v in raw.items() if isinstance(v, str)]
+    print(f"wrote {path} in {out['wall_s']:.0f} s" + (f"; FAILED benches: {fails}" if fails else ""))
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+"""Netlists for a given Design (the planted faults are Designs too).
+
+The generators read relosc.sizing.devices() for the nominal design; a fault is
+a Design with one field changed (c2_scale, phi2_bias_scale). `spice_for(d)`
+rebuilds the generators with that design's table and writes build/netlist/<tag>/.
+"""
+import dataclasses
+from pathlib import Path
+
+from relosc import sizing
+from relosc.sizing import Design
+
+BUILD = Path(__file__).resolve().parents[2] / "build" / "netlist"
+
+
+def tag(d: Design) -> str:
+    base = Design()
+    diffs = [f"{f.name}={getattr(d, f.name):g}" for f in dataclasses.fields(Design)
+             if getattr(d, f.name) != getattr(base, f.name)]
+    return "nominal" if not diffs else "_".join(diffs)
+
+
+def _clear_caches() -> None:
+    from relosc.blocks import bias, comparator, core, logic, oneshot, opamp, top
+    for mod in (bias, comparator, core, logic, oneshot, opamp, top):
+        for v in vars(mod).values():
+            if hasattr(v, "cache_clear"):
+                v.cache_clear()
+
+
+def write_for(d: Design) -> dict:
+    """Write SPICE and CDL of design d; return their paths."""
+    from relosc.blocks import top
+    saved = sizing.devices
+    try:
+        sizing.devices = lambda _d=None: saved(d)
+        _clear_caches()
+        return top.write_netlists(BUILD / tag(d))
+    finally:
+        sizing.devices = saved
+        _clear_caches()
+
+
+_DONE: dict = {}
+
+
+def spice_for(d: Design) -> Path:
+    if d not in _DONE:
+        _DONE[d] = write_for(d)
+    return _DONE[d]["spice"]
+
+
+def main() -> None:
+    for d in (Design(), Design(c2_scale=0.5), Design(phi2_bias_scale=0.25)):
+        p = write_for(d)
+        print(f"{tag(d):28s} {p['spice']}  {p['cdl']}")
+
+
+if __name__ == "__main__":
+    main()
