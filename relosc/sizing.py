@@ -207,6 +207,11 @@ W_CH_UNIT_M = 0.5e-6           # one-shot current unit: I_b/40 at the pch densit
 C_CMIM_F_PER_M2 = 1.5e-3       # cmim area capacitance (kit notes: 1.5 fF/um2)
 
 
+def _grid(x_m: float) -> float:
+    """A length on the 10 nm grid of the netlist and layout."""
+    return round(x_m * 1e8) / 1e8
+
+
 def mos(w_m: float, l_m: float, ng: int = 1) -> dict:
     return {"w": w_m, "l": l_m, "ng": ng}
 
@@ -214,7 +219,7 @@ def mos(w_m: float, l_m: float, ng: int = 1) -> dict:
 def cap_square(c_f: float) -> dict:
     """A square cmim of capacitance c_f (area term only)."""
     side = math.sqrt(c_f / C_CMIM_F_PER_M2)
-    return {"w": round(side * 1e8) / 1e8, "l": round(side * 1e8) / 1e8}
+    return {"w": _grid(side), "l": _grid(side)}
 
 
 def rppd_segments(r_ohm: float, d: Design, seg_l_m: float = 100e-6, rsheet: float = 260.0) -> dict:
@@ -222,7 +227,7 @@ def rppd_segments(r_ohm: float, d: Design, seg_l_m: float = 100e-6, rsheet: floa
     widens the body by 6 nm (weff = w + 0.006 um), counted here."""
     l_total = r_ohm / rsheet * (d.rppd_w_m + 0.006e-6)
     n = max(1, math.ceil(l_total / seg_l_m))
-    l_seg = round(l_total / n * 1e8) / 1e8
+    l_seg = _grid(l_total / n)
     return {"w": d.rppd_w_m, "l": l_seg, "n": n}
 
 
@@ -231,7 +236,7 @@ def _fingers(w_m: float, w_finger_max_m: float = 10e-6) -> int:
 
 
 def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M) -> dict:
-    w = round(i_a / density_a_per_m * 1e8) / 1e8
+    w = _grid(i_a / density_a_per_m)
     return mos(w, l_m, _fingers(w))
 
 
@@ -244,7 +249,7 @@ def devices(d: Design = Design()) -> dict:
     dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
     dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
     dch = d.i_bias_a * I_PCH_A_FRAC / W_PCH_DIODE_M        # pch density
-    w_in = round(x.sizes["in"]["w_m"] * 1e8) / 1e8
+    w_in = _grid(x.sizes["in"]["w_m"])
     tail2 = x.i_tail_phi2_a - d.i_tail_phi1_a
     sink2 = x.i2_phi2_a - x.i2_phi1_a
     # every pmos of the op-amp runs at the density of the PHI1 mirror load, in both

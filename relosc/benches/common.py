@@ -6,13 +6,12 @@ vectors. Identical decks are run once per process (a bench reading the same
 steady-state run as another does not simulate it again).
 """
 import hashlib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from relosc import sim
-from relosc.blocks import top
 from relosc.sizing import Design
 
 BUILD = Path(__file__).resolve().parents[2] / "build"

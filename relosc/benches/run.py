@@ -99,9 +99,7 @@ def figures(d: Design, raw: dict) -> dict:
     if ok("power"):
         fig["power"] = raw["power"] * 1e6
     if ok("supply_freqs") and ok("period_code7"):
-        f_lo1, f_hi, f_lo2 = raw["supply_freqs"]
-        f_nom = 2.0 / raw["period_code7"]
-        fig["supply_sens"] = 100.0 * (f_hi - 0.5 * (f_lo1 + f_lo2)) / f_nom / 0.24
+        fig["supply_sens"] = supply.sens_pct_per_v(raw["supply_freqs"], 2.0 / raw["period_code7"])
     if ok("startup"):
         fig["startup"] = raw["startup"]
     if ok("t_settle"):

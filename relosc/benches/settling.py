@@ -38,11 +38,11 @@ def settling_deck(d: Design, c: cm.Cond, tstep_s: float = 1e-9) -> str:
 .options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15
 Vdd vdd 0 {v}
 {trims}
-{_inst("Xb", bias.bias(), **s)}
-{_inst("Xd", bias.divider(), **s)}
-{_inst("Xa", opamp.opamp(), inp="vcm", inm="x", **s)}
-{_inst("Xc", core.core(), trim0="t0", trim1="t1", trim2="t2", trim3="t3", **s)}
-{_inst("Xr", comparator.ramp_comparator(), inp="out", thr="vth", **s)}
+{_inst("Xb", bias.bias(d), **s)}
+{_inst("Xd", bias.divider(d), **s)}
+{_inst("Xa", opamp.opamp(d), inp="vcm", inm="x", **s)}
+{_inst("Xc", core.core(d), trim0="t0", trim1="t1", trim2="t2", trim3="t3", **s)}
+{_inst("Xr", comparator.ramp_comparator(d), inp="out", thr="vth", **s)}
 Vp1 phi1 0 pwl(0 {v} {T0_S - 2*e:g} {v} {T0_S - e:g} 0 {t1 + e:g} 0 {t1 + 2*e:g} {v})
 Vp2 phi2 0 pwl(0 0 {T0_S:g} 0 {T0_S + e:g} {v} {t1 - e:g} {v} {t1:g} 0)
 Vp2b phi2b 0 pwl(0 {v} {T0_S:g} {v} {T0_S + e:g} 0 {t1 - e:g} 0 {t1:g} {v})

@@ -31,10 +31,6 @@ def period_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", tst
     return cm.mean_period_s(_clk_edges(w, d, c))
 
 
-def freq_dev_pct(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    return 100.0 * (1.0 / period_s(d, c, form) / d.f_out_hz - 1.0)
-
-
 def duty_pct(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
     w = _run(d, c, form)
     t, v = w["time"], w["v(clk50)"]

@@ -1,10 +1,7 @@
 """Supply line-step bench: VDD 1.08 -> 1.32 -> 1.08 V (1 us edges); the core
 frequency (PHI2 rate, CLK50 = half of it) is measured before and after each step:
 sensitivity = (f(1.32) - f(1.08)) / f(1.2 V steady) / 0.24 V in %/V."""
-import numpy as np
-
 from relosc.benches import common as cm
-from relosc.benches import steady
 from relosc.sizing import Design
 
 V_LO, V_HI = 1.08, 1.32
@@ -43,7 +40,7 @@ def core_freqs_hz(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short"
     return out
 
 
-def sens_pct_per_v(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    f_lo1, f_hi, f_lo2 = core_freqs_hz(d, c, form)
-    f_nom = 2.0 / steady.period_s(d, c, form)
-    return 100.0 * (f_hi - 0.5 * (f_lo1 + f_lo2)) / f_nom / (V_HI - V_LO)
+def sens_pct_per_v(freqs_hz: list[float], f_nom_hz: float) -> float:
+    """(f(1.32) - mean of the two f(1.08)) / f(1.2 V) / 0.24 V, in %/V."""
+    f_lo1, f_hi, f_lo2 = freqs_hz
+    return 100.0 * (f_hi - 0.5 * (f_lo1 + f_lo2)) / f_nom_hz / (V_HI - V_LO)

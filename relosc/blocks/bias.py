@@ -4,14 +4,15 @@ from functools import cache
 
 from relosc import sizing
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 
 
 @cache
-def bias() -> Cell:
+def bias(d: Design = Design()) -> Cell:
     """I_b = n*UT*ln(K)/R_b. Outputs: nbias (I_b per 4 um nmos at L = 2 um),
     pbias (same for pmos), nbias2 (8x denser nmos, PHI2 devices), pch (5x sparser
     pmos, one-shot units) and vrb = I_b*R_b (one-shot threshold)."""
-    b = sizing.devices()["bias"]
+    b = sizing.devices(d)["bias"]
     c = Cell("bias", ["nbias", "nbias2", "pbias", "pch", "vrb", "vth", "vdd", "vss"])
     c.nmos("mn1", b["mn1"], "nbias", "nbias", "vss")
     c.nmos("mn2", b["mn2"], "pbias", "nbias", "vrb")
@@ -28,10 +29,10 @@ def bias() -> Cell:
 
 
 @cache
-def divider() -> Cell:
+def divider(d: Design = Design()) -> Cell:
     """VDD -> 3/4 -> VCM (1/2) -> VTH (1/4) -> VSS; ratios by matching, each
     diode in its own n-well with the body on its source."""
-    dv = sizing.devices()["divider"]
+    dv = sizing.devices(d)["divider"]
     c = Cell("divider", ["vcm", "vth", "vdd", "vss"])
     nodes = ["vdd", "v34", "vcm", "vth", "vss"]
     for i in range(4):

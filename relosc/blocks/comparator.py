@@ -9,12 +9,13 @@ from functools import cache
 
 from relosc import sizing
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 from relosc.blocks.logic import inv
 
 
 @cache
-def ramp_comparator() -> Cell:
-    k = sizing.devices()["comparator"]
+def ramp_comparator(d: Design = Design()) -> Cell:
+    k = sizing.devices(d)["comparator"]
     c = Cell("ramp_comparator", ["inp", "thr", "cmp", "pbias", "vdd", "vss"])
     c.pmos("mt", k["mt"], "tail", "pbias", "vdd")
     c.pmos("mina", k["min"], "da", "inp", "tail")
@@ -29,8 +30,8 @@ def ramp_comparator() -> Cell:
 
 
 @cache
-def pulse_comparator() -> Cell:
-    k = sizing.devices()["pulse_comparator"]
+def pulse_comparator(d: Design = Design()) -> Cell:
+    k = sizing.devices(d)["pulse_comparator"]
     c = Cell("pulse_comparator", ["vcp", "vref", "done", "phi2b", "pbias", "vdd", "vss"])
     c.pmos("mts", k["mts"], "ts", "phi2b", "vdd")
     c.pmos("mt", k["mt"], "tail", "pbias", "ts")

@@ -10,12 +10,13 @@ from functools import cache
 
 from relosc import sizing
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 from relosc.blocks.logic import inv, tgate
 
 
 @cache
-def core() -> Cell:
-    k = sizing.devices()["core"]
+def core(d: Design = Design()) -> Cell:
+    k = sizing.devices(d)["core"]
     ports = ["x", "out", "phi1", "phi2", "phi2b", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
     c = Cell("core", ports)
     s = {"vdd": "vdd", "vss": "vss"}

@@ -6,12 +6,13 @@ from functools import cache
 
 from relosc import sizing
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 from relosc.blocks.comparator import pulse_comparator
 
 
 @cache
-def oneshot() -> Cell:
-    k = sizing.devices()["oneshot"]
+def oneshot(d: Design = Design()) -> Cell:
+    k = sizing.devices(d)["oneshot"]
     ports = ["phi2b", "done", "vrb", "pbias", "pch", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
     c = Cell("oneshot", ports)
     c.pmos("mch", k["mch"], "ich", "pch", "vdd")
@@ -21,6 +22,6 @@ def oneshot() -> Cell:
     c.pmos("msw", k["msw"], "vcp", "phi2b", "ich")
     c.nmos("mdis", k["mdis"], "vcp", "phi2b", "vss")
     c.cmim("cp", k["cp"], "vcp", "vss")
-    c.inst("cmp", pulse_comparator(), vcp="vcp", vref="vrb", done="done", phi2b="phi2b",
+    c.inst("cmp", pulse_comparator(d), vcp="vcp", vref="vrb", done="done", phi2b="phi2b",
            pbias="pbias", vdd="vdd", vss="vss")
     return c

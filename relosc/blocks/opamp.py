@@ -12,12 +12,13 @@ from functools import cache
 
 from relosc import sizing
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 from relosc.blocks.logic import inv
 
 
 @cache
-def opamp() -> Cell:
-    o = sizing.devices()["opamp"]
+def opamp(d: Design = Design()) -> Cell:
+    o = sizing.devices(d)["opamp"]
     c = Cell("opamp", ["inp", "inm", "out", "phi2b", "nbias", "nbias2", "vdd", "vss"])
     # nmos PHI2 switches follow the pmos ones (phi2l = not phi2b, one gate later):
     # the pmos legs turn off first at the end of PHI2, so OUT is not kicked up

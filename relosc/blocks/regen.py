@@ -1,13 +1,12 @@
 """Netlists for a given Design (the planted faults are Designs too).
 
-The generators read relosc.sizing.devices() for the nominal design; a fault is
-a Design with one field changed (c2_scale, phi2_bias_scale). `spice_for(d)`
-rebuilds the generators with that design's table and writes build/netlist/<tag>/.
+Every generator takes the Design and reads its sizes from relosc.sizing.devices(d);
+a fault is a Design with one field changed (c2_scale, phi2_bias_scale).
+`spice_for(d)` writes build/netlist/<tag>/ once per design.
 """
 import dataclasses
 from pathlib import Path
 
-from relosc import sizing
 from relosc.sizing import Design
 
 BUILD = Path(__file__).resolve().parents[2] / "build" / "netlist"
@@ -20,25 +19,10 @@ def tag(d: Design) -> str:
     return "nominal" if not diffs else "_".join(diffs)
 
 
-def _clear_caches() -> None:
-    from relosc.blocks import bias, comparator, core, logic, oneshot, opamp, top
-    for mod in (bias, comparator, core, logic, oneshot, opamp, top):
-        for v in vars(mod).values():
-            if hasattr(v, "cache_clear"):
-                v.cache_clear()
-
-
 def write_for(d: Design) -> dict:
-    """Write SPICE and CDL of design d; return their paths."""
+    """Write SPICE and CDL of design d into build/netlist/<tag>/; return their paths."""
     from relosc.blocks import top
-    saved = sizing.devices
-    try:
-        sizing.devices = lambda _d=None: saved(d)
-        _clear_caches()
-        return top.write_netlists(BUILD / tag(d))
-    finally:
-        sizing.devices = saved
-        _clear_caches()
+    return top.write_netlists(BUILD / tag(d), d)
 
 
 _DONE: dict = {}

@@ -8,6 +8,7 @@ import hdl21 as h
 
 from relosc.blocks.bias import bias, divider
 from relosc.blocks.cell import Cell
+from relosc.sizing import Design
 from relosc.blocks.comparator import ramp_comparator
 from relosc.blocks.core import core
 from relosc.blocks.logic import outputs, phase_logic
@@ -20,17 +21,17 @@ TRIM = {f"trim{i}": f"trim{i}" for i in range(4)}
 
 
 @cache
-def relosc() -> Cell:
+def relosc(d: Design = Design()) -> Cell:
     c = Cell("relosc", PINS)
     s = {"vdd": "vdd", "vss": "vss"}
-    c.inst("bias", bias(), nbias="nbias", nbias2="nbias2", pbias="pbias", pch="pch", vrb="vrb",
+    c.inst("bias", bias(d), nbias="nbias", nbias2="nbias2", pbias="pbias", pch="pch", vrb="vrb",
            vth="vth", **s)
-    c.inst("div", divider(), vcm="vcm", vth="vth", **s)
-    c.inst("amp", opamp(), inp="vcm", inm="x", out="out", phi2b="phi2b", nbias="nbias",
+    c.inst("div", divider(d), vcm="vcm", vth="vth", **s)
+    c.inst("amp", opamp(d), inp="vcm", inm="x", out="out", phi2b="phi2b", nbias="nbias",
            nbias2="nbias2", **s)
-    c.inst("tcore", core(), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
-    c.inst("rcmp", ramp_comparator(), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
-    c.inst("os", oneshot(), phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
+    c.inst("tcore", core(d), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
+    c.inst("rcmp", ramp_comparator(d), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
+    c.inst("os", oneshot(d), phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
            **TRIM, **s)
     c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
            phi2b="phi2b", **s)
@@ -38,10 +39,10 @@ def relosc() -> Cell:
     return c
 
 
-def spice_text(cell: Cell | None = None) -> str:
-    """The Hdl21 SPICE netlist (subcircuits only, ngspice syntax)."""
+def spice_text(cell: Cell) -> str:
+    """The Hdl21 SPICE netlist of `cell` (subcircuits only, ngspice syntax)."""
     buf = io.StringIO()
-    h.netlist((cell or relosc()).m, buf, fmt="spice")
+    h.netlist(cell.m, buf, fmt="spice")
     return buf.getvalue()
 
 
@@ -58,10 +59,9 @@ def _join_continuations(text: str) -> list[str]:
 DEVICE_PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
 
 
-def cdl_text(cell: Cell | None = None) -> str:
+def cdl_text(top: Cell) -> str:
     """CDL for the kit's LVS: devices as M/R/C (rppd with b=0), unquoted values,
     and a PININFO line on the top cell."""
-    top = cell or relosc()
     out = []
     for ln in _join_continuations(spice_text(top)):
         if not ln or ln.startswith("*"):
@@ -85,9 +85,10 @@ def cdl_text(cell: Cell | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
-def write_netlists(build_dir: Path) -> dict:
+def write_netlists(build_dir: Path, d: Design = Design()) -> dict:
+    """SPICE and CDL of the top cell for design d (a planted fault is a Design too)."""
     build_dir.mkdir(parents=True, exist_ok=True)
     paths = {"spice": build_dir / "relosc.spice", "cdl": build_dir / "relosc.cdl"}
-    paths["spice"].write_text(spice_text())
-    paths["cdl"].write_text(cdl_text())
+    paths["spice"].write_text(spice_text(relosc(d)))
+    paths["cdl"].write_text(cdl_text(relosc(d)))
     return paths
