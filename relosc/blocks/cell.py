@@ -25,6 +25,8 @@ class Cell:
     def __init__(self, name: str, ports: list[str]):
         self.m = h.Module(name=name)
         self.ports = list(ports)
+        self.uses: dict[str, int] = {}
+        self.children: list["Cell"] = []
         for p in ports:
             setattr(self.m, p, h.Port())
 
@@ -38,6 +40,8 @@ class Cell:
         return sig
 
     def _add(self, name: str, inst, conns: dict) -> None:
+        for v in conns.values():
+            self.uses[v] = self.uses.get(v, 0) + 1
         setattr(self.m, name, inst(**{k: self.net(v) for k, v in conns.items()}))
 
     def nmos(self, name: str, dev: dict, d: str, g: str, s: str, b: str = "vss") -> None:
@@ -64,4 +68,13 @@ class Cell:
         missing = set(cell.ports) - set(conns)
         if missing:
             raise ValueError(f"{self.m.name}.{name}: unconnected ports {sorted(missing)} of {cell.m.name}")
+        self.children.append(cell)
         self._add(name, cell.m(), conns)
+
+    def dangling(self) -> list[str]:
+        """Internal nets with a single connection (a floating gate or an open node),
+        in this cell and below, as 'cell.net'."""
+        out = [f"{self.m.name}.{n}" for n, k in self.uses.items() if k == 1 and n not in self.ports]
+        for ch in self.children:
+            out += [x for x in ch.dangling() if x not in out]
+        return out

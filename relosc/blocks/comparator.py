@@ -39,7 +39,7 @@ def ramp_comparator(d: Design = Design()) -> Cell:
 @cache
 def pulse_comparator(d: Design = Design()) -> Cell:
     k = sizing.devices(d)["pulse_comparator"]
-    c = Cell("pulse_comparator", ["vcp", "vref", "done", "phi2b", "pbias", "vdd", "vss"])
+    c = Cell("pulse_comparator", ["vcp", "vref", "done", "phi2", "phi2b", "pbias", "vdd", "vss"])
     c.pmos("mts", k["mts"], "ts", "phi2b", "vdd")
     c.pmos("mt", k["mt"], "tail", "pbias", "ts")
     c.pmos("m2s", k["m2s"], "ls", "phi2b", "vdd")

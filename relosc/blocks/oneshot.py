@@ -13,7 +13,7 @@ from relosc.blocks.comparator import pulse_comparator
 @cache
 def oneshot(d: Design = Design()) -> Cell:
     k = sizing.devices(d)["oneshot"]
-    ports = ["phi2b", "done", "vrb", "pbias", "pch", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
+    ports = ["phi2", "phi2b", "done", "vrb", "pbias", "pch", "trim0", "trim1", "trim2", "trim3", "vdd", "vss"]
     c = Cell("oneshot", ports)
     c.pmos("mch", k["mch"], "ich", "pch", "vdd")
     for i, dev in enumerate(k["mch_bits"]):
@@ -22,6 +22,6 @@ def oneshot(d: Design = Design()) -> Cell:
     c.pmos("msw", k["msw"], "vcp", "phi2b", "ich")
     c.nmos("mdis", k["mdis"], "vcp", "phi2b", "vss")
     c.cmim("cp", k["cp"], "vcp", "vss")
-    c.inst("cmp", pulse_comparator(d), vcp="vcp", vref="vrb", done="done", phi2b="phi2b",
+    c.inst("cmp", pulse_comparator(d), vcp="vcp", vref="vrb", done="done", phi2="phi2", phi2b="phi2b",
            pbias="pbias", vdd="vdd", vss="vss")
     return c

@@ -31,7 +31,7 @@ def relosc(d: Design = Design()) -> Cell:
            nbias2="nbias2", **s)
     c.inst("tcore", core(d), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
     c.inst("rcmp", ramp_comparator(d), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
-    c.inst("os", oneshot(d), phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
+    c.inst("os", oneshot(d), phi2="phi2", phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
            **TRIM, **s)
     c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
            phi2b="phi2b", **s)
@@ -87,6 +87,9 @@ def cdl_text(top: Cell) -> str:
 
 def write_netlists(build_dir: Path, d: Design = Design()) -> dict:
     """SPICE and CDL of the top cell for design d (a planted fault is a Design too)."""
+    bad = relosc(d).dangling()
+    if bad:
+        raise ValueError(f"relosc netlist has nets with a single connection: {bad}")
     build_dir.mkdir(parents=True, exist_ok=True)
     paths = {"spice": build_dir / "relosc.spice", "cdl": build_dir / "relosc.cdl"}
     paths["spice"].write_text(spice_text(relosc(d)))
