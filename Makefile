@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid hand test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot test signoff clean distclean
 
 all: hand
 
@@ -29,16 +29,48 @@ check: $(STAMP)
 gmid: check
 	$(PY) -m relosc.char.gmid_bench
 
+# current-mirror table (copy/diode ratio versus drain voltage) -> relosc/data/mirror_sg13_lv.csv
+mirror: check
+	$(PY) -m relosc.char.mirror_bench
+
 # hand analysis and sizing -> docs/hand-analysis.md (main job of milestone 1a)
 hand: check
 	$(PY) -m relosc.sizing
 	$(PY) -m relosc.hand
 
+# SPICE and CDL netlists of the nominal design and the two planted faults -> build/netlist/
+netlist: check
+	$(PY) -m relosc.blocks.regen
+
+# short benches at typical (period per code, duty, pulse, power, supply steps, start-up,
+# PHI2 settling, step check) -> build/bench/nominal-short.json, spec check printed
+sim: check
+	$(PY) -m relosc.benches.run --form short --design nominal
+	$(PY) -m relosc.benches.report --form short
+
+# long form: all 16 codes, 8 periods per window
+sim-long: check
+	$(PY) -m relosc.benches.run --form long --design nominal
+	$(PY) -m relosc.benches.report --form long
+
+# planted faults (C2 at half size, PHI2 bias at a quarter width), built from the generators
+faults: check
+	$(PY) -m relosc.benches.run --form short --design c2_half || true
+	$(PY) -m relosc.benches.run --form short --design phi2_quarter || true
+	$(PY) -m pytest tests/test_benches.py -q -k fault
+
+# hand analysis versus measurement -> docs/hand-vs-measured.md (needs `make sim`)
+hvm: sim
+
+# one steady-state period as a PNG -> build/plot/period.png
+plot: check
+	$(PY) -m relosc.benches.plot
+
 test: check
-	$(PY) -m pytest tests -q
+	$(PY) -m pytest tests -q -rxX
 
 # grows milestone by milestone toward full sign-off
-signoff: hand test
+signoff: hand netlist sim faults plot test
 
 clean:
 	rm -rf build

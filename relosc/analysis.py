@@ -90,6 +90,13 @@ def iref_a(vdd_v: float, k_cm: float, r_ohm: float, vos_v: float = 0.0) -> float
     return (vdd_v * (1.0 - k_cm) - vos_v) / r_ohm
 
 
+def ramp_resistance_ohm(cc_f: float, c1_f: float, gm1_s: float) -> float:
+    """PHI1 ramp error as a resistance in series with R: the op-amp output ramps at
+    Iref/C1, the Miller cap draws Cc*Iref/C1 from stage 1, which needs an input error of
+    that over gm1. X = VCM + Iref*Cc/(C1*gm1), so Iref = (VDD - VCM)/(R + Cc/(C1*gm1))."""
+    return cc_f / (c1_f * gm1_s)
+
+
 def c2_trimmed_f(c2_mid_f: float, trim_code: int, trim_step: float, trim_mid: int = 8) -> float:
     """C2 with the 4-bit trim: C2_mid * (1 + step*(code - mid)), code 0..15."""
     if not 0 <= int(trim_code) <= 15:
@@ -160,9 +167,9 @@ def drift_frac(t_c: float, tc_r_per_k: float = 152e-6, tc_c_per_k: float = 2.9e-
 
 def f_core_model_hz(vdd_v: float, r_ohm: float, c2_f: float, k_cm: float, vos_v: float,
                     eps: float = 0.0, a0: float = math.inf, beta: float = 1.0,
-                    q_inj_c: float = 0.0) -> float:
+                    q_inj_c: float = 0.0, r_ramp_ohm: float = 0.0) -> float:
     """Core frequency with the supply-dependent first-order terms kept."""
-    i = iref_a(vdd_v, k_cm, r_ohm, vos_v)
+    i = iref_a(vdd_v, k_cm, r_ohm + r_ramp_ohm, vos_v)
     return 1.0 / period_s(c2_f, k_cm * vdd_v + vos_v, i, eps=eps, a0=a0, beta=beta, q_inj_c=q_inj_c)
 
 

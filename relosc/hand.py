@@ -29,12 +29,13 @@ class Prediction:
 
 def _vos_3sigma_v(d: Design, x: sizing.Derived) -> float:
     w_in = x.sizes["in"]["w_m"]
-    return 3.0 * an.pair_offset_sigma_v(d.avt_n_v_m, w_in, d.l_in_m, d.avt_p_v_m, d.w_load_m, d.l_load_m, 1.0)
+    return 3.0 * an.pair_offset_sigma_v(d.avt_n_v_m, w_in, d.l_in_m, d.avt_p_v_m, x.sizes["load"]["w_m"], d.l_load_m, 1.0)
 
 
 def _f_core(d: Design, x: sizing.Derived, vdd_v: float, vos_v: float) -> float:
     a0 = x.sizes["in"]["gm_gds"] * x.sizes["out_p"]["gm_gds"] / 4.0
-    return an.f_core_model_hz(vdd_v, d.r_ohm, x.c2_f, d.k_cm, vos_v, eps=d.eps_phi2, a0=a0, beta=x.beta)
+    return an.f_core_model_hz(vdd_v, d.r_ohm, x.c2_f, d.k_cm, vos_v, eps=d.eps_phi2, a0=a0, beta=x.beta,
+                              r_ramp_ohm=sizing.r_ramp_ohm(d))
 
 
 def supply_sens(d: Design, x: sizing.Derived) -> float:
@@ -78,6 +79,12 @@ def jitter_ns(d: Design, x: sizing.Derived) -> dict:
     return parts
 
 
+def small_cmim_area_m2(d: Design) -> float:
+    dev = sizing.devices(d)
+    caps = [dev["bias"]["c_su"], dev["opamp"]["c_soft"], dev["logic"]["c_gap"]]
+    return sum(an.cmim_area_m2(c["w"] * c["l"] * sizing.C_CMIM_F_PER_M2) for c in caps)
+
+
 def area_parts_um2(d: Design, x: sizing.Derived) -> dict:
     c_trim_f = x.c2_f * d.trim_step * 15
     c_pulse_trim_f = x.c_pulse_f * d.trim_step * 15
@@ -88,6 +95,8 @@ def area_parts_um2(d: Design, x: sizing.Derived) -> dict:
         "cmim C2 + trim array": an.cmim_area_m2(x.c2_f) + 4 * an.cmim_area_m2(c_trim_f / 4),
         "cmim C_P + trim array": an.cmim_area_m2(x.c_pulse_f) + 4 * an.cmim_area_m2(c_pulse_trim_f / 4),
         "cmim dummies (ring, 8 units of C2/8)": 8 * an.cmim_area_m2(x.c2_f / 8),
+        "small cmim (start-up, soft PHI2 end, toggle delay)": small_cmim_area_m2(d),
+        "cmim VCM and nbias2 decoupling": an.cmim_area_m2(d.c_vcm_f) + an.cmim_area_m2(d.c_nbias2_f),
         "op-amp, comparators, logic, bias, wiring": d.fixed_area_m2,
     }
     parts = {k: v * 1e12 for k, v in parts.items()}
@@ -115,7 +124,10 @@ def predict(d: Design = Design()) -> dict:
     drift = [100.0 * an.drift_frac(t) for t in T_LIST_C]
     jit = jitter_ns(d, x)
     t_out = d.divide * x.t_core_s
-    t_start = an.startup_time_s(5e-6, d.k_cm * d.vdd_v, d.k_th * d.vdd_v, x.slope_v_per_s, x.t_core_s)
+    # counted from the end of the 10 us VDD ramp (the bias, about 5 us, starts during it)
+    # to the start of the first period within 1 %: the first PHI2 edge is already charge-
+    # balanced, so no further core period is added (t_core = 0)
+    t_start = an.startup_time_s(0.0, d.k_cm * d.vdd_v, d.k_th * d.vdd_v, x.slope_v_per_s, 0.0)
     p_lo, p_hi = pulse_pct(d, x)
     area = area_parts_um2(d, x)
     return {
@@ -123,12 +135,12 @@ def predict(d: Design = Design()) -> dict:
         "f_untrimmed": Prediction(lo_m, hi_m, "drift + 3-sigma offset + supply, typ R/C"),
         "f_untrimmed_passive": Prediction(f_lo_rc + lo_m, f_hi_rc + hi_m, "R*C corners -19/+21 % on top"),
         "drift": Prediction(min(drift), max(drift), "rppd +152 ppm/K, cmim +2.9 ppm/K"),
-        "supply_sens": Prediction(0.0, supply_sens(d, x), "3-sigma op-amp offset against Vref = VDD/2"),
+        "supply_sens": Prediction(0.0, supply_sens(d, x), "3-sigma op-amp offset: Vos/(k_cm*(1-k_cm)*VDD^2)"),
         "duty": Prediction(49.95, 50.05, "toggle: equal core periods, edge skew < 10 ns"),
         "pulse_width": Prediction(p_lo, p_hi, "R_b*C_P tracks R*C2 through the shared trim"),
         "power": Prediction(power_uw(d, x), power_uw(d, x), "sum of the budget below, typical"),
         "jitter": Prediction(0.0, jit["total (rss)"], "rss of the four contributions"),
-        "startup": Prediction(0.0, t_start / t_out, "bias 5 us + first ramp + one core period"),
+        "startup": Prediction(0.0, t_start / t_out, "first ramp from VCM to VTH after the VDD ramp"),
         "area": Prediction(0.0, area["bounding box (sum / 0.7 fill)"] * 1e-6, "passives + fixed, 70 % fill"),
     }
 
@@ -191,14 +203,18 @@ Revisions (made once, here, and fixed from now on):
 
 ## Timing core
 
-- Core period T = C2*VDD/Iref with Iref = (VDD - VCM)/R and VCM = {d.k_cm}*VDD, so
-  f_core = (1 - k_cm)/(R*C2): VDD and the comparator drop out.
+- PHI1: C2's top plate is held at VSS. PHI2: it joins X, C2 charges to VX = VCM and the
+  charge C2*VCM leaves X through C1. Core period T = C2*VCM/Iref with Iref = (VDD - VCM)/R
+  and VCM = {d.k_cm}*VDD (a {d.n_div}-diode divider), so f_core = (1 - k_cm)/(k_cm*R*C2):
+  VDD and the comparator drop out.
 - R = {d.r_ohm/1e6:g} MOhm (rppd, {an.rppd_squares(d.r_ohm):.0f} squares at w = {d.rppd_w_m*1e6:g} um),
   C2 = {x.c2_f*1e12:.3f} pF at the nominal code {d.trim_mid}, C1 = {d.c1_units} units of C2/{d.c2_units} (without trim) = {x.c1_f*1e12:.3f} pF.
-- Iref = {x.iref_a*1e9:.1f} nA; OUT step C2*VDD/C1 = {x.dv_out_v:.3f} V; ramp slope {x.slope_v_per_s:.0f} V/s.
+- Iref = {x.iref_a*1e9:.1f} nA; OUT step C2*VCM/C1 = {x.dv_out_v:.3f} V; ramp slope {x.slope_v_per_s:.0f} V/s.
 - The event model `crossing_times_s` (tested) shows a comparator delay moves every
-  PHI2 edge by the same amount and leaves the period at C2*VDD/Iref; a reset
+  PHI2 edge by the same amount and leaves the period at C2*VCM/Iref; a reset
   oscillator of the same C, V and I would gain the delay in each period.
+- k_cm = {d.k_cm} (not 0.5): at VCM = 0.5*VDD, C2 came to 4.2 pF and the block to
+  0.044 mm2, above the area limit; at 0.6 C2 is 2/3 of that, the area fits and Iref is 20 % lower.
 
 ## PHI2 settling (paper eq. 9)
 
@@ -219,12 +235,12 @@ Revisions (made once, here, and fixed from now on):
 
 ## Untrimmed frequency over corners
 
-f = (1-k_cm)/(R*C2) follows the passives. At the kit's bcs/wcs corners rppd and
+f = (1-k_cm)/(k_cm*R*C2) follows the passives. At the kit's bcs/wcs corners rppd and
 cmim each move +-10 %, so R*C spans {RC_CORNERS[0]:.2f} .. {RC_CORNERS[1]:.2f} and f moves
 {pred['f_untrimmed_passive'].lo - pred['f_untrimmed'].lo:+.1f} / {pred['f_untrimmed_passive'].hi - pred['f_untrimmed'].hi:+.1f} %. No untrimmed RC oscillator meets +-3 % there.
 What the principle does hold is everything else: over the MOS corners, 0..85 C and
 1.08..1.32 V at typical passives the prediction is {_fmt(pred['f_untrimmed'].lo)} .. {_fmt(pred['f_untrimmed'].hi)} %
-(drift, 3-sigma op-amp offset against VDD/2, supply). The honest limits are
+(drift, 3-sigma op-amp offset against VDD - VCM, supply). The honest limits are
 therefore +-3 % over MOS corners, T and VDD (kept) and {table['f_untrimmed_passive']['min']:g} / +{table['f_untrimmed_passive']['max']:g} % over the
 stacked passive corners (added row).
 
@@ -251,9 +267,9 @@ settling error add under 0.1 %. Limit +-1.5 % confirmed.
 ## Supply sensitivity
 
 Ideally zero: Iref and the subtracted charge both scale with VDD. What remains is
-the op-amp offset Vos against the resistor drop VDD - VCM = VDD/2:
-Iref ~ VDD/2 - Vos while the subtracted charge stays C2*VDD, so f ~ 1 - Vos/(VDD/2), i.e.
-2*Vos/VDD^2 per volt; 3-sigma Vos = {_vos_3sigma_v(d, x)*1e3:.2f} mV gives {pred['supply_sens'].hi:.2f} %/V. The finite
+the op-amp offset Vos: X sits at VCM + Vos, so Iref ~ (VDD - VCM - Vos)/R while the
+subtracted charge is C2*(VCM + Vos). With VCM = k*VDD, f ~ ((1-k)*VDD - Vos)/(k*VDD + Vos), i.e.
+Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = {_vos_3sigma_v(d, x)*1e3:.2f} mV gives {pred['supply_sens'].hi:.2f} %/V. The finite
 gain and eps terms are {d.eps_phi2:g}-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 1e-1..1e-2 and makes it supply-dependent: that is the planted fault. Limit 1 %/V confirmed.
@@ -281,9 +297,9 @@ replaces these with sources sized from .noise. Limit 20 ns confirmed.
 ## Start-up
 
 At power-up C1 is empty, so OUT starts near VCM = {d.k_cm*d.vdd_v:g} V, above the threshold
-{d.k_th*d.vdd_v:g} V: bias start-up (about 5 us, start-up leg of the beta multiplier), then the
-ramp to the threshold, then the first charge-balanced core period:
-{pred['startup'].hi:.2f} CLK50 periods. Limit 5 periods confirmed.
+{d.k_th*d.vdd_v:g} V. The bias starts (about 5 us) during the 10 us VDD ramp; after it OUT ramps to
+the threshold, and the first PHI2 edge is already charge-balanced, so the period is right
+from there: {pred['startup'].hi:.2f} CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
 
 ## Area budget
 

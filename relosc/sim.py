@@ -20,6 +20,10 @@ from relosc import env
 BUILD = Path(__file__).resolve().parent.parent / "build"
 ERROR_PAT = re.compile(r"(error|could not find|no such|singular|timestep too small|aborted|fatal)",
                        re.IGNORECASE)
+# ngspice still runs the rest of the control block (and `write`s a partial raw file)
+# after an analysis aborts, with exit code 0: these lines make the run a failure.
+ABORT_PAT = re.compile(r"(simulation\(s\) aborted|timestep too small|run simulation\(s\) aborted)",
+                       re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -56,10 +60,15 @@ def run_deck(deck: str, name: str, run_dir: Path | None = None, timeout_s: float
     with open(out, "w") as of:
         rc = NGspiceSimulator.run(cir.name, timeout=timeout_s, stdout=of, stderr=of, cwd=run_dir)
     log_text = out.read_text(errors="replace") + (log.read_text(errors="replace") if log.exists() else "")
-    if rc != 0 or not raw.exists():
+    check_run(rc, raw.exists(), log_text, cir)
+    return read_raw(raw)
+
+
+def check_run(rc: int, raw_written: bool, log_text: str, cir: Path) -> None:
+    """Raise SimulationError unless ngspice exited 0, wrote its raw file and aborted no analysis."""
+    if rc != 0 or not raw_written or ABORT_PAT.search(log_text):
         msg = "\n    ".join(_error_lines(log_text)[:12]) or log_text[-1500:]
         raise SimulationError(f"ngspice failed on {cir} (exit {rc}):\n    {msg}")
-    return read_raw(raw)
 
 
 def read_raw(raw: Path) -> dict:

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field, replace
 
 from relosc import analysis as an
 from relosc import gmid
+from relosc import mirror as mirror_tab
 
 
 @dataclass(frozen=True)
@@ -19,24 +20,25 @@ class Design:
     f_out_hz: float = 20e3           # 50 % clock (core / 2)
     divide: int = 2
     t_pulse_s: float = 1e-6          # PHI2 = 2 % pulse
-    k_cm: float = 0.5                # VCM = k_cm * VDD (X virtual ground)
-    k_th: float = 0.25               # comparator threshold = k_th * VDD
+    k_cm: float = 0.6                # VCM = k_cm * VDD (X virtual ground)
+    k_th: float = 0.2                # comparator threshold = k_th * VDD
+    n_div: int = 5                   # matched diodes of the VCM/VTH divider (taps at k*n_div)
     # timing passives
     r_ohm: float = 6.0e6             # rppd reference resistor VDD -> X
     rppd_w_m: float = 0.5e-6
     c2_units: int = 4                # C2 without trim = 4 unit cmim ...
-    c1_units: int = 6                # ... C1 = 6 units: OUT step C2*VCM/C1 ~ 0.45 V
+    c1_units: int = 5                # ... C1 = 5 units: OUT step C2*VCM/C1 ~ 0.65 V (6 units did not fit 0.04 mm2)
     c2_scale: float = 1.0            # planted fault: 0.5
     trim_step: float = 0.016         # relative C2 step per LSB
     trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
     # op-amp
-    eps_phi2: float = 1e-4           # PHI2 settling error target
+    eps_phi2: float = 1e-3           # PHI2 settling error target (the settling bench resolves 1e-3)
     t_slew_budget_frac: float = 0.25  # share of the PHI2 budget allowed for slewing
-    t_settle_budget_s: float = 0.6e-6  # PHI2 settling must end here (pulse min 0.8 us, margin)
+    t_settle_budget_s: float = 0.7e-6  # PHI2 settling must end here (pulse min 0.8 us, margin)
     cc_f: float = 0.4e-12
     cx_f: float = 0.3e-12            # parasitic at X (pair gates, switches, trim array)
     c_out_f: float = 0.15e-12        # comparator input + wiring at OUT
-    pm_ratio: float = 2.5
+    pm_ratio: float = 2.0
     l_in_m: float = 2e-6             # input pair
     l_load_m: float = 4e-6           # first-stage PMOS mirror
     l_out_p_m: float = 0.5e-6        # second-stage PMOS
@@ -44,26 +46,27 @@ class Design:
     gm_id_in: float = 18.0
     gm_id_out_p: float = 15.0
     i_tail_phi1_a: float = 40e-9
-    i2_phi1_over_iref: float = 1.6   # PHI1 stage-2 sink carries Iref plus margin
+    i2_phi1_over_iref: float = 1.3   # PHI1 stage-2 sink carries Iref plus margin
     phi2_bias_scale: float = 1.0     # planted fault: 0.25 (PHI2 bias device width)
     # bias generator (weak-inversion beta multiplier) and pulse one-shot
     i_bias_a: float = 40e-9
-    k_beta: int = 8
+    k_beta: int = 4                  # beta multiplier ratio: V(R_b) = n*UT*ln(K); 4 keeps R_b small (area)
     n_slope: float = 1.22            # subthreshold slope factor (gm/ID table: 1/(n UT) ~ 31.6)
     t_comp_pulse_s: float = 0.1e-6   # pulse comparator delay, budgeted in C_P
     ch_units_max: int = 70           # one-shot current: (70 - code) units ...
     ch_units_per_ib: int = 40        # ... of I_b/40 = 1 nA each
     i_comp_pulse_phi2_a: float = 0.8e-6  # pulse comparator tail, on in PHI2 only
     # comparator and rest
-    i_comp_a: float = 40e-9
-    i_div_a: float = 10e-9
+    i_comp_a: float = 20e-9
+    i_div_a: float = 20e-9
+    c_nbias2_f: float = 1e-12        # nbias2 decoupling against the PHI2 switch kicks
+    c_vcm_f: float = 1e-12           # VCM decoupling (cmim: a MOS cap's gate leakage pulled VCM down 10 mV)
     i_logic_a: float = 20e-9
     comp_gain: float = 30.0          # ramp comparator preamp gain (sets its noise bandwidth)
     comp_c_node_f: float = 50e-15    # preamp output node capacitance
     avt_n_v_m: float = 3.9e-3 * 1e-6  # kit mismatch lib: delvto 3.9 mV*um (nmos)
     avt_p_v_m: float = 2.2e-3 * 1e-6  # 2.2 mV*um (pmos)
     vos_pair_target_v: float = 0.8e-3  # input pair offset sigma (sets W_in)
-    w_load_m: float = 4e-6           # first-stage PMOS mirror width (L = l_load_m)
     fixed_area_m2: float = 3000e-12  # op-amp, comparators, logic, bias devices, wiring
 
 
@@ -120,9 +123,31 @@ def t_core_s(d: Design) -> float:
     return 1.0 / (d.f_out_hz * d.divide)
 
 
+def gm1_phi1_s(d: Design) -> float:
+    """Input-pair gm in PHI1: weak inversion, gm = (I_tail/2)/(n*UT)."""
+    return d.i_tail_phi1_a / 2 / (d.n_slope * an.thermal_voltage_v())
+
+
+def c1_over_c2_main(d: Design) -> float:
+    return d.c1_units / d.c2_units
+
+
 def c2_f(d: Design) -> float:
-    """C2 (at mid trim code) from f_core = (1 - k_cm)/(k_cm*R*C2)."""
-    return d.k_cm / (1.0 - d.k_cm) * t_core_s(d) / d.r_ohm * d.c2_scale
+    """C2 (at mid trim code) from f_core = (1 - k_cm)/(k_cm*(R + R_ramp)*C2).
+
+    While OUT ramps, the PHI1 op-amp must feed Cc*dV/dt into its first stage, which
+    takes an input error Cc*Iref/(C1*gm1): X sits above VCM in proportion to Iref, i.e.
+    R looks larger by R_ramp = Cc/(C1*gm1). With C1 = b*C2_main this solves in closed form."""
+    b = c1_over_c2_main(d) * (1.0 - d.trim_step * d.trim_mid)
+    a = (1.0 - d.k_cm) / d.k_cm * t_core_s(d)
+    c2 = (a - d.cc_f / (b * gm1_phi1_s(d))) / d.r_ohm
+    return c2 * d.c2_scale
+
+
+def r_ramp_ohm(d: Design) -> float:
+    """The ramp error as a series resistance, at the nominal C1."""
+    c1 = c1_over_c2_main(d) * c2_main_f(replace(d, c2_scale=1.0))
+    return an.ramp_resistance_ohm(d.cc_f, c1, gm1_phi1_s(d))
 
 
 def c2_main_f(d: Design) -> float:
@@ -153,12 +178,27 @@ def c_pulse_f(d: Design) -> float:
     return (d.t_pulse_s - d.t_comp_pulse_s) * i_charge_a(d) / (d.i_bias_a * r_bias_ohm(d))
 
 
+def size_load(d: Design, w_out_m: float, i_tail_phi2_a: float, i2_phi2_a: float, i_out_p_phi1_a: float) -> dict:
+    """First-stage pmos mirror: d1 must sit at the VSG of the stage-2 pmos (L = l_out_p_m,
+    one device in both phases) in PHI1 and in PHI2, so o1 = d1 and the op-amp has no
+    systematic offset in either phase. PHI1: the always-on pair (L = l_load_m) carries
+    i_tail_phi1/2 at VSG1. PHI2: legs at L = l_out_p_m, switched in at their sources,
+    carry the rest of i_tail_phi2/2 at VSG2."""
+    vsg1 = gmid.vgs_at_density_v("pmos", d.l_out_p_m, i_out_p_phi1_a / w_out_m)
+    vsg2 = gmid.vgs_at_density_v("pmos", d.l_out_p_m, i2_phi2_a / w_out_m)
+    w_ld = d.i_tail_phi1_a / 2 / gmid.density_at_vgs_a_per_m("pmos", d.l_load_m, vsg1)
+    i_ld_phi2 = w_ld * gmid.density_at_vgs_a_per_m("pmos", d.l_load_m, vsg2)
+    i_leg = max(0.0, i_tail_phi2_a / 2 - i_ld_phi2)
+    w_leg = i_leg / gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg2)
+    return {"w_m": w_ld, "w_leg_m": w_leg, "vsg_phi1_v": vsg1, "vsg_phi2_v": vsg2}
+
+
 def derive(d: Design = Design()) -> Derived:
     t_core = t_core_s(d)
     c2 = c2_f(d)
     c2_nom = c2_f(replace(d, c2_scale=1.0))
     c1 = d.c1_units * c_unit_f(replace(d, c2_scale=1.0))
-    iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm)
+    iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm + r_ramp_ohm(d))
     dv_out = c2 * d.k_cm * d.vdd_v / c1
     beta = an.beta_phi2(c1, c2, d.cx_f)
     c_load = an.c_load_phi2_f(c1, c2, d.cx_f, d.c_out_f)
@@ -183,6 +223,8 @@ def derive(d: Design = Design()) -> Derived:
         sizes["in"]["w_m"] = w_off
     # the tail must also carry gm1 at the chosen gm/ID: the larger of slew and gm needs
     i_tail_phi2 = max(i_tail_phi2, 2 * sizes["in"]["id_a"]) * d.phi2_bias_scale
+    # in PHI1 Iref reaches OUT through C1: the stage-2 pmos carries the sink current less Iref
+    sizes["load"] = size_load(d, sizes["out_p"]["w_m"], i_tail_phi2, i2_phi2, (d.i2_phi1_over_iref - 1) * iref)
     i2_phi2 = i2_phi2 * d.phi2_bias_scale
     return Derived(t_core_s=t_core, c2_f=c2, c1_f=c1, iref_a=iref, dv_out_v=dv_out,
                    slope_v_per_s=dv_out / t_core, beta=beta, c_load_f=c_load, gm1_s=gm1, gm2_s=gm2,
@@ -193,17 +235,26 @@ def derive(d: Design = Design()) -> Derived:
 
 # ---------------------------------------------------------------- device table
 # Mirror reference densities (current per um of width at L = 2 um), set by the
-# bias generator below: nbias 10 nA/um, nbias2 80 nA/um, pbias 10 nA/um, pch 2 nA/um.
+# bias generator: nbias 10 nA/um, nbias2 80 nA/um, pbias 10 nA/um (at I_b = 40 nA).
+# nmos copies run above these when their drain sits well above the diode's (DIBL in
+# weak inversion, up to 1.75x at 0.9 V): the PHI1 tail and sinks, whose exact value
+# only moves power and gm, not the period.
 L_MIR_M = 2e-6
 L_MIN_M = 0.13e-6
+L_SHORT_M = 0.5e-6
+L_PHI2_M = 1e-6                # nmos PHI2 bias devices and their reference
+W_PBC_DIODE_M = 2e-6           # pbc diode (L_SHORT_M) carries I_b: the pulse comparator's unit
 W_LOGIC_N_M = 0.5e-6
 W_LOGIC_P_M = 1.0e-6
 W_BIAS_DIODE_M = 4e-6          # beta-multiplier unit (nbias and pbias diodes): I_b / 4 um
-W_NBIAS2_DIODE_M = 0.25e-6     # dense nmos reference for the PHI2 bias devices
-I_NBIAS2_A_FRAC = 0.5          # nbias2 leg current / I_b
-W_PCH_DIODE_M = 5e-6           # sparse pmos reference for the one-shot current
-I_PCH_A_FRAC = 0.25            # pch leg current / I_b
-W_CH_UNIT_M = 0.5e-6           # one-shot current unit: I_b/40 at the pch density
+W_NBIAS2_DIODE_M = 4e-6        # nmos reference of the PHI2 bias devices: the mirror table's width
+                               # (a 1 um diode sits higher, narrow-width effect: its copies ran 1.6x)
+I_NBIAS2_A_FRAC = 2.0          # nbias2 leg current / I_b
+# one-shot current: pmos units mirrored straight from pbias (the beta multiplier's pmos
+# diode, W_BIAS_DIODE_M per I_b). No nmos in the chain: an L = 2 um nmos copy with its
+# drain at 0.9 V carries 1.75x its diode's current in weak inversion (drain-induced
+# barrier lowering), which had made the pulse 0.64 us; the pmos copies hold their ratio.
+W_CH_FINGER_M = 3e-6
 C_CMIM_F_PER_M2 = 1.5e-3       # cmim area capacitance (kit notes: 1.5 fF/um2)
 
 
@@ -235,8 +286,18 @@ def _fingers(w_m: float, w_finger_max_m: float = 10e-6) -> int:
     return max(1, math.ceil(w_m / w_finger_max_m - 1e-9))
 
 
-def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M) -> dict:
-    w = _grid(i_a / density_a_per_m)
+def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M, nmos_vds_v: float | None = None) -> dict:
+    """Copy of a diode at density_a_per_m carrying i_a. An nmos copy whose drain sits at
+    nmos_vds_v gets the drain-voltage gain of the mirror table (relosc.mirror) divided out."""
+    gain = 1.0 if nmos_vds_v is None else mirror_tab.ratio("nmos", l_m, density_a_per_m, nmos_vds_v)
+    w = _grid(i_a / (density_a_per_m * gain))
+    return mos(w, l_m, _fingers(w))
+
+
+def divider_diode(d: Design, l_m: float = 4e-6) -> dict:
+    """One diode pmos of the divider: i_div_a at VSG = VDD/n_div (body on source)."""
+    vsg = d.vdd_v / d.n_div
+    w = _grid(d.i_div_a / gmid.density_at_vgs_a_per_m("pmos", l_m, vsg))
     return mos(w, l_m, _fingers(w))
 
 
@@ -248,42 +309,47 @@ def devices(d: Design = Design()) -> dict:
     x = derive(replace(d, c2_scale=1.0, phi2_bias_scale=1.0))
     dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
     dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
-    dch = d.i_bias_a * I_PCH_A_FRAC / W_PCH_DIODE_M        # pch density
     w_in = _grid(x.sizes["in"]["w_m"])
     tail2 = x.i_tail_phi2_a - d.i_tail_phi1_a
     sink2 = x.i2_phi2_a - x.i2_phi1_a
-    # every pmos of the op-amp runs at the density of the PHI1 mirror load, in both
-    # phases: PHI2 legs are added in proportion to the PHI2 currents, so o1 and d1 sit at
-    # the same VSG in PHI1 and PHI2 (no systematic offset, no kick at the phase change)
-    dens_ld = d.i_tail_phi1_a / 2 / d.w_load_m
-    vsg = gmid.vgs_at_density_v("pmos", d.l_load_m, dens_ld)
-    mo1 = mirror(x.i2_phi1_a - x.iref_a, gmid.density_at_vgs_a_per_m("pmos", d.l_load_m, vsg), d.l_load_m)
-    mld2 = mirror((x.i_tail_phi2_a - d.i_tail_phi1_a) / 2,
-                  gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
-    mo = mirror(sink2, gmid.density_at_vgs_a_per_m("pmos", d.l_out_p_m, vsg), d.l_out_p_m)
+    ld = x.sizes["load"]
+    w_out = _grid(x.sizes["out_p"]["w_m"])
+    w_leg = _grid(ld["w_leg_m"])
     c_unit = c_unit_f(replace(d, c2_scale=1.0))
     c_trim_lsb = x.c2_f * d.c2_scale * d.trim_step
     ch_mid_units = d.ch_units_max - 15
+    # drain voltages of the op-amp's nmos current sources: the tail sits a VGS below VCM,
+    # OUT ramps from VTH to VTH + dv_out in PHI1 and sits at the top in PHI2
+    vds_tail = d.k_cm * d.vdd_v - x.sizes["in"]["vgs_v"]
+    vds_out_phi1 = d.k_th * d.vdd_v + x.dv_out_v / 2
+    vds_out_phi2 = d.k_th * d.vdd_v + x.dv_out_v
+    n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)   # pulse-comparator tail in pbc units
+    w_ch_unit = W_BIAS_DIODE_M / d.ch_units_per_ib          # I_b/40 at the pbias density
     return {
         "bias": {
             "mn1": mos(W_BIAS_DIODE_M, L_MIR_M), "mn2": mos(d.k_beta * W_BIAS_DIODE_M, L_MIR_M, d.k_beta),
             "mp1": mos(W_BIAS_DIODE_M, L_MIR_M), "mp2": mos(W_BIAS_DIODE_M, L_MIR_M),
-            "mst": mos(0.5e-6, 1e-6),
-            "mp_n2": mirror(d.i_bias_a * I_NBIAS2_A_FRAC, dn1), "mn_n2": mos(W_NBIAS2_DIODE_M, L_MIR_M),
-            "mn_ch": mirror(d.i_bias_a * I_PCH_A_FRAC, dn1), "mp_ch": mos(W_PCH_DIODE_M, L_MIR_M),
+            "mn_pc": mos(W_BIAS_DIODE_M, L_MIR_M), "mp_pc": mos(W_PBC_DIODE_M, L_SHORT_M),
+            "mst": mos(0.5e-6, 1e-6), "mst_p": mos(W_BIAS_DIODE_M / 8, L_MIR_M),
+            "mst_n": mos(W_BIAS_DIODE_M / 4, L_MIR_M), "c_su": cap_square(50e-15),
+            "mp_n2": mirror(d.i_bias_a * I_NBIAS2_A_FRAC, dn1), "mn_n2": mos(W_NBIAS2_DIODE_M, L_PHI2_M),
             "rb": rppd_segments(x.r_bias_ohm, d),
         },
-        "divider": {"mp": mos(1.5e-6, 4e-6), "c_vcm": cap_square(1e-12)},
+        "divider": {"mp": divider_diode(d), "c_vcm": cap_square(d.c_vcm_f)},
         "opamp": {
-            "min": mos(w_in, d.l_in_m, _fingers(w_in)), "mld": mos(d.w_load_m, d.l_load_m),
-            "mld2": mld2, "mlds": mos(mld2["w"] / 2, L_MIN_M, _fingers(mld2["w"] / 2)),
-            "mt1": mirror(d.i_tail_phi1_a, dn1), "mt2": mirror(tail2 * d.phi2_bias_scale, dn2),
+            "min": mos(w_in, d.l_in_m, _fingers(w_in)),
+            "mld": mos(_grid(ld["w_m"]), d.l_load_m, _fingers(ld["w_m"])),
+            "mld2": mos(w_leg, d.l_out_p_m, _fingers(w_leg)), "mlds": mos(4e-6, L_MIN_M),
+            "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
+            # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;
+            # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current)
+            "mt2": mirror(tail2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_tail),
             "mts": mos(4e-6, L_MIN_M),
-            "mo": mo,
-            "mo1": mo1,
-            "mos": mos(mo["w"] / 2, L_MIN_M, _fingers(mo["w"] / 2)),
-            "c_nbias2": cap_square(1e-12),
-            "ms1": mirror(x.i2_phi1_a, dn1), "ms2": mirror(sink2 * d.phi2_bias_scale, dn2),
+            "mo": mos(w_out, d.l_out_p_m, _fingers(w_out)),
+            "soft_p": mos(2e-6, L_MIN_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
+            "c_nbias2": cap_square(d.c_nbias2_f),
+            "ms1": mirror(x.i2_phi1_a, dn1, nmos_vds_v=vds_out_phi1),
+            "ms2": mirror(sink2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2),
             "mss": mos(10e-6, L_MIN_M, 2),
             "cc": cap_square(d.cc_f),
         },
@@ -292,15 +358,18 @@ def devices(d: Design = Design()) -> dict:
             "m2": mos(1e-6, L_MIR_M), "m2ld": mirror(d.i_comp_a / 2, dn1),
         },
         "pulse_comparator": {
-            "mt": mirror(d.i_comp_pulse_phi2_a, dn1), "mts": mos(10e-6, L_MIN_M),
+            "mt": mos(n_pc * W_PBC_DIODE_M, L_SHORT_M, _fingers(n_pc * W_PBC_DIODE_M)), "mts": mos(4e-6, L_MIN_M),
             "min": mos(8e-6, 1e-6), "mld": mos(4e-6, 1e-6),
-            "m2": mos(2e-6, 1e-6), "m2ld": mirror(d.i_comp_pulse_phi2_a / 2, dn1),
-            "m2s": mos(5e-6, L_MIN_M), "mpd": mos(0.5e-6, L_MIN_M),
+            "m2": mos(2e-6, 1e-6), "m2ld": mos(n_pc / 2 * W_PBC_DIODE_M, L_SHORT_M, _fingers(n_pc / 2 * W_PBC_DIODE_M)),
+            "m2s": mos(2e-6, L_MIN_M), "mpd": mos(0.5e-6, L_MIN_M),
         },
         "oneshot": {
-            "mch": mos(ch_mid_units * W_CH_UNIT_M, L_MIR_M, _fingers(ch_mid_units * W_CH_UNIT_M)),
-            "mch_bits": [mos(W_CH_UNIT_M * 2 ** i, L_MIR_M) for i in range(4)],
-            "msw": mos(1e-6, L_MIN_M), "mdis": mos(1e-6, L_MIN_M),
+            "mch": mos(_grid(ch_mid_units * w_ch_unit), L_MIR_M, _fingers(ch_mid_units * w_ch_unit, W_CH_FINGER_M)),
+            # trim bits: 1, 2, 4, 8 units; the 1-unit bit (0.1 um) is drawn at the
+            # minimum-width-safe 0.2 um and twice the length
+            "mch_bits": [mos(_grid(max(w_ch_unit * 2 ** i, 0.2e-6)), L_MIR_M * max(1, 0.2e-6 / (w_ch_unit * 2 ** i)))
+                         for i in range(4)],
+            "msw": mos(4e-6, L_MIN_M), "mtb": mos(1e-6, L_MIN_M), "mdis": mos(1e-6, L_MIN_M),
             "cp": cap_square(x.c_pulse_f),
         },
         "core": {
@@ -311,25 +380,43 @@ def devices(d: Design = Design()) -> dict:
             "tg_n": mos(2e-6, L_MIN_M), "tg_p": mos(4e-6, L_MIN_M), "mdis": mos(2e-6, L_MIN_M),
         },
         "logic": {"n": mos(W_LOGIC_N_M, L_MIN_M), "p": mos(W_LOGIC_P_M, L_MIN_M),
-                  "n_out": mos(3e-6, L_MIN_M, 2), "p_out": mos(6e-6, L_MIN_M, 2)},
+                  "n_out": mos(3e-6, L_MIN_M, 2), "p_out": mos(6e-6, L_MIN_M, 2),
+                  "n_weak": mos(0.3e-6, 1e-6), "p_weak": mos(0.3e-6, 1e-6), "c_gap": cap_square(100e-15),
+                  "n_starved": mos(0.3e-6, 4e-6), "p_starved": mos(0.3e-6, 4e-6)},
     }
 
 
+def i_bias_real_a(d: Design = Design()) -> float:
+    """The beta multiplier's current as built: mn2 (K units) has its drain near VDD and
+    mn1 its drain at its gate, so mn2 acts K*r times wider (r from the mirror table):
+    V(R_b) = n*UT*ln(K*r), above the n*UT*ln(K) that sized R_b. Every bias-derived
+    current scales with it (the pulse width does not: it is R_b*C_P)."""
+    vsg_p = gmid.vgs_at_density_v("pmos", L_MIR_M, d.i_bias_a / W_BIAS_DIODE_M)
+    v_rb = d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta)
+    r = mirror_tab.ratio("nmos", L_MIR_M, d.i_bias_a / W_BIAS_DIODE_M, d.vdd_v - vsg_p - v_rb)
+    return d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta * r) / r_bias_ohm(d)
+
+
 def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
-    """Average supply current of each part (the power budget split)."""
+    """Average supply current of each part (the power budget split), with the bias
+    current as built (i_bias_real_a) and the nmos copy of the pbc leg at its drain voltage."""
     x = x or derive(d)
     duty_phi2 = d.t_pulse_s / x.t_core_s
+    s = i_bias_real_a(d) / d.i_bias_a
+    r_pc = mirror_tab.ratio("nmos", L_MIR_M, d.i_bias_a * s / W_BIAS_DIODE_M, 0.8)
     return {
         "reference R (Iref)": x.iref_a,
-        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": x.i2_phi1_a - x.iref_a,
+        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": s * x.i2_phi1_a - x.iref_a,
         "op-amp kick charge C2*VCM via stage 2": x.c2_f * d.k_cm * d.vdd_v / x.t_core_s,
-        "op-amp stage-1 tail, PHI1": d.i_tail_phi1_a,
-        "op-amp PHI2 bias (tail + stage 2) x duty": an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
-        "bias generator (2 branches)": 2 * d.i_bias_a,
-        "comparator (ramp)": d.i_comp_a,
-        "comparator (pulse, PHI2 only) + C_P charge": an.avg_current_a(
+        "op-amp stage-1 tail, PHI1": s * d.i_tail_phi1_a,
+        "op-amp PHI2 bias (tail + stage 2) x duty": s * an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
+        "bias generator (2 branches)": s * 2 * d.i_bias_a,
+        "comparator (ramp, tail + load)": s * 1.5 * d.i_comp_a,
+        "comparator (pulse, PHI2 only) + C_P charge": s * an.avg_current_a(
             1.5 * d.i_comp_pulse_phi2_a + i_charge_a(d), duty_phi2),
-        "one-shot current reference leg": d.i_bias_a / 4,
+        "PHI2 bias reference leg (nbias2)": s * d.i_bias_a * I_NBIAS2_A_FRAC,
+        "start-up sense leg (pmos I_b/8)": s * d.i_bias_a / 8,
+        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": s * r_pc * d.i_bias_a,
         "VCM / threshold divider": d.i_div_a,
         "logic (dynamic)": d.i_logic_a,
     }

@@ -152,3 +152,11 @@ def test_trim_range_and_residual():
     assert 0.008 <= worst <= 0.5 * 0.016 / (1 - 7 * 0.016) + 1e-9
     # a 4-bit trim with 2.6 % steps (to reach +-20 %) cannot hold +-1 %
     assert an.worst_trim_residual_frac(0.026, 7) > 0.01
+
+
+def test_ramp_error_acts_as_series_resistance():
+    # Cc = 0.4 pF, C1 = 4 pF, gm1 = 0.5 uS: 200 kOhm; it lowers Iref like a larger R
+    assert an.ramp_resistance_ohm(0.4e-12, 4e-12, 0.5e-6) == pytest.approx(2e5)
+    f0 = an.f_core_model_hz(1.2, 6e6, 3e-12, 0.6, 0.0)
+    f1 = an.f_core_model_hz(1.2, 6e6, 3e-12, 0.6, 0.0, r_ramp_ohm=2e5)
+    assert f1 / f0 == pytest.approx(6e6 / 6.2e6)

@@ -1,4 +1,6 @@
 """Set-up checks and the ngspice runner: clear errors, failures never read as numbers."""
+from pathlib import Path
+
 import pytest
 
 from relosc import env, sim
@@ -36,3 +38,12 @@ def test_run_deck_reads_vectors(tmp_path):
     deck = ("* divider\nR1 a b 1k\nR2 b 0 3k\nV1 a 0 2\n.control\nop\nwrite div_data.raw v(b)\n.endc\n.end\n")
     out = sim.run_deck(deck, "div", tmp_path)
     assert out["v(b)"][0] == pytest.approx(1.5)
+
+
+def test_aborted_transient_is_a_failure_even_with_exit_0():
+    """ngspice writes a partial raw file and exits 0 after 'Timestep too small'."""
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 5.14e-05, timestep = 1.25e-20: '
+           'trouble with node "xdut.nbias"\ntran simulation(s) aborted\n')
+    with pytest.raises(sim.SimulationError, match="Timestep too small"):
+        sim.check_run(0, True, log, Path("x.cir"))
+    sim.check_run(0, True, "Circuit: ok\n", Path("x.cir"))

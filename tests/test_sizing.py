@@ -4,6 +4,7 @@ import csv
 import numpy as np
 import pytest
 
+from relosc import analysis as an
 from relosc import gmid, hand, sizing, spec
 from relosc.sizing import Design
 
@@ -36,8 +37,8 @@ def test_size_gm_id_scales_linearly_with_gm():
 def test_design_point_hits_20khz_and_settles():
     d = Design()
     x = sizing.derive(d)
-    # f_core = (1 - k_cm)/(k_cm*R*C2) = 1/(R*C2) and CLK50 = f_core/2 = 20 kHz
-    assert 1.0 / (d.r_ohm * x.c2_f) / 2 == pytest.approx(20e3)
+    # f_core = (1 - k_cm)/(k_cm*(R + R_ramp)*C2) and CLK50 = f_core/2 = 20 kHz
+    assert an.f_core_ideal_hz(d.r_ohm + sizing.r_ramp_ohm(d), x.c2_f, k_cm=d.k_cm) / 2 == pytest.approx(20e3)
     # the op-amp as sized settles to eps within the budget (Miller tau, linear part)
     tau = d.cc_f / (x.beta * x.gm1_s)
     assert tau * np.log(1 / d.eps_phi2) <= d.t_settle_budget_s * (1 - d.t_slew_budget_frac) * (1 + 1e-9)
@@ -56,12 +57,12 @@ def test_planted_fault_parameters_change_the_design():
                                                                   {"phi2_bias_scale": 0.25}))
     assert dev_h["core"]["c2_unit"]["w"] == pytest.approx(dev0["core"]["c2_unit"]["w"] / 2 ** 0.5, rel=1e-3)
     assert dev_h["opamp"] == dev0["opamp"] and dev_h["core"]["c1_unit"] == dev0["core"]["c1_unit"]
-    assert dev_q["opamp"]["ms2"]["w"] == pytest.approx(dev0["opamp"]["ms2"]["w"] / 4, rel=1e-3)
-    assert dev_q["opamp"]["mt2"]["w"] == pytest.approx(dev0["opamp"]["mt2"]["w"] / 4, rel=1e-3)
+    assert dev_q["opamp"]["ms2"]["w"] == pytest.approx(dev0["opamp"]["ms2"]["w"] / 4, rel=3e-3)  # 10 nm grid
+    assert dev_q["opamp"]["mt2"]["w"] == pytest.approx(dev0["opamp"]["mt2"]["w"] / 4, rel=3e-3)
     assert dev_q["core"] == dev0["core"]
     # half C2 doubles the frequency: far outside every frequency limit
     rows = spec.load()
-    f_half_pct = 100 * (1.0 / (Design().r_ohm * half.c2_f) / 2 / 20e3 - 1)
+    f_half_pct = 100 * (an.f_core_ideal_hz(Design().r_ohm, half.c2_f, k_cm=Design().k_cm) / 2 / 20e3 - 1)
     assert not spec.passes(rows["f_untrimmed"], f_half_pct)
 
 
@@ -85,3 +86,20 @@ def test_power_budget_sums_parts():
 
 def test_hand_doc_is_current():
     assert hand.DOC.read_text() == hand.render(), "docs/hand-analysis.md is stale: run make hand"
+
+
+@pytest.mark.parametrize("k_cm", [0.4, 0.5, 0.6])
+def test_c2_gives_the_target_frequency_at_any_vcm_ratio(k_cm):
+    """C2 from the sizing, put back into f_core = (1 - k)/(k*R*C2), gives f_out*divide."""
+    d = Design(k_cm=k_cm)
+    f = an.f_core_ideal_hz(d.r_ohm + sizing.r_ramp_ohm(d), sizing.c2_f(d), k_cm=k_cm)
+    assert f == pytest.approx(d.f_out_hz * d.divide, rel=1e-12)
+
+
+def test_c2_is_sized_for_r_plus_the_ramp_resistance():
+    """C2 centres the frequency with the PHI1 ramp error counted in (R + R_ramp)."""
+    d = Design()
+    x = sizing.derive(d)
+    f = an.f_core_ideal_hz(d.r_ohm + sizing.r_ramp_ohm(d), x.c2_f, k_cm=d.k_cm)
+    assert f == pytest.approx(d.f_out_hz * d.divide, rel=1e-9)
+    assert 0.0 < sizing.r_ramp_ohm(d) < 0.1 * d.r_ohm

@@ -16,7 +16,14 @@ from relosc.sizing import Design
 
 BUILD = Path(__file__).resolve().parents[2] / "build"
 LOAD_F = 100e-15          # CLK50 and PULSE loads
-T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 30 us)
+T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 45 us)
+# Integration: trapezoidal with tight tolerances (nA currents, fF nodes: the default
+# chgtol let one 1.3 ns step merge PHI1 falling and PHI2 rising and the toggle raced).
+# A few decks still stop on "timestep too small" at the bias node; they are run again
+# once with Gear integration at the same tolerances, and that is recorded.
+OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16"
+OPTIONS_RETRY = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
+RETRIED: list[str] = []
 
 
 @dataclass(frozen=True)
@@ -56,7 +63,7 @@ def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[st
     return f"""* {title}
 {sim.lib_lines(c.mos, c.res, c.cap)}.include {net}
 .temp {c.temp_c}
-.options method=gear
+{OPTIONS}
 Vdd vdd 0 {vdd_src}
 {trim_sources(c.code)}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
@@ -80,7 +87,14 @@ def run(deck_text: str, name: str) -> dict:
     """Run a deck (once per identical text) in build/sim/<name>-<hash>."""
     key = hashlib.sha1(deck_text.encode()).hexdigest()[:12]
     if key not in _CACHE:
-        _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
+        try:
+            _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
+        except sim.SimulationError as e:
+            if "timestep too small" not in str(e).lower() or OPTIONS not in deck_text:
+                raise
+            RETRIED.append(f"{name}-{key}")
+            _CACHE[key] = sim.run_deck(deck_text.replace(OPTIONS, OPTIONS_RETRY), name,
+                                       BUILD / "sim" / f"{name}-{key}-gear")
     return _CACHE[key]
 
 

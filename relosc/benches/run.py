@@ -44,6 +44,8 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
             v = {name: settling.t_settle_s(d, c)}
         else:
             raise ValueError(f"unknown bench {name}")
+        if cm.RETRIED:
+            v[f"{name}_rerun_with_gear"] = list(cm.RETRIED)
         return name, v, time.time() - t0
     except (cm.MeasureError, RuntimeError) as e:
         return name, f"FAILED: {e}", time.time() - t0
@@ -52,15 +54,14 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
 def bench_names(form: str) -> list[str]:
     codes = [0, 7, 15] if form == "short" else list(range(16))
     names = [f"steady_code{k}" for k in codes]
-    names += ["supply_freqs", "startup", "t_settle"]
-    if form == "long":
-        names.append("period_half_step")
+    names += ["supply_freqs", "startup", "t_settle", "period_half_step"]
     return names
 
 
 def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None) -> dict:
     names = names or bench_names(form)
     jobs = jobs or os.cpu_count() or 2
+    cm.netlist_path(d)   # written once here, before the workers read it
     res, times = {}, {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:
         futs = [ex.submit(_task, n, d, form) for n in names]
@@ -73,8 +74,22 @@ def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | No
             times[n] = dt
             print(f"  [{i}/{len(names)}] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)",
                   flush=True)
+    # the tester's procedure: the code picked from the mid-code period is measured too
+    if f"period_code{d.trim_mid}" in res and not isinstance(res[f"period_code{d.trim_mid}"], str):
+        code = picked_code(d, res[f"period_code{d.trim_mid}"])
+        if f"period_code{code}" not in res:
+            n, v, dt = _task(f"steady_code{code}", d, form)
+            res.update(v if isinstance(v, dict) else {n: v})
+            times[n] = dt
+            print(f"  [+] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)", flush=True)
     res["_sim_time_s"] = times
     return res
+
+
+def picked_code(d: Design, period_mid_s: float) -> int:
+    """Trim code a tester picks from the CLK50 period measured at the mid code."""
+    x_rc = d.f_out_hz * period_mid_s  # the part's R*C relative to nominal (> 1: too slow)
+    return an.best_trim_code(x_rc, d.trim_step, d.trim_mid)
 
 
 def figures(d: Design, raw: dict) -> dict:
@@ -85,9 +100,9 @@ def figures(d: Design, raw: dict) -> dict:
     fig = {}
     if ok("period_code7"):
         fig["f_untrimmed"] = 100.0 * (1.0 / raw["period_code7"] / d.f_out_hz - 1.0)
+        fig["f_out_khz"] = 1e-3 / raw["period_code7"]
         # the tester's procedure: measure at the mid code, pick the code, measure again
-        ratio = d.f_out_hz * raw["period_code7"]  # > 1: too slow -> smaller C2 -> lower code
-        code = an.best_trim_code(1.0 / ratio, d.trim_step, d.trim_mid)
+        code = picked_code(d, raw["period_code7"])
         fig["trim_code"] = code
         key = f"period_code{code}"
         if ok(key):
@@ -99,7 +114,9 @@ def figures(d: Design, raw: dict) -> dict:
     if ok("power"):
         fig["power"] = raw["power"] * 1e6
     if ok("supply_freqs") and ok("period_code7"):
-        fig["supply_sens"] = supply.sens_pct_per_v(raw["supply_freqs"], 2.0 / raw["period_code7"])
+        # the spec row is a magnitude; the sign is kept beside it
+        fig["supply_sens_signed"] = supply.sens_pct_per_v(raw["supply_freqs"], 2.0 / raw["period_code7"])
+        fig["supply_sens"] = abs(fig["supply_sens_signed"])
     if ok("startup"):
         fig["startup"] = raw["startup"]
     if ok("t_settle"):

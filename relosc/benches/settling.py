@@ -46,7 +46,7 @@ Vdd vdd 0 {v}
 Vp1 phi1 0 pwl(0 {v} {T0_S - 2*e:g} {v} {T0_S - e:g} 0 {t1 + e:g} 0 {t1 + 2*e:g} {v})
 Vp2 phi2 0 pwl(0 0 {T0_S:g} 0 {T0_S + e:g} {v} {t1 - e:g} {v} {t1:g} 0)
 Vp2b phi2b 0 pwl(0 {v} {T0_S:g} {v} {T0_S + e:g} 0 {t1 - e:g} 0 {t1:g} {v})
-.ic v(out)={0.3 * v / 1.2 + 0.06:g} v(x)={v / 2:g}
+.ic v(out)={d.k_th * v + 0.06:g} v(x)={d.k_cm * v:g}
 .control
 save v(x) v(out) v(vcm)
 tran {tstep_s:g} {t1 + 0.5e-6:g}

@@ -7,7 +7,7 @@ import numpy as np
 from relosc.benches import common as cm
 from relosc.sizing import Design
 
-N_PERIODS = {"short": 2, "long": 8}
+N_PERIODS = {"short": 3, "long": 8}
 SAVES = ["v(clk50)", "v(pulse)", "v(xdut.phi2)", "i(vdd)"]
 
 

@@ -1,6 +1,6 @@
 """The top cell `relosc` and the netlist writers (SPICE for ngspice, CDL for the kit's LVS)."""
 import io
-import re
+import os
 from functools import cache
 from pathlib import Path
 
@@ -24,17 +24,16 @@ TRIM = {f"trim{i}": f"trim{i}" for i in range(4)}
 def relosc(d: Design = Design()) -> Cell:
     c = Cell("relosc", PINS)
     s = {"vdd": "vdd", "vss": "vss"}
-    c.inst("bias", bias(d), nbias="nbias", nbias2="nbias2", pbias="pbias", pch="pch", vrb="vrb",
-           vth="vth", **s)
+    c.inst("bias", bias(d), nbias="nbias", nbias2="nbias2", pbias="pbias", pbc="pbc", vrb="vrb", **s)
     c.inst("div", divider(d), vcm="vcm", vth="vth", **s)
     c.inst("amp", opamp(d), inp="vcm", inm="x", out="out", phi2b="phi2b", nbias="nbias",
            nbias2="nbias2", **s)
     c.inst("tcore", core(d), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
     c.inst("rcmp", ramp_comparator(d), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
-    c.inst("os", oneshot(d), phi2="phi2", phi2b="phi2b", done="done", vrb="vrb", pbias="pbias", pch="pch",
+    c.inst("os", oneshot(d), osr="osr", osrb="osrb", done="done", vrb="vrb", pbias="pbias", pbc="pbc",
            **TRIM, **s)
     c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
-           phi2b="phi2b", **s)
+           phi2b="phi2b", osr="osr", osrb="osrb", **s)
     c.inst("obuf", outputs(), phi1="phi1", phi1b="phi1b", phi2="phi2", phi2b="phi2b", clk50="clk50", pulse="pulse", **s)
     return c
 
@@ -92,6 +91,16 @@ def write_netlists(build_dir: Path, d: Design = Design()) -> dict:
         raise ValueError(f"relosc netlist has nets with a single connection: {bad}")
     build_dir.mkdir(parents=True, exist_ok=True)
     paths = {"spice": build_dir / "relosc.spice", "cdl": build_dir / "relosc.cdl"}
-    paths["spice"].write_text(spice_text(relosc(d)))
-    paths["cdl"].write_text(cdl_text(relosc(d)))
+    _write_if_changed(paths["spice"], spice_text(relosc(d)))
+    _write_if_changed(paths["cdl"], cdl_text(relosc(d)))
     return paths
+
+
+def _write_if_changed(path: Path, text: str) -> None:
+    """Parallel benches read these files while other processes write them: an unchanged
+    file is left alone, a changed one is replaced in one step (never read half-written)."""
+    if path.is_file() and path.read_text() == text:
+        return
+    tmp = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    tmp.write_text(text)
+    os.replace(tmp, path)

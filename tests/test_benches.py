@@ -1,0 +1,84 @@
+"""Short benches of the whole block at typical, checked against the spec table, and the
+two planted faults (built from the same generators by a Design parameter) caught.
+
+Runs the transistor-level benches (a few minutes on 8 cores); results also land in
+build/bench/*.json like `make sim` / `make faults`.
+"""
+import json
+import math
+
+import pytest
+
+from relosc import spec
+from relosc.benches import common as cm
+from relosc.benches import report, run
+from relosc.benches.run import DESIGNS
+
+FAULT_BENCHES = {"c2_half": ["steady_code7"], "phi2_quarter": ["steady_code7", "t_settle", "supply_freqs"]}
+def _bench(design: str, names=None) -> dict:
+    d = DESIGNS[design]
+    raw = run.run_all(d, "short", names)
+    out = {"design": design, "form": "short", "raw": raw, "figures": run.figures(d, raw)}
+    path = cm.BUILD / "bench" / f"{design}-short{'' if names is None else '-subset'}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(out, indent=1, default=float))
+    return out
+
+
+@pytest.fixture(scope="session")
+def nominal():
+    return _bench("nominal")
+
+
+@pytest.fixture(scope="session")
+def faults():
+    return {k: _bench(k, names) for k, names in FAULT_BENCHES.items()}
+
+
+def test_every_short_bench_measures(nominal):
+    failed = {k: v for k, v in nominal["raw"].items() if isinstance(v, str)}
+    assert not failed, f"benches that produced no figure: {failed}"
+
+
+@pytest.mark.parametrize("row_id", report.TYP_ROWS)
+def test_typical_meets_spec_row(nominal, row_id):
+    value, ok, margin, limit = report.check(nominal["figures"])[row_id]
+    assert value is not None, f"{row_id}: not measured"
+    assert ok, f"{row_id} = {value:.4g} outside {limit} (margin {margin:+.3g})"
+
+
+@pytest.mark.parametrize("check_id", sorted(report.DESIGN_CHECKS))
+def test_design_checks(nominal, check_id):
+    value, ok, margin, limit = report.check(nominal["figures"])[check_id]
+    assert value is not None and ok, f"{check_id} = {value} outside {limit}"
+
+
+def test_c2_half_fault_is_caught(faults):
+    fig = faults["c2_half"]["figures"]
+    rows = spec.load()
+    assert not spec.passes(rows["f_untrimmed"], fig["f_untrimmed"])
+    assert not spec.passes(rows["f_untrimmed_passive"], fig["f_untrimmed"])
+    # no trim code brings it back: the picked code (0) is still far off
+    assert not spec.passes(rows["f_trimmed"], fig["f_trimmed"])
+
+
+def test_phi2_quarter_fault_is_caught(faults):
+    fig = faults["phi2_quarter"]["figures"]
+    lo, hi, _why = report.DESIGN_CHECKS["t_settle_us"]
+    assert not fig["t_settle_us"] <= hi, f"quarter PHI2 bias still settles in {fig['t_settle_us']:.3g} us"
+    assert not spec.passes(spec.load()["supply_sens"], fig["supply_sens"])
+
+
+@pytest.mark.parametrize("figure", ["f_out_khz", "duty", "pulse_width", "power", "startup", "t_settle_us"])
+def test_hand_versus_measured_within_10_percent(nominal, figure, request):
+    if figure in report.NOT_HOLDING:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=report.NOT_HOLDING[figure]))
+    m, h = nominal["figures"][figure], report.hand_figures()[figure]
+    assert math.isfinite(m) and abs(m / h - 1.0) <= report.TOL_PCT / 100, f"{figure}: hand {h:.4g}, measured {m:.4g}"
+
+
+def test_picked_code_moves_the_frequency_toward_target():
+    d = DESIGNS["nominal"]
+    fast = 0.99 / d.f_out_hz       # 1 % fast: more C2, a higher code
+    slow = 1.01 / d.f_out_hz
+    assert run.picked_code(d, fast) > d.trim_mid > run.picked_code(d, slow)

@@ -11,7 +11,7 @@ Needs Python 3.11 as `python3`, ngspice, klayout and the kit in `$PDK_ROOT/ihp-s
 (default `PDK_ROOT=/opt/pdk`). Each command creates `.venv` from `requirements.txt` first.
 
 ```
-make signoff     # main job: checks, sizing, hand analysis (grows toward full sign-off)
+make signoff     # main job: sizing, hand analysis, netlists, benches, faults, plot, tests
 make test        # the tests; .ci/run runs exactly this
 ```
 
@@ -25,7 +25,12 @@ make test        # the tests; .ci/run runs exactly this
 | hand-analysis functions | `relosc/analysis.py` (`t_settle_s`, `period_s`, jitter, drift, power, area, trim) |
 | sizes: the one source of truth | `relosc/sizing.py` (`Design`, `derive`, `size_gm_id`) |
 | gm/ID table of the kit (`make gmid`) | `relosc/data/gmid_sg13_lv.csv`, bench `relosc/char/gmid_bench.py`, lookup `relosc/gmid.py` |
-| ngspice through spicelib | `relosc/sim.py` |
+| mirror table: copy/diode current versus drain voltage (`make mirror`) | `relosc/data/mirror_sg13_lv.csv`, bench `relosc/char/mirror_bench.py`, lookup `relosc/mirror.py` |
+| generators (Hdl21) of every sub-block | `relosc/blocks/`: `opamp.py`, `comparator.py`, `bias.py` (bias, divider), `core.py` (R, C1, C2, trim, switches), `oneshot.py`, `logic.py` (gates, latch, phases, toggle, outputs), `top.py` (`relosc`, SPICE/CDL writers) |
+| netlists (`make netlist`) | `build/netlist/<design>/relosc.{spice,cdl}` |
+| benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power), `supply.py`, `startup.py`, `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
+| hand versus measured (generated: `make hvm`) | `docs/hand-vs-measured.md` |
+| ngspice through spicelib | `relosc/sim.py` (an aborted analysis is a failure even with exit 0) |
 | set-up checks | `relosc/env.py` (`make check`) |
 
 ## Make targets
@@ -35,10 +40,16 @@ make test        # the tests; .ci/run runs exactly this
 | `make check` | names any missing tool, `PDK_ROOT` or kit file |
 | `make gmid` | re-runs the gm/ID characterisation (nmos/pmos, L = 0.13..4 µm, 0/27/85 °C) |
 | `make hand` | sizing printout and `docs/hand-analysis.md` |
-| `make test` | pytest: analysis closed forms, gm/ID table against a fresh simulation, spec table |
-| `make signoff` | everything that exists so far (milestone 1a: `hand` + `test`) |
+| `make mirror` | re-runs the current-mirror characterisation |
+| `make netlist` | SPICE + CDL of the nominal design and of the two planted faults |
+| `make sim` | short benches at typical, spec check printed, `docs/hand-vs-measured.md` |
+| `make sim-long` | the same, long form (16 codes, 8 periods per window) |
+| `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
+| `make plot` | one steady period as `build/plot/period.png` |
+| `make test` | pytest: analysis, gm/ID table, spec table, netlists, and the short benches at typical with the faults |
+| `make signoff` | everything that exists so far |
 
-Later milestones add `sim`, `corners`, `mc`, `mc500`, `layout`, `drc`, `lvs`, `pex`, `datasheet`.
+Later milestones add `corners`, `mc`, `mc500`, `layout`, `drc`, `lvs`, `pex`, `datasheet`.
 
 ## Packages
 
@@ -48,11 +59,18 @@ named in the brief. The spec table is TOML, read by the standard library.
 
 ## Status
 
-Milestone 1a (issue 2): foundation, gm/ID characterisation, hand analysis,
-sizing code and the fixed specification table. The table was confirmed or revised
-once, from hand analysis, in `docs/hand-analysis.md`; it is now fixed.
+Milestone 1a (issue 2, landed): foundation, gm/ID characterisation, hand analysis,
+sizing code and the fixed specification table.
+
+Milestone 1b (issue 3, in progress): every sub-block is an Hdl21 generator sized from
+`relosc/sizing.py`; SPICE and CDL netlists; benches for period per code, duty, pulse,
+power, supply steps, start-up, PHI2 settling and the step check; the planted faults.
+At typical (tt, 27 C, 1.2 V) the short benches meet every spec row they measure
+(`make sim` prints the check; `docs/hand-vs-measured.md` sets them beside the hand
+model, where power and start-up are still more than 10 % off: reasons in that file).
 
 | job | time on this machine (8 cores) |
 |---|---|
-| `make test` (venv present) | about 7 s |
-| `make gmid` | about 1 s of ngspice |
+| `make test` (venv present; includes the short benches of the design and both faults) | about 8 min |
+| `make sim` | about 2.5 min |
+| `make gmid`, `make mirror` | about 1 s of ngspice each |

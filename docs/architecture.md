@@ -29,7 +29,7 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
   one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
   PCMP trips at V(R_b) = I_b·R_b  → t = R_b·C_P ≈ 1 µs   │ ÷2      │  │  CLK50)   │
                                                         └──┬──────┘  └────┬──────┘
- VCM / VTH divider (diode stack, 10 nA): VCM = VDD/2, VTH = VDD/4    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
+ VCM / VTH divider (5 diodes, 20 nA): VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
  GND ──────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -37,56 +37,62 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
 
 1. **Φ1 (integrate, about 24 µs of each 25 µs core period).** Iref = (VDD − VCM)/R flows
    from VDD through R into X; the op-amp keeps X at VCM and OUT ramps down at
-   Iref/C1 ≈ 19 mV/µs. C2's top plate is held at VCM and its bottom plate at VDD
-   (S1a, S1b). The op-amp runs on its low-power bias: it only has to follow a slow
+   Iref/C1 ≈ 22 mV/µs. C2's bottom plate is on VSS; its top plate is discharged to VSS
+   (S1). The op-amp runs on its low-power bias: it only has to follow a slow
    ramp and sink Iref, which also presets its operating point for Φ2.
-2. **Threshold.** When OUT falls below VTH = VDD/4 the ramp comparator (CMP) sets the
+2. **Threshold.** When OUT falls below VTH = 0.2·VDD the ramp comparator (CMP) sets the
    Φ2 latch.
-3. **Φ2 (subtract, 1 µs).** C2's bottom plate goes to GND (S2a) and its top plate to X
-   (S2b): the charge C2·VDD is pulled out of X through C1 and OUT steps up by
-   C2·VDD/C1 ≈ 0.48 V. The op-amp switches to its fast bias (extra tail and stage-2
-   devices switched in) and must settle to ε = 1e-4 within the pulse:
+3. **Φ2 (subtract, 1 µs).** C2's top plate joins X (S2, a transmission gate): C2 charges
+   to VX = VCM, the charge C2·VCM is pulled out of X through C1 and OUT steps up by
+   C2·VCM/C1 ≈ 0.54 V. The op-amp switches to its fast bias (extra tail and stage-2
+   devices switched in) and must settle to ε = 1e-3 within the pulse:
    t_s = (C1‖C2)·ln(1/ε)/gm (paper eq. 9; C1‖C2 is the series combination the
    output drives through the feedback path).
 4. **End of Φ2.** The one-shot comparator (PCMP) sees C_P, charged by I_b since Φ2
    began, cross V(R_b) = I_b·R_b and resets the latch: back to Φ1.
 
-Charge balance per core period: Iref·T = C2·VDD, so f_core = (1 − k_cm)/(R·C2) =
-1/(2·R·C2), independent of VDD, of VTH and of the comparator and logic delays (a
+Charge balance per core period: Iref·T = C2·VCM, so f_core = (1 − k_cm)/(k_cm·R·C2)
+(k_cm = 0.6), independent of VDD, of VTH and of the comparator and logic delays (a
 late edge subtracts the same charge later; the next crossing comes at the
 charge-balanced time). The period is set by R and C2 alone; C1 only sets the swing.
 
 ## Op-amp and its two bias states
 
-Two-stage Miller op-amp: nmos input pair (CM = VCM = 0.6 V), pmos mirror load,
-pmos common-source second stage with an nmos current sink, Miller cap Cc = 0.4 pF.
-Each current source is two devices in parallel on one gate bias: a Φ1 device that
-is always on and a Φ2 device whose source is switched in by Φ2. Φ1: tail 40 nA,
-stage-2 sink 1.6·Iref = 160 nA (it must carry Iref while OUT ramps down).
-Φ2: tail 1.33 µA, stage 2 6.1 µA. The gate biases stay static, so Φ2 starts
-without a bias transient. The planted fault "Φ2 bias device at a quarter width"
+Two-stage Miller op-amp: nmos input pair (CM = VCM = 0.72 V), pmos mirror load,
+one pmos common-source second stage (not switched) with an nmos current sink, Miller
+cap Cc = 0.4 pF. Each nmos current source is two devices on static gate biases: a Φ1
+device (nbias) that is always on and a Φ2 device (nbias2) switched in at its drain.
+The Φ2 switches' gate (phi2l) turns on at once and fades out after Φ2 through a weak
+pull-down (soft end, less kick on X). Sizes and currents: `relosc/sizing.py`
+(`make hand` prints them); every nmos copy is sized with the mirror table, since
+an L = 2 µm copy in weak inversion carries up to 1.75x its diode's current at a
+high drain voltage. The planted fault "Φ2 bias device at a quarter width"
 is the Φ2 device of the stage-2 sink and tail at 1/4 width.
 
 ## Comparators
 
-Ramp comparator: pmos-input preamp (input CM at VDD/4) with a current-source
+Ramp comparator: pmos-input preamp (input CM at 0.2·VDD) with a current-source
 load, gain ≈ 30 and a ~50 fF output node that limits its noise bandwidth,
 followed by a current-starved inverter. Its delay and threshold do not enter the
-period. Pulse comparator: the same cell, comparing C_P with V(R_b) ≈ 66 mV
-(pmos inputs work at that low common mode).
+period. Pulse comparator: the same preamp, comparing C_P with V(R_b) ≈ 73 mV
+(pmos inputs work at that low common mode), biased from its own pmos line (pbc)
+and switched on while PHI1 is low (osr, PHI1 four gates later), so `done` holds the
+latch until it has flipped.
 
 ## Φ2 pulse width (1 µs, 2 % of the 20 kHz period)
 
-t_pulse = R_b·C_P + t_comp: C_P is charged by I_b and compared with I_b·R_b, so the
-bias current cancels and the width tracks an RC of the same rppd and cmim as the
-period. The trim code that corrects R·C2 also switches binary units of C_P, so
+t_pulse = R_b·C_P·40/(70 − code) + t_comp: C_P is charged by (70 − code) pmos units of
+I_b/40, mirrored straight from pbias, and compared with I_b·R_b, so the bias current
+cancels and the width tracks an RC of the same rppd and cmim as the period. The trim
+code that corrects R·C2 also switches the charging units, so
 after trim the pulse stays a fixed fraction of the period (2 % at 20 kHz) over
 process; it drifts with rppd's +152 ppm/K like the period does.
 
 ## 50 % clock and 2 % pulse outputs
 
-A toggle flip-flop (transmission-gate master-slave, drawn from transistors)
-clocked by the rising edge of Φ2 gives CLK50 at f_core/2 = 20 kHz. Its duty is the
+A toggle flip-flop (transmission-gate master-slave, drawn from transistors, master
+open in Φ1 and slave in Φ2, keepers weak, the loop slowed by a weak inverter into
+100 fF) gives CLK50 at f_core/2 = 20 kHz. Its duty is the
 ratio of two consecutive core periods, i.e. 50 % independent of the pulse width.
 PULSE = Φ2 AND CLK50-rising-half: every other Φ2, i.e. 1 µs at 20 kHz = 2 %.
 Both outputs are buffered by inverter chains sized for 100 fF loads.
@@ -94,10 +100,11 @@ Both outputs are buffered by inverter chains sized for 100 fF loads.
 ## Reference current, VCM and VTH
 
 Iref comes from R itself into the virtual ground: no separate reference amplifier.
-VCM = VDD/2 and VTH = VDD/4 come from a stack of four identical diode-connected
-pmos, each in its own n-well with source-tied body (10 nA, ratio set by matching,
-not by absolute values); VCM only supplies C2's top plate in Φ1, a small charge
-since X ≈ VCM.
+VCM = 0.6·VDD and VTH = 0.2·VDD come from a stack of five identical diode-connected
+pmos, each in its own n-well with source-tied body (20 nA at 1.2 V, ratio set by
+matching, not by absolute values); VCM only drives the op-amp's input gate.
+(Charging C2 between VCM and VDD, the first plan, left C2's top plate floating while
+its bottom plate swung; simulation showed the switch junctions forward-biased.)
 
 ## 4-bit trim
 

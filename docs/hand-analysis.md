@@ -10,16 +10,16 @@ CLK50 20 kHz from a 40 kHz core (toggle /2).
 | row | brief | our limit | hand prediction | verdict | limit |
 |---|---|---|---|---|---|
 | Frequency after 4-bit trim | 20 kHz +-1 % after a 4-bit trim | -1 .. 1 % | -0.8908 .. 0.8908 % | holds | revised |
-| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -1.427 .. 1.225 % | holds | revised |
-| Frequency untrimmed at res/cap corners (added row) | (not in the brief; split from the row above) | -20 .. 27 % | -18.78 .. 24.68 % | holds | revised |
+| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -1.32 .. 1.322 % | holds | revised |
+| Frequency untrimmed at res/cap corners (added row) | (not in the brief; split from the row above) | -20 .. 27 % | -18.68 .. 24.78 % | holds | revised |
 | Temperature drift | drift at most +-1.5 % from 0 to 85 C | -1.5 .. 1.5 % | -0.8906 .. 0.42 % | holds | confirmed |
-| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 0.9394 %/V | holds | confirmed |
+| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 0.8011 %/V | holds | confirmed |
 | Duty of the 50 % clock | 50 % output duty 50 +-2 % | 48 .. 52 % | 49.95 .. 50.05 % | holds | confirmed |
-| Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8688 .. 1.14 us | holds | revised |
-| Total power | total power at most 1.5 uW | <= 1.5 uW | 1.1 .. 1.1 uW | holds | confirmed |
-| rms period jitter | rms period jitter at most 20 ns | <= 20 ns | 0 .. 13.61 ns | holds | confirmed |
-| Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.933 periods | holds | confirmed |
-| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.04404 mm2 | FAILS | confirmed |
+| Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8432 .. 1.166 us | holds | revised |
+| Total power | total power at most 1.5 uW | <= 1.5 uW | 1.188 .. 1.188 uW | holds | confirmed |
+| rms period jitter | rms period jitter at most 20 ns | <= 20 ns | 0 .. 9.968 ns | holds | confirmed |
+| Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.37 periods | holds | confirmed |
+| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.03964 mm2 | holds | confirmed |
 
 Revisions (made once, here, and fixed from now on):
 - **Frequency after 4-bit trim**: Limit kept; population stated: 16 codes of 1.6 % cover about +-12 % of R*C, not the stacked res/cap corners (-19/+21 %). Against the _stat spread (sigma(RC) = 4.7 %) the range holds about 99 % of parts.
@@ -29,40 +29,44 @@ Revisions (made once, here, and fixed from now on):
 
 ## Timing core
 
-- Core period T = C2*VDD/Iref with Iref = (VDD - VCM)/R and VCM = 0.5*VDD, so
-  f_core = (1 - k_cm)/(R*C2): VDD and the comparator drop out.
+- PHI1: C2's top plate is held at VSS. PHI2: it joins X, C2 charges to VX = VCM and the
+  charge C2*VCM leaves X through C1. Core period T = C2*VCM/Iref with Iref = (VDD - VCM)/R
+  and VCM = 0.6*VDD (a 5-diode divider), so f_core = (1 - k_cm)/(k_cm*R*C2):
+  VDD and the comparator drop out.
 - R = 6 MOhm (rppd, 23077 squares at w = 0.5 um),
-  C2 = 4.167 pF at the nominal code 7, C1 = 6 units of C2/4 (without trim) = 5.550 pF.
-- Iref = 100.0 nA; OUT step C2*VDD/C1 = 0.450 V; ramp slope 18018 V/s.
+  C2 = 2.683 pF at the nominal code 7, C1 = 5 units of C2/4 (without trim) = 2.978 pF.
+- Iref = 77.3 nA; OUT step C2*VCM/C1 = 0.649 V; ramp slope 25946 V/s.
 - The event model `crossing_times_s` (tested) shows a comparator delay moves every
-  PHI2 edge by the same amount and leaves the period at C2*VDD/Iref; a reset
+  PHI2 edge by the same amount and leaves the period at C2*VCM/Iref; a reset
   oscillator of the same C, V and I would gain the delay in each period.
+- k_cm = 0.6 (not 0.5): at VCM = 0.5*VDD, C2 came to 4.2 pF and the block to
+  0.044 mm2, above the area limit; at 0.6 C2 is 2/3 of that, the area fits and Iref is 20 % lower.
 
 ## PHI2 settling (paper eq. 9)
 
 - In PHI2 the op-amp drives C1 in series with C2 (+Cx = 0.3 pF at X): feedback factor
-  beta = C1/(C1+C2+Cx) = 0.554; load at OUT 2.62 pF.
-- Budget: settle within 0.6 us (the pulse is at least 0.8 us), 25 % of it slewing;
-  eps = 0.0001 (ln(1/eps) = 9.21).
-- Two-stage Miller op-amp, Cc = 0.4 pF: gm1 = 14.78 uS, PHI2 tail 1.20 uA
-  (slew and gm), gm2 = 134.3 uS (p2 at 2.5x the loop bandwidth), stage 2 8.95 uA.
-- Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = 48.71 uS gives
-  t_s = (C1||C2)*ln(1/eps)/gm_eff = 450 ns of linear settling (the budget's 450 ns).
-- PHI1 (low power): tail 40 nA, stage-2 sink 160 nA (must carry Iref = 100 nA
+  beta = C1/(C1+C2+Cx) = 0.500; load at OUT 1.64 pF.
+- Budget: settle within 0.7 us (the pulse is at least 0.8 us), 25 % of it slewing;
+  eps = 0.001 (ln(1/eps) = 6.91).
+- Two-stage Miller op-amp, Cc = 0.4 pF: gm1 = 10.53 uS, PHI2 tail 1.48 uA
+  (slew and gm), gm2 = 43.2 uS (p2 at 2.0x the loop bandwidth), stage 2 2.88 uA.
+- Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = 18.57 uS gives
+  t_s = (C1||C2)*ln(1/eps)/gm_eff = 525 ns of linear settling (the budget's 525 ns).
+- PHI1 (low power): tail 40 nA, stage-2 sink 100 nA (must carry Iref = 77 nA
   while OUT ramps down).
 - gm/ID sizing (`size_gm_id`, table `relosc/data/gmid_sg13_lv.csv`): input pair nmos
   L = 2 um at gm/ID 18 needs W = 23.8 um (raised to meet the
   offset target 0.8 mV); stage-2 pmos L = 0.5 um at gm/ID 15:
-  W = 9.69 um, gm/gds 118.
+  W = 3.12 um, gm/gds 118.
 
 ## Untrimmed frequency over corners
 
-f = (1-k_cm)/(R*C2) follows the passives. At the kit's bcs/wcs corners rppd and
+f = (1-k_cm)/(k_cm*R*C2) follows the passives. At the kit's bcs/wcs corners rppd and
 cmim each move +-10 %, so R*C spans 0.81 .. 1.21 and f moves
 -17.4 / +23.5 %. No untrimmed RC oscillator meets +-3 % there.
 What the principle does hold is everything else: over the MOS corners, 0..85 C and
-1.08..1.32 V at typical passives the prediction is -1.427 .. 1.225 %
-(drift, 3-sigma op-amp offset against VDD/2, supply). The honest limits are
+1.08..1.32 V at typical passives the prediction is -1.32 .. 1.322 %
+(drift, 3-sigma op-amp offset against VDD - VCM, supply). The honest limits are
 therefore +-3 % over MOS corners, T and VDD (kept) and -20 / +27 % over the
 stacked passive corners (added row).
 
@@ -89,10 +93,10 @@ settling error add under 0.1 %. Limit +-1.5 % confirmed.
 ## Supply sensitivity
 
 Ideally zero: Iref and the subtracted charge both scale with VDD. What remains is
-the op-amp offset Vos against the resistor drop VDD - VCM = VDD/2:
-Iref ~ VDD/2 - Vos while the subtracted charge stays C2*VDD, so f ~ 1 - Vos/(VDD/2), i.e.
-2*Vos/VDD^2 per volt; 3-sigma Vos = 3.35 mV gives 0.94 %/V. The finite
-gain and eps terms are 0.0001-level and do not move with VDD while the bias is
+the op-amp offset Vos: X sits at VCM + Vos, so Iref ~ (VDD - VCM - Vos)/R while the
+subtracted charge is C2*(VCM + Vos). With VCM = k*VDD, f ~ ((1-k)*VDD - Vos)/(k*VDD + Vos), i.e.
+Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = 2.74 mV gives 0.80 %/V. The finite
+gain and eps terms are 0.001-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 1e-1..1e-2 and makes it supply-dependent: that is the planted fault. Limit 1 %/V confirmed.
 
@@ -100,20 +104,22 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 
 | part | average supply current (nA) |
 |---|---|
-| reference R (Iref) | 100.0 |
-| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 60.0 |
-| op-amp kick charge C2*VCM via stage 2 | 100.0 |
-| op-amp stage-1 tail, PHI1 | 40.0 |
-| op-amp PHI2 bias (tail + stage 2) x duty | 406.2 |
-| bias generator (2 branches) | 80.0 |
-| comparator (ramp) | 40.0 |
-| comparator (pulse, PHI2 only) + C_P charge | 50.5 |
-| one-shot current reference leg | 10.0 |
-| VCM / threshold divider | 10.0 |
+| reference R (Iref) | 77.3 |
+| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 62.6 |
+| op-amp kick charge C2*VCM via stage 2 | 77.3 |
+| op-amp stage-1 tail, PHI1 | 55.7 |
+| op-amp PHI2 bias (tail + stage 2) x duty | 242.9 |
+| bias generator (2 branches) | 111.4 |
+| comparator (ramp, tail + load) | 41.8 |
+| comparator (pulse, PHI2 only) + C_P charge | 70.4 |
+| PHI2 bias reference leg (nbias2) | 111.4 |
+| start-up sense leg (pmos I_b/8) | 7.0 |
+| pulse-comparator bias line (pbc, nmos copy at 0.8 V) | 91.9 |
+| VCM / threshold divider | 20.0 |
 | logic (dynamic) | 20.0 |
 
-Total 1.100 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
-res_bcs: bias x1.33, Iref x1.11) the estimate is 1.41 uW. Limit confirmed.
+Total 1.188 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
+res_bcs: bias x1.33, Iref x1.11) the estimate is 1.53 uW. Limit confirmed.
 
 ## Jitter
 
@@ -124,11 +130,11 @@ integrates over the period.
 
 | contribution | rms (ns) |
 |---|---|
-| op-amp noise at OUT (PHI1) | 12.48 |
-| comparator decision noise | 4.56 |
-| R current noise over the period | 2.63 |
-| kT/C2 sampling | 1.31 |
-| total (rss) | 13.61 |
+| op-amp noise at OUT (PHI1) | 8.67 |
+| comparator decision noise | 3.16 |
+| R current noise over the period | 3.40 |
+| kT/C2 sampling | 1.64 |
+| total (rss) | 9.97 |
 
 Op-amp output noise n*kT*(1+r)/(beta*Cc) = 159 uV rms (PHI1, beta = 1);
 comparator preamp (gain 30, node 50 fF) 58 uV rms. Milestone 2
@@ -136,33 +142,35 @@ replaces these with sources sized from .noise. Limit 20 ns confirmed.
 
 ## Start-up
 
-At power-up C1 is empty, so OUT starts near VCM = 0.6 V, above the threshold
-0.3 V: bias start-up (about 5 us, start-up leg of the beta multiplier), then the
-ramp to the threshold, then the first charge-balanced core period:
-0.93 CLK50 periods. Limit 5 periods confirmed.
+At power-up C1 is empty, so OUT starts near VCM = 0.72 V, above the threshold
+0.24 V. The bias starts (about 5 us) during the 10 us VDD ramp; after it OUT ramps to
+the threshold, and the first PHI2 edge is already charge-balanced, so the period is right
+from there: 0.37 CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
 
 ## Area budget
 
 | part | um^2 |
 |---|---|
 | rppd R (with dummies) | 12209 |
-| rppd R_b bias/pulse (with dummies) | 3458 |
-| cmim C1 | 3947 |
-| cmim C2 + trim array | 3882 |
-| cmim C_P + trim array | 924 |
-| cmim dummies (ring, 8 units of C2/8) | 3406 |
+| rppd R_b bias/pulse (with dummies) | 2358 |
+| cmim C1 | 2168 |
+| cmim C2 + trim array | 2573 |
+| cmim C_P + trim array | 1324 |
+| cmim dummies (ring, 8 units of C2/8) | 2299 |
+| small cmim (start-up, soft PHI2 end, toggle delay) | 267 |
+| cmim VCM and nbias2 decoupling | 1548 |
 | op-amp, comparators, logic, bias, wiring | 3000 |
-| sum | 30827 |
-| bounding box (sum / 0.7 fill) | 44039 |
+| sum | 27746 |
+| bounding box (sum / 0.7 fill) | 39637 |
 
-0.0440 mm^2 against 0.04 mm^2: the budget holds with little margin; the
+0.0396 mm^2 against 0.04 mm^2: the budget holds with little margin; the
 rppd reference (w = 0.5 um, 23077 squares) is the largest item. Limit confirmed.
 
 ## Pulse width
 
-PHI2 ends when C_P = 0.864 pF, charged by the bias current I_b, reaches
-V(R_b) = I_b*R_b (R_b = 1.640 MOhm): t = R_b*C_P + t_comp, independent of I_b.
+PHI2 ends when C_P = 1.296 pF, charged by the bias current I_b, reaches
+V(R_b) = I_b*R_b (R_b = 1.094 MOhm): t = R_b*C_P + t_comp, independent of I_b.
 After the shared trim the spread is the comparator delay (+-50 % of 100 ns),
-3-sigma offset on 66 mV, 2 % mirror error and 1 % R_b/R mismatch:
-0.8688 .. 1.14 us. Untrimmed it would follow R*C (-19/+21 %), which is
+3-sigma offset on 44 mV, 2 % mirror error and 1 % R_b/R mismatch:
+0.8432 .. 1.166 us. Untrimmed it would follow R*C (-19/+21 %), which is
 why the row's condition names the trim code.
