@@ -53,6 +53,15 @@ def untrimmed_mos_pct(d: Design, x: sizing.Derived) -> tuple[float, float]:
     return base + min(drift) - vos_pct - sup, base + max(drift) + vos_pct + sup
 
 
+def vcm_settle_s(d: Design) -> float:
+    """RC of the VCM tap: the diodes above and below it in parallel (each 1/gm = n*UT/I_div)
+    on c_vcm_f."""
+    n_cm = round(d.k_cm * d.n_div)
+    r_diode = d.n_slope * an.thermal_voltage_v() / d.i_div_a
+    r_tap = 1.0 / (1.0 / ((d.n_div - n_cm) * r_diode) + 1.0 / (n_cm * r_diode))
+    return r_tap * d.c_vcm_f
+
+
 def power_uw(d: Design, x: sizing.Derived, bias_scale: float = 1.0, iref_scale: float = 1.0) -> float:
     """Power with bias-derived currents scaled (PTAT/R corner) and Iref-derived ones."""
     cur = sizing.supply_currents_a(d, x)
@@ -125,9 +134,10 @@ def predict(d: Design = Design()) -> dict:
     jit = jitter_ns(d, x)
     t_out = d.divide * x.t_core_s
     # counted from the end of the 10 us VDD ramp (the bias, about 5 us, starts during it)
-    # to the start of the first period within 1 %: the first PHI2 edge is already charge-
-    # balanced, so no further core period is added (t_core = 0)
-    t_start = an.startup_time_s(0.0, d.k_cm * d.vdd_v, d.k_th * d.vdd_v, x.slope_v_per_s, 0.0)
+    # to the start of the first period within 1 %: VCM (and X with it) settles first
+    # with the divider's RC, then OUT ramps from VCM to VTH; the first PHI2 edge is
+    # already charge-balanced, so no further core period is added (t_core = 0)
+    t_start = an.startup_time_s(vcm_settle_s(d), d.k_cm * d.vdd_v, d.k_th * d.vdd_v, x.slope_v_per_s, 0.0)
     p_lo, p_hi = pulse_pct(d, x)
     area = area_parts_um2(d, x)
     return {
@@ -140,7 +150,7 @@ def predict(d: Design = Design()) -> dict:
         "pulse_width": Prediction(p_lo, p_hi, "R_b*C_P tracks R*C2 through the shared trim"),
         "power": Prediction(power_uw(d, x), power_uw(d, x), "sum of the budget below, typical"),
         "jitter": Prediction(0.0, jit["total (rss)"], "rss of the four contributions"),
-        "startup": Prediction(0.0, t_start / t_out, "first ramp from VCM to VTH after the VDD ramp"),
+        "startup": Prediction(0.0, t_start / t_out, "VCM settles (divider RC), then one ramp VCM -> VTH"),
         "area": Prediction(0.0, area["bounding box (sum / 0.7 fill)"] * 1e-6, "passives + fixed, 70 % fill"),
     }
 
@@ -297,9 +307,10 @@ replaces these with sources sized from .noise. Limit 20 ns confirmed.
 ## Start-up
 
 At power-up C1 is empty, so OUT starts near VCM = {d.k_cm*d.vdd_v:g} V, above the threshold
-{d.k_th*d.vdd_v:g} V. The bias starts (about 5 us) during the 10 us VDD ramp; after it OUT ramps to
-the threshold, and the first PHI2 edge is already charge-balanced, so the period is right
-from there: {pred['startup'].hi:.2f} CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
+{d.k_th*d.vdd_v:g} V. The bias starts (about 5 us) during the 10 us VDD ramp; VCM, held by a 1 pF cap on
+the diode stack, settles {vcm_settle_s(d)*1e6:.1f} us (its RC) after the ramp; then OUT ramps to the
+threshold, and the first PHI2 edge is already charge-balanced, so the period is right from
+there: {pred['startup'].hi:.2f} CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
 
 ## Area budget
 

@@ -27,14 +27,14 @@ DESIGN_CHECKS = {
 TOL_PCT = 10.0
 # figures whose hand model is known not to hold yet, with the reason (open in issue 3)
 NOT_HOLDING = {
-    "power": "the budget (sizing.supply_currents_a) now takes the beta multiplier's current as "
-             "built (1.39x, drain-voltage gain of mn2) and the pbc leg's nmos copy at 0.8 V; it "
-             "still misses about 0.14 uA of op-amp charge per period around PHI2 (measured 578 nA "
-             "average in the op-amp against 440 nA counted: the PHI2-start transient below ground "
-             "at OUT and the nbias2 kick)",
-    "startup": "the hand figure assumes OUT starts at VCM and the bias is ready at the end of the "
-               "VDD ramp; the simulated first ramp is about 14 % longer (OUT starts higher and "
-               "the first slope is lower while the bias settles)",
+    "power": "the budget (sizing.supply_currents_a) takes the beta multiplier's current as "
+             "built (1.39x: drain-voltage gain of mn2) and the pbc leg's nmos copy at 0.8 V, and "
+             "matches the bias, divider, core and PHI1 op-amp currents within 10 %; it misses "
+             "about 2.4 pC of op-amp charge per period around PHI2 (417 nA measured against "
+             "320 nA counted: OUT is pulled 0.3 V below ground when C2 joins X, so junctions "
+             "conduct and the op-amp then recharges OUT; and the nbias2 kick), plus about 40 nA "
+             "of comparator switching current. Either the PHI2 start gets fixed (OUT kept above "
+             "ground) or both terms get a model"
 }
 
 

@@ -18,7 +18,7 @@ CLK50 20 kHz from a 40 kHz core (toggle /2).
 | Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8432 .. 1.166 us | holds | revised |
 | Total power | total power at most 1.5 uW | <= 1.5 uW | 1.188 .. 1.188 uW | holds | confirmed |
 | rms period jitter | rms period jitter at most 20 ns | <= 20 ns | 0 .. 9.968 ns | holds | confirmed |
-| Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.37 periods | holds | confirmed |
+| Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.4079 periods | holds | confirmed |
 | Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.03964 mm2 | holds | confirmed |
 
 Revisions (made once, here, and fixed from now on):
@@ -143,9 +143,10 @@ replaces these with sources sized from .noise. Limit 20 ns confirmed.
 ## Start-up
 
 At power-up C1 is empty, so OUT starts near VCM = 0.72 V, above the threshold
-0.24 V. The bias starts (about 5 us) during the 10 us VDD ramp; after it OUT ramps to
-the threshold, and the first PHI2 edge is already charge-balanced, so the period is right
-from there: 0.37 CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
+0.24 V. The bias starts (about 5 us) during the 10 us VDD ramp; VCM, held by a 1 pF cap on
+the diode stack, settles 1.9 us (its RC) after the ramp; then OUT ramps to the
+threshold, and the first PHI2 edge is already charge-balanced, so the period is right from
+there: 0.41 CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
 
 ## Area budget
 
