@@ -71,6 +71,6 @@ model, where power and start-up are still more than 10 % off: reasons in that fi
 
 | job | time on this machine (8 cores) |
 |---|---|
-| `make test` (venv present; includes the short benches of the design and both faults) | about 8 min |
+| `make test` (venv present; includes the short benches of the design and both faults) | about 6.5 min (CI, clean clone) |
 | `make sim` | about 2.5 min |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |
