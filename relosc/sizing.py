@@ -144,10 +144,14 @@ def c2_f(d: Design) -> float:
     return c2 * d.c2_scale
 
 
+def c1_f(d: Design) -> float:
+    """C1: c1_units unit caps (a C2 fault leaves it at its nominal size)."""
+    return d.c1_units * c_unit_f(replace(d, c2_scale=1.0))
+
+
 def r_ramp_ohm(d: Design) -> float:
     """The ramp error as a series resistance, at the nominal C1."""
-    c1 = c1_over_c2_main(d) * c2_main_f(replace(d, c2_scale=1.0))
-    return an.ramp_resistance_ohm(d.cc_f, c1, gm1_phi1_s(d))
+    return an.ramp_resistance_ohm(d.cc_f, c1_f(d), gm1_phi1_s(d))
 
 
 def c2_main_f(d: Design) -> float:
@@ -197,7 +201,7 @@ def derive(d: Design = Design()) -> Derived:
     t_core = t_core_s(d)
     c2 = c2_f(d)
     c2_nom = c2_f(replace(d, c2_scale=1.0))
-    c1 = d.c1_units * c_unit_f(replace(d, c2_scale=1.0))
+    c1 = c1_f(d)
     iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm + r_ramp_ohm(d))
     dv_out = c2 * d.k_cm * d.vdd_v / c1
     beta = an.beta_phi2(c1, c2, d.cx_f)
