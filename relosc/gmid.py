@@ -141,3 +141,10 @@ def density_at_vgs_a_per_m(device: str, l_m: float, vgs_v: float, temp_c: float 
     """Drain current per m of width at |VGS| = vgs_v."""
     c = _curve(load(path), device, l_m, float(temp_c))
     return _interp(vgs_v, c["vgs_v"], c["id_w_a_per_um"], log=True) * 1e6
+
+
+def gm_id_at_density(device: str, l_m: float, id_w_a_per_m: float, temp_c: float = 27.0,
+                     path=DEFAULT_CSV) -> float:
+    """gm/ID (1/V) of a device carrying id_w_a_per_m (A per m of width)."""
+    c = _curve(load(path), device, l_m, float(temp_c))
+    return float(np.interp(np.log(id_w_a_per_m * 1e-6), np.log(c["id_w_a_per_um"]), c["gm_id"]))

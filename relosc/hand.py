@@ -191,9 +191,10 @@ def render(d: Design = Design()) -> str:
     jit = jitter_ns(d, x)
     area = area_parts_um2(d, x)
     cur = sizing.supply_currents_a(d, x)
-    t_lin = d.t_settle_budget_s * (1 - d.t_slew_budget_frac)
+    dx0 = sizing.dx0_phi2(x.c1_f, x.c2_f, d)
+    t_slew = an.t_slew_s(sizing.slew_swing_v(d, x.dv_out_v), x.i_tail_phi2_a, d.cc_f)
     gm_eff = an.gm_eff_miller_s(x.gm1_s, d.cc_f, x.beta, x.c1_f, x.c2_f)
-    t_s = an.t_settle_s(x.c1_f, x.c2_f, d.eps_phi2, gm_eff)
+    t_s = an.t_settle_s(x.c1_f, x.c2_f, d.eps_phi2 / dx0, gm_eff)
     p_corner = power_uw(d, x, kelvin_ratio(85.0) / 0.9, 1 / 0.9)
     revised = "\n".join(f"- **{r['name']}**: {r['revised_because']}" for r in table.values()
                         if r.get("revised_because"))
@@ -230,17 +231,24 @@ Revisions (made once, here, and fixed from now on):
 
 - In PHI2 the op-amp drives C1 in series with C2 (+Cx = {d.cx_f*1e12:g} pF at X): feedback factor
   beta = C1/(C1+C2+Cx) = {x.beta:.3f}; load at OUT {x.c_load_f*1e12:.2f} pF.
-- Budget: settle within {d.t_settle_budget_s*1e6:g} us (the pulse is at least 0.8 us), {d.t_slew_budget_frac*100:.0f} % of it slewing;
-  eps = {d.eps_phi2:g} (ln(1/eps) = {math.log(1/d.eps_phi2):.2f}).
-- Two-stage Miller op-amp, Cc = {d.cc_f*1e12:g} pF: gm1 = {x.gm1_s*1e6:.2f} uS, PHI2 tail {x.i_tail_phi2_a*1e6:.2f} uA
-  (slew and gm), gm2 = {x.gm2_s*1e6:.1f} uS (p2 at {d.pm_ratio}x the loop bandwidth), stage 2 {x.i2_phi2_a*1e6:.2f} uA.
+- Budget: settle within {d.t_settle_budget_s*1e6:g} us (the pulse is at least 0.8 us). X starts
+  C2/(C1+C2+Cx) = {dx0:.3f} of VCM away and must come within eps = {d.eps_phi2:g} of VCM.
+- OUT is high-impedance when C2 joins X: it follows X down to about ground, then slews up
+  {sizing.slew_swing_v(d, x.dv_out_v):.2f} V (VTH + C2*VCM/C1) at I_tail/Cc: {t_slew*1e9:.0f} ns.
+- The pair's width is set by its offset ({x.sizes["in"]["w_m"]*1e6:.1f} um), so it runs in weak inversion and its
+  gm/ID follows from the tail current; slew time times loop bandwidth is then fixed by gm/ID, and
+  the bandwidth and tail are solved together (`sizing.opamp_phi2_bandwidth`). Sizing gm1 alone and
+  the tail for a separate slew budget gave 3x the gm1 intended and p2 below the loop bandwidth
+  (ringing, 0.88 us).
+- Two-stage Miller op-amp, Cc = {d.cc_f*1e12:g} pF: gm1 = {x.gm1_s*1e6:.2f} uS, PHI2 tail {x.i_tail_phi2_a*1e6:.2f} uA,
+  gm2 = {x.gm2_s*1e6:.1f} uS (p2 at {d.pm_ratio}x the loop bandwidth), stage 2 {x.i2_phi2_a*1e6:.2f} uA.
 - Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = {gm_eff*1e6:.2f} uS gives
-  t_s = (C1||C2)*ln(1/eps)/gm_eff = {t_s*1e9:.0f} ns of linear settling (the budget's {t_lin*1e9:.0f} ns).
+  t_s = (C1||C2)*ln(dx0/eps)/gm_eff = {t_s*1e9:.0f} ns of linear settling after the slew.
 - PHI1 (low power): tail {d.i_tail_phi1_a*1e9:.0f} nA, stage-2 sink {x.i2_phi1_a*1e9:.0f} nA (must carry Iref = {x.iref_a*1e9:.0f} nA
   while OUT ramps down).
 - gm/ID sizing (`size_gm_id`, table `relosc/data/gmid_sg13_lv.csv`): input pair nmos
-  L = {d.l_in_m*1e6:g} um at gm/ID {d.gm_id_in:g} needs W = {x.sizes['in']['w_m']*1e6:.1f} um (raised to meet the
-  offset target {d.vos_pair_target_v*1e3:g} mV); stage-2 pmos L = {d.l_out_p_m*1e6:g} um at gm/ID {d.gm_id_out_p:g}:
+  L = {d.l_in_m*1e6:g} um, W = {x.sizes['in']['w_m']*1e6:.1f} um (offset target {d.vos_pair_target_v*1e3:g} mV), at
+  {x.i_tail_phi2_a/2*1e6:.2f} uA per side: gm/ID {x.gm1_s/(x.i_tail_phi2_a/2):.1f}; stage-2 pmos L = {d.l_out_p_m*1e6:g} um at gm/ID {d.gm_id_out_p:g}:
   W = {x.sizes['out_p']['w_m']*1e6:.2f} um, gm/gds {x.sizes['out_p']['gm_gds']:.0f}.
 
 ## Untrimmed frequency over corners

@@ -33,17 +33,16 @@ class Design:
     trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
     # op-amp
     eps_phi2: float = 1e-3           # PHI2 settling error target (the settling bench resolves 1e-3)
-    t_slew_budget_frac: float = 0.25  # share of the PHI2 budget allowed for slewing
     t_settle_budget_s: float = 0.7e-6  # PHI2 settling must end here (pulse min 0.8 us, margin)
     cc_f: float = 0.4e-12
     cx_f: float = 0.3e-12            # parasitic at X (pair gates, switches, trim array)
     c_out_f: float = 0.15e-12        # comparator input + wiring at OUT
     pm_ratio: float = 2.0
     l_in_m: float = 2e-6             # input pair
-    l_load_m: float = 4e-6           # first-stage PMOS mirror
+    l_load_m: float = 2e-6           # first-stage PMOS mirror (4 um put its pole near the loop bandwidth: ringing)
     l_out_p_m: float = 0.5e-6        # second-stage PMOS
     l_sink_m: float = 2e-6           # NMOS current sinks
-    gm_id_in: float = 18.0
+    gm_id_in: float = 18.0           # first guess only: the pair's gm/ID follows from its tail current (offset sets W)
     gm_id_out_p: float = 15.0
     i_tail_phi1_a: float = 40e-9
     i2_phi1_over_iref: float = 1.3   # PHI1 stage-2 sink carries Iref plus margin
@@ -99,19 +98,6 @@ def size_gm_id(gm_s: float, gm_id: float, l_m: float, device: str, temp_c: float
     w_m = id_a / p["id_w_a_per_m"]
     return {"w_m": w_m, "id_a": id_a, "vgs_v": p["vgs_v"], "gm_gds": p["gm_gds"], "ft_hz": p["ft_hz"],
             "l_m": l_m}
-
-
-def size_gm_id_at_w(gm_s: float, w_m: float, l_m: float, device: str, temp_c: float = 27.0) -> dict:
-    """The gm/ID (and current) at which a device of width w_m gives gm_s."""
-    best = None
-    for gm_id in [x / 10 for x in range(50, 316)]:
-        try:
-            sz = size_gm_id(gm_s, gm_id, l_m, device, temp_c)
-        except ValueError:
-            continue
-        if best is None or abs(sz["w_m"] - w_m) < abs(best["w_m"] - w_m):
-            best = sz
-    return best
 
 
 def w_in_for_offset_m(d: Design) -> float:
@@ -197,6 +183,39 @@ def size_load(d: Design, w_out_m: float, i_tail_phi2_a: float, i2_phi2_a: float,
     return {"w_m": w_ld, "w_leg_m": w_leg, "vsg_phi1_v": vsg1, "vsg_phi2_v": vsg2}
 
 
+def dx0_phi2(c1_f_: float, c2_f_: float, d: Design) -> float:
+    """X's initial error in PHI2 as a fraction of VCM: C2 (at VSS) shares with C1 + Cx."""
+    return c2_f_ / (c1_f_ + c2_f_ + d.cx_f)
+
+
+def slew_swing_v(d: Design, dv_out_v: float) -> float:
+    """OUT's travel in PHI2: it is high-impedance when C2 joins X, is pulled down with X
+    to about ground (junctions clamp it), and must then rise to VTH + dv_out."""
+    return dv_out_v + d.k_th * d.vdd_v
+
+
+def t_settle_phi2_s(d: Design, beta: float, dv_out_v: float, dx0: float, i_tail_a: float,
+                    gm_id_in: float, eps: float) -> float:
+    """PHI2 settling of the Miller op-amp: slewing OUT by slew_swing_v at I_tail/Cc, then
+    linear settling of X from dx0*VCM to eps*VCM with tau = Cc/(beta*gm1), gm1 = gm/ID*I_tail/2."""
+    t_slew = an.t_slew_s(slew_swing_v(d, dv_out_v), i_tail_a, d.cc_f)
+    gm1 = gm_id_in * i_tail_a / 2
+    return t_slew + an.tau_miller_s(gm1, d.cc_f, beta) * math.log(dx0 / eps)
+
+
+def opamp_phi2_bandwidth(d: Design, beta: float, dv_out_v: float, dx0: float, w_in_m: float):
+    """Loop bandwidth wu = beta*gm1/Cc (rad/s), PHI2 tail current and pair gm/ID that settle
+    in t_settle_budget_s. The pair's width is set by offset, so gm/ID follows from the tail
+    current: t_slew*wu = swing*beta*(gm/ID)/2 is fixed by gm/ID, and
+    wu = (swing*beta*(gm/ID)/2 + ln(dx0/eps))/t_budget; I_tail = 2*wu*Cc/(beta*gm/ID)."""
+    gm_id = d.gm_id_in
+    for _ in range(30):
+        wu = (slew_swing_v(d, dv_out_v) * beta * gm_id / 2 + math.log(dx0 / d.eps_phi2)) / d.t_settle_budget_s
+        i_tail = 2 * wu * d.cc_f / (beta * gm_id)
+        gm_id = gmid.gm_id_at_density("nmos", d.l_in_m, i_tail / 2 / w_in_m)
+    return wu, i_tail, gm_id
+
+
 def derive(d: Design = Design()) -> Derived:
     t_core = t_core_s(d)
     c2 = c2_f(d)
@@ -206,27 +225,16 @@ def derive(d: Design = Design()) -> Derived:
     dv_out = c2 * d.k_cm * d.vdd_v / c1
     beta = an.beta_phi2(c1, c2, d.cx_f)
     c_load = an.c_load_phi2_f(c1, c2, d.cx_f, d.c_out_f)
-    t_slew_budget = d.t_slew_budget_frac * d.t_settle_budget_s
-    i_tail_phi2 = dv_out * d.cc_f / t_slew_budget
-    t_lin = d.t_settle_budget_s - t_slew_budget
-    gm1 = an.gm1_for_settling_s(t_lin, d.eps_phi2, d.cc_f, beta)
-    gm2 = an.gm2_for_phase_margin_s(gm1, d.cc_f, beta, c_load, d.pm_ratio)
+    w_in = w_in_for_offset_m(d)
+    wu, i_tail_phi2, gm_id_in = opamp_phi2_bandwidth(d, beta, dv_out, dx0_phi2(c1, c2, d), w_in)
+    gm1 = wu * d.cc_f / beta
+    gm2 = d.pm_ratio * wu * c_load
     i2_phi2 = gm2 / d.gm_id_out_p
     sizes = {
-        "in": size_gm_id(gm1, d.gm_id_in, d.l_in_m, "nmos"),
+        "in": {**size_gm_id(gm1, gm_id_in, d.l_in_m, "nmos"), "w_m": w_in},
         "out_p": size_gm_id(gm2, d.gm_id_out_p, d.l_out_p_m, "pmos"),
     }
-    # offset, not gm, sets the pair width: the wider pair runs deeper in weak inversion
-    # at the same current (more gm, so settling only improves); vgs_v and gm_gds stay
-    # those of the gm/ID choice, a conservative figure for the gain estimate
-    sizes["in"]["w_gm_m"] = sizes["in"]["w_m"]
-    w_off = w_in_for_offset_m(d)
-    if w_off > sizes["in"]["w_m"]:
-        # the wider pair gives gm1 at a higher gm/ID, hence at less current
-        sizes["in"] = size_gm_id_at_w(gm1, w_off, d.l_in_m, "nmos")
-        sizes["in"]["w_m"] = w_off
-    # the tail must also carry gm1 at the chosen gm/ID: the larger of slew and gm needs
-    i_tail_phi2 = max(i_tail_phi2, 2 * sizes["in"]["id_a"]) * d.phi2_bias_scale
+    i_tail_phi2 *= d.phi2_bias_scale
     # in PHI1 Iref reaches OUT through C1: the stage-2 pmos carries the sink current less Iref
     sizes["load"] = size_load(d, sizes["out_p"]["w_m"], i_tail_phi2, i2_phi2, (d.i2_phi1_over_iref - 1) * iref)
     i2_phi2 = i2_phi2 * d.phi2_bias_scale
@@ -290,12 +298,16 @@ def _fingers(w_m: float, w_finger_max_m: float = 10e-6) -> int:
     return max(1, math.ceil(w_m / w_finger_max_m - 1e-9))
 
 
-def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M, nmos_vds_v: float | None = None) -> dict:
-    """Copy of a diode at density_a_per_m carrying i_a. An nmos copy whose drain sits at
-    nmos_vds_v gets the drain-voltage gain of the mirror table (relosc.mirror) divided out."""
+def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M, nmos_vds_v: float | None = None,
+           w_unit_m: float = W_BIAS_DIODE_M) -> dict:
+    """Copy of a diode (finger width w_unit_m) at density_a_per_m carrying i_a. An nmos copy
+    whose drain sits at nmos_vds_v gets the drain-voltage gain of the mirror table
+    (relosc.mirror) divided out. The copy is drawn in fingers of about the diode's width:
+    in weak inversion an sg13_lv_nmos finger of 10 um carries 1.7x the current per um of a
+    4 um one (a 64 um finger 5.8x), so a copy in wide fingers is not a copy."""
     gain = 1.0 if nmos_vds_v is None else mirror_tab.ratio("nmos", l_m, density_a_per_m, nmos_vds_v)
     w = _grid(i_a / (density_a_per_m * gain))
-    return mos(w, l_m, _fingers(w))
+    return mos(w, l_m, max(1, round(w / w_unit_m)))
 
 
 def divider_diode(d: Design, l_m: float = 4e-6) -> dict:
@@ -325,7 +337,9 @@ def devices(d: Design = Design()) -> dict:
     # drain voltages of the op-amp's nmos current sources: the tail sits a VGS below VCM,
     # OUT ramps from VTH to VTH + dv_out in PHI1 and sits at the top in PHI2
     vds_tail = d.k_cm * d.vdd_v - x.sizes["in"]["vgs_v"]
-    vds_out_phi1 = d.k_th * d.vdd_v + x.dv_out_v / 2
+    # the PHI1 sink must carry i2_phi1 at the bottom of the ramp (OUT = VTH), where its
+    # drain-voltage gain is least; sized at mid-ramp it fell below Iref there and X rose 60 mV
+    vds_out_phi1 = d.k_th * d.vdd_v
     vds_out_phi2 = d.k_th * d.vdd_v + x.dv_out_v
     n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)   # pulse-comparator tail in pbc units
     w_ch_unit = W_BIAS_DIODE_M / d.ch_units_per_ib          # I_b/40 at the pbias density
@@ -347,13 +361,14 @@ def devices(d: Design = Design()) -> dict:
             "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
             # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;
             # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current)
-            "mt2": mirror(tail2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_tail),
+            "mt2": mirror(tail2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_tail, w_unit_m=W_NBIAS2_DIODE_M),
             "mts": mos(4e-6, L_MIN_M),
             "mo": mos(w_out, d.l_out_p_m, _fingers(w_out)),
             "soft_p": mos(2e-6, L_MIN_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
             "c_nbias2": cap_square(d.c_nbias2_f),
             "ms1": mirror(x.i2_phi1_a, dn1, nmos_vds_v=vds_out_phi1),
-            "ms2": mirror(sink2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2),
+            "ms2": mirror(sink2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2,
+                          w_unit_m=W_NBIAS2_DIODE_M),
             "mss": mos(10e-6, L_MIN_M, 2),
             "cc": cap_square(d.cc_f),
         },
@@ -362,9 +377,9 @@ def devices(d: Design = Design()) -> dict:
             "m2": mos(1e-6, L_MIR_M), "m2ld": mirror(d.i_comp_a / 2, dn1),
         },
         "pulse_comparator": {
-            "mt": mos(n_pc * W_PBC_DIODE_M, L_SHORT_M, _fingers(n_pc * W_PBC_DIODE_M)), "mts": mos(4e-6, L_MIN_M),
+            "mt": mos(n_pc * W_PBC_DIODE_M, L_SHORT_M, n_pc), "mts": mos(4e-6, L_MIN_M),
             "min": mos(8e-6, 1e-6), "mld": mos(4e-6, 1e-6),
-            "m2": mos(2e-6, 1e-6), "m2ld": mos(n_pc / 2 * W_PBC_DIODE_M, L_SHORT_M, _fingers(n_pc / 2 * W_PBC_DIODE_M)),
+            "m2": mos(2e-6, 1e-6), "m2ld": mos(n_pc / 2 * W_PBC_DIODE_M, L_SHORT_M, n_pc // 2),
             "m2s": mos(2e-6, L_MIN_M), "mpd": mos(0.5e-6, L_MIN_M),
         },
         "oneshot": {
@@ -407,20 +422,28 @@ def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
     x = x or derive(d)
     duty_phi2 = d.t_pulse_s / x.t_core_s
     s = i_bias_real_a(d) / d.i_bias_a
-    r_pc = mirror_tab.ratio("nmos", L_MIR_M, d.i_bias_a * s / W_BIAS_DIODE_M, 0.8)
+    dn1 = d.i_bias_a * s / W_BIAS_DIODE_M
+    r_pc = mirror_tab.ratio("nmos", L_MIR_M, dn1, 0.8)
+    i_pbc_a = s * r_pc * d.i_bias_a
+    n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)
+    # the PHI1 sink is sized at the bottom of the ramp; over the ramp it carries the mean of
+    # its drain-voltage gain (OUT from VTH to VTH + dv_out) over the gain at VTH
+    vds = [d.k_th * d.vdd_v + x.dv_out_v * f for f in (0.0, 0.25, 0.5, 0.75, 1.0)]
+    r_ms1 = [mirror_tab.ratio("nmos", L_MIR_M, dn1, v) for v in vds]
+    ramp_gain = (sum(r_ms1[1:-1]) + (r_ms1[0] + r_ms1[-1]) / 2) / 4 / r_ms1[0]
     return {
         "reference R (Iref)": x.iref_a,
-        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": s * x.i2_phi1_a - x.iref_a,
+        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": s * ramp_gain * x.i2_phi1_a - x.iref_a,
         "op-amp kick charge C2*VCM via stage 2": x.c2_f * d.k_cm * d.vdd_v / x.t_core_s,
         "op-amp stage-1 tail, PHI1": s * d.i_tail_phi1_a,
         "op-amp PHI2 bias (tail + stage 2) x duty": s * an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
         "bias generator (2 branches)": s * 2 * d.i_bias_a,
         "comparator (ramp, tail + load)": s * 1.5 * d.i_comp_a,
-        "comparator (pulse, PHI2 only) + C_P charge": s * an.avg_current_a(
-            1.5 * d.i_comp_pulse_phi2_a + i_charge_a(d), duty_phi2),
+        "comparator (pulse, PHI2 only: n_pc pbc units) + C_P charge": an.avg_current_a(
+            n_pc * i_pbc_a + s * i_charge_a(d), duty_phi2),
         "PHI2 bias reference leg (nbias2)": s * d.i_bias_a * I_NBIAS2_A_FRAC,
         "start-up sense leg (pmos I_b/8)": s * d.i_bias_a / 8,
-        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": s * r_pc * d.i_bias_a,
+        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": i_pbc_a,
         "VCM / threshold divider": d.i_div_a,
         "logic (dynamic)": d.i_logic_a,
     }

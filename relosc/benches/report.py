@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from relosc import analysis as an
-from relosc import hand, sizing, spec
+from relosc import gmid, hand, sizing, spec
 from relosc.benches import common as cm
 from relosc.benches.settling import EPS_BENCH
 from relosc.sizing import Design
@@ -25,17 +25,23 @@ DESIGN_CHECKS = {
     "step_check_pct": (None, 0.1, "halving the maximum time step moves the period by < 0.1 %"),
 }
 TOL_PCT = 10.0
-# figures whose hand model is known not to hold yet, with the reason (open in issue 3)
-NOT_HOLDING = {
-    "power": "the budget (sizing.supply_currents_a) takes the beta multiplier's current as "
-             "built (1.39x: drain-voltage gain of mn2) and the pbc leg's nmos copy at 0.8 V, and "
-             "matches the bias, divider, core and PHI1 op-amp currents within 10 %; it misses "
-             "about 2.4 pC of op-amp charge per period around PHI2 (417 nA measured against "
-             "320 nA counted: OUT is pulled 0.3 V below ground when C2 joins X, so junctions "
-             "conduct and the op-amp then recharges OUT; and the nbias2 kick), plus about 40 nA "
-             "of comparator switching current. Either the PHI2 start gets fixed (OUT kept above "
-             "ground) or both terms get a model"
-}
+# figures whose hand model is known not to hold yet, with the reason (empty: all hold)
+NOT_HOLDING: dict[str, str] = {}
+# what the comparison found and how the design or the hand model was mended
+MENDED = [
+    "**power** (was +14 %): nmos copies were drawn in wider fingers than their 4 um diodes; "
+    "in weak inversion an sg13_lv_nmos finger of 10 um carries 1.7x the current per um of a "
+    "4 um one, so the PHI2 sinks ran at 1.45x and the PHI1 sink at 1.37x. Copies are now drawn "
+    "in fingers of their diode's width (`sizing.mirror`); the PHI1 sink is sized at the bottom "
+    "of the ramp, and the budget counts the pulse comparator as n_pc units of the pbc leg",
+    "**t_settle_us**: the old model (gm1 from the settling budget, tail from a separate slew "
+    "budget) matched only because the op-amp ran at 1.45x current. With the currents as drawn "
+    "it rang (0.88 us): the offset-sized pair in weak inversion gave 3x the intended gm1, p2 sat "
+    "below the loop bandwidth and the 4 um load put its mirror pole near it. The tail and the "
+    "bandwidth are now solved together from the pair's gm/ID (`sizing.opamp_phi2_bandwidth`), "
+    "OUT's slew starts near ground (it follows X down when C2 joins), the load is 2 um long, "
+    "and the hand figure uses the tail current as built",
+]
 
 
 class ReportError(RuntimeError):
@@ -74,11 +80,12 @@ def hand_figures(d: Design = Design()) -> dict:
     """Hand prediction of each bench figure at typical (same units as the bench figures)."""
     x = sizing.derive(d)
     f_core = an.f_core_model_hz(d.vdd_v, d.r_ohm, x.c2_f, d.k_cm, 0.0, r_ramp_ohm=sizing.r_ramp_ohm(d))
-    gm_eff = an.gm_eff_miller_s(x.gm1_s, d.cc_f, x.beta, x.c1_f, x.c2_f)
-    t_slew = an.t_slew_s(x.dv_out_v, x.i_tail_phi2_a, d.cc_f)
-    # the bench's eps is relative to VCM; X starts C2/(C1+C2+Cx) of VCM away, not VCM
-    dx0 = x.c2_f / (x.c1_f + x.c2_f + d.cx_f)
-    t_lin = an.t_settle_s(x.c1_f, x.c2_f, EPS_BENCH / dx0, gm_eff)
+    # PHI2 settling with the tail current as built (the beta multiplier's real current)
+    i_tail_a = x.i_tail_phi2_a * sizing.i_bias_real_a(d) / d.i_bias_a
+    w_in = x.sizes["in"]["w_m"]
+    gm_id_in = gmid.gm_id_at_density("nmos", d.l_in_m, i_tail_a / 2 / w_in)
+    t_settle = sizing.t_settle_phi2_s(d, x.beta, x.dv_out_v, sizing.dx0_phi2(x.c1_f, x.c2_f, d),
+                                      i_tail_a, gm_id_in, EPS_BENCH)
     pred = hand.predict(d)
     return {
         "f_out_khz": f_core / d.divide / 1e3,
@@ -87,7 +94,7 @@ def hand_figures(d: Design = Design()) -> dict:
                               + d.t_comp_pulse_s),
         "power": pred["power"].hi,
         "startup": pred["startup"].hi,
-        "t_settle_us": 1e6 * (t_slew + t_lin),
+        "t_settle_us": 1e6 * t_settle,
     }
 
 
@@ -105,8 +112,11 @@ def hand_vs_measured_md(meas: dict, d: Design = Design(), form: str = "short") -
             continue
         dev = 100.0 * (m / h - 1.0)
         lines.append(f"| {k} | {h:.4g} | {m:.4g} | {dev:+.1f} % | {'yes' if abs(dev) <= TOL_PCT else 'no'} |")
-    lines += ["", "## Where the hand model does not hold yet", ""]
-    lines += [f"- **{k}**: {why}." for k, why in NOT_HOLDING.items()] + [""]
+    lines += ["", "## Found by this comparison and mended", ""] + [f"- {m}." for m in MENDED]
+    if NOT_HOLDING:
+        lines += ["", "## Where the hand model does not hold yet", ""]
+        lines += [f"- **{k}**: {why}." for k, why in NOT_HOLDING.items()]
+    lines += [""]
     return "\n".join(lines)
 
 

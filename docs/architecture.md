@@ -9,21 +9,21 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
 
 ```
  VDD ──┬────────────────────────────────────────────────────────────────────────
-       │                              C1 (cmim, 5.2 pF)
-       R (rppd 6 MΩ, Iref ≈ 100 nA)   ┌───||───┐
+       │                              C1 (cmim, 2.98 pF)
+       R (rppd 6 MΩ, Iref ≈ 77 nA)     ┌───||───┐
        │                              │        │
        ├──────────── X ───────────────┴─┤-\     │           ┌────────────┐
        │     (virtual ground at VCM)    │  >────┴── OUT ──▶ │ COMP (ramp)│── CMP
        │   S2b(Φ2)          VCM ───────┤+/  two-stage       │ OUT < VTH  │
        │    │                         │ Miller op-amp      └────────────┘
-       │   C2 top ── S1b(Φ1) ── VCM    │ bias: Φ1 low / Φ2 fast        │
-       │   C2 (cmim 2.08 pF at code 7) │                                ▼
-       │   C2 bottom ─ S1a(Φ1) ─ VDD   │                   ┌────────────────────┐
-       │             ─ S2a(Φ2) ─ GND   │                   │ PHASE LOGIC        │
+       │   C2 top ── S1(Φ1) ── VSS     │ bias: Φ1 low / Φ2 fast        │
+       │   C2 (cmim 2.68 pF at code 7) │                                ▼
+       │   C2 bottom ── VSS            │                   ┌────────────────────┐
+       │                               │                   │ PHASE LOGIC        │
        │   + TRIM[3:0] binary units    │                   │ CMP↓ sets Φ2 latch │
        │     of C2 (1.6 %/LSB)         │                   │ PCMP resets it     │
        │                               │                   └──┬──────────┬──────┘
-  β-multiplier bias (rppd R_b 1.6 MΩ, I_b = 40 nA, K = 8)      │Φ1/Φ2     │Φ2
+  β-multiplier bias (rppd R_b 1.09 MΩ, I_b = 40 nA, K = 4)      │Φ1/Φ2     │Φ2
        │ mirrors: op-amp Φ1/Φ2, comparators, one-shot          ▼          ▼
        │                                                ┌─────────┐  ┌───────────┐
   one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
@@ -37,14 +37,14 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
 
 1. **Φ1 (integrate, about 24 µs of each 25 µs core period).** Iref = (VDD − VCM)/R flows
    from VDD through R into X; the op-amp keeps X at VCM and OUT ramps down at
-   Iref/C1 ≈ 22 mV/µs. C2's bottom plate is on VSS; its top plate is discharged to VSS
+   Iref/C1 ≈ 26 mV/µs. C2's bottom plate is on VSS; its top plate is discharged to VSS
    (S1). The op-amp runs on its low-power bias: it only has to follow a slow
    ramp and sink Iref, which also presets its operating point for Φ2.
 2. **Threshold.** When OUT falls below VTH = 0.2·VDD the ramp comparator (CMP) sets the
    Φ2 latch.
 3. **Φ2 (subtract, 1 µs).** C2's top plate joins X (S2, a transmission gate): C2 charges
    to VX = VCM, the charge C2·VCM is pulled out of X through C1 and OUT steps up by
-   C2·VCM/C1 ≈ 0.54 V. The op-amp switches to its fast bias (extra tail and stage-2
+   C2·VCM/C1 ≈ 0.65 V. The op-amp switches to its fast bias (extra tail and stage-2
    devices switched in) and must settle to ε = 1e-3 within the pulse:
    t_s = (C1‖C2)·ln(1/ε)/gm (paper eq. 9; C1‖C2 is the series combination the
    output drives through the feedback path).
@@ -66,7 +66,11 @@ The Φ2 switches' gate (phi2l) turns on at once and fades out after Φ2 through 
 pull-down (soft end, less kick on X). Sizes and currents: `relosc/sizing.py`
 (`make hand` prints them); every nmos copy is sized with the mirror table, since
 an L = 2 µm copy in weak inversion carries up to 1.75x its diode's current at a
-high drain voltage. The planted fault "Φ2 bias device at a quarter width"
+high drain voltage, and every copy is drawn in fingers of its diode's width (an
+sg13_lv_nmos finger of 10 µm carries 1.7x the current per µm of a 4 µm one in weak
+inversion). The PHI2 tail and bandwidth are solved together from the pair's gm/ID
+(its width is set by offset), with p2 at 2x the loop bandwidth and the mirror load
+at L = 2 µm (at 4 µm its pole sat near the loop bandwidth and the loop rang). The planted fault "Φ2 bias device at a quarter width"
 is the Φ2 device of the stage-2 sink and tail at 1/4 width.
 
 ## Comparators
