@@ -24,6 +24,12 @@ DESIGN_CHECKS = {
     "t_settle_us": (None, 0.8, "PHI2 settling to eps = 1e-3 must end within the shortest pulse (0.8 us)"),
     "step_check_pct": (None, 0.1, "halving the maximum time step moves the period by < 0.1 %"),
 }
+# long form only (all 16 codes): the trim is monotonic and its steps let the picked code
+# land within +-1 % (the residual is at most half a step)
+LONG_CHECKS = {
+    "trim_step_min_pct": (0.8, None, "every code lengthens the period by at least half an LSB (1.6 %)"),
+    "trim_step_max_pct": (None, 2.0, "no step above 2 %: half a step stays within the +-1 % trimmed row"),
+}
 TOL_PCT = 10.0
 # figures whose hand model is known not to hold yet, with the reason (empty: all hold)
 NOT_HOLDING: dict[str, str] = {}
@@ -59,7 +65,7 @@ def load_result(design: str, form: str) -> dict:
         raise ReportError(f"{path}: not valid JSON ({e})") from None
 
 
-def check(figures: dict, rows: dict | None = None) -> dict:
+def check(figures: dict, form: str = "short", rows: dict | None = None) -> dict:
     """{row or check id: (value or None, passes, margin, limit text)} for the typical rows
     and the design checks; a figure the benches did not produce fails."""
     rows = rows or spec.load()
@@ -68,7 +74,7 @@ def check(figures: dict, rows: dict | None = None) -> dict:
         v = figures.get(rid)
         ok = v is not None and spec.passes(rows[rid], v)
         out[rid] = (v, ok, None if v is None else spec.margin(rows[rid], v), spec.limit_text(rows[rid]))
-    for cid, (lo, hi, _why) in DESIGN_CHECKS.items():
+    for cid, (lo, hi, _why) in {**DESIGN_CHECKS, **(LONG_CHECKS if form == "long" else {})}.items():
         v = figures.get(cid)
         row = {"unit": "", **({"min": lo} if lo is not None else {}), **({"max": hi} if hi is not None else {})}
         ok = v is not None and spec.passes(row, v)
@@ -138,7 +144,7 @@ def main(argv=None) -> int:
     except ReportError as e:
         print(e, file=sys.stderr)
         return 2
-    res = check(nom["figures"])
+    res = check(nom["figures"], a.form)
     print(spec_table_text("nominal (typical)", res))
     DOC.write_text(hand_vs_measured_md(nom["figures"], form=a.form))
     print(f"wrote {DOC}")

@@ -107,6 +107,10 @@ def figures(d: Design, raw: dict) -> dict:
         key = f"period_code{code}"
         if ok(key):
             fig["f_trimmed"] = 100.0 * (1.0 / raw[key] / d.f_out_hz - 1.0)
+    if all(ok(f"period_code{k}") for k in range(16)):
+        # long form: every code; a higher code adds C2, so each step must lengthen the period
+        steps = [100.0 * (raw[f"period_code{k + 1}"] / raw[f"period_code{k}"] - 1.0) for k in range(15)]
+        fig["trim_step_min_pct"], fig["trim_step_max_pct"] = min(steps), max(steps)
     if ok("duty"):
         fig["duty"] = raw["duty"]
     if ok("pulse_width"):

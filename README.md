@@ -43,7 +43,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make mirror` | re-runs the current-mirror characterisation |
 | `make netlist` | SPICE + CDL of the nominal design and of the two planted faults |
 | `make sim` | short benches at typical, spec check printed, `docs/hand-vs-measured.md` |
-| `make sim-long` | the same, long form (16 codes, 8 periods per window) |
+| `make sim-long` | the same, long form (16 codes, 8 periods per window, trim steps checked) |
 | `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
 | `make plot` | one steady period as `build/plot/period.png` |
 | `make test` | pytest: analysis, gm/ID table, spec table, netlists, and the short benches at typical with the faults |
@@ -62,12 +62,13 @@ named in the brief. The spec table is TOML, read by the standard library.
 Milestone 1a (issue 2, landed): foundation, gm/ID characterisation, hand analysis,
 sizing code and the fixed specification table.
 
-Milestone 1b (issue 3, in progress): every sub-block is an Hdl21 generator sized from
+Milestone 1b (issue 3): every sub-block is an Hdl21 generator sized from
 `relosc/sizing.py`; SPICE and CDL netlists; benches for period per code, duty, pulse,
 power, supply steps, start-up, PHI2 settling and the step check; the planted faults.
 At typical (tt, 27 C, 1.2 V) the short benches meet every spec row they measure
-(`make sim` prints the check; `docs/hand-vs-measured.md` sets them beside the hand
-model, where power and start-up are still more than 10 % off: reasons in that file).
+(`make sim` prints the check), and `docs/hand-vs-measured.md` sets each figure beside
+the hand model: all agree within 10 %. The long form (`make sim-long`) measures all
+16 trim codes and checks that each step lengthens the period by 0.8 .. 2 %.
 
 | job | time on this machine (8 cores) |
 |---|---|
