@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot corners temp mc mc500 spec test signoff clean distclean
 
 all: hand
 
@@ -66,11 +66,32 @@ hvm: sim
 plot: check
 	$(PY) -m relosc.benches.plot
 
+# corners: reduced MOS/RES/CAP x T x VDD cross (argument in relosc/benches/corners.py),
+# each part trimmed as on a tester -> docs/corners.md, build/corners/corners.json
+corners: check
+	$(PY) -m relosc.benches.corners
+
+# temperature sweep only (-40 .. 125 C at typical) -> build/corners/temp.{json,md}
+temp: check
+	$(PY) -m relosc.benches.corners --temp-only
+
+# Monte Carlo (local mismatch, fixed seeds) -> docs/mc.md, build/mc/
+mc: check
+	$(PY) -m relosc.benches.mc --runs 40
+
+mc500: check
+	$(PY) -m relosc.benches.mc --runs 500
+
+# the specification check: typical, four extreme parts, short Monte Carlo -> build/spec_report.json
+spec: check
+	$(PY) -m relosc.benches.spec_check
+
+# the tests (CI runs this). `make spec` joins it once the design passes it at the corners
 test: check
 	$(PY) -m pytest tests -q -rxX
 
 # grows milestone by milestone toward full sign-off
-signoff: hand netlist sim faults plot test
+signoff: hand netlist sim faults plot corners mc test
 
 clean:
 	rm -rf build

@@ -4,25 +4,20 @@ two planted faults (built from the same generators by a Design parameter) caught
 Runs the transistor-level benches (a few minutes on 8 cores); results also land in
 build/bench/*.json like `make sim` / `make faults`.
 """
-import json
 import math
+import time
 
 import pytest
 
 from relosc import spec
-from relosc.benches import common as cm
 from relosc.benches import report, run
 from relosc.benches.run import DESIGNS
 
 FAULT_BENCHES = {"c2_half": ["steady_code7"], "phi2_quarter": ["steady_code7", "t_settle", "supply_freqs"]}
 def _bench(design: str, names=None) -> dict:
-    d = DESIGNS[design]
-    raw = run.run_all(d, "short", names)
-    out = {"design": design, "form": "short", "raw": raw, "figures": run.figures(d, raw)}
-    path = cm.BUILD / "bench" / f"{design}-short{'' if names is None else '-subset'}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(out, indent=1, default=float))
-    return out
+    t0 = time.time()
+    raw = run.run_all(DESIGNS[design], "short", names)
+    return run.save_result(design, "short", raw, time.time() - t0, subset=names is not None)
 
 
 @pytest.fixture(scope="session")

@@ -19,22 +19,58 @@ LOAD_F = 100e-15          # CLK50 and PULSE loads
 T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 45 us)
 # Integration: trapezoidal with tight tolerances (nA currents, fF nodes: the default
 # chgtol let one 1.3 ns step merge PHI1 falling and PHI2 rising and the toggle raced).
-# A few decks still stop on "timestep too small" at the bias node; they are run again
-# once with Gear integration at the same tolerances, and that is recorded.
-OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16"
-OPTIONS_RETRY = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16"
+# A short deck that stops on "timestep too small" is run once more with Gear at the
+# same tolerances, and that is recorded. Long decks (500 us) use Gear from the start:
+# with trapezoidal integration one rang at the bias node nbias, took 690 s and stopped
+# at 282 us; with Gear it ran in 110 s. Gear costs about 2.5x the CPU on short decks
+# (same figures: period within 0.001 %), so short decks keep the trapezoidal rule.
+# One thread per ngspice: the benches run one simulation per core (two threads each took
+# 212 s of CPU for a 500 us deck that one thread runs in 150 s, and oversubscribed the cores).
+OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+OPTIONS_RETRY = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+
+
+def options(form: str) -> str:
+    return OPTIONS_RETRY if form == "long" else OPTIONS
 RETRIED: list[str] = []
+
+
+MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+CAP_CORNERS = ("cap_typ", "cap_bcs", "cap_wcs")
 
 
 @dataclass(frozen=True)
 class Cond:
-    """Simulation conditions: kit corner sections, temperature, supply, trim code."""
+    """Simulation conditions: kit corner sections, temperature, supply, trim code, and a
+    Monte Carlo seed (0: no mismatch; n > 0: the corners' _mismatch sections, drawn
+    with `setseed n` and `mc_source`, so one seed gives one part, every time)."""
     mos: str = "mos_tt"
     res: str = "res_typ"
     cap: str = "cap_typ"
     temp_c: float = 27.0
     vdd_v: float = 1.2
     code: int = 7
+    mc_seed: int = 0
+
+    def __post_init__(self):
+        if self.mos not in MOS_CORNERS or self.res not in RES_CORNERS or self.cap not in CAP_CORNERS:
+            raise ValueError(f"unknown corner section in {self} (MOS {MOS_CORNERS}, RES {RES_CORNERS}, "
+                             f"CAP {CAP_CORNERS})")
+        if not 0 <= self.code <= 15 or self.mc_seed < 0:
+            raise ValueError(f"{self}: trim code must be 0..15 and mc_seed >= 0")
+
+    def libs(self) -> str:
+        sfx = "_mismatch" if self.mc_seed else ""
+        return sim.lib_lines(self.mos + sfx, self.res + sfx, self.cap + sfx)
+
+    def mc_lines(self) -> str:
+        """Control lines that draw this part's mismatch (empty without a seed)."""
+        return f"setseed {self.mc_seed}\nmc_source\n" if self.mc_seed else ""
+
+    def __str__(self) -> str:
+        mc = f" mc{self.mc_seed}" if self.mc_seed else ""
+        return f"{self.mos}/{self.res}/{self.cap} {self.temp_c:g}C {self.vdd_v:g}V code{self.code}{mc}"
 
 
 TYP = Cond()
@@ -56,14 +92,14 @@ def trim_sources(code: int, vdd: str = "vdd") -> str:
 
 
 def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[str], name: str,
-         extra: str = "") -> str:
+         extra: str = "", form: str = "short") -> str:
     """A full transient deck around the top cell."""
     net = netlist_path(d)
     vec = " ".join(saves)
     return f"""* {title}
-{sim.lib_lines(c.mos, c.res, c.cap)}.include {net}
+{c.libs()}.include {net}
 .temp {c.temp_c}
-{OPTIONS}
+{options(form)}
 Vdd vdd 0 {vdd_src}
 {trim_sources(c.code)}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
@@ -71,7 +107,7 @@ Cl1 clk50 0 {LOAD_F}
 Cl2 pulse 0 {LOAD_F}
 {extra}
 .control
-set wr_singlescale
+{c.mc_lines()}set wr_singlescale
 save {vec}
 {tran}
 write {name}_data.raw {vec}
@@ -94,7 +130,7 @@ def run(deck_text: str, name: str) -> dict:
                 raise
             RETRIED.append(f"{name}-{key}")
             _CACHE[key] = sim.run_deck(deck_text.replace(OPTIONS, OPTIONS_RETRY), name,
-                                       BUILD / "sim" / f"{name}-{key}-gear")
+                                       BUILD / "sim" / f"{name}-{key}-retry")
     return _CACHE[key]
 
 

@@ -130,6 +130,36 @@ def figures(d: Design, raw: dict) -> dict:
     return fig
 
 
+def netlist_sha1(d: Design) -> str:
+    import hashlib
+    return hashlib.sha1(cm.netlist_path(d).read_bytes()).hexdigest()
+
+
+def save_result(design: str, form: str, raw: dict, wall_s: float, subset: bool = False) -> dict:
+    """build/bench/<design>-<form>[-subset].json with the netlist's hash it was measured on."""
+    d = DESIGNS[design]
+    out = {"design": design, "form": form, "raw": raw, "figures": figures(d, raw), "wall_s": wall_s,
+           "netlist_sha1": netlist_sha1(d)}
+    OUT.mkdir(parents=True, exist_ok=True)
+    path = OUT / f"{design}-{form}{'-subset' if subset else ''}.json"
+    path.write_text(json.dumps(out, indent=1, default=float))
+    out["path"] = path
+    return out
+
+
+def load_fresh(design: str, form: str) -> dict | None:
+    """A saved full result measured on the current netlist with no failed bench, else None."""
+    path = OUT / f"{design}-{form}.json"
+    try:
+        res = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+    if res.get("netlist_sha1") != netlist_sha1(DESIGNS[design]) or \
+            any(isinstance(v, str) for v in res.get("raw", {}).values()):
+        return None
+    return res
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--form", choices=("short", "long"), default="short")
@@ -140,11 +170,8 @@ def main(argv=None) -> int:
     t0 = time.time()
     print(f"benches ({a.form}) on design {a.design}")
     raw = run_all(d, a.form, jobs=a.jobs)
-    out = {"design": a.design, "form": a.form, "raw": raw, "figures": figures(d, raw),
-           "wall_s": time.time() - t0}
-    OUT.mkdir(parents=True, exist_ok=True)
-    path = OUT / f"{a.design}-{a.form}.json"
-    path.write_text(json.dumps(out, indent=1, default=float))
+    out = save_result(a.design, a.form, raw, time.time() - t0)
+    path = out["path"]
     for k, v in out["figures"].items():
         print(f"  {k:16s} {v:.4g}")
     fails = [k for k, v in raw.items() if isinstance(v, str)]

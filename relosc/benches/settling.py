@@ -10,7 +10,6 @@ a static charge error that shifts the period (measured by the period bench),
 not a settling transient. The hand figure is scaled to the same eps."""
 import numpy as np
 
-from relosc import sim
 from relosc.benches import common as cm
 from relosc.blocks import bias, comparator, core, opamp
 from relosc.sizing import Design
@@ -33,9 +32,9 @@ def settling_deck(d: Design, c: cm.Cond, tstep_s: float = 1e-9) -> str:
     s = {"vss": "0"}
     trims = "\n".join(cm.trim_sources(c.code).splitlines())
     return f"""* relosc PHI2 settling, {c}
-{sim.lib_lines(c.mos, c.res, c.cap)}.include {net}
+{c.libs()}.include {net}
 .temp {c.temp_c}
-.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15
+.options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15 num_threads=1
 Vdd vdd 0 {v}
 {trims}
 {_inst("Xb", bias.bias(d), **s)}
@@ -48,7 +47,7 @@ Vp2 phi2 0 pwl(0 0 {T0_S:g} 0 {T0_S + e:g} {v} {t1 - e:g} {v} {t1:g} 0)
 Vp2b phi2b 0 pwl(0 {v} {T0_S:g} {v} {T0_S + e:g} 0 {t1 - e:g} 0 {t1:g} {v})
 .ic v(out)={d.k_th * v + 0.06:g} v(x)={d.k_cm * v:g}
 .control
-save v(x) v(out) v(vcm)
+{c.mc_lines()}save v(x) v(out) v(vcm)
 tran {tstep_s:g} {t1 + 0.5e-6:g}
 write settling_data.raw v(x) v(out) v(vcm)
 .endc

@@ -12,7 +12,7 @@ N_AFTER = {"short": 6, "long": 10}
 def startup_deck(d: Design, c: cm.Cond, form: str) -> str:
     t_stop = T_RAMP_S + (N_AFTER[form] + 0.5) / d.f_out_hz
     return cm.deck(f"relosc start-up, {c}", d, c, f"pwl(0 0 {T_RAMP_S:g} {c.vdd_v})",
-                   f"tran 50n {t_stop:g}", ["v(clk50)"], "startup")
+                   f"tran 50n {t_stop:g}", ["v(clk50)"], "startup", form=form)
 
 
 def periods_to_settle(t_rise: np.ndarray, t_ramp_end_s: float, tol: float = 0.01) -> float:

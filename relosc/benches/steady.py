@@ -14,7 +14,7 @@ SAVES = ["v(clk50)", "v(pulse)", "v(xdut.phi2)", "i(vdd)"]
 def steady_deck(d: Design, c: cm.Cond, form: str, tstep_s: float = 50e-9) -> str:
     t_stop = cm.T_SETTLE_S + (N_PERIODS[form] + 0.3) / (d.f_out_hz) + 2e-6
     return cm.deck(f"relosc steady state, {c}", d, c, f"pwl(0 0 10u {c.vdd_v})",
-                   f"tran {tstep_s:g} {t_stop:g}", SAVES, "steady")
+                   f"tran {tstep_s:g} {t_stop:g}", SAVES, "steady", form=form)
 
 
 def _run(d, c, form, tstep_s=50e-9):

@@ -22,7 +22,7 @@ def supply_deck(d: Design, c: cm.Cond, form: str) -> str:
     t1, t2 = w[0][1], w[1][1]
     pwl = f"pwl(0 0 10u {V_LO} {t1:g} {V_LO} {t1 + 1e-6:g} {V_HI} {t2:g} {V_HI} {t2 + 1e-6:g} {V_LO})"
     return cm.deck(f"relosc supply steps, {c}", d, c, pwl, f"tran 50n {w[2][1]:g}",
-                   ["v(xdut.phi2)", "v(vdd)"], "supply")
+                   ["v(xdut.phi2)", "v(vdd)"], "supply", form=form)
 
 
 def core_freqs_hz(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> list[float]:

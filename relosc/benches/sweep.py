@@ -1,0 +1,134 @@
+"""Parts under conditions: the figures of one part (a Cond: corner, temperature, supply,
+Monte Carlo seed) measured as a tester would, and a parallel runner for many parts.
+
+A part is measured at the mid trim code (untrimmed frequency, duty, pulse, power), then
+at the code a tester picks from that period (trimmed frequency); start-up and supply
+steps are extra simulations asked for by name. Every figure comes from a simulation;
+a failed one is reported as FAILED with its message and fails the part's rows.
+"""
+import json
+import os
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+
+from relosc import analysis as an
+from relosc.benches import common as cm
+from relosc.benches import startup, steady, supply
+from relosc.sizing import Design
+
+EXTRAS = ("startup", "supply")
+
+
+def _sim(d: Design, kind: str, c: cm.Cond, form: str):
+    """One simulation of one part; returns its raw values (a dict) or 'FAILED: ...'."""
+    try:
+        if kind == "steady":
+            return {"period_s": steady.period_s(d, c, form), "duty_pct": steady.duty_pct(d, c, form),
+                    "pulse_s": steady.pulse_width_s(d, c, form), "power_w": steady.power_w(d, c, form)}
+        if kind == "startup":
+            return {"startup_periods": startup.startup_periods(d, c, form)}
+        if kind == "supply":
+            return {"supply_freqs_hz": supply.core_freqs_hz(d, c, form)}
+        raise ValueError(f"unknown simulation kind {kind}")
+    except (cm.MeasureError, RuntimeError) as e:
+        return f"FAILED: {e}"
+
+
+def _task(args):
+    t0 = time.time()
+    d, kind, c, form = args
+    return kind, c, _sim(d, kind, c, form), time.time() - t0
+
+
+def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jobs: int | None = None,
+             label: str = "") -> dict:
+    """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}."""
+    jobs = jobs or os.cpu_count() or 2
+    cm.netlist_path(d)   # written once, before the workers read it
+    out, t_start = {}, time.time()
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        futs = [ex.submit(_task, (d, k, c, form)) for k, c in sims]
+        for i, f in enumerate(futs, 1):
+            kind, c, raw, dt = f.result()
+            out[(kind, c)] = raw
+            state = raw if isinstance(raw, str) else "done"
+            print(f"  {label}[{i}/{len(sims)}] {kind:8s} {c}  {state} ({dt:.0f} s, "
+                  f"{time.time() - t_start:.0f} s elapsed)", flush=True)
+    return out
+
+
+def picked_code(d: Design, period_s: float) -> int:
+    """The code a tester picks from the CLK50 period measured at the mid code."""
+    return an.best_trim_code(d.f_out_hz * period_s, d.trim_step, d.trim_mid)
+
+
+def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bool = True,
+                  extras: tuple = (), jobs: int | None = None, label: str = "") -> dict:
+    """{cond: figures} for parts at the mid code (cond.code must be d.trim_mid)."""
+    for c in conds:
+        if c.code != d.trim_mid:
+            raise ValueError(f"{c}: parts are measured from the mid code {d.trim_mid}")
+    bad = set(extras) - set(EXTRAS)
+    if bad:
+        raise ValueError(f"unknown extra simulations {sorted(bad)} (have {EXTRAS})")
+    sims = [("steady", c) for c in conds] + [(k, c) for c in conds for k in extras]
+    raw = run_sims(d, sims, form, jobs, label)
+    picks = {}
+    if trim:
+        for c in conds:
+            r = raw[("steady", c)]
+            if isinstance(r, dict):
+                code = picked_code(d, r["period_s"])
+                picks[c] = replace(c, code=code)
+        todo = [("steady", p) for p in picks.values() if ("steady", p) not in raw]
+        raw.update(run_sims(d, todo, form, jobs, label + "trim "))
+    return {c: part_figures(d, c, raw, picks.get(c), extras) for c in conds}
+
+
+def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras: tuple) -> dict:
+    """Spec-table figures of one part; a failed simulation leaves its message instead."""
+    fig: dict = {}
+    r = raw[("steady", c)]
+    if isinstance(r, str):
+        return {"failed": r}
+    fig["f_untrimmed"] = 100.0 * (1.0 / r["period_s"] / d.f_out_hz - 1.0)
+    fig["f_out_khz"] = 1e-3 / r["period_s"]
+    # duty, pulse and power of the part as used: trimmed (the one-shot current moves with the code)
+    used = r
+    if pick is not None:
+        rp = raw[("steady", pick)]
+        fig["trim_code"] = pick.code
+        if isinstance(rp, str):
+            fig["failed"] = rp
+        else:
+            fig["f_trimmed"] = 100.0 * (1.0 / rp["period_s"] / d.f_out_hz - 1.0)
+            used = rp
+    fig["duty"] = used["duty_pct"]
+    fig["pulse_width"] = used["pulse_s"] * 1e6
+    fig["power"] = used["power_w"] * 1e6
+    if "startup" in extras:
+        rs = raw[("startup", c)]
+        fig.update({"startup": rs["startup_periods"]} if isinstance(rs, dict) else {"failed": rs})
+    if "supply" in extras:
+        rs = raw[("supply", c)]
+        if isinstance(rs, dict):
+            fig["supply_sens"] = abs(supply.sens_pct_per_v(rs["supply_freqs_hz"], 2.0 / r["period_s"]))
+        else:
+            fig["failed"] = rs
+    return fig
+
+
+def write_parts_json(path, figs: dict, **extra) -> None:
+    """The parts' figures (keyed by their condition text) and extra fields, as JSON."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"parts": {str(c): g for c, g in figs.items()}, **extra}, indent=1))
+
+
+def exit_code(figs: dict) -> int:
+    """1 (and the list on stderr) if any part's simulation failed."""
+    failed = [str(c) for c, g in figs.items() if "failed" in g]
+    if failed:
+        print(f"{len(failed)} parts failed: {failed}", file=sys.stderr)
+    return 1 if failed else 0

@@ -1,0 +1,54 @@
+"""Conditions, Monte Carlo statistics and the spec table from given figures (no simulation)."""
+import pytest
+
+from relosc import spec
+from relosc.benches import common as cm
+from relosc.benches import corners, mc, spec_check
+
+
+def test_cond_rejects_unknown_corners_and_codes():
+    with pytest.raises(ValueError, match="unknown corner"):
+        cm.Cond(mos="tt")
+    with pytest.raises(ValueError, match="trim code"):
+        cm.Cond(code=16)
+    assert "mos_ss_mismatch" in cm.Cond(mos="mos_ss", mc_seed=2).libs()
+    assert cm.Cond().mc_lines() == "" and "setseed 5" in cm.Cond(mc_seed=5).mc_lines()
+
+
+def test_mc_seeds_and_stats():
+    assert [c.mc_seed for c in mc.conds(3, 10)] == [10, 11, 12]
+    with pytest.raises(ValueError):
+        mc.conds(0)
+    figs = {cm.Cond(mc_seed=1): {"duty": 50.0}, cm.Cond(mc_seed=2): {"duty": 53.0},
+            cm.Cond(mc_seed=3): {"failed": "ngspice failed"}}
+    st = mc.stats(figs)["duty"]
+    assert st["n"] == 2 and st["min"] == 50.0 and st["max"] == 53.0
+    assert st["yield_pct"] == pytest.approx(100.0 / 3)   # one passes, one fails, one did not run
+
+
+def test_corner_cross_sizes():
+    assert len(corners.mos_cross()) == 45 and len(corners.passive_cross()) == 27
+    assert all(c.res == "res_typ" and c.cap == "cap_typ" for c in corners.mos_cross())
+
+
+def _measurement(mc_duty=50.0, failed=False):
+    rows = spec.load()
+    typ = {rid: (rows[rid].get("min", 0.0) + rows[rid].get("max", 0.0)) / 2 if "min" in rows[rid]
+           else 0.5 * rows[rid]["max"] for rid in rows if rid != "area"}
+    ext = {c: dict(typ) for c in corners.EXTREMES + corners.MOS_EXTREMES}
+    m = {cm.Cond(mc_seed=1): {**typ, "duty": mc_duty}}
+    if failed:
+        m[cm.Cond(mc_seed=2)] = {"failed": "ngspice failed: timestep too small"}
+    return {"typical": typ, "extremes": ext, "mc": m}
+
+
+def test_spec_table_passes_fails_and_keeps_every_row():
+    rows = spec.load()
+    ok = {r["id"]: r for r in spec_check.table(_measurement())}
+    assert list(ok) == list(rows)                       # every row of the brief, in order
+    assert ok["duty"]["status"] == "pass" and ok["area"]["status"] == "not measured"
+    assert ok["duty"]["brief"] == rows["duty"]["brief"]
+    bad = {r["id"]: r for r in spec_check.table(_measurement(mc_duty=53.0))}
+    assert bad["duty"]["status"] == "FAIL" and bad["duty"]["mc_worst"][1] == 53.0
+    failed = {r["id"]: r for r in spec_check.table(_measurement(failed=True))}
+    assert failed["power"]["status"] == "FAIL" and failed["power"]["failed_parts"]

@@ -46,10 +46,15 @@ make test        # the tests; .ci/run runs exactly this
 | `make sim-long` | the same, long form (16 codes, 8 periods per window, trim steps checked) |
 | `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
 | `make plot` | one steady period as `build/plot/period.png` |
-| `make test` | pytest: analysis, gm/ID table, spec table, netlists, and the short benches at typical with the faults |
+| `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` |
+| `make temp` | the temperature sweep alone |
+| `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch): `docs/mc.md`, histograms in `build/mc/` |
+| `make mc500` | the same with 500 parts: `docs/mc500.md` |
+| `make spec` | the specification check: every row beside the brief's figure, typical, four extreme parts, 5 Monte Carlo parts, margin, pass/fail; `build/spec_report.json`; exits 1 on a failure |
+| `make test` | pytest: analysis, tables, netlists, short benches at typical, planted faults, Monte Carlo seeds, spec-table logic |
 | `make signoff` | everything that exists so far |
 
-Later milestones add `corners`, `mc`, `mc500`, `layout`, `drc`, `lvs`, `pex`, `datasheet`.
+Later milestones add `layout`, `drc`, `lvs`, `pex`, `datasheet`.
 
 ## Packages
 
@@ -68,10 +73,21 @@ power, supply steps, start-up, PHI2 settling and the step check; the planted fau
 At typical (tt, 27 C, 1.2 V) the short benches meet every spec row they measure
 (`make sim` prints the check), and `docs/hand-vs-measured.md` sets each figure beside
 the hand model: all agree within 10 %. The long form (`make sim-long`) measures all
-16 trim codes and checks that each step lengthens the period by 0.8 .. 2 %.
+16 trim codes and checks that each step lengthens the period by 0.8 .. 2 %: measured
+1.24 .. 1.96 % (monotonic), 13.5 min.
+
+Milestone 2 (issue 4, in progress): corner, temperature, Monte Carlo and specification
+runners exist (`make corners`, `make temp`, `make mc`, `make mc500`, `make spec`). The
+first `make spec` (13.7 min) fails rows at the extreme parts, which is what it is for:
+start-up at ff, 0 C, 1.32 V takes 3.9 periods (beyond the benches' 80 us settling
+window, which then spoils that part's supply figure), power reaches 1.78 uW at
+ff/bcs/bcs, 0 C, 1.32 V, and one Monte Carlo part's trimmed run is off by 20 %.
+Until these are mended `make spec` stays out of `make test`; the jitter bench is not in yet.
 
 | job | time on this machine (8 cores) |
 |---|---|
 | `make test` (venv present; includes the short benches of the design and both faults) | about 6.5 min (CI, clean clone) |
 | `make sim` | about 2.5 min |
+| `make sim-long` | about 13.5 min |
+| `make spec` | about 14 min (first run) |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |
