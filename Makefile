@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot corners temp mc mc500 spec test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners temp mc mc500 spec test signoff clean distclean
 
 all: hand
 
@@ -65,6 +65,11 @@ hvm: sim
 # one steady-state period as a PNG -> build/plot/period.png
 plot: check
 	$(PY) -m relosc.benches.plot
+
+# period jitter from trnoise sources sized from .noise (op-amp and ramp comparator inputs),
+# several seeds -> docs/jitter.md, build/jitter/jitter.json
+jitter: check
+	$(PY) -m relosc.benches.jitter
 
 # corners: reduced MOS/RES/CAP x T x VDD cross (argument in relosc/benches/corners.py),
 # each part trimmed as on a tester -> docs/corners.md, build/corners/corners.json

@@ -1,0 +1,497 @@
+"""Period jitter from two trnoise sources sized from `.noise`: one in series at the op-amp's
+non-inverting input (between the divider's VCM and the op-amp), one in series at the ramp
+comparator's input (between OUT and the comparator).
+
+1. `.noise` at the operating point of each block gives its input-referred noise density
+   S(f) (V^2/Hz, one-sided) and its gain |H(f)| from that input to its output:
+   - op-amp: bias, divider, op-amp, core and ramp comparator in PHI1 (PHI1 high, PHI2 low
+     from ideal sources); OUT is held at VTH at DC by a servo through a 1 GH inductor
+     (|H| is the loop's own above about 10 Hz). The figure is the whole PHI1 loop's noise
+     at the op-amp input (op-amp, its bias, the divider's VCM and R referred there).
+   - comparator: bias, divider and the ramp comparator with its input held at its trip
+     point (at VTH plus its offset) by a servo through 1 Gohm into 1 F; output at its
+     preamp node o1.
+2. `white_equivalent`: the block's bandwidth f_3dB is where |H| falls 3 dB below its value
+   at its first flat point above F_LO_HZ (first local minimum of the log-log slope; the op-amp
+   loop's |H| = 1 + 1/(j w R C1) only flattens near 50 kHz). The noise over the band is
+   v_band^2 = integral of S(f) from F_LO_HZ to f_3dB, with F_LO_HZ = 1 / (jitter window):
+   the transient cannot hold slower noise. Its average density is S_eq = v_band^2/(f_3dB - F_LO_HZ).
+3. trnoise(sigma dt 0 0) draws an independent Gaussian sample of rms sigma every dt and joins
+   the samples by straight lines (checked: rms sigma at the sample times, sqrt(2/3) sigma
+   over all times). The sample sequence is a train of impulses of weight sigma*dt every dt,
+   i.e. a white two-sided density sigma^2*dt; straight lines between samples are that train
+   filtered by a triangle of half-width dt and height 1/dt (area 1), whose transfer is
+   sinc^2(f*dt). So the two-sided density is sigma^2*dt*sinc^4(f*dt), one-sided
+       S(f) = 2 * sigma^2 * dt * sinc^4(f*dt),   sinc(x) = sin(pi x)/(pi x).
+   (The integral of S over 0..inf is 2/3 sigma^2, the interpolated waveform's variance.)
+   At low frequency S = 2*sigma^2*dt, i.e. sigma^2 = S * f_nb with f_nb = 1/(2*dt): a white
+   density S over the Nyquist band 0..f_nb carries the sample variance sigma^2.
+   The source must stay flat across the block's band: dt = 1/(2*K_FLAT*f_3dB) gives
+   sinc^4(1/(2*K_FLAT)) = 0.90 at f_3dB with K_FLAT = 4. So
+       dt = 1/(2*f_nb), f_nb = K_FLAT*f_3dB,   sigma = sqrt(S_eq*f_nb) = sqrt(S_eq/(2*dt)).
+4. Static check: the comparator held at its trip point with the trnoise source at its input
+   (a transient: no device noise); the rms at o1 against the `.noise` output density at o1
+   integrated from F_LO_HZ up, weighted by the source's own roll-off sinc^4(f*dt) (sinc^2 for
+   trrandom), within
+   TOL_STATIC. (Cut off hard at f_nb instead, .noise counts the band f_3dB..f_nb at full
+   density where the source has already rolled off: 15 % more.)
+5. Jitter: the whole block (the top cell's own instance lines, the two inputs rewired through
+   the noise sources) over N_PERIODS CLK50 periods after T_SETTLE_S, for several seeds
+   (`setseed`), and once with zero-rms sources (the floor from time steps and edge
+   interpolation); also with each source alone. rms period jitter = standard deviation of
+   the CLK50 periods, each taken from the PHI2 rising edges CLK50 toggles on (see
+   `period_jitter` for the divide-by-two flip-flop race this keeps out).
+
+Seeds: ngspice 45 draws trnoise's white noise from a generator seeded with the process id
+(measured: the same deck twice gives different noise, with `setseed`, `set rndseed` or
+`.options seed`), so a trnoise run's seed is a label, not a way to repeat it. trrandom type 2
+(held Gaussian samples, same low-frequency density) does repeat with `setseed`:
+`source_text(..., "trrandom")`, used by the repeatability test.
+"""
+import json
+import math
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from relosc import hand, sim, sizing, spec
+from relosc.benches import common as cm
+from relosc.benches.settling import _inst
+from relosc.blocks import bias, comparator, core, opamp
+from relosc.blocks.top import _join_continuations
+from relosc.sizing import Design
+
+DOC = Path(__file__).resolve().parents[2] / "docs" / "jitter.md"
+OUT = cm.BUILD / "jitter"
+N_PERIODS = 24                   # CLK50 periods measured after start-up
+SEEDS = (1, 2, 3, 4)
+K_FLAT = 4                       # f_nb = K_FLAT * f_3dB
+TOL_STATIC = 0.20                # static check: transient rms within 20 % of .noise
+TSTEP_S = 50e-9                  # as the steady-state benches
+F_START_HZ, F_STOP_HZ, PTS_PER_DEC = 1.0, 100e6, 20
+SOURCES = ("opamp", "comparator")
+L_SERVO_H = 1e9
+MAX_JOBS = 4
+T_MATCH_S = 100e-9               # a CLK50 edge follows its PHI2 rising edge within this
+T_DISCARD_S = 50e-6              # static check: start of its window
+# static check: a smooth small circuit; gear at default tolerances is 10-30x faster than
+# cm.OPTIONS there and gives the same rms within 2 % (measured on one seed)
+STATIC_OPTIONS = ".options method=gear"
+
+
+def window_s(d: Design) -> float:
+    return N_PERIODS / d.f_out_hz
+
+
+def f_lo_hz(d: Design) -> float:
+    return 1.0 / window_s(d)
+
+
+# ------------------------------------------------------------------ pure math
+def trnoise_params(s_v2_per_hz: float, f_nb_hz: float) -> tuple[float, float]:
+    """(v_rms_v, t_step_s) of trnoise giving the one-sided white density s_v2_per_hz up to f_nb_hz:
+    t_step = 1/(2 f_nb), v_rms = sqrt(s * f_nb) (see the module docstring)."""
+    if not (s_v2_per_hz >= 0 and math.isfinite(s_v2_per_hz)):
+        raise ValueError(f"noise density must be finite and >= 0, got {s_v2_per_hz}")
+    if not (f_nb_hz > 0 and math.isfinite(f_nb_hz)):
+        raise ValueError(f"noise bandwidth must be > 0, got {f_nb_hz}")
+    return math.sqrt(s_v2_per_hz * f_nb_hz), 1.0 / (2.0 * f_nb_hz)
+
+
+def trnoise_density_v2_per_hz(v_rms_v: float, t_step_s: float, f_hz: float = 0.0) -> float:
+    """One-sided density of trnoise(v_rms t_step 0 0): 2 v_rms^2 t_step sinc^4(f t_step)."""
+    if v_rms_v < 0 or t_step_s <= 0:
+        raise ValueError(f"need v_rms >= 0 and t_step > 0, got {v_rms_v}, {t_step_s}")
+    return 2.0 * v_rms_v ** 2 * t_step_s * float(np.sinc(f_hz * t_step_s)) ** 4
+
+
+def band_v2(f_hz: np.ndarray, s_v2_per_hz: np.ndarray, f1_hz: float, f2_hz: float, weight=None) -> float:
+    """Integral of a density given on (log-spaced) points from f1 to f2, log-log interpolated,
+    optionally times weight(f)."""
+    f_hz, s = np.asarray(f_hz, float), np.asarray(s_v2_per_hz, float)
+    if not f_hz[0] <= f1_hz < f2_hz <= f_hz[-1]:
+        raise ValueError(f"band {f1_hz:.3g}..{f2_hz:.3g} Hz outside the data {f_hz[0]:.3g}..{f_hz[-1]:.3g} Hz")
+    fg = np.geomspace(f1_hz, f2_hz, 4000)
+    sg = np.exp(np.interp(np.log(fg), np.log(f_hz), np.log(s)))
+    if weight is not None:
+        sg = sg * weight(fg)
+    return float(np.trapezoid(sg, fg))
+
+
+def f_3db_hz(f_hz: np.ndarray, gain: np.ndarray, f_min_hz: float = 0.0) -> float:
+    """Frequency where |H| first falls 3 dB below its value at its first flat point: the first
+    local minimum of the log-log slope |d ln|H| / d ln f| at or above f_min_hz (below f_min_hz
+    sits the bench's DC servo; far above the band, feed-through can flatten |H| again)."""
+    lf, lg = np.log(np.asarray(f_hz, float)), np.log(np.asarray(gain, float))
+    slope = np.abs(np.gradient(lg, lf))
+    i0 = int(np.searchsorted(lf, math.log(f_min_hz))) if f_min_hz > 0 else 0
+    while i0 + 1 < len(lf) and slope[i0 + 1] <= slope[i0]:
+        i0 += 1
+    ref = lg[i0] - 0.5 * math.log(2.0)
+    below = np.nonzero((np.arange(len(lf)) > i0) & (lg < ref))[0]
+    if len(below) == 0:
+        raise ValueError("gain does not fall 3 dB below its flat value within the .noise range")
+    j = int(below[0])
+    return float(np.exp(np.interp(ref, [lg[j], lg[j - 1]], [lf[j], lf[j - 1]])))
+
+
+def white_equivalent(f_hz, in_v2_per_hz, gain, f_low_hz: float) -> dict:
+    """trnoise parameters for one input: band f_low_hz..f_3dB, source flat to K_FLAT * f_3dB."""
+    f3 = f_3db_hz(f_hz, gain, f_low_hz)
+    if not f_low_hz < f3:
+        raise ValueError(f"lower band edge {f_low_hz:.3g} Hz is above the bandwidth {f3:.3g} Hz")
+    v2 = band_v2(f_hz, in_v2_per_hz, f_low_hz, f3)
+    s_eq = v2 / (f3 - f_low_hz)
+    v_rms_v, t_step_s = trnoise_params(s_eq, K_FLAT * f3)
+    return {"f_3db_hz": f3, "f_lo_hz": f_low_hz, "v_band_rms_v": math.sqrt(v2), "s_eq_v2_per_hz": s_eq,
+            "f_nb_hz": K_FLAT * f3, "v_rms_v": v_rms_v, "t_step_s": t_step_s}
+
+
+# ------------------------------------------------------------------ decks
+def _head(title: str, d: Design, c: cm.Cond) -> str:
+    return f"""* {title}, {c}
+{sim.lib_lines(c.mos, c.res, c.cap)}.include {cm.netlist_path(d)}
+.temp {c.temp_c}
+Vdd vdd 0 {c.vdd_v}
+"""
+
+
+def _noise_control(out_node: str, src: str, name: str) -> str:
+    return f""".control
+noise v({out_node}) {src} dec {PTS_PER_DEC} {F_START_HZ:g} {F_STOP_HZ:g}
+setplot noise1
+write {name}_data.raw onoise_spectrum inoise_spectrum
+.endc
+.end
+"""
+
+
+def opamp_block(d: Design, c: cm.Cond, src: str) -> str:
+    """Op-amp in PHI1 with its core and comparator load; OUT held at VTH at DC by a servo.
+    `src` is the value of Vnop (in series from VCM to the op-amp's inp)."""
+    s = {"vss": "0"}
+    v = c.vdd_v
+    return f"""{cm.trim_sources(c.code)}
+{_inst("Xb", bias.bias(d), **s)}
+{_inst("Xd", bias.divider(d), **s)}
+Vnop inp vcm {src}
+{_inst("Xa", opamp.opamp(d), inp="inp", inm="x", **s)}
+{_inst("Xc", core.core(d), trim0="t0", trim1="t1", trim2="t2", trim3="t3", **s)}
+{_inst("Xr", comparator.ramp_comparator(d), inp="out", thr="vth", **s)}
+Vp1 phi1 0 {v}
+Vp2 phi2 0 0
+Vp2b phi2b 0 {v}
+Bsv nsv 0 V=v(out)-v(vth)+v(vcm)
+Lsv nsv x {L_SERVO_H:g}
+"""
+
+
+def comparator_block(d: Design, c: cm.Cond, src: str) -> str:
+    """Ramp comparator with its input at its trip point (servo on cmp to VDD/2 through
+    1 Gohm into 1 F: a short at DC, the input held still above 1 nHz; an inductor there made
+    the transient's first steps fail at pbias); `src` is Vn, in series at the comparator's input."""
+    s = {"vss": "0"}
+    return f"""{_inst("Xb", bias.bias(d), **s)}
+{_inst("Xd", bias.divider(d), **s)}
+Bsv nsv 0 V=v(vth)+0.01*(v(cmp)-{c.vdd_v / 2:g})
+Rsv nsv nin 1e9
+Csv nin 0 1
+Vn inp nin {src}
+{_inst("Xr", comparator.ramp_comparator(d), inp="inp", thr="vth", **s)}
+"""
+
+
+NOISE = {  # block, output node, input source
+    "opamp": (opamp_block, "out", "Vnop"),
+    "comparator": (comparator_block, "xr.o1", "Vn"),
+}
+
+
+def noise_deck(which: str, d: Design = Design(), c: cm.Cond = cm.TYP) -> str:
+    if which not in NOISE:
+        raise ValueError(f"noise source must be one of {SOURCES}, got {which!r}")
+    block, out, src = NOISE[which]
+    return (_head(f"relosc .noise, {which}", d, c) + block(d, c, "dc 0 ac 1")
+            + _noise_control(out, src, f"noise_{which}"))
+
+
+def input_noise(which: str, d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
+    """.noise at the operating point: frequency, input-referred and output densities
+    (V^2/Hz, one-sided; ngspice writes V/sqrt(Hz)) and the gain |H| input -> output."""
+    w = cm.run(noise_deck(which, d, c), f"noise_{which}")
+    f = w["frequency"]
+    s_in = w["inoise_spectrum"] ** 2
+    s_out = w["onoise_spectrum"] ** 2
+    if not (np.all(np.isfinite(s_in)) and np.all(s_in > 0)):
+        raise sim.SimulationError(f".noise {which}: input-referred density not positive and finite")
+    return {"f_hz": f, "s_in_v2_per_hz": s_in, "s_out_v2_per_hz": s_out, "gain": np.sqrt(s_out / s_in)}
+
+
+def derive(which: str, d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
+    """Noise of one input and its trnoise parameters (nothing typed in: all from .noise)."""
+    n = input_noise(which, d, c)
+    return {**white_equivalent(n["f_hz"], n["s_in_v2_per_hz"], n["gain"], f_lo_hz(d)), "noise": n}
+
+
+def source_text(p: dict, kind: str = "trnoise") -> str:
+    """The noise source's value: trnoise (straight lines between samples; ngspice 45 seeds its
+    white noise from the process id, so `setseed` does not repeat it) or trrandom type 2
+    (Gaussian samples held for t_step; repeats with `setseed`). Both have the low-frequency
+    density 2 v_rms^2 t_step; roll-off sinc^4 (trnoise) or sinc^2 (trrandom)."""
+    if kind == "trnoise":
+        return f"dc 0 trnoise({p['v_rms_v']:.6g} {p['t_step_s']:.6g} 0 0)"
+    if kind == "trrandom":
+        return f"dc 0 trrandom(2 {p['t_step_s']:.6g} 0 {p['v_rms_v']:.6g} 0)"
+    raise ValueError(f"noise source kind must be trnoise or trrandom, got {kind!r}")
+
+
+ROLL_OFF_POWER = {"trnoise": 4, "trrandom": 2}
+
+
+# ------------------------------------------------------------------ static check
+def static_deck(p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trnoise") -> str:
+    t_stop = T_DISCARD_S + window_s(d)
+    return (_head(f"relosc static {kind} check, comparator, seed {seed}", d, c) + STATIC_OPTIONS + "\n"
+            + comparator_block(d, c, source_text(p, kind)) + f""".control
+setseed {seed}
+tran {p['t_step_s'] / 4:.6g} {t_stop:.6g}
+write static_data.raw v(xr.o1)
+.endc
+.end
+""")
+
+
+
+def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TYP, seed: int = 1,
+                 kind: str = "trnoise") -> dict:
+    """Comparator held at its trip point with the derived trnoise at its input: rms at o1
+    from the transient and from .noise (output density from f_lo up, weighted by the
+    source's own roll-off sinc^4(f t_step), which the transient has too)."""
+    p = p or derive("comparator", d, c)
+    n = p["noise"]
+    dt = p["t_step_s"]
+    v_noise = math.sqrt(band_v2(n["f_hz"], n["s_out_v2_per_hz"], p["f_lo_hz"], float(n["f_hz"][-1]),
+                                lambda f: np.sinc(f * dt) ** ROLL_OFF_POWER[kind]))
+    w = cm.run(static_deck(p, d, c, seed, kind), "static")
+    t, v = w["time"], w["v(xr.o1)"]
+    tu = np.arange(T_DISCARD_S, t[-1], p["t_step_s"] / 4)
+    v_tran = float(np.std(np.interp(tu, t, v)))
+    return {"v_noise_rms_v": v_noise, "v_tran_rms_v": v_tran, "ratio": v_tran / v_noise,
+            "seed": seed, "kind": kind, "tol": TOL_STATIC, "ok": abs(v_tran / v_noise - 1.0) <= TOL_STATIC}
+
+
+# ------------------------------------------------------------------ jitter
+def noisy_top(d: Design, p_op: dict, p_cmp: dict) -> str:
+    """The top cell's own SPICE subcircuit as `relosc_jit`, with the op-amp's inp and the
+    ramp comparator's input rewired through the two trnoise sources."""
+    lines = _join_continuations(cm.netlist_path(d).read_text())
+    i0 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt relosc "))
+    i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+    body = lines[i0 + 1:i1]
+    rewire = {"xamp": ("vcm", "vcm_n", "opamp"), "xrcmp": ("out", "out_n", "ramp_comparator")}
+    for k, ln in enumerate(body):
+        toks = ln.split()
+        if toks and toks[0].lower() in rewire:
+            old, new, model = rewire.pop(toks[0].lower())
+            if toks[1] != old or toks[-1] != model:
+                raise ValueError(f"relosc netlist: {toks[0]} is not {model} with input {old}: {ln}")
+            body[k] = " ".join([toks[0], new] + toks[2:])
+    if rewire:
+        raise ValueError(f"relosc netlist: instances {sorted(rewire)} not found")
+    return "\n".join([lines[i0].replace("relosc", "relosc_jit", 1)] + body + [
+        f"Vnop vcm_n vcm {source_text(p_op)}",
+        f"Vncmp out_n out {source_text(p_cmp)}",
+        ".ends"])
+
+
+def jitter_deck(d: Design, c: cm.Cond, p_op: dict, p_cmp: dict, seed: int, tstep_s: float = TSTEP_S) -> str:
+    t_stop = cm.T_SETTLE_S + (N_PERIODS + 1.3) / d.f_out_hz
+    return f"""* relosc period jitter, seed {seed}, {c}
+{sim.lib_lines(c.mos, c.res, c.cap)}.include {cm.netlist_path(d)}
+{noisy_top(d, p_op, p_cmp)}
+.temp {c.temp_c}
+{cm.OPTIONS}
+Vdd vdd 0 pwl(0 0 10u {c.vdd_v})
+{cm.trim_sources(c.code)}
+Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc_jit
+Cl1 clk50 0 {cm.LOAD_F}
+Cl2 pulse 0 {cm.LOAD_F}
+.control
+setseed {seed}
+save v(clk50) v(xdut.phi2)
+tran {tstep_s:g} {t_stop:g}
+write jitter_data.raw v(clk50) v(xdut.phi2)
+.endc
+.end
+"""
+
+
+def period_jitter(p_op: dict, p_cmp: dict, seed: int, d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
+    """CLK50 periods after start-up, each the time from a PHI2 rising edge to the second one
+    after it (the edges CLK50 toggles on), and their standard deviation (s). The CLK50 edges
+    themselves are checked too: an edge that follows no PHI2 rising edge within T_MATCH_S is
+    the divide-by-two flip-flop racing when one simulator step spans a whole PHI2 -> PHI1
+    change (seen with the noise sources: a 1.5 ns step took PHI2 1.2 -> 0 V, PHI1 0 -> 1.2 V
+    and CLK50 at once); those runs' CLK50 periods are kept in the record, not in the figure."""
+    w = cm.run(jitter_deck(d, c, p_op, p_cmp, seed), "jitter")
+    return {"seed": seed, **measure_periods(w, c.vdd_v / 2)}
+
+
+def measure_periods(w: dict, v_half: float) -> dict:
+    """The figures of `period_jitter` from a run's vectors (time, v(clk50), v(xdut.phi2))."""
+    t = w["time"]
+    phi2 = cm.edges_after(t, w["v(xdut.phi2)"], v_half, cm.T_SETTLE_S, True, 2 * N_PERIODS + 2, "PHI2")
+    clk = np.sort(np.concatenate([cm.crossings_s(t, w["v(clk50)"], v_half, r) for r in (True, False)]))
+    clk = clk[clk >= phi2[0]]
+    lag = clk[:, None] - phi2[None, :]
+    matched = np.any((lag >= 0) & (lag <= T_MATCH_S), axis=1)
+    up = cm.edges_after(t, w["v(clk50)"], v_half, phi2[0], True, 2, "CLK50")
+    i0 = int(np.argmin(np.abs(phi2 - up[0])))       # the PHI2 edge CLK50 first rises on
+    starts = phi2[i0::2]
+    if len(starts) < N_PERIODS + 1:
+        raise cm.MeasureError(f"PHI2: {len(starts) - 1} CLK50 periods after start-up, need {N_PERIODS}")
+    per = np.diff(starts[:N_PERIODS + 1])
+    per_clk = np.diff(up[:N_PERIODS + 1])
+    return {"periods_s": per.tolist(), "mean_period_s": float(per.mean()),
+            "rms_jitter_s": float(np.std(per, ddof=1)),
+            "clk50_periods_s": per_clk.tolist(), "rms_jitter_clk50_s": float(np.std(per_clk, ddof=1)),
+            "n_flipflop_races": int(np.sum(~matched)), "t_races_s": clk[~matched].tolist()}
+
+
+def _strip(p: dict) -> dict:
+    return {k: v for k, v in p.items() if k != "noise"}
+
+
+def _job(kind: str, arg, d: Design = Design(), c: cm.Cond = cm.TYP):
+    t0 = time.time()
+    if kind == "derive":
+        out = derive(arg, d, c)
+    elif kind == "static":
+        out = static_check(arg, d, c)
+    else:
+        p_op, p_cmp, seed = arg
+        out = period_jitter(p_op, p_cmp, seed, d, c)
+    return out, time.time() - t0
+
+
+def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int = MAX_JOBS) -> dict:
+    """Both .noise runs, then (at most MAX_JOBS processes) the static check, the jitter runs
+    per seed with both sources, one with each source alone, and the zero-noise floor."""
+    if not seeds:
+        raise ValueError("need at least one seed")
+    cm.netlist_path(d)   # written once here, before the workers read it
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as ex:
+        futs = {w: ex.submit(_job, "derive", w, d, c) for w in SOURCES}
+        p = {w: f.result()[0] for w, f in futs.items()}
+        off = {w: {**p[w], "v_rms_v": 0.0} for w in SOURCES}
+        cases = {**{f"seed {s}": (p["opamp"], p["comparator"], s) for s in seeds},
+                 "op-amp source only": (p["opamp"], off["comparator"], seeds[0]),
+                 "comparator source only": (off["opamp"], p["comparator"], seeds[0]),
+                 "floor (both sources 0 V rms)": (off["opamp"], off["comparator"], seeds[0])}
+        jf = {k: ex.submit(_job, "jitter", v, d, c) for k, v in cases.items()}
+        sf = ex.submit(_job, "static", p["comparator"], d, c)
+        runs = {k: f.result() for k, f in jf.items()}
+        static, _ = sf.result()
+    both = [k for k in cases if k.startswith("seed ")]
+    per_seed_ns = {k: 1e9 * runs[k][0]["rms_jitter_s"] for k in both}
+    return {
+        "sources": {w: _strip(v) for w, v in p.items()},
+        "spectra": {w: {k: v.tolist() for k, v in p[w]["noise"].items()} for w in SOURCES},
+        "static": static,
+        "runs": {k: {**r[0], "rms_jitter_ns": 1e9 * r[0]["rms_jitter_s"],
+                     "rms_jitter_clk50_ns": 1e9 * r[0]["rms_jitter_clk50_s"], "run_time_s": r[1]}
+                 for k, r in runs.items()},
+        "rms_jitter_ns_per_seed": per_seed_ns,
+        "rms_jitter_ns_mean": float(np.mean(list(per_seed_ns.values()))),
+        "rms_jitter_ns_pooled": 1e9 * float(np.std(np.concatenate([runs[k][0]["periods_s"] for k in both]), ddof=1)),
+        "n_flipflop_races": int(sum(r[0]["n_flipflop_races"] for r in runs.values())),
+        "hand": hand.jitter_ns(d, sizing.derive(d)),
+        "spec_max_ns": spec.load()["jitter"]["max"],
+        "n_periods": N_PERIODS, "tstep_s": TSTEP_S, "t_settle_s": cm.T_SETTLE_S, "vcm_v": d.k_cm * c.vdd_v,
+    }
+
+
+# ------------------------------------------------------------------ report
+def render(r: dict) -> str:
+    s, st, h = r["sources"], r["static"], r["hand"]
+    hand_two = math.hypot(h["op-amp noise at OUT (PHI1)"], h["comparator decision noise"])
+    rows = [f"| {w} | {1e9 * math.sqrt(v['s_eq_v2_per_hz']):.4g} | {v['f_3db_hz'] / 1e3:.4g} | "
+            f"{1e6 * v['v_band_rms_v']:.4g} | {1e6 * v['v_rms_v']:.4g} | {1e9 * v['t_step_s']:.4g} | "
+            f"{h['_sigma_opamp_uv' if w == 'opamp' else '_sigma_comp_uv']:.4g} |" for w, v in s.items()]
+    runs = "\n".join(f"| {k} | {v['rms_jitter_ns']:.4g} | {v['rms_jitter_clk50_ns']:.4g} | {v['n_flipflop_races']} | "
+                     f"{1e6 * v['mean_period_s']:.5g} | {v['run_time_s']:.0f} |" for k, v in r["runs"].items())
+    verdict = "meets" if r["rms_jitter_ns_mean"] <= r["spec_max_ns"] else "FAILS"
+    # X follows the op-amp's inp in PHI2, so C2 leaves PHI2 charged to VCM + v_n: a charge
+    # error C2*v_n per core period, dT = T_core*v_n/VCM; two independent ones per CLK50 period
+    t_core_s = r["runs"]["op-amp source only"]["mean_period_s"] / 2
+    sampled_ns = 1e9 * math.sqrt(2) * t_core_s * s["opamp"]["v_rms_v"] / r["vcm_v"]
+    return f"""# Period jitter (generated by `make jitter`, relosc/benches/jitter.py)
+
+Two noise sources, sized from `.noise` at each block's operating point (nothing typed in):
+one in series at the op-amp's non-inverting input (PHI1 loop: op-amp, bias, divider VCM and
+R referred to that input), one in series at the ramp comparator's input (held at its trip
+point). Band: {s['opamp']['f_lo_hz']:.4g} Hz (1 / jitter window) to each block's f_3dB; the
+trnoise source is flat to {K_FLAT} x f_3dB: t_step = 1/(2 {K_FLAT} f_3dB), v_rms = sqrt(S_eq/(2 t_step))
+(derivation in the module docstring).
+
+| source | S_eq (nV/rtHz) | f_3dB (kHz) | rms in band (uV) | trnoise v_rms (uV) | trnoise t_step (ns) | hand sigma (uV) |
+|---|---|---|---|---|---|---|
+{chr(10).join(rows)}
+
+Hand sigma: relosc.hand (integrated noise at the deciding node over its own bandwidth).
+
+## Static check (comparator at its trip point, {st['kind']} at its input)
+
+rms at the preamp output o1: transient {1e3 * st['v_tran_rms_v']:.4g} mV, `.noise` (from
+{s['comparator']['f_lo_hz']:.4g} Hz, weighted by the source's roll-off) {1e3 * st['v_noise_rms_v']:.4g} mV:
+ratio {st['ratio']:.3f}, tolerance +-{100 * st['tol']:.0f} %: **{'pass' if st['ok'] else 'FAIL'}**.
+
+## Period jitter (CLK50, {r['n_periods']} periods after {r['t_settle_s'] * 1e6:.0f} us, tran step {r['tstep_s'] * 1e9:.0f} ns)
+
+| run | rms period jitter (ns) | from the CLK50 edges (ns) | flip-flop races | mean period (us) | run time (s) |
+|---|---|---|---|---|---|
+{runs}
+
+A CLK50 period is taken from the PHI2 rising edges CLK50 toggles on (PHI2 to the second PHI2
+after it). The CLK50 edges themselves give the same figure unless the divide-by-two flip-flop
+raced: a CLK50 edge with no PHI2 rising edge just before it, where one simulator step (about
+1.5 ns, after steps of 7 ns) spanned the whole PHI2 -> PHI1 change; the same race the bench
+tolerances in relosc/benches/common.py were tightened against. It moves the divider by a
+whole core period (a 25 us CLK50 "period"), not the core's edges.
+
+- both sources, mean over seeds: **{r['rms_jitter_ns_mean']:.4g} ns** (all periods pooled: {r['rms_jitter_ns_pooled']:.4g} ns);
+  flip-flop races in all runs: {r['n_flipflop_races']};
+  one seed's {r['n_periods']} periods give the rms within about +-{100 / math.sqrt(2 * (r['n_periods'] - 1)):.0f} % (1 sigma)
+- ngspice 45 seeds trnoise from the process id: a seed labels a run, it does not repeat it
+- hand (relosc.hand): op-amp {h['op-amp noise at OUT (PHI1)']:.3g} ns, comparator {h['comparator decision noise']:.3g} ns,
+  the two rss {hand_two:.3g} ns; with R current noise and kT/C2 (not in this transient) {h['total (rss)']:.3g} ns
+- spec: at most {r['spec_max_ns']:g} ns: {verdict}
+
+Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
+op-amp source's value then: a charge error C2 v_n per core period, sqrt(2) T_core v_rms / VCM
+= {sampled_ns:.3g} ns per CLK50 period with the trnoise v_rms above (op-amp source alone:
+{r['runs']['op-amp source only']['rms_jitter_ns']:.3g} ns). That term scales with the source's sample rms, i.e. with the
+bandwidth it is made flat to (K_FLAT = {K_FLAT}), and the source is sized at the PHI1 operating
+point while the op-amp runs at its PHI2 bias then: a `.noise` at the PHI2 operating point
+would size it properly (not done here).
+
+Wall time of `make jitter`: {r.get('wall_time_s', float('nan')):.0f} s (at most {MAX_JOBS} processes).
+"""
+
+
+def main() -> int:
+    t0 = time.time()
+    r = run_all()
+    r["wall_time_s"] = time.time() - t0
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "jitter.json").write_text(json.dumps(r, indent=1, default=float))
+    DOC.write_text(render(r))
+    print(DOC.read_text())
+    print(f"wrote {DOC} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
+    return 0 if r["static"]["ok"] else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -46,6 +46,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make sim-long` | the same, long form (16 codes, 8 periods per window, trim steps checked) |
 | `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
 | `make plot` | one steady period as `build/plot/period.png` |
+| `make jitter` | period jitter from trnoise sources sized from `.noise` -> `docs/jitter.md`, `build/jitter/jitter.json` |
 | `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` |
 | `make temp` | the temperature sweep alone |
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch): `docs/mc.md`, histograms in `build/mc/` |
@@ -82,7 +83,10 @@ first `make spec` (13.7 min) fails rows at the extreme parts, which is what it i
 start-up at ff, 0 C, 1.32 V takes 3.9 periods (beyond the benches' 80 us settling
 window, which then spoils that part's supply figure), power reaches 1.78 uW at
 ff/bcs/bcs, 0 C, 1.32 V, and one Monte Carlo part's trimmed run is off by 20 %.
-Until these are mended `make spec` stays out of `make test`; the jitter bench is not in yet.
+The jitter bench (`make jitter`, about 35 min) sizes trnoise sources from `.noise` and passes
+its static check (0.95 of the `.noise` rms), but with noise three of four seeds fire PHI2 twice
+in a period (rms jitter in microseconds, `docs/jitter.md`): the ramp comparator needs
+hysteresis or blanking. Until these are mended `make spec` stays out of `make test`.
 
 | job | time on this machine (8 cores) |
 |---|---|
