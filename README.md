@@ -90,7 +90,7 @@ hysteresis or blanking. Until these are mended `make spec` stays out of `make te
 
 | job | time on this machine (8 cores) |
 |---|---|
-| `make test` (venv present; includes the short benches of the design and both faults) | about 6.5 min (CI, clean clone) |
+| `make test` (venv present; includes the short benches of the design and both faults) | about 8 min (CI, clean clone, 121 tests) |
 | `make sim` | about 2.5 min |
 | `make sim-long` | about 13.5 min |
 | `make spec` | about 14 min (first run) |
