@@ -13,9 +13,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 
-from relosc import analysis as an
 from relosc.benches import common as cm
-from relosc.benches import startup, steady, supply
+from relosc.benches import run, startup, steady, supply
 from relosc.sizing import Design
 
 EXTRAS = ("startup", "supply")
@@ -59,11 +58,6 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
     return out
 
 
-def picked_code(d: Design, period_s: float) -> int:
-    """The code a tester picks from the CLK50 period measured at the mid code."""
-    return an.best_trim_code(d.f_out_hz * period_s, d.trim_step, d.trim_mid)
-
-
 def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bool = True,
                   extras: tuple = (), jobs: int | None = None, label: str = "") -> dict:
     """{cond: figures} for parts at the mid code (cond.code must be d.trim_mid)."""
@@ -80,7 +74,7 @@ def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bo
         for c in conds:
             r = raw[("steady", c)]
             if isinstance(r, dict):
-                code = picked_code(d, r["period_s"])
+                code = run.picked_code(d, r["period_s"])
                 picks[c] = replace(c, code=code)
         todo = [("steady", p) for p in picks.values() if ("steady", p) not in raw]
         raw.update(run_sims(d, todo, form, jobs, label + "trim "))
