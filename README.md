@@ -82,11 +82,13 @@ runners exist (`make corners`, `make temp`, `make mc`, `make mc500`, `make spec`
 first `make spec` (13.7 min) fails rows at the extreme parts, which is what it is for:
 start-up at ff, 0 C, 1.32 V takes 3.9 periods (beyond the benches' 80 us settling
 window, which then spoils that part's supply figure), power reaches 1.78 uW at
-ff/bcs/bcs, 0 C, 1.32 V, and one Monte Carlo part's trimmed run is off by 20 %.
-The jitter bench (`make jitter`, about 35 min) sizes trnoise sources from `.noise` and passes
-its static check (0.95 of the `.noise` rms), but with noise three of four seeds fire PHI2 twice
-in a period (rms jitter in microseconds, `docs/jitter.md`): the ramp comparator needs
-hysteresis or blanking. Until these are mended `make spec` stays out of `make test`.
+ff/bcs/bcs, 0 C, 1.32 V, and one Monte Carlo part's trimmed run showed a second PHI2 edge
+1 us after the first, once (it did not repeat with more nodes saved; such a window is now an error).
+The jitter bench (`make jitter`, about 13 min) sizes trnoise sources from `.noise`, passes
+its static check (0.92 of the `.noise` rms) and measures 22 ns rms period jitter over four
+runs (limit 20 ns, hand 10 ns; `docs/jitter.md`). Most of it is the op-amp source held on C2 at
+the end of PHI2, which needs a `.noise` at the PHI2 operating point to size properly.
+Until these are mended `make spec` stays out of `make test`.
 
 | job | time on this machine (8 cores) |
 |---|---|

@@ -16,27 +16,43 @@ Hand sigma: relosc.hand (integrated noise at the deciding node over its own band
 
 ## Static check (comparator at its trip point, trnoise at its input)
 
-rms at the preamp output o1: transient 3.884 mV, `.noise` (from
+rms at the preamp output o1: transient 3.775 mV, `.noise` (from
 833.3 Hz, weighted by the source's roll-off) 4.085 mV:
-ratio 0.951, tolerance +-20 %: **pass**.
+ratio 0.924, tolerance +-20 %: **pass**.
 
 ## Period jitter (CLK50, 24 periods after 80 us, tran step 50 ns)
 
-| run | rms period jitter (ns) | mean period (us) | run time (s) |
-|---|---|---|---|
-| seed 1 | 5084 | 48.785 | 1605 |
-| seed 2 | 2546 | 49.305 | 1565 |
-| seed 3 | 23.38 | 49.829 | 1539 |
-| seed 4 | 5086 | 48.785 | 1554 |
-| op-amp source only | 21.73 | 49.822 | 570 |
-| comparator source only | 11.56 | 49.819 | 570 |
-| floor (both sources 0 V rms) | 0.2493 | 49.819 | 568 |
+| run | rms period jitter (ns) | from the CLK50 edges (ns) | flip-flop races | mean period (us) | run time (s) |
+|---|---|---|---|---|---|
+| seed 1 | 21.25 | 21.25 | 0 | 49.817 | 478 |
+| seed 2 | 24.13 | 24.13 | 0 | 49.819 | 479 |
+| seed 3 | 17.99 | 17.99 | 0 | 49.814 | 489 |
+| seed 4 | 24.81 | 24.81 | 0 | 49.817 | 510 |
+| op-amp source only | 21.61 | 21.61 | 0 | 49.821 | 310 |
+| comparator source only | 9.36 | 9.36 | 0 | 49.818 | 313 |
+| floor (both sources 0 V rms) | 0.2493 | 0.2493 | 0 | 49.819 | 306 |
 
-- both sources, mean over seeds: **3185 ns** (all periods pooled: 3779 ns);
+A CLK50 period is taken from the PHI2 rising edges CLK50 toggles on (PHI2 to the second PHI2
+after it). The CLK50 edges themselves give the same figure unless the divide-by-two flip-flop
+raced: a CLK50 edge with no PHI2 rising edge just before it, where one simulator step (about
+1.5 ns, after steps of 7 ns) spanned the whole PHI2 -> PHI1 change; the same race the bench
+tolerances in relosc/benches/common.py were tightened against. It moves the divider by a
+whole core period (a 25 us CLK50 "period"), not the core's edges.
+
+- both sources, mean over seeds: **22.05 ns** (all periods pooled: 21.91 ns);
+  flip-flop races in all runs: 0;
   one seed's 24 periods give the rms within about +-15 % (1 sigma)
 - ngspice 45 seeds trnoise from the process id: a seed labels a run, it does not repeat it
 - hand (relosc.hand): op-amp 8.67 ns, comparator 3.16 ns,
   the two rss 9.23 ns; with R current noise and kT/C2 (not in this transient) 9.97 ns
 - spec: at most 20 ns: FAILS
 
-Wall time of `make jitter`: 2133 s (at most 4 processes).
+Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
+op-amp source's value then: a charge error C2 v_n per core period, sqrt(2) T_core v_rms / VCM
+= 19.5 ns per CLK50 period with the trnoise v_rms above (op-amp source alone:
+21.6 ns). That term scales with the source's sample rms, i.e. with the
+bandwidth it is made flat to (K_FLAT = 4), and the source is sized at the PHI1 operating
+point while the op-amp runs at its PHI2 bias then: a `.noise` at the PHI2 operating point
+would size it properly (not done here).
+
+Wall time of `make jitter`: 795 s (at most 4 processes).
