@@ -52,3 +52,15 @@ def test_spec_table_passes_fails_and_keeps_every_row():
     assert bad["duty"]["status"] == "FAIL" and bad["duty"]["mc_worst"][1] == 53.0
     failed = {r["id"]: r for r in spec_check.table(_measurement(failed=True))}
     assert failed["power"]["status"] == "FAIL" and failed["power"]["failed_parts"]
+
+
+def test_extra_simulations_merge_into_a_part():
+    from relosc.benches import sweep
+    fig = {"f_out_khz": 20.0}
+    sweep.merge_extra(fig, "startup", {"startup_periods": 0.4})
+    sweep.merge_extra(fig, "supply", {"supply_freqs_hz": [40e3, 40.096e3, 40e3]})
+    assert fig["startup"] == 0.4 and fig["supply_sens"] == pytest.approx(1.0)   # 0.24 % over 0.24 V
+    sweep.merge_extra(fig, "supply", "FAILED: timestep too small")
+    assert fig["failed"].startswith("FAILED")
+    with pytest.raises(ValueError):
+        sweep.merge_extra({}, "noise", {})

@@ -56,8 +56,8 @@ def run(d: Design, temp_only: bool = False) -> dict:
     figs = sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
     if not temp_only:
         su = sweep.run_sims(d, [("startup", c) for c in EXTREMES + MOS_EXTREMES], "short", label="start-up ")
-        for (_, c), r in su.items():
-            figs[c].update({"startup": r["startup_periods"]} if isinstance(r, dict) else {"failed": r})
+        for (kind, c), r in su.items():
+            sweep.merge_extra(figs[c], kind, r)
     return figs
 
 

@@ -15,7 +15,7 @@ import time
 
 from relosc import spec
 from relosc.benches import common as cm
-from relosc.benches import corners, mc, run, supply, sweep
+from relosc.benches import corners, mc, run, sweep
 from relosc.sizing import Design
 
 MC_RUNS = 5
@@ -52,13 +52,10 @@ def measure(d: Design, mc_runs: int = MC_RUNS) -> dict:
     extra = sweep.run_sims(d, [("startup", c) for c in parts] + [("supply", c) for c in corners.MOS_EXTREMES]
                            + [("steady", cm.Cond(temp_c=t)) for t in DRIFT_TEMPS_C], "short", label="corner ")
     for (kind, c), r in extra.items():
-        if isinstance(r, str):
+        if kind != "steady":
+            sweep.merge_extra(ext[c], kind, r)
+        elif isinstance(r, str):
             ext.setdefault(c, {})["failed"] = r
-        elif kind == "startup":
-            ext[c]["startup"] = r["startup_periods"]
-        elif kind == "supply":
-            f_core_hz = 2.0 * ext[c]["f_out_khz"] * 1e3
-            ext[c]["supply_sens"] = abs(supply.sens_pct_per_v(r["supply_freqs_hz"], f_core_hz))
     drift = [100.0 * (1.0 / extra[("steady", cm.Cond(temp_c=t))]["period_s"] / 1e3 / typ["f_out_khz"] - 1.0)
              for t in DRIFT_TEMPS_C if isinstance(extra[("steady", cm.Cond(temp_c=t))], dict)]
     if len(drift) == len(DRIFT_TEMPS_C):

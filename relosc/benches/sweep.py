@@ -102,16 +102,22 @@ def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras:
     fig["duty"] = used["duty_pct"]
     fig["pulse_width"] = used["pulse_s"] * 1e6
     fig["power"] = used["power_w"] * 1e6
-    if "startup" in extras:
-        rs = raw[("startup", c)]
-        fig.update({"startup": rs["startup_periods"]} if isinstance(rs, dict) else {"failed": rs})
-    if "supply" in extras:
-        rs = raw[("supply", c)]
-        if isinstance(rs, dict):
-            fig["supply_sens"] = abs(supply.sens_pct_per_v(rs["supply_freqs_hz"], 2.0 / r["period_s"]))
-        else:
-            fig["failed"] = rs
+    for kind in extras:
+        merge_extra(fig, kind, raw[(kind, c)])
     return fig
+
+
+def merge_extra(fig: dict, kind: str, raw) -> None:
+    """Add one extra simulation's figure (start-up or supply) to a part's figures, which
+    must already hold its f_out_khz; a failed simulation leaves its message."""
+    if isinstance(raw, str):
+        fig["failed"] = raw
+    elif kind == "startup":
+        fig["startup"] = raw["startup_periods"]
+    elif kind == "supply":
+        fig["supply_sens"] = abs(supply.sens_pct_per_v(raw["supply_freqs_hz"], 2e3 * fig["f_out_khz"]))
+    else:
+        raise ValueError(f"unknown extra simulation {kind}")
 
 
 def write_parts_json(path, figs: dict, **extra) -> None:
