@@ -1,5 +1,5 @@
 # relosc: make targets named after what a designer runs.
-# Set-up on a fresh machine: `make hand` (main job so far), `make test` (tests).
+# Set-up on a fresh machine: `make signoff` (main job so far), `make test` (tests).
 PYTHON311 ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
@@ -87,16 +87,18 @@ mc: check
 mc500: check
 	$(PY) -m relosc.benches.mc --runs 500
 
-# the specification check: typical, four extreme parts, short Monte Carlo -> build/spec_report.json
+# the specification check: typical, the extreme parts, short Monte Carlo, jitter -> build/spec_report.json
 spec: check
 	$(PY) -m relosc.benches.spec_check
 
-# the tests (CI runs this). `make spec` joins it once the design passes it at the corners
+# the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
+# checks, ...), then the specification check, which reuses the typical benches just measured
 test: check
 	$(PY) -m pytest tests -q -rxX
+	$(PY) -m relosc.benches.spec_check
 
 # grows milestone by milestone toward full sign-off
-signoff: hand netlist sim faults plot corners mc test
+signoff: hand netlist sim faults plot corners mc jitter test
 
 clean:
 	rm -rf build

@@ -202,7 +202,7 @@ def jitter_resistor_s(r_ohm: float, t_period_s: float, iref: float, t_c: float =
 
 def jitter_sampling_s(c2_f: float, vref_v: float, t_period_s: float, t_c: float = 27.0) -> float:
     """rms period jitter from kT/C2 sampled twice per cycle on the subtracted charge."""
-    return math.sqrt(2.0) * ktc_noise_v(c2_f, t_c) / vref_v * t_period_s
+    return jitter_charge_s(ktc_noise_v(c2_f, t_c), vref_v, t_period_s)
 
 
 def rss(*values: float) -> float:
@@ -269,6 +269,21 @@ def opamp_out_noise_v(cc_f: float, beta: float, n_slope: float = 1.22, load_rati
     input PSD 2*2nkT(1+gm_load/gm_in)/gm1 over the noise bandwidth beta*gm1/(4Cc),
     divided by beta^2: v^2 = n*kT*(1+r)/(beta*Cc)."""
     return math.sqrt(n_slope * K_B * kelvin(t_c) * (1.0 + load_ratio) / (beta * cc_f))
+
+
+def opamp_sampled_noise_v(cc_f: float, beta: float, n_slope: float = 1.22, load_ratio: float = 1.0,
+                          t_c: float = 27.0) -> float:
+    """Integrated thermal noise at the inverting input of a Miller op-amp in feedback (what a
+    capacitor on that node keeps when its switch opens): the output noise times beta,
+    v^2 = n*kT*(1+r)*beta/Cc."""
+    return beta * opamp_out_noise_v(cc_f, beta, n_slope, load_ratio, t_c)
+
+
+def jitter_charge_s(sigma_v: float, vref_v: float, t_period_s: float, n_samples: int = 2) -> float:
+    """rms period jitter from a voltage error sigma_v held on the subtracted charge (C2 keeps
+    VCM + v_n when PHI2 ends): each sample moves its core period by T*v_n/Vref and is
+    remembered (not cancelled by the next edge), so n_samples per period add in power."""
+    return math.sqrt(n_samples) * sigma_v / vref_v * t_period_s
 
 
 def comparator_noise_v(gain: float, c_node_f: float, n_slope: float = 1.22, load_ratio: float = 1.0,

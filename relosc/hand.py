@@ -53,15 +53,6 @@ def untrimmed_mos_pct(d: Design, x: sizing.Derived) -> tuple[float, float]:
     return base + min(drift) - vos_pct - sup, base + max(drift) + vos_pct + sup
 
 
-def vcm_settle_s(d: Design) -> float:
-    """RC of the VCM tap: the diodes above and below it in parallel (each 1/gm = n*UT/I_div)
-    on c_vcm_f."""
-    n_cm = round(d.k_cm * d.n_div)
-    r_diode = d.n_slope * an.thermal_voltage_v() / d.i_div_a
-    r_tap = 1.0 / (1.0 / ((d.n_div - n_cm) * r_diode) + 1.0 / (n_cm * r_diode))
-    return r_tap * d.c_vcm_f
-
-
 def power_uw(d: Design, x: sizing.Derived, bias_scale: float = 1.0, iref_scale: float = 1.0) -> float:
     """Power with bias-derived currents scaled (PTAT/R corner) and Iref-derived ones."""
     cur = sizing.supply_currents_a(d, x)
@@ -74,23 +65,27 @@ def jitter_ns(d: Design, x: sizing.Derived) -> dict:
     """Contributions to the rms period jitter of CLK50 (two core periods)."""
     sig_op = an.opamp_out_noise_v(d.cc_f, 1.0, d.n_slope)
     sig_cmp = an.comparator_noise_v(d.comp_gain, d.comp_c_node_f, d.n_slope)
+    sig_x = an.opamp_sampled_noise_v(d.cc_f, x.beta, d.n_slope)
+    vcm_v = d.k_cm * d.vdd_v
     t_out = d.divide * x.t_core_s
     parts = {
         "op-amp noise at OUT (PHI1)": an.jitter_decision_s(sig_op, x.slope_v_per_s),
         "comparator decision noise": an.jitter_decision_s(sig_cmp, x.slope_v_per_s),
+        "op-amp noise kept on C2 (PHI2)": an.jitter_charge_s(sig_x, vcm_v, x.t_core_s, d.divide),
         "R current noise over the period": an.jitter_resistor_s(d.r_ohm, t_out, x.iref_a),
-        "kT/C2 sampling": math.sqrt(d.divide) * an.jitter_sampling_s(x.c2_f, d.vdd_v, x.t_core_s),
+        "kT/C2 sampling": an.jitter_charge_s(an.ktc_noise_v(x.c2_f), vcm_v, x.t_core_s, d.divide),
     }
     parts = {k: 1e9 * v for k, v in parts.items()}
     parts["total (rss)"] = an.rss(*parts.values())
     parts["_sigma_opamp_uv"] = 1e6 * sig_op
     parts["_sigma_comp_uv"] = 1e6 * sig_cmp
+    parts["_sigma_x_phi2_uv"] = 1e6 * sig_x
     return parts
 
 
 def small_cmim_area_m2(d: Design) -> float:
     dev = sizing.devices(d)
-    caps = [dev["bias"]["c_su"], dev["opamp"]["c_soft"], dev["logic"]["c_gap"]]
+    caps = [dev["bias"]["c_su"], dev["opamp"]["c_soft"], dev["logic"]["c_gap"]] + [dev["logic"]["c_nov"]] * 2
     return sum(an.cmim_area_m2(c["w"] * c["l"] * sizing.C_CMIM_F_PER_M2) for c in caps)
 
 
@@ -104,8 +99,9 @@ def area_parts_um2(d: Design, x: sizing.Derived) -> dict:
         "cmim C2 + trim array": an.cmim_area_m2(x.c2_f) + 4 * an.cmim_area_m2(c_trim_f / 4),
         "cmim C_P + trim array": an.cmim_area_m2(x.c_pulse_f) + 4 * an.cmim_area_m2(c_pulse_trim_f / 4),
         "cmim dummies (ring, 8 units of C2/8)": 8 * an.cmim_area_m2(x.c2_f / 8),
-        "small cmim (start-up, soft PHI2 end, toggle delay)": small_cmim_area_m2(d),
-        "cmim VCM and nbias2 decoupling": an.cmim_area_m2(d.c_vcm_f) + an.cmim_area_m2(d.c_nbias2_f),
+        "small cmim (start-up, soft PHI2 end, toggle delay, phase gaps)": small_cmim_area_m2(d),
+        "cmim VCM (two, its capacitive divider) and nbias2 decoupling": (
+            an.cmim_area_m2(d.k_cm * d.c_vcm_f) + an.cmim_area_m2((1 - d.k_cm) * d.c_vcm_f) + an.cmim_area_m2(d.c_nbias2_f)),
         "op-amp, comparators, logic, bias, wiring": d.fixed_area_m2,
     }
     parts = {k: v * 1e12 for k, v in parts.items()}
@@ -134,10 +130,12 @@ def predict(d: Design = Design()) -> dict:
     jit = jitter_ns(d, x)
     t_out = d.divide * x.t_core_s
     # counted from the end of the 10 us VDD ramp (the bias, about 5 us, starts during it)
-    # to the start of the first period within 1 %: VCM (and X with it) settles first
-    # with the divider's RC, then OUT ramps from VCM to VTH; the first PHI2 edge is
-    # already charge-balanced, so no further core period is added (t_core = 0)
-    t_start = an.startup_time_s(vcm_settle_s(d), d.k_cm * d.vdd_v, d.k_th * d.vdd_v, x.slope_v_per_s, 0.0)
+    # to the start of the first period within 1 %: VCM follows VDD at once (its capacitive
+    # divider has the diodes' ratio); OUT starts at the top of its ramp range (at power-up the
+    # stage-2 pmos conducts before its sink, so OUT rises above VCM until the loop holds X)
+    # and ramps one full range to VTH; the first PHI2 edge is already charge-balanced, so no
+    # further core period is added (t_core = 0)
+    t_start = an.startup_time_s(0.0, d.k_th * d.vdd_v + x.dv_out_v, d.k_th * d.vdd_v, x.slope_v_per_s, 0.0)
     p_lo, p_hi = pulse_pct(d, x)
     area = area_parts_um2(d, x)
     return {
@@ -149,8 +147,8 @@ def predict(d: Design = Design()) -> dict:
         "duty": Prediction(49.95, 50.05, "toggle: equal core periods, edge skew < 10 ns"),
         "pulse_width": Prediction(p_lo, p_hi, "R_b*C_P tracks R*C2 through the shared trim"),
         "power": Prediction(power_uw(d, x), power_uw(d, x), "sum of the budget below, typical"),
-        "jitter": Prediction(0.0, jit["total (rss)"], "rss of the four contributions"),
-        "startup": Prediction(0.0, t_start / t_out, "VCM settles (divider RC), then one ramp VCM -> VTH"),
+        "jitter": Prediction(0.0, jit["total (rss)"], "rss of the contributions"),
+        "startup": Prediction(0.0, t_start / t_out, "one full ramp to VTH (VCM follows VDD through its capacitive divider)"),
         "area": Prediction(0.0, area["bounding box (sum / 0.7 fill)"] * 1e-6, "passives + fixed, 70 % fill"),
     }
 
@@ -298,25 +296,36 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 
 Total {pred['power'].hi:.3f} uW against 1.5 uW. At the worst combination (85 C PTAT bias,
 res_bcs: bias x{kelvin_ratio(85.0)/0.9:.2f}, Iref x{1/0.9:.2f}) the estimate is {p_corner:.2f} uW. Limit confirmed.
+This estimate scales currents only; it has no leakage and no drain-voltage gain of the nmos
+copies, which both grow at mos_ff and 85 C (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um
+there). The measured figures over corners are in [corners.md](corners.md).
 
 ## Jitter
 
 CLK50's period spans two core periods. Decision noise at the comparator moves an
 edge by sigma/slope but is not remembered by the charge balance (first-order
 shaping), so it enters as sqrt(2)*sigma/slope; resistor current noise
-integrates over the period.
+integrates over the period. Noise at X when PHI2 ends is different: C2 keeps VCM plus
+that noise, the subtracted charge is off by C2*v_n and the balance remembers it, so each
+core period moves by T*v_n/VCM (kT/C2 and the op-amp's PHI2 noise, two per CLK50 period).
 
 {_table([(k, f"{v:.2f}") for k, v in jit.items() if not k.startswith('_')], ("contribution", "rms (ns)"))}
 
 Op-amp output noise n*kT*(1+r)/(beta*Cc) = {jit['_sigma_opamp_uv']:.0f} uV rms (PHI1, beta = 1);
-comparator preamp (gain {d.comp_gain:g}, node {d.comp_c_node_f*1e15:g} fF) {jit['_sigma_comp_uv']:.0f} uV rms. Milestone 2
-replaces these with sources sized from .noise. Limit 20 ns confirmed.
+comparator preamp (gain {d.comp_gain:g}, node {d.comp_c_node_f*1e15:g} fF) {jit['_sigma_comp_uv']:.0f} uV rms;
+op-amp noise at X in PHI2 n*kT*(1+r)*beta/Cc = {jit['_sigma_x_phi2_uv']:.0f} uV rms (beta = {x.beta:.2f}; the PHI2
+term was added at milestone 2, when the jitter bench showed it; kT/C2 is now referred to VCM,
+the voltage C2 is charged to, not VDD). The jitter bench (`make jitter`) replaces these with
+sources sized from .noise. Limit 20 ns confirmed.
 
 ## Start-up
 
-At power-up C1 is empty, so OUT starts near VCM = {d.k_cm*d.vdd_v:g} V, above the threshold
-{d.k_th*d.vdd_v:g} V. The bias starts (about 5 us) during the 10 us VDD ramp; VCM, held by a 1 pF cap on
-the diode stack, settles {vcm_settle_s(d)*1e6:.1f} us (its RC) after the ramp; then OUT ramps to the
+At power-up OUT rises above VCM = {d.k_cm*d.vdd_v:g} V (the stage-2 pmos conducts before its sink),
+to about the top of its ramp range, VTH + C2*VCM/C1 = {d.k_th*d.vdd_v + x.dv_out_v:.2f} V, well above the threshold
+{d.k_th*d.vdd_v:g} V. The bias starts (about 5 us) during the 10 us VDD ramp; VCM sits on a
+capacitive divider of the diodes' ratio ({d.c_vcm_f*1e12:g} pF in all), so it follows VDD up at
+once instead of settling with the diodes' RC (tens of us at ss, 0 C, where start-up took 4 to 7
+periods with VCM's cap to VSS alone); then OUT ramps to the
 threshold, and the first PHI2 edge is already charge-balanced, so the period is right from
 there: {pred['startup'].hi:.2f} CLK50 periods from the end of the VDD ramp. Limit 5 periods confirmed.
 

@@ -57,9 +57,12 @@ class Design:
     i_comp_pulse_phi2_a: float = 0.8e-6  # pulse comparator tail, on in PHI2 only
     # comparator and rest
     i_comp_a: float = 20e-9
-    i_div_a: float = 20e-9
+    i_div_a: float = 20e-9            # divider: diodes at VSG = VDD/5, so x16 at ff, 85 C (300 nA); at 8 nA
+                                     # leakage at the taps moved f by +2.2 % at ss, 0 C (+0.8 % at 20 nA)
     c_nbias2_f: float = 1e-12        # nbias2 decoupling against the PHI2 switch kicks
-    c_vcm_f: float = 1e-12           # VCM decoupling (cmim: a MOS cap's gate leakage pulled VCM down 10 mV)
+    c_vcm_f: float = 1e-12           # VCM decoupling (cmim: a MOS cap's gate leakage pulled VCM down 10 mV),
+                                     # split k_cm to VDD and 1 - k_cm to VSS: a capacitive divider of the
+                                     # diodes' ratio, so VCM is right at power-up and through supply steps
     i_logic_a: float = 20e-9
     comp_gain: float = 30.0          # ramp comparator preamp gain (sets its noise bandwidth)
     comp_c_node_f: float = 50e-15    # preamp output node capacitance
@@ -253,15 +256,26 @@ def derive(d: Design = Design()) -> Derived:
 # only moves power and gm, not the period.
 L_MIR_M = 2e-6
 L_MIN_M = 0.13e-6
+# Leakage at ff, 85 C (kit models, VGS = 0, VDS = 1.2 V, per um of width): sg13_lv_nmos
+# 1.75 nA at L = 0.13 um but 9.4 nA at 0.3 um and 12 nA at 0.5 um and longer (the short
+# channel has the higher threshold), sg13_lv_pmos 3.9 nA at 0.13 um, 0.52 nA at 0.3 um.
+# Switches and logic therefore use minimum-length, narrow nmos and 0.3 um pmos: with 1 um
+# pmos at 0.13 um and 3/6 um output drivers the logic alone drew 174 nA at ff, 85 C.
+L_SW_P_M = 0.3e-6
 L_SHORT_M = 0.5e-6
 L_PHI2_M = 0.5e-6              # nmos PHI2 bias devices and their reference (small gate charge)
 W_PBC_DIODE_M = 2e-6           # pbc diode (L_SHORT_M) carries I_b: the pulse comparator's unit
-W_LOGIC_N_M = 0.5e-6
+W_LOGIC_N_M = 0.3e-6
 W_LOGIC_P_M = 1.0e-6
 W_BIAS_DIODE_M = 4e-6          # beta-multiplier unit (nbias and pbias diodes): I_b / 4 um
-W_NBIAS2_DIODE_M = 4e-6        # nmos reference of the PHI2 bias devices: the mirror table's width
+W_NBIAS2_DIODE_M = 4e-6        # nmos reference of the PHI2 bias devices; its copies are drawn in
+                               # fingers of the same width (a 1 um diode under 4 um copies ran them 1.6x)
                                # (a 1 um diode sits higher, narrow-width effect: its copies ran 1.6x)
-I_NBIAS2_A_FRAC = 2.0          # nbias2 leg current / I_b
+I_NBIAS2_A_FRAC = 2.0          # nbias2 leg current / I_b. Halved (a 2 um diode at the same density, or
+                               # the 4 um one at half), the PHI2 copies ran 10-20 % above their sizing and
+                               # the settling hand model fell 14-25 % off: kept at 2 (100 nA always on)
+PBC_SHARE = 4                  # the pbc line carries 1/4 of a pulse-comparator unit's current
+                               # (its diode and nmos copy are 1/4 wide): 88 nA always on before
 # one-shot current: pmos units mirrored straight from pbias (the beta multiplier's pmos
 # diode, W_BIAS_DIODE_M per I_b). No nmos in the chain: an L = 2 um nmos copy with its
 # drain at 0.9 V carries 1.75x its diode's current in weak inversion (drain-induced
@@ -347,29 +361,30 @@ def devices(d: Design = Design()) -> dict:
         "bias": {
             "mn1": mos(W_BIAS_DIODE_M, L_MIR_M), "mn2": mos(d.k_beta * W_BIAS_DIODE_M, L_MIR_M, d.k_beta),
             "mp1": mos(W_BIAS_DIODE_M, L_MIR_M), "mp2": mos(W_BIAS_DIODE_M, L_MIR_M),
-            "mn_pc": mos(W_BIAS_DIODE_M, L_MIR_M), "mp_pc": mos(W_PBC_DIODE_M, L_SHORT_M),
+            "mn_pc": mos(W_BIAS_DIODE_M / PBC_SHARE, L_MIR_M), "mp_pc": mos(W_PBC_DIODE_M / PBC_SHARE, L_SHORT_M),
             "mst": mos(0.5e-6, 1e-6), "mst_p": mos(W_BIAS_DIODE_M / 8, L_MIR_M),
             "mst_n": mos(W_BIAS_DIODE_M / 4, L_MIR_M), "c_su": cap_square(50e-15),
             "mp_n2": mirror(d.i_bias_a * I_NBIAS2_A_FRAC, dn1), "mn_n2": mos(W_NBIAS2_DIODE_M, L_PHI2_M),
             "rb": rppd_segments(x.r_bias_ohm, d),
         },
-        "divider": {"mp": divider_diode(d), "c_vcm": cap_square(d.c_vcm_f)},
+        "divider": {"mp": divider_diode(d),
+                    "c_vcm_top": cap_square(d.k_cm * d.c_vcm_f), "c_vcm_bot": cap_square((1 - d.k_cm) * d.c_vcm_f)},
         "opamp": {
             "min": mos(w_in, d.l_in_m, _fingers(w_in)),
             "mld": mos(_grid(ld["w_m"]), d.l_load_m, _fingers(ld["w_m"])),
-            "mld2": mos(w_leg, d.l_out_p_m, _fingers(w_leg)), "mlds": mos(4e-6, L_MIN_M),
+            "mld2": mos(w_leg, d.l_out_p_m, _fingers(w_leg)), "mlds": mos(4e-6, L_SW_P_M),
             "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
             # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;
             # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current)
             "mt2": mirror(tail2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_tail, w_unit_m=W_NBIAS2_DIODE_M),
-            "mts": mos(4e-6, L_MIN_M),
+            "mts": mos(1e-6, L_MIN_M),
             "mo": mos(w_out, d.l_out_p_m, _fingers(w_out)),
-            "soft_p": mos(2e-6, L_MIN_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
+            "soft_p": mos(1e-6, L_SW_P_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
             "c_nbias2": cap_square(d.c_nbias2_f),
             "ms1": mirror(x.i2_phi1_a, dn1, nmos_vds_v=vds_out_phi1),
             "ms2": mirror(sink2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2,
                           w_unit_m=W_NBIAS2_DIODE_M),
-            "mss": mos(10e-6, L_MIN_M, 2),
+            "mss": mos(3e-6, L_MIN_M),
             "cc": cap_square(d.cc_f),
         },
         "comparator": {
@@ -377,10 +392,10 @@ def devices(d: Design = Design()) -> dict:
             "m2": mos(1e-6, L_MIR_M), "m2ld": mirror(d.i_comp_a / 2, dn1),
         },
         "pulse_comparator": {
-            "mt": mos(n_pc * W_PBC_DIODE_M, L_SHORT_M, n_pc), "mts": mos(4e-6, L_MIN_M),
+            "mt": mos(n_pc * W_PBC_DIODE_M, L_SHORT_M, n_pc), "mts": mos(4e-6, L_SW_P_M),
             "min": mos(8e-6, 1e-6), "mld": mos(4e-6, 1e-6),
             "m2": mos(2e-6, 1e-6), "m2ld": mos(n_pc / 2 * W_PBC_DIODE_M, L_SHORT_M, n_pc // 2),
-            "m2s": mos(2e-6, L_MIN_M), "mpd": mos(0.5e-6, L_MIN_M),
+            "m2s": mos(2e-6, L_SW_P_M), "mpd": mos(0.5e-6, L_SW_P_M), "mpre": mos(0.3e-6, L_MIN_M),
         },
         "oneshot": {
             "mch": mos(_grid(ch_mid_units * w_ch_unit), L_MIR_M, _fingers(ch_mid_units * w_ch_unit, W_CH_FINGER_M)),
@@ -388,7 +403,7 @@ def devices(d: Design = Design()) -> dict:
             # minimum-width-safe 0.2 um and twice the length
             "mch_bits": [mos(_grid(max(w_ch_unit * 2 ** i, 0.2e-6)), L_MIR_M * max(1, 0.2e-6 / (w_ch_unit * 2 ** i)))
                          for i in range(4)],
-            "msw": mos(4e-6, L_MIN_M), "mtb": mos(1e-6, L_MIN_M), "mdis": mos(1e-6, L_MIN_M),
+            "msw": mos(4e-6, L_SW_P_M), "mtb": mos(1e-6, L_SW_P_M), "mdis": mos(0.5e-6, L_MIN_M),
             "cp": cap_square(x.c_pulse_f),
         },
         "core": {
@@ -396,11 +411,13 @@ def devices(d: Design = Design()) -> dict:
             "c1_unit": cap_square(c_unit), "c1_m": d.c1_units,
             "c2_unit": cap_square(c_unit * d.c2_scale), "c2_m": d.c2_units,
             "c_trim": [cap_square(c_trim_lsb * 2 ** i) for i in range(4)],
-            "tg_n": mos(2e-6, L_MIN_M), "tg_p": mos(4e-6, L_MIN_M), "mdis": mos(2e-6, L_MIN_M),
+            # the switch nmos leaks from X in PHI1 (a current error on Iref): narrow
+            "tg_n": mos(0.5e-6, L_MIN_M), "tg_p": mos(4e-6, L_SW_P_M), "mdis": mos(1e-6, L_MIN_M),
         },
-        "logic": {"n": mos(W_LOGIC_N_M, L_MIN_M), "p": mos(W_LOGIC_P_M, L_MIN_M),
-                  "n_out": mos(3e-6, L_MIN_M, 2), "p_out": mos(6e-6, L_MIN_M, 2),
+        "logic": {"n": mos(W_LOGIC_N_M, L_MIN_M), "p": mos(W_LOGIC_P_M, L_SW_P_M),
+                  "n_out": mos(1e-6, L_MIN_M), "p_out": mos(3e-6, L_SW_P_M),
                   "n_weak": mos(0.3e-6, 1e-6), "p_weak": mos(0.3e-6, 1e-6), "c_gap": cap_square(100e-15),
+                  "c_nov": cap_square(50e-15),
                   "n_starved": mos(0.3e-6, 4e-6), "p_starved": mos(0.3e-6, 4e-6)},
     }
 
@@ -424,7 +441,7 @@ def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
     s = i_bias_real_a(d) / d.i_bias_a
     dn1 = d.i_bias_a * s / W_BIAS_DIODE_M
     r_pc = mirror_tab.ratio("nmos", L_MIR_M, dn1, 0.8)
-    i_pbc_a = s * r_pc * d.i_bias_a
+    i_pbc_a = s * r_pc * d.i_bias_a      # one pulse-comparator unit; the line carries 1/PBC_SHARE
     n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)
     # the PHI1 sink is sized at the bottom of the ramp; over the ramp it carries the mean of
     # its drain-voltage gain (OUT from VTH to VTH + dv_out) over the gain at VTH
@@ -443,7 +460,7 @@ def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
             n_pc * i_pbc_a + s * i_charge_a(d), duty_phi2),
         "PHI2 bias reference leg (nbias2)": s * d.i_bias_a * I_NBIAS2_A_FRAC,
         "start-up sense leg (pmos I_b/8)": s * d.i_bias_a / 8,
-        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": i_pbc_a,
+        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": i_pbc_a / PBC_SHARE,
         "VCM / threshold divider": d.i_div_a,
         "logic (dynamic)": d.i_logic_a,
     }

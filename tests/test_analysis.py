@@ -117,6 +117,11 @@ def test_jitter_terms():
 def test_noise_formulas():
     # Miller op-amp: n kT (1+r) / (beta Cc)
     assert an.opamp_out_noise_v(1e-12, 1.0, 1.0, 1.0, 27.0) == pytest.approx(math.sqrt(2 * K * 300.15 / 1e-12))
+    # at the inverting input (what a capacitor there keeps): beta times the output noise
+    assert an.opamp_sampled_noise_v(1e-12, 0.5, 1.0, 1.0, 27.0) == pytest.approx(math.sqrt(2 * K * 300.15 * 0.5 / 1e-12))
+    # a voltage error kept on the subtracted charge: T*v/Vref per sample, two per period add in power
+    assert an.jitter_charge_s(100e-6, 0.72, 25e-6, 2) == pytest.approx(math.sqrt(2) * 25e-6 * 100e-6 / 0.72)
+    assert an.jitter_sampling_s(1e-12, 0.72, 25e-6) == pytest.approx(an.jitter_charge_s(an.ktc_noise_v(1e-12), 0.72, 25e-6))
     assert an.comparator_noise_v(10.0, 1e-13, 1.0, 0.0, 27.0) == pytest.approx(math.sqrt(K * 300.15 / 2e-12))
 
 

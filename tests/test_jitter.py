@@ -64,15 +64,23 @@ def test_bad_source_name():
 
 
 def test_noisy_top_rewires_only_the_two_inputs():
-    p = {"v_rms_v": 1e-4, "t_step_s": 1e-6}
-    text = j.noisy_top(j.Design(), p, p)
+    p = {"opamp": {"v_rms_v": 1e-4, "t_step_s": 1e-6}, "opamp_phi2": {"v_rms_v": 2e-4, "t_step_s": 3e-8},
+         "comparator": {"v_rms_v": 3e-4, "t_step_s": 2e-6}}
+    text = j.noisy_top(j.Design(), p)
     lines = text.splitlines()
     assert lines[0].lower().startswith(".subckt relosc_jit ")
     amp = next(ln for ln in lines if ln.lower().startswith("xamp "))
     rcmp = next(ln for ln in lines if ln.lower().startswith("xrcmp "))
     assert amp.split()[1:3] == ["vcm_n", "x"] and rcmp.split()[1:3] == ["out_n", "vth"]
-    assert "Vnop vcm_n vcm dc 0 trnoise(0.0001 1e-06 0 0)" in lines
-    assert "Vncmp out_n out dc 0 trnoise(0.0001 1e-06 0 0)" in lines
+    # the op-amp's source: the PHI1 one, handed over to the PHI2 one by the DUT's own PHI2
+    # held Gaussian samples (trrandom type 2: repeatable with setseed)
+    assert "Vnop1 nop1 0 dc 0 trrandom(2 1e-06 0 0.0001 0)" in lines
+    assert "Vnop2 nop2 0 dc 0 trrandom(2 3e-08 0 0.0002 0)" in lines
+    bnop = next(ln for ln in lines if ln.startswith("Bnop "))
+    assert bnop.split()[1:3] == ["vcm_n", "vcm"] and "v(phi2)" in bnop
+    assert "Vncmp out_n out dc 0 trrandom(2 2e-06 0 0.0003 0)" in lines
+    with pytest.raises(KeyError):
+        j.noisy_top(j.Design(), {"opamp": p["opamp"], "comparator": p["comparator"]})
 
 
 @pytest.fixture(scope="module")
@@ -84,6 +92,23 @@ def comparator_noise():
 def test_static_check_transient_reproduces_noise(comparator_noise, kind):
     r = j.static_check(comparator_noise, seed=1, kind=kind)
     assert r["ok"], f"transient {r['v_tran_rms_v']:.4g} V vs .noise {r['v_noise_rms_v']:.4g} V (ratio {r['ratio']:.3f})"
+
+
+def test_static_check_phi2_opamp_source_reproduces_noise_at_x():
+    """The op-amp held in PHI2 (C2 joined): the trnoise sized from the PHI2 .noise gives at X
+    (what C2 keeps) the rms .noise predicts there."""
+    r = j.static_check(which="opamp_phi2", seed=1)
+    assert r["ok"], f"transient {r['v_tran_rms_v']:.4g} V vs .noise {r['v_noise_rms_v']:.4g} V (ratio {r['ratio']:.3f})"
+
+
+def test_phi2_source_is_sized_at_the_phi2_operating_point():
+    """The PHI2 loop is far faster than the PHI1 one (fast bias, beta about 0.5): its band is
+    MHz, the PHI1 loop's 100s of kHz; a source flat to the PHI1 band could not follow PHI2."""
+    p1, p2 = j.derive("opamp"), j.derive("opamp_phi2")
+    assert p2["f_3db_hz"] > 5 * p1["f_3db_hz"]
+    assert p2["t_step_s"] < p1["t_step_s"] / 5
+    with pytest.raises(ValueError):
+        j.opamp_block(j.Design(), cm.TYP, "dc 0", "phi3")
 
 
 def test_same_seed_same_number(comparator_noise):

@@ -35,7 +35,7 @@ def _measurement(mc_duty=50.0, failed=False):
     rows = spec.load()
     typ = {rid: (rows[rid].get("min", 0.0) + rows[rid].get("max", 0.0)) / 2 if "min" in rows[rid]
            else 0.5 * rows[rid]["max"] for rid in rows if rid != "area"}
-    ext = {c: dict(typ) for c in corners.EXTREMES + corners.MOS_EXTREMES}
+    ext = {c: dict(typ) for c in spec_check.PARTS}
     m = {cm.Cond(mc_seed=1): {**typ, "duty": mc_duty}}
     if failed:
         m[cm.Cond(mc_seed=2)] = {"failed": "ngspice failed: timestep too small"}
@@ -64,3 +64,35 @@ def test_extra_simulations_merge_into_a_part():
     assert fig["failed"].startswith("FAILED")
     with pytest.raises(ValueError):
         sweep.merge_extra({}, "noise", {})
+
+
+def test_check_steady_names_the_periods():
+    import numpy as np
+    e = np.array([0.0, 50e-6, 100e-6, 150e-6])
+    assert cm.check_steady(e, "CLK50") is e
+    with pytest.raises(cm.MeasureError, match="CLK50 not steady: periods 50.00, 25.00"):
+        cm.check_steady(np.array([0.0, 50e-6, 75e-6, 125e-6]), "CLK50")
+
+
+def test_spec_check_takes_make_jitter_figure_only_for_this_netlist(tmp_path, monkeypatch):
+    import json
+    from relosc.benches import jitter, run
+    from relosc.sizing import Design
+    monkeypatch.setattr(jitter, "OUT", tmp_path)
+    short = []
+    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or {"rms_jitter_ns_pooled": 12.5})
+    (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": run.netlist_sha1(Design()),
+                                                      "rms_jitter_ns_mean": 15.0}))
+    assert spec_check.jitter_ns(Design(), 2) == (15.0, f"make jitter ({tmp_path / 'jitter.json'})") and not short
+    (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": "other", "rms_jitter_ns_mean": 15.0}))
+    value, source = spec_check.jitter_ns(Design(), 2)
+    assert value == 12.5 and "pooled" in source
+    assert short[0]["seeds"] == spec_check.JITTER_SEEDS and short[0]["n_periods"] == spec_check.JITTER_PERIODS
+
+
+@pytest.mark.parametrize("c", [cm.Cond(), cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=-40.0, vdd_v=1.32,
+                                               code=15), cm.Cond(mc_seed=12, temp_c=85.0)])
+def test_cond_text_round_trip(c):
+    assert cm.Cond.parse(str(c)) == c
+    with pytest.raises(ValueError, match="not a part"):
+        cm.Cond.parse("tt 27C")

@@ -6,6 +6,7 @@ vectors. Identical decks are run once per process (a bench reading the same
 steady-state run as another does not simulate it again).
 """
 import hashlib
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,22 +18,14 @@ from relosc.sizing import Design
 BUILD = Path(__file__).resolve().parents[2] / "build"
 LOAD_F = 100e-15          # CLK50 and PULSE loads
 T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 45 us)
-# Integration: trapezoidal with tight tolerances (nA currents, fF nodes: the default
-# chgtol let one 1.3 ns step merge PHI1 falling and PHI2 rising and the toggle raced).
-# A short deck that stops on "timestep too small" is run once more with Gear at the
-# same tolerances, and that is recorded. Long decks (500 us) use Gear from the start:
-# with trapezoidal integration one rang at the bias node nbias, took 690 s and stopped
-# at 282 us; with Gear it ran in 110 s. Gear costs about 2.5x the CPU on short decks
-# (same figures: period within 0.001 %), so short decks keep the trapezoidal rule.
-# One thread per ngspice: the benches run one simulation per core (two threads each took
-# 212 s of CPU for a 500 us deck that one thread runs in 150 s, and oversubscribed the cores).
-OPTIONS = ".options method=trap reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
-OPTIONS_RETRY = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
-
-
-def options(form: str) -> str:
-    return OPTIONS_RETRY if form == "long" else OPTIONS
-RETRIED: list[str] = []
+# Integration: Gear at tight tolerances (nA currents, fF nodes). With the trapezoidal rule
+# (which milestone 1 used on short decks, 1.2x faster here) one 7.6 ns step flipped the SR
+# latch and the toggle flip-flop into their other stable states while nothing drove them
+# (the ramp comparator's output was still low): a doubled or missed CLK50 edge, in about
+# one deck in five at some corners. Gear, at the same tolerances, integrated every such deck
+# correctly (period within 0.002 % of the trapezoidal runs that did not race).
+# One thread per ngspice: the benches run one simulation per core.
+OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
 
 
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
@@ -72,6 +65,15 @@ class Cond:
         mc = f" mc{self.mc_seed}" if self.mc_seed else ""
         return f"{self.mos}/{self.res}/{self.cap} {self.temp_c:g}C {self.vdd_v:g}V code{self.code}{mc}"
 
+    @classmethod
+    def parse(cls, text: str) -> "Cond":
+        """The Cond whose str() is `text` (report files key their parts by it)."""
+        m = re.fullmatch(r"(\w+)/(\w+)/(\w+) (-?[\d.]+)C ([\d.]+)V code(\d+)(?: mc(\d+))?", text.strip())
+        if not m:
+            raise ValueError(f"not a part's conditions: {text!r}")
+        mos, res, cap, t, v, code, seed = m.groups()
+        return cls(mos, res, cap, float(t), float(v), int(code), int(seed or 0))
+
 
 TYP = Cond()
 
@@ -99,7 +101,7 @@ def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[st
     return f"""* {title}
 {c.libs()}.include {net}
 .temp {c.temp_c}
-{options(form)}
+{OPTIONS}
 Vdd vdd 0 {vdd_src}
 {trim_sources(c.code)}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
@@ -123,14 +125,7 @@ def run(deck_text: str, name: str) -> dict:
     """Run a deck (once per identical text) in build/sim/<name>-<hash>."""
     key = hashlib.sha1(deck_text.encode()).hexdigest()[:12]
     if key not in _CACHE:
-        try:
-            _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
-        except sim.SimulationError as e:
-            if "timestep too small" not in str(e).lower() or OPTIONS not in deck_text:
-                raise
-            RETRIED.append(f"{name}-{key}")
-            _CACHE[key] = sim.run_deck(deck_text.replace(OPTIONS, OPTIONS_RETRY), name,
-                                       BUILD / "sim" / f"{name}-{key}-retry")
+        _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
     return _CACHE[key]
 
 
@@ -145,6 +140,18 @@ def crossings_s(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True)
     idx = np.nonzero((a < 0) & (b >= 0))[0] if rising else np.nonzero((a > 0) & (b <= 0))[0]
     frac = a[idx] / (a[idx] - b[idx])
     return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+STEADY_TOL = 0.01   # every period of a steady window within 1 % of their mean
+
+
+def check_steady(edges: np.ndarray, what: str) -> np.ndarray:
+    """The edges of a steady window, or a MeasureError naming the periods (a part still
+    starting, a missed or doubled PHI2 or CLK50 toggle)."""
+    per = np.diff(edges)
+    if len(per) and float(np.max(np.abs(per / per.mean() - 1.0))) > STEADY_TOL:
+        raise MeasureError(f"{what} not steady: periods {', '.join(f'{p * 1e6:.2f}' for p in per)} us")
+    return edges
 
 
 def edges_after(t, v, level, t_from_s, rising=True, need=2, what="signal") -> np.ndarray:

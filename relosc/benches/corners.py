@@ -19,9 +19,11 @@ again. Start-up is simulated at the four extreme parts.
 """
 import argparse
 import itertools
+import json
 import sys
 import time
 
+from relosc import analysis as an
 from relosc.benches import common as cm
 from relosc.benches import sweep
 from relosc.sizing import Design
@@ -34,6 +36,12 @@ DOC = cm.BUILD.parent / "docs" / "corners.md"
 EXTREMES = (cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0, vdd_v=1.08),
             cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=0.0, vdd_v=1.32))
 MOS_EXTREMES = (cm.Cond(mos="mos_ss", temp_c=85.0, vdd_v=1.08), cm.Cond(mos="mos_ff", temp_c=0.0, vdd_v=1.32))
+# the corners of the power row ("typical and the extreme corners at 1.2 V"): the two stacked
+# extremes at 1.2 V, and the part that draws the most: ff (leakage, DIBL of the nmos copies),
+# res_bcs (Iref and the bias current up 11 %), 85 C (PTAT bias)
+POWER_EXTREMES = (cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0),
+                  cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=0.0))
+POWER_MAX = cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=85.0)
 
 
 def mos_cross() -> list[cm.Cond]:
@@ -52,7 +60,7 @@ def temp_sweep() -> list[cm.Cond]:
 def run(d: Design, temp_only: bool = False) -> dict:
     sweep_conds = temp_sweep()
     conds = sweep_conds if temp_only else list(dict.fromkeys(
-        mos_cross() + passive_cross() + list(EXTREMES) + sweep_conds))
+        mos_cross() + passive_cross() + list(EXTREMES) + list(POWER_EXTREMES) + [POWER_MAX] + sweep_conds))
     figs = sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
     if not temp_only:
         su = sweep.run_sims(d, [("startup", c) for c in EXTREMES + MOS_EXTREMES], "short", label="start-up ")
@@ -73,11 +81,20 @@ def summary(d: Design, figs: dict) -> dict:
     s["f_untrimmed"] = (min(fu), max(fu)) if fu else None
     fp = vals(allc, "f_untrimmed")
     s["f_untrimmed_passive"] = (min(fp), max(fp)) if fp else None
-    ft = vals([c for c in allc if c.temp_c == 27.0 and c.vdd_v == 1.2], "f_trimmed")
+    # the trimmed row's population: parts whose R*C a code can bring back (spec conditions)
+    lo, hi = an.trim_range_rc(d.trim_step, d.trim_mid)
+    in_range = [c for c in allc if c.temp_c == 27.0 and c.vdd_v == 1.2 and "f_untrimmed" in figs[c]
+                and lo <= 1.0 / (1.0 + figs[c]["f_untrimmed"] / 100.0) <= hi]
+    ft = vals(in_range, "f_trimmed")
     s["f_trimmed"] = (min(ft), max(ft)) if ft else None
+    s["f_trimmed_parts"] = len(ft)
     for key in ("duty", "pulse_width", "power", "startup"):
         v = vals(allc, key)
         s[key] = (min(v), max(v)) if v else None
+    # the power row's conditions: typical and the extreme corners, at 1.2 V
+    v = vals([cm.Cond()] + list(POWER_EXTREMES), "power")
+    s["power_row"] = (min(v), max(v)) if v else None
+    s["power_max_part"] = figs.get(POWER_MAX, {}).get("power")
     # supply sensitivity from the VDD axis of the MOS cross, drift from its T axis
     sens, drift = [], []
     for m in cm.MOS_CORNERS:
@@ -119,12 +136,14 @@ def report_md(d: Design, figs: dict, s: dict, wall_s: float) -> str:
              "| row | over | min .. max |", "|---|---|---|",
              f"| f_untrimmed (%) | MOS x 0/27/85 C x 1.08/1.2/1.32 V, typ passives | {_fmt(s['f_untrimmed'])} |",
              f"| f_untrimmed_passive (%) | every part at 0/27/85 C | {_fmt(s['f_untrimmed_passive'])} |",
-             f"| f_trimmed (%) | parts at 27 C, 1.2 V (code picked per part) | {_fmt(s['f_trimmed'])} |",
+             f"| f_trimmed (%) | {s['f_trimmed_parts']} parts at 27 C, 1.2 V whose R*C the trim range covers (code picked per part) | {_fmt(s['f_trimmed'])} |",
              f"| drift (%) | f(T)/f(27 C) - 1 at 1.2 V, each MOS corner, fixed code | {_fmt(s['drift'])} |",
              f"| supply_sens (%/V) | each MOS corner and T, from the VDD axis | {_fmt(s['supply_sens'])} |",
              f"| duty (%) | every part | {_fmt(s['duty'])} |",
              f"| pulse_width (us) | every part | {_fmt(s['pulse_width'])} |",
-             f"| power (uW) | every part | {_fmt(s['power'])} |",
+             f"| power (uW) | the row's conditions: typical and the extreme corners at 1.2 V | {_fmt(s['power_row'])} |",
+             f"| power (uW) | every part (outside the row's conditions too) | {_fmt(s['power'])} |",
+             f"| power (uW) | {POWER_MAX} (information: the most a part draws) | {_fmt(s['power_max_part'])} |",
              f"| startup (periods) | the four extreme parts | {_fmt(s['startup'])} |", "",
              "Factorisation check (extreme part measured against f_RC * (1 + delta)):", ""]
     lines += [f"- {name}: {err:+.3f} %" for name, err in s["factorisation_pct"]]
@@ -149,14 +168,24 @@ def report_md(d: Design, figs: dict, s: dict, wall_s: float) -> str:
     return "\n".join(lines) + "\n"
 
 
+def load_parts(path) -> tuple[dict, float]:
+    """The parts' figures of a written report (build/corners/*.json) and its wall time."""
+    data = json.loads(path.read_text())
+    return {cm.Cond.parse(k): g for k, g in data["parts"].items()}, data.get("wall_s", float("nan"))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--temp-only", action="store_true", help="only the temperature sweep")
+    ap.add_argument("--report", action="store_true", help="re-render the report from build/corners/corners.json")
     a = ap.parse_args(argv)
     d = Design()
-    t0 = time.time()
-    figs = run(d, a.temp_only)
-    wall = time.time() - t0
+    if a.report:
+        figs, wall = load_parts(OUT / "corners.json")
+    else:
+        t0 = time.time()
+        figs = run(d, a.temp_only)
+        wall = time.time() - t0
     s = summary(d, figs)
     name = "temp" if a.temp_only else "corners"
     sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall)

@@ -1,13 +1,15 @@
-"""Period jitter from two trnoise sources sized from `.noise`: one in series at the op-amp's
-non-inverting input (between the divider's VCM and the op-amp), one in series at the ramp
-comparator's input (between OUT and the comparator).
+"""Period jitter from trnoise sources sized from `.noise`: at the op-amp's non-inverting input
+(between the divider's VCM and the op-amp) one for each phase, since the op-amp runs at two
+operating points, and one in series at the ramp comparator's input (between OUT and it).
 
 1. `.noise` at the operating point of each block gives its input-referred noise density
    S(f) (V^2/Hz, one-sided) and its gain |H(f)| from that input to its output:
-   - op-amp: bias, divider, op-amp, core and ramp comparator in PHI1 (PHI1 high, PHI2 low
-     from ideal sources); OUT is held at VTH at DC by a servo through a 1 GH inductor
-     (|H| is the loop's own above about 10 Hz). The figure is the whole PHI1 loop's noise
-     at the op-amp input (op-amp, its bias, the divider's VCM and R referred there).
+   - op-amp, PHI1: bias, divider, op-amp, core and ramp comparator in PHI1 (PHI1 high, PHI2
+     low from ideal sources); OUT is held at VTH at DC by a servo that carries Iref as a
+     constant current (`opamp_block`). The figure is the whole PHI1 loop's noise at the
+     op-amp input (op-amp, its bias, the divider's VCM and R referred there); output OUT.
+   - op-amp, PHI2: the same in PHI2 (C2 joined to X, fast bias), OUT held where the step
+     puts it; output X, the node whose value C2 keeps when PHI2 ends.
    - comparator: bias, divider and the ramp comparator with its input held at its trip
      point (at VTH plus its offset) by a servo through 1 Gohm into 1 F; output at its
      preamp node o1.
@@ -29,11 +31,10 @@ comparator's input (between OUT and the comparator).
    The source must stay flat across the block's band: dt = 1/(2*K_FLAT*f_3dB) gives
    sinc^4(1/(2*K_FLAT)) = 0.90 at f_3dB with K_FLAT = 4. So
        dt = 1/(2*f_nb), f_nb = K_FLAT*f_3dB,   sigma = sqrt(S_eq*f_nb) = sqrt(S_eq/(2*dt)).
-4. Static check: the comparator held at its trip point with the trnoise source at its input
-   (a transient: no device noise); the rms at o1 against the `.noise` output density at o1
-   integrated from F_LO_HZ up, weighted by the source's own roll-off sinc^4(f*dt) (sinc^2 for
-   trrandom), within
-   TOL_STATIC. (Cut off hard at f_nb instead, .noise counts the band f_3dB..f_nb at full
+4. Static checks: the comparator held at its trip point, and the op-amp held in PHI2, each with
+   its trnoise source at its input (a transient: no device noise); the rms at the output (o1,
+   X) against the `.noise` output density there integrated from 1/window up, weighted by the
+   source's own roll-off sinc^4(f*dt) (sinc^2 for trrandom), within TOL_STATIC. (Cut off hard at f_nb instead, .noise counts the band f_3dB..f_nb at full
    density where the source has already rolled off: 15 % more.)
 5. Jitter: the whole block (the top cell's own instance lines, the two inputs rewired through
    the noise sources) over N_PERIODS CLK50 periods after T_SETTLE_S, for several seeds
@@ -45,11 +46,13 @@ comparator's input (between OUT and the comparator).
 Seeds: ngspice 45 draws trnoise's white noise from a generator seeded with the process id
 (measured: the same deck twice gives different noise, with `setseed`, `set rndseed` or
 `.options seed`), so a trnoise run's seed is a label, not a way to repeat it. trrandom type 2
-(held Gaussian samples, same low-frequency density) does repeat with `setseed`:
-`source_text(..., "trrandom")`, used by the repeatability test.
+(held Gaussian samples, same low-frequency density, roll-off sinc^2) does repeat with
+`setseed`, so every run here uses it (`source_text` default): a seed gives one figure, always.
 """
+import hashlib
 import json
 import math
+import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -71,9 +74,8 @@ K_FLAT = 4                       # f_nb = K_FLAT * f_3dB
 TOL_STATIC = 0.20                # static check: transient rms within 20 % of .noise
 TSTEP_S = 50e-9                  # as the steady-state benches
 F_START_HZ, F_STOP_HZ, PTS_PER_DEC = 1.0, 100e6, 20
-SOURCES = ("opamp", "comparator")
-L_SERVO_H = 1e9
-MAX_JOBS = 4
+SOURCES = ("opamp", "opamp_phi2", "comparator")
+G_SERVO_S = 1e-3
 T_MATCH_S = 100e-9               # a CLK50 edge follows its PHI2 rising edge within this
 T_DISCARD_S = 50e-6              # static check: start of its window
 # static check: a smooth small circuit; gear at default tolerances is 10-30x faster than
@@ -168,11 +170,21 @@ write {name}_data.raw onoise_spectrum inoise_spectrum
 """
 
 
-def opamp_block(d: Design, c: cm.Cond, src: str) -> str:
-    """Op-amp in PHI1 with its core and comparator load; OUT held at VTH at DC by a servo.
-    `src` is the value of Vnop (in series from VCM to the op-amp's inp)."""
+def opamp_block(d: Design, c: cm.Cond, src: str, phase: str = "phi1") -> str:
+    """Op-amp with its core and comparator load, held in one phase by ideal PHI sources.
+    A servo sets OUT at DC: at VTH in PHI1 (where the ramp ends), at VTH + C2*VCM/C1 in PHI2
+    (where the step puts it, with C2 joined to X). It draws G_SERVO_S * (OUT - target) out of
+    X (fed into X: OUT up, X up, OUT down), i.e. Iref at the DC operating point (OUT within
+    Iref/G_SERVO_S = 80 uV of the target);
+    its control voltage sits on 1 F, so in .noise and in a transient it is a constant current
+    (a 1 GH inductor did the same in .noise, but stopped tight-tolerance transients at their
+    first step). `src` is the value of Vnop (in series from VCM to the op-amp's inp)."""
+    if phase not in ("phi1", "phi2"):
+        raise ValueError(f"phase must be phi1 or phi2, got {phase!r}")
     s = {"vss": "0"}
     v = c.vdd_v
+    p2 = phase == "phi2"
+    step_v = sizing.derive(d).dv_out_v * v / d.vdd_v if p2 else 0.0
     return f"""{cm.trim_sources(c.code)}
 {_inst("Xb", bias.bias(d), **s)}
 {_inst("Xd", bias.divider(d), **s)}
@@ -180,12 +192,18 @@ Vnop inp vcm {src}
 {_inst("Xa", opamp.opamp(d), inp="inp", inm="x", **s)}
 {_inst("Xc", core.core(d), trim0="t0", trim1="t1", trim2="t2", trim3="t3", **s)}
 {_inst("Xr", comparator.ramp_comparator(d), inp="out", thr="vth", **s)}
-Vp1 phi1 0 {v}
-Vp2 phi2 0 0
-Vp2b phi2b 0 {v}
-Bsv nsv 0 V=v(out)-v(vth)+v(vcm)
-Lsv nsv x {L_SERVO_H:g}
+Vp1 phi1 0 {0 if p2 else v}
+Vp2 phi2 0 {v if p2 else 0}
+Vp2b phi2b 0 {0 if p2 else v}
+Bsv nsv 0 V=v(out)-v(vth)-{step_v:.6g}
+Rsv nsv nhold 1 noisy=0
+Csv nhold 0 1
+Gsv 0 x nhold 0 {G_SERVO_S:g}
 """
+
+
+def opamp_phi2_block(d: Design, c: cm.Cond, src: str) -> str:
+    return opamp_block(d, c, src, "phi2")
 
 
 def comparator_block(d: Design, c: cm.Cond, src: str) -> str:
@@ -205,6 +223,8 @@ Vn inp nin {src}
 
 NOISE = {  # block, output node, input source
     "opamp": (opamp_block, "out", "Vnop"),
+    # PHI2: what C2 holds when its switch opens is X, which follows the op-amp's inp
+    "opamp_phi2": (opamp_phi2_block, "x", "Vnop"),
     "comparator": (comparator_block, "xr.o1", "Vn"),
 }
 
@@ -235,7 +255,7 @@ def derive(which: str, d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
     return {**white_equivalent(n["f_hz"], n["s_in_v2_per_hz"], n["gain"], f_lo_hz(d)), "noise": n}
 
 
-def source_text(p: dict, kind: str = "trnoise") -> str:
+def source_text(p: dict, kind: str = "trrandom") -> str:
     """The noise source's value: trnoise (straight lines between samples; ngspice 45 seeds its
     white noise from the process id, so `setseed` does not repeat it) or trrandom type 2
     (Gaussian samples held for t_step; repeats with `setseed`). Both have the low-frequency
@@ -251,41 +271,63 @@ ROLL_OFF_POWER = {"trnoise": 4, "trrandom": 2}
 
 
 # ------------------------------------------------------------------ static check
-def static_deck(p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trnoise") -> str:
-    t_stop = T_DISCARD_S + window_s(d)
-    return (_head(f"relosc static {kind} check, comparator, seed {seed}", d, c) + STATIC_OPTIONS + "\n"
-            + comparator_block(d, c, source_text(p, kind)) + f""".control
+# which sources are checked statically: (output node, transient window after T_DISCARD_S).
+# The PHI2 op-amp source steps every ~30 ns: a 100 us window (band from 10 kHz; below it the
+# PHI2 loop's noise is a few % of its power) keeps that transient to about a minute.
+# Tolerances: the comparator's o1 moves by mV (gain 30), gear at default tolerances suffices;
+# X moves by a few 100 uV around 0.72 V, below reltol=1e-3 of it: default tolerances added
+# their own error there (transient 1.6x the .noise density), so X gets the settling bench's.
+STATIC = {"comparator": ("xr.o1", None, STATIC_OPTIONS),
+          "opamp_phi2": ("x", 100e-6, ".options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15")}
+
+
+def static_window_s(which: str, d: Design) -> float:
+    if which not in STATIC:
+        raise ValueError(f"static check is for {sorted(STATIC)}, got {which!r}")
+    return STATIC[which][1] or window_s(d)
+
+
+def static_deck(which: str, p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trrandom") -> str:
+    block, (node, _, options) = NOISE[which][0], STATIC[which]
+    t_stop = T_DISCARD_S + static_window_s(which, d)
+    return (_head(f"relosc static {kind} check, {which}, seed {seed}", d, c) + options + "\n"
+            + block(d, c, source_text(p, kind)) + f""".control
 setseed {seed}
 tran {p['t_step_s'] / 4:.6g} {t_stop:.6g}
-write static_data.raw v(xr.o1)
+write static_data.raw v({node})
 .endc
 .end
 """)
 
 
-
 def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TYP, seed: int = 1,
-                 kind: str = "trnoise") -> dict:
-    """Comparator held at its trip point with the derived trnoise at its input: rms at o1
-    from the transient and from .noise (output density from f_lo up, weighted by the
-    source's own roll-off sinc^4(f t_step), which the transient has too)."""
-    p = p or derive("comparator", d, c)
+                 kind: str = "trrandom", which: str = "comparator") -> dict:
+    """A block held at its operating point with its derived trnoise at its input (comparator at
+    its trip point, output o1; op-amp in PHI2, output X): rms at the output from the transient
+    and from .noise (output density from 1/window up, weighted by the source's own roll-off
+    sinc^4(f t_step), which the transient has too)."""
+    p = p or derive(which, d, c)
     n = p["noise"]
     dt = p["t_step_s"]
-    v_noise = math.sqrt(band_v2(n["f_hz"], n["s_out_v2_per_hz"], p["f_lo_hz"], float(n["f_hz"][-1]),
+    f_lo = max(p["f_lo_hz"], 1.0 / static_window_s(which, d))
+    v_noise = math.sqrt(band_v2(n["f_hz"], n["s_out_v2_per_hz"], f_lo, float(n["f_hz"][-1]),
                                 lambda f: np.sinc(f * dt) ** ROLL_OFF_POWER[kind]))
-    w = cm.run(static_deck(p, d, c, seed, kind), "static")
-    t, v = w["time"], w["v(xr.o1)"]
+    w = cm.run(static_deck(which, p, d, c, seed, kind), "static")
+    t, v = w["time"], w[f"v({STATIC[which][0]})"]
     tu = np.arange(T_DISCARD_S, t[-1], p["t_step_s"] / 4)
     v_tran = float(np.std(np.interp(tu, t, v)))
-    return {"v_noise_rms_v": v_noise, "v_tran_rms_v": v_tran, "ratio": v_tran / v_noise,
+    return {"which": which, "v_noise_rms_v": v_noise, "v_tran_rms_v": v_tran, "ratio": v_tran / v_noise,
             "seed": seed, "kind": kind, "tol": TOL_STATIC, "ok": abs(v_tran / v_noise - 1.0) <= TOL_STATIC}
 
 
 # ------------------------------------------------------------------ jitter
-def noisy_top(d: Design, p_op: dict, p_cmp: dict) -> str:
+def noisy_top(d: Design, p: dict) -> str:
     """The top cell's own SPICE subcircuit as `relosc_jit`, with the op-amp's inp and the
-    ramp comparator's input rewired through the two trnoise sources."""
+    ramp comparator's input rewired through the noise sources. `p` holds the parameters of
+    "opamp" (PHI1), "opamp_phi2" and "comparator". The op-amp's source is the PHI1 one while
+    PHI1 and the PHI2 one while PHI2: each is sized at the operating point of its phase, and
+    a bench-only B source hands over with the DUT's own PHI2 (X, and with it what C2 keeps
+    when its switch opens, follows the source through the PHI2 loop)."""
     lines = _join_continuations(cm.netlist_path(d).read_text())
     i0 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt relosc "))
     i1 = next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
@@ -301,16 +343,19 @@ def noisy_top(d: Design, p_op: dict, p_cmp: dict) -> str:
     if rewire:
         raise ValueError(f"relosc netlist: instances {sorted(rewire)} not found")
     return "\n".join([lines[i0].replace("relosc", "relosc_jit", 1)] + body + [
-        f"Vnop vcm_n vcm {source_text(p_op)}",
-        f"Vncmp out_n out {source_text(p_cmp)}",
+        f"Vnop1 nop1 0 {source_text(p['opamp'])}",
+        f"Vnop2 nop2 0 {source_text(p['opamp_phi2'])}",
+        "Bnop vcm_n vcm V=v(nop1)+(v(nop2)-v(nop1))*min(max(v(phi2)/v(vdd),0),1)",
+        f"Vncmp out_n out {source_text(p['comparator'])}",
         ".ends"])
 
 
-def jitter_deck(d: Design, c: cm.Cond, p_op: dict, p_cmp: dict, seed: int, tstep_s: float = TSTEP_S) -> str:
-    t_stop = cm.T_SETTLE_S + (N_PERIODS + 1.3) / d.f_out_hz
+def jitter_deck(d: Design, c: cm.Cond, p: dict, seed: int, n_periods: int = N_PERIODS,
+                tstep_s: float = TSTEP_S) -> str:
+    t_stop = cm.T_SETTLE_S + (n_periods + 1.3) / d.f_out_hz
     return f"""* relosc period jitter, seed {seed}, {c}
 {sim.lib_lines(c.mos, c.res, c.cap)}.include {cm.netlist_path(d)}
-{noisy_top(d, p_op, p_cmp)}
+{noisy_top(d, p)}
 .temp {c.temp_c}
 {cm.OPTIONS}
 Vdd vdd 0 pwl(0 0 10u {c.vdd_v})
@@ -328,21 +373,22 @@ write jitter_data.raw v(clk50) v(xdut.phi2)
 """
 
 
-def period_jitter(p_op: dict, p_cmp: dict, seed: int, d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
+def period_jitter(p: dict, seed: int, d: Design = Design(), c: cm.Cond = cm.TYP,
+                  n_periods: int = N_PERIODS) -> dict:
     """CLK50 periods after start-up, each the time from a PHI2 rising edge to the second one
     after it (the edges CLK50 toggles on), and their standard deviation (s). The CLK50 edges
     themselves are checked too: an edge that follows no PHI2 rising edge within T_MATCH_S is
     the divide-by-two flip-flop racing when one simulator step spans a whole PHI2 -> PHI1
     change (seen with the noise sources: a 1.5 ns step took PHI2 1.2 -> 0 V, PHI1 0 -> 1.2 V
     and CLK50 at once); those runs' CLK50 periods are kept in the record, not in the figure."""
-    w = cm.run(jitter_deck(d, c, p_op, p_cmp, seed), "jitter")
-    return {"seed": seed, **measure_periods(w, c.vdd_v / 2)}
+    w = cm.run(jitter_deck(d, c, p, seed, n_periods), "jitter")
+    return {"seed": seed, **measure_periods(w, c.vdd_v / 2, n_periods)}
 
 
-def measure_periods(w: dict, v_half: float) -> dict:
+def measure_periods(w: dict, v_half: float, n_periods: int = N_PERIODS) -> dict:
     """The figures of `period_jitter` from a run's vectors (time, v(clk50), v(xdut.phi2))."""
     t = w["time"]
-    phi2 = cm.edges_after(t, w["v(xdut.phi2)"], v_half, cm.T_SETTLE_S, True, 2 * N_PERIODS + 2, "PHI2")
+    phi2 = cm.edges_after(t, w["v(xdut.phi2)"], v_half, cm.T_SETTLE_S, True, 2 * n_periods + 2, "PHI2")
     clk = np.sort(np.concatenate([cm.crossings_s(t, w["v(clk50)"], v_half, r) for r in (True, False)]))
     clk = clk[clk >= phi2[0]]
     lag = clk[:, None] - phi2[None, :]
@@ -350,10 +396,10 @@ def measure_periods(w: dict, v_half: float) -> dict:
     up = cm.edges_after(t, w["v(clk50)"], v_half, phi2[0], True, 2, "CLK50")
     i0 = int(np.argmin(np.abs(phi2 - up[0])))       # the PHI2 edge CLK50 first rises on
     starts = phi2[i0::2]
-    if len(starts) < N_PERIODS + 1:
-        raise cm.MeasureError(f"PHI2: {len(starts) - 1} CLK50 periods after start-up, need {N_PERIODS}")
-    per = np.diff(starts[:N_PERIODS + 1])
-    per_clk = np.diff(up[:N_PERIODS + 1])
+    if len(starts) < n_periods + 1:
+        raise cm.MeasureError(f"PHI2: {len(starts) - 1} CLK50 periods after start-up, need {n_periods}")
+    per = np.diff(starts[:n_periods + 1])
+    per_clk = np.diff(up[:n_periods + 1])
     return {"periods_s": per.tolist(), "mean_period_s": float(per.mean()),
             "rms_jitter_s": float(np.std(per, ddof=1)),
             "clk50_periods_s": per_clk.tolist(), "rms_jitter_clk50_s": float(np.std(per_clk, ddof=1)),
@@ -369,37 +415,44 @@ def _job(kind: str, arg, d: Design = Design(), c: cm.Cond = cm.TYP):
     if kind == "derive":
         out = derive(arg, d, c)
     elif kind == "static":
-        out = static_check(arg, d, c)
+        which, p = arg
+        out = static_check(p, d, c, which=which)
     else:
-        p_op, p_cmp, seed = arg
-        out = period_jitter(p_op, p_cmp, seed, d, c)
+        p, seed, n_periods = arg
+        out = period_jitter(p, seed, d, c, n_periods)
     return out, time.time() - t0
 
 
-def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int = MAX_JOBS) -> dict:
-    """Both .noise runs, then (at most MAX_JOBS processes) the static check, the jitter runs
-    per seed with both sources, one with each source alone, and the zero-noise floor."""
+BREAKDOWN = {"op-amp PHI1 source only": ("opamp",), "op-amp PHI2 source only": ("opamp_phi2",),
+             "comparator source only": ("comparator",), "floor (all sources 0 V rms)": ()}
+
+
+def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | None = None,
+            n_periods: int = N_PERIODS, breakdown: bool = True, static: bool = True) -> dict:
+    """The .noise runs, then (at most `jobs` processes) the static checks, the jitter runs per
+    seed with every source, and (breakdown) one run with each source alone and the floor."""
     if not seeds:
         raise ValueError("need at least one seed")
+    if n_periods < 4:
+        raise ValueError(f"need at least 4 CLK50 periods for an rms, got {n_periods}")
     cm.netlist_path(d)   # written once here, before the workers read it
-    with ProcessPoolExecutor(max_workers=max(1, min(jobs, MAX_JOBS))) as ex:
+    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as ex:
         futs = {w: ex.submit(_job, "derive", w, d, c) for w in SOURCES}
         p = {w: f.result()[0] for w, f in futs.items()}
-        off = {w: {**p[w], "v_rms_v": 0.0} for w in SOURCES}
-        cases = {**{f"seed {s}": (p["opamp"], p["comparator"], s) for s in seeds},
-                 "op-amp source only": (p["opamp"], off["comparator"], seeds[0]),
-                 "comparator source only": (off["opamp"], p["comparator"], seeds[0]),
-                 "floor (both sources 0 V rms)": (off["opamp"], off["comparator"], seeds[0])}
+        cases = {f"seed {s}": (p, s, n_periods) for s in seeds}
+        if breakdown:
+            cases.update({k: ({w: p[w] if w in on else {**p[w], "v_rms_v": 0.0} for w in SOURCES},
+                              seeds[0], n_periods) for k, on in BREAKDOWN.items()})
         jf = {k: ex.submit(_job, "jitter", v, d, c) for k, v in cases.items()}
-        sf = ex.submit(_job, "static", p["comparator"], d, c)
+        sf = {w: ex.submit(_job, "static", (w, p[w]), d, c) for w in (STATIC if static else ())}
         runs = {k: f.result() for k, f in jf.items()}
-        static, _ = sf.result()
+        statics = {w: f.result()[0] for w, f in sf.items()}
     both = [k for k in cases if k.startswith("seed ")]
     per_seed_ns = {k: 1e9 * runs[k][0]["rms_jitter_s"] for k in both}
     return {
         "sources": {w: _strip(v) for w, v in p.items()},
         "spectra": {w: {k: v.tolist() for k, v in p[w]["noise"].items()} for w in SOURCES},
-        "static": static,
+        "static": statics,
         "runs": {k: {**r[0], "rms_jitter_ns": 1e9 * r[0]["rms_jitter_s"],
                      "rms_jitter_clk50_ns": 1e9 * r[0]["rms_jitter_clk50_s"], "run_time_s": r[1]}
                  for k, r in runs.items()},
@@ -409,44 +462,60 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int = 
         "n_flipflop_races": int(sum(r[0]["n_flipflop_races"] for r in runs.values())),
         "hand": hand.jitter_ns(d, sizing.derive(d)),
         "spec_max_ns": spec.load()["jitter"]["max"],
-        "n_periods": N_PERIODS, "tstep_s": TSTEP_S, "t_settle_s": cm.T_SETTLE_S, "vcm_v": d.k_cm * c.vdd_v,
+        "n_periods": n_periods, "tstep_s": TSTEP_S, "t_settle_s": cm.T_SETTLE_S, "vcm_v": d.k_cm * c.vdd_v,
+        "netlist_sha1": hashlib.sha1(cm.netlist_path(d).read_bytes()).hexdigest(),
     }
 
 
 # ------------------------------------------------------------------ report
+HAND_SIGMA = {"opamp": "_sigma_opamp_uv", "opamp_phi2": "_sigma_x_phi2_uv", "comparator": "_sigma_comp_uv"}
+WHERE = {"opamp": "op-amp inp, PHI1 (whole PHI1 loop referred there; deciding output OUT)",
+         "opamp_phi2": "op-amp inp, PHI2 (C2 joined; what C2 keeps is X)",
+         "comparator": "ramp comparator input (at its trip point; output o1)"}
+
+
 def render(r: dict) -> str:
-    s, st, h = r["sources"], r["static"], r["hand"]
-    hand_two = math.hypot(h["op-amp noise at OUT (PHI1)"], h["comparator decision noise"])
-    rows = [f"| {w} | {1e9 * math.sqrt(v['s_eq_v2_per_hz']):.4g} | {v['f_3db_hz'] / 1e3:.4g} | "
+    s, h = r["sources"], r["hand"]
+    rows = [f"| {w}: {WHERE[w]} | {1e9 * math.sqrt(v['s_eq_v2_per_hz']):.4g} | {v['f_3db_hz'] / 1e3:.4g} | "
             f"{1e6 * v['v_band_rms_v']:.4g} | {1e6 * v['v_rms_v']:.4g} | {1e9 * v['t_step_s']:.4g} | "
-            f"{h['_sigma_opamp_uv' if w == 'opamp' else '_sigma_comp_uv']:.4g} |" for w, v in s.items()]
+            f"{h[HAND_SIGMA[w]]:.4g} |" for w, v in s.items()]
+    statics = "\n".join(
+        f"| {w} | {1e6 * st['v_tran_rms_v']:.4g} | {1e6 * st['v_noise_rms_v']:.4g} | {st['ratio']:.3f} | "
+        f"+-{100 * st['tol']:.0f} % | **{'pass' if st['ok'] else 'FAIL'}** |" for w, st in r["static"].items())
     runs = "\n".join(f"| {k} | {v['rms_jitter_ns']:.4g} | {v['rms_jitter_clk50_ns']:.4g} | {v['n_flipflop_races']} | "
                      f"{1e6 * v['mean_period_s']:.5g} | {v['run_time_s']:.0f} |" for k, v in r["runs"].items())
     verdict = "meets" if r["rms_jitter_ns_mean"] <= r["spec_max_ns"] else "FAILS"
     # X follows the op-amp's inp in PHI2, so C2 leaves PHI2 charged to VCM + v_n: a charge
     # error C2*v_n per core period, dT = T_core*v_n/VCM; two independent ones per CLK50 period
-    t_core_s = r["runs"]["op-amp source only"]["mean_period_s"] / 2
-    sampled_ns = 1e9 * math.sqrt(2) * t_core_s * s["opamp"]["v_rms_v"] / r["vcm_v"]
+    t_core_s = next(iter(r["runs"].values()))["mean_period_s"] / 2
+    x_rms_v = r["static"]["opamp_phi2"]["v_noise_rms_v"] if "opamp_phi2" in r["static"] else float("nan")
+    kept_ns = 1e9 * math.sqrt(2) * t_core_s * x_rms_v / r["vcm_v"]
+    hand_rows = "\n".join(f"  - {k}: {v:.3g} ns" for k, v in h.items() if not k.startswith("_"))
     return f"""# Period jitter (generated by `make jitter`, relosc/benches/jitter.py)
 
-Two noise sources, sized from `.noise` at each block's operating point (nothing typed in):
-one in series at the op-amp's non-inverting input (PHI1 loop: op-amp, bias, divider VCM and
-R referred to that input), one in series at the ramp comparator's input (held at its trip
-point). Band: {s['opamp']['f_lo_hz']:.4g} Hz (1 / jitter window) to each block's f_3dB; the
-trnoise source is flat to {K_FLAT} x f_3dB: t_step = 1/(2 {K_FLAT} f_3dB), v_rms = sqrt(S_eq/(2 t_step))
-(derivation in the module docstring).
+Three noise sources, sized from `.noise` at the operating point of each (nothing typed in).
+The op-amp has two operating points, so its source at the non-inverting input is two: the
+PHI1 one while PHI1, the PHI2 one while PHI2 (a bench-only B source hands over on the DUT's
+own PHI2). The third is in series at the ramp comparator's input. Band: {s['opamp']['f_lo_hz']:.4g} Hz
+(1 / jitter window) to each block's f_3dB; each trnoise source is flat to {K_FLAT} x f_3dB:
+t_step = 1/(2 {K_FLAT} f_3dB), v_rms = sqrt(S_eq/(2 t_step)) (derivation in the module docstring);
+trrandom type 2 (held samples, repeatable with `setseed`).
 
 | source | S_eq (nV/rtHz) | f_3dB (kHz) | rms in band (uV) | trnoise v_rms (uV) | trnoise t_step (ns) | hand sigma (uV) |
 |---|---|---|---|---|---|---|
 {chr(10).join(rows)}
 
-Hand sigma: relosc.hand (integrated noise at the deciding node over its own bandwidth).
+Hand sigma: relosc.hand (integrated noise at the deciding node over its own bandwidth; for
+PHI2, at X).
 
-## Static check (comparator at its trip point, {st['kind']} at its input)
+## Static checks (block held at its operating point, trnoise at its input, no device noise)
 
-rms at the preamp output o1: transient {1e3 * st['v_tran_rms_v']:.4g} mV, `.noise` (from
-{s['comparator']['f_lo_hz']:.4g} Hz, weighted by the source's roll-off) {1e3 * st['v_noise_rms_v']:.4g} mV:
-ratio {st['ratio']:.3f}, tolerance +-{100 * st['tol']:.0f} %: **{'pass' if st['ok'] else 'FAIL'}**.
+rms at the block's output from the transient against the `.noise` output density integrated
+from 1/window up, weighted by the source's roll-off (sinc^2(f t_step) for held samples):
+
+| block | transient (uV) | .noise (uV) | ratio | tolerance | |
+|---|---|---|---|---|---|
+{statics}
 
 ## Period jitter (CLK50, {r['n_periods']} periods after {r['t_settle_s'] * 1e6:.0f} us, tran step {r['tstep_s'] * 1e9:.0f} ns)
 
@@ -456,28 +525,26 @@ ratio {st['ratio']:.3f}, tolerance +-{100 * st['tol']:.0f} %: **{'pass' if st['o
 
 A CLK50 period is taken from the PHI2 rising edges CLK50 toggles on (PHI2 to the second PHI2
 after it). The CLK50 edges themselves give the same figure unless the divide-by-two flip-flop
-raced: a CLK50 edge with no PHI2 rising edge just before it, where one simulator step (about
-1.5 ns, after steps of 7 ns) spanned the whole PHI2 -> PHI1 change; the same race the bench
-tolerances in relosc/benches/common.py were tightened against. It moves the divider by a
-whole core period (a 25 us CLK50 "period"), not the core's edges.
+raced (a CLK50 edge with no PHI2 rising edge just before it, where one simulator step spanned
+the whole PHI2 -> PHI1 change); that moves the divider by a whole core period, not the core's edges.
 
-- both sources, mean over seeds: **{r['rms_jitter_ns_mean']:.4g} ns** (all periods pooled: {r['rms_jitter_ns_pooled']:.4g} ns);
+- every source, mean over seeds: **{r['rms_jitter_ns_mean']:.4g} ns** (all periods pooled: {r['rms_jitter_ns_pooled']:.4g} ns);
   flip-flop races in all runs: {r['n_flipflop_races']};
   one seed's {r['n_periods']} periods give the rms within about +-{100 / math.sqrt(2 * (r['n_periods'] - 1)):.0f} % (1 sigma)
-- ngspice 45 seeds trnoise from the process id: a seed labels a run, it does not repeat it
-- hand (relosc.hand): op-amp {h['op-amp noise at OUT (PHI1)']:.3g} ns, comparator {h['comparator decision noise']:.3g} ns,
-  the two rss {hand_two:.3g} ns; with R current noise and kT/C2 (not in this transient) {h['total (rss)']:.3g} ns
+- sources are trrandom (held Gaussian samples): the same seed gives the same run
+- hand (relosc.hand):
+{hand_rows}
+  (R current noise and kT/C2 are not in this transient)
 - spec: at most {r['spec_max_ns']:g} ns: {verdict}
 
 Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
-op-amp source's value then: a charge error C2 v_n per core period, sqrt(2) T_core v_rms / VCM
-= {sampled_ns:.3g} ns per CLK50 period with the trnoise v_rms above (op-amp source alone:
-{r['runs']['op-amp source only']['rms_jitter_ns']:.3g} ns). That term scales with the source's sample rms, i.e. with the
-bandwidth it is made flat to (K_FLAT = {K_FLAT}), and the source is sized at the PHI1 operating
-point while the op-amp runs at its PHI2 bias then: a `.noise` at the PHI2 operating point
-would size it properly (not done here).
+noise at X then: a charge error C2 v_n per core period that the balance remembers,
+sqrt(2) T_core v_x / VCM = {kept_ns:.3g} ns per CLK50 period with the static check's
+{1e6 * x_rms_v:.3g} uV at X. Milestone 2's first bench sized one op-amp source at the PHI1 operating
+point only (398 uV sample rms, flat to 1.2 MHz) and so put 19.5 ns on C2 where the PHI2 loop
+holds about 150 uV; it measured 22 ns.
 
-Wall time of `make jitter`: {r.get('wall_time_s', float('nan')):.0f} s (at most {MAX_JOBS} processes).
+Wall time: {r.get('wall_time_s', float('nan')):.0f} s.
 """
 
 
@@ -490,7 +557,8 @@ def main() -> int:
     DOC.write_text(render(r))
     print(DOC.read_text())
     print(f"wrote {DOC} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
-    return 0 if r["static"]["ok"] else 1
+    ok = all(st["ok"] for st in r["static"].values())
+    return 0 if ok and r["rms_jitter_ns_mean"] <= r["spec_max_ns"] else 1
 
 
 if __name__ == "__main__":

@@ -47,6 +47,13 @@ MENDED = [
     "bandwidth are now solved together from the pair's gm/ID (`sizing.opamp_phi2_bandwidth`), "
     "OUT's slew starts near ground (it follows X down when C2 joins), the load is 2 um long, "
     "and the hand figure uses the tail current as built",
+    "**startup** (milestone 2, +31 % after VCM got its capacitive divider): the model waited for "
+    "VCM's RC and then ramped OUT from VCM; VCM now follows VDD at once, and OUT starts near the top "
+    "of its ramp range (the stage-2 pmos conducts before its sink at power-up), so the model ramps "
+    "one full range",
+    "**t_settle_us** (milestone 2): with the PHI2 reference leg halved (a 2 um diode at the same "
+    "density, or the 4 um one at half) the PHI2 copies ran 10-20 % above their sizing and the model "
+    "fell 14-25 % off; the leg stays at 2 I_b",
 ]
 
 

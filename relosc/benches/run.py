@@ -24,7 +24,6 @@ OUT = cm.BUILD / "bench"
 def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
     """One simulation and the figures measured on it (steady_code7 feeds four benches)."""
     t0 = time.time()
-    n_retried = len(cm.RETRIED)   # workers run several tasks: report only this task's reruns
     c = cm.TYP
     try:
         if name.startswith("steady_code"):
@@ -44,8 +43,6 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
             v = {name: settling.t_settle_s(d, c)}
         else:
             raise ValueError(f"unknown bench {name}")
-        if len(cm.RETRIED) > n_retried:
-            v[f"{name}_rerun_with_gear"] = cm.RETRIED[n_retried:]
         return name, v, time.time() - t0
     except (cm.MeasureError, RuntimeError) as e:
         return name, f"FAILED: {e}", time.time() - t0

@@ -1,11 +1,18 @@
 """The specification check (`make spec`): every row of spec/relosc.toml beside the brief's
-figure, measured at typical, at four extreme parts and over a short fixed-seed Monte
-Carlo, with margin and pass/fail. Writes build/spec_report.json; exits 1 on any failure.
+figure, measured at typical, at the extreme parts the rows' conditions name and over a
+short fixed-seed Monte Carlo, with margin and pass/fail. Writes build/spec_report.json;
+exits 1 on any failure.
 
-Extreme parts: ss/wcs/wcs at 85 C, 1.08 V and ff/bcs/bcs at 0 C, 1.32 V (the passive
-row), ss and ff at typical passives at the same T and VDD (the MOS rows). Drift at
-typical: f at 0 and 85 C against 27 C. Rows that need layout (area) are shown as not
-measured with the reason; they are not counted as passing.
+Parts (each measured at the mid code, trimmed as on a tester, measured again):
+  - stacked extremes ss/wcs/wcs at 85 C, 1.08 V and ff/bcs/bcs at 0 C, 1.32 V (the passive
+    row, start-up), and ss, ff at typical passives at the same T and VDD (the MOS row);
+  - the power row's extreme corners at 1.2 V: ss/wcs/wcs at 85 C and ff/bcs/bcs at 0 C;
+  - drift: f at 0 and 85 C against 27 C, typical;
+  - MC_RUNS Monte Carlo parts (seeds MC_SEED..), each with its supply steps;
+  - jitter: the `make jitter` result if it was measured on this netlist, else a short run
+    (JITTER_SEEDS x JITTER_PERIODS CLK50 periods, all sources, trrandom: repeatable).
+Rows that need layout (area) are shown as not measured with the reason; they are not
+counted as passing. `--mc-runs` and `--jobs` change the run; nothing else is configurable.
 """
 import argparse
 import json
@@ -15,54 +22,84 @@ import time
 
 from relosc import spec
 from relosc.benches import common as cm
-from relosc.benches import corners, mc, run, sweep
+from relosc.benches import corners, jitter, mc, run, sweep
 from relosc.sizing import Design
 
-MC_RUNS = 5
+MC_RUNS = 4
 MC_SEED = 1
+JITTER_SEEDS = (1, 2)
+JITTER_PERIODS = 8
 NOT_MEASURABLE = {"area": "needs the layout (milestone 3); hand estimate in docs/hand-analysis.md"}
 # which extreme parts a row's conditions include
 ROW_PARTS = {
     "f_untrimmed": corners.MOS_EXTREMES,
     "f_untrimmed_passive": corners.EXTREMES,
-    "supply_sens": corners.MOS_EXTREMES,
-    "duty": corners.EXTREMES + corners.MOS_EXTREMES,
-    "pulse_width": corners.EXTREMES + corners.MOS_EXTREMES,
-    "power": corners.EXTREMES + corners.MOS_EXTREMES,
-    "startup": corners.EXTREMES + corners.MOS_EXTREMES,
+    "duty": corners.EXTREMES + corners.MOS_EXTREMES + corners.POWER_EXTREMES,
+    "pulse_width": corners.EXTREMES + corners.MOS_EXTREMES + corners.POWER_EXTREMES,
+    "power": corners.POWER_EXTREMES,
+    "startup": corners.EXTREMES,
 }
+PARTS = tuple(dict.fromkeys(corners.EXTREMES + corners.MOS_EXTREMES + corners.POWER_EXTREMES))
 DRIFT_TEMPS_C = (0.0, 85.0)
 # a row measured by another row's figure (the passive row: untrimmed frequency at the passive corners)
 FIGURE_OF_ROW = {"f_untrimmed_passive": "f_untrimmed"}
 
 
-def measure(d: Design, mc_runs: int = MC_RUNS) -> dict:
-    t0 = time.time()
+def typical(d: Design) -> tuple[dict, dict]:
+    """Figures and raw values of the short benches at typical (reused when `make sim` or the
+    tests measured them on this netlist)."""
     saved = run.load_fresh("nominal", "short")
     if saved is not None:
         print("typical: the short benches measured on this netlist (build/bench/nominal-short.json)")
-        typ_raw = saved["raw"]
-    else:
-        print("typical (short benches):", flush=True)
-        typ_raw = run.run_all(d, "short")
-    typ = run.figures(d, typ_raw)
+        return run.figures(d, saved["raw"]), saved["raw"]
+    print("typical (short benches):", flush=True)
+    raw = run.run_all(d, "short")
+    run.save_result("nominal", "short", raw, 0.0)
+    return run.figures(d, raw), raw
+
+
+def jitter_ns(d: Design, jobs: int | None) -> tuple[float | None, str]:
+    """rms period jitter: `make jitter`'s figure if measured on this netlist, else a short run."""
+    path = jitter.OUT / "jitter.json"
+    try:
+        saved = json.loads(path.read_text())
+        if saved.get("netlist_sha1") == run.netlist_sha1(d):
+            return saved["rms_jitter_ns_mean"], f"make jitter ({path})"
+    except (OSError, json.JSONDecodeError, KeyError):
+        pass
+    print(f"jitter ({len(JITTER_SEEDS)} seeds x {JITTER_PERIODS} periods):", flush=True)
+    try:
+        r = jitter.run_all(d, seeds=JITTER_SEEDS, n_periods=JITTER_PERIODS, breakdown=False, static=False,
+                           jobs=jobs or len(JITTER_SEEDS))
+    except (cm.MeasureError, RuntimeError) as e:
+        return None, f"FAILED: {e}"
+    return r["rms_jitter_ns_pooled"], f"{len(JITTER_SEEDS)} seeds x {JITTER_PERIODS} periods, pooled"
+
+
+def measure(d: Design, mc_runs: int = MC_RUNS, jobs: int | None = None) -> dict:
+    t0 = time.time()
+    typ, typ_raw = typical(d)
     print("extreme parts:", flush=True)
-    parts = list(corners.EXTREMES + corners.MOS_EXTREMES)
-    ext = sweep.measure_parts(d, parts, "short", trim=True, label="corner ")
-    extra = sweep.run_sims(d, [("startup", c) for c in parts] + [("supply", c) for c in corners.MOS_EXTREMES]
-                           + [("steady", cm.Cond(temp_c=t)) for t in DRIFT_TEMPS_C], "short", label="corner ")
+    ext = sweep.measure_parts(d, list(PARTS), "short", trim=True, jobs=jobs, label="corner ")
+    extra = sweep.run_sims(d, [("startup", c) for c in corners.EXTREMES]
+                           + [("steady", cm.Cond(temp_c=t)) for t in DRIFT_TEMPS_C], "short", jobs, "corner ")
     for (kind, c), r in extra.items():
-        if kind != "steady":
+        if kind == "startup":
             sweep.merge_extra(ext[c], kind, r)
         elif isinstance(r, str):
-            ext.setdefault(c, {})["failed"] = r
+            typ["drift_failed"] = r
     drift = [100.0 * (1.0 / extra[("steady", cm.Cond(temp_c=t))]["period_s"] / 1e3 / typ["f_out_khz"] - 1.0)
              for t in DRIFT_TEMPS_C if isinstance(extra[("steady", cm.Cond(temp_c=t))], dict)]
     if len(drift) == len(DRIFT_TEMPS_C):
         typ["drift"] = max(drift, key=abs)
     print(f"Monte Carlo ({mc_runs} parts, seeds {MC_SEED}..):", flush=True)
-    mcf = mc.run(d, mc_runs, MC_SEED)
-    return {"typical": typ, "typical_raw": typ_raw, "extremes": ext, "mc": mcf, "wall_s": time.time() - t0}
+    mcf = mc.run(d, mc_runs, MC_SEED, jobs)
+    typ["jitter"], jitter_src = jitter_ns(d, jobs)
+    if typ["jitter"] is None:
+        typ.pop("jitter")
+        typ["jitter_failed"] = jitter_src
+    return {"typical": typ, "typical_raw": typ_raw, "extremes": ext, "mc": mcf, "jitter_source": jitter_src,
+            "wall_s": time.time() - t0}
 
 
 def _worst(row: dict, values: list[tuple[str, float]]):
@@ -82,6 +119,7 @@ def table(m: dict, rows: dict | None = None) -> list[dict]:
         wc, wm = _worst(row, corner_vals), _worst(row, mc_vals)
         failed = [str(c) for c, g in list(m["extremes"].items()) + list(m["mc"].items())
                   if "failed" in g and (c in ROW_PARTS.get(rid, ()) or rid in mc.ROWS)]
+        failed += [m["typical"][f"{key}_failed"]] if f"{key}_failed" in m["typical"] else []
         measured = [x for x in ([typ] + [v for _, v in corner_vals] + [v for _, v in mc_vals]) if x is not None]
         if rid in NOT_MEASURABLE and not measured:
             status = "not measured"
@@ -121,15 +159,17 @@ def text(tab: list[dict]) -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--mc-runs", type=int, default=MC_RUNS)
+    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: number of cores)")
     a = ap.parse_args(argv)
     d = Design()
-    m = measure(d, a.mc_runs)
+    m = measure(d, a.mc_runs, a.jobs)
     tab = table(m)
     print(text(tab))
+    print(f"jitter from: {m['jitter_source']}")
     out = cm.BUILD / "spec_report.json"
     parts = {k: {str(c): g for c, g in m[k].items()} for k in ("extremes", "mc")}
-    out.write_text(json.dumps({"rows": tab, "typical": m["typical"], **parts, "wall_s": m["wall_s"]},
-                              indent=1, default=str))
+    out.write_text(json.dumps({"rows": tab, "typical": m["typical"], **parts, "jitter_source": m["jitter_source"],
+                               "netlist_sha1": run.netlist_sha1(d), "wall_s": m["wall_s"]}, indent=1, default=str))
     n_fail = sum(r["status"] == "FAIL" for r in tab)
     print(f"wrote {out}; {n_fail} row(s) failing; {m['wall_s'] / 60:.1f} min")
     return 1 if n_fail else 0

@@ -32,5 +32,4 @@ def periods_to_settle(t_rise: np.ndarray, t_ramp_end_s: float, tol: float = 0.01
 
 def startup_periods(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
     w = cm.run(startup_deck(d, c, form), "startup")
-    e = cm.crossings_s(w["time"], w["v(clk50)"], c.vdd_v / 2, True)
-    return periods_to_settle(e, T_RAMP_S)
+    return periods_to_settle(cm.crossings_s(w["time"], w["v(clk50)"], c.vdd_v / 2, True), T_RAMP_S)

@@ -17,23 +17,15 @@ def steady_deck(d: Design, c: cm.Cond, form: str, tstep_s: float = 50e-9) -> str
                    f"tran {tstep_s:g} {t_stop:g}", SAVES, "steady", form=form)
 
 
-def _run(d, c, form, tstep_s=50e-9):
-    return cm.run(steady_deck(d, c, form, tstep_s), "steady")
-
-
-STEADY_TOL = 0.01   # every CLK50 period in the window within 1 % of their mean
-
-
 def _clk_edges(w, d, c):
     """CLK50 rising edges after start-up; a window whose periods spread by more than
-    STEADY_TOL (a part still starting, a missed or doubled PHI2) is an error, not a figure."""
+    cm.STEADY_TOL (a part still starting, a missed or doubled PHI2) is an error, not a figure."""
     e = cm.edges_after(w["time"], w["v(clk50)"], c.vdd_v / 2, cm.T_SETTLE_S, True, 3, "CLK50")
-    per = np.diff(e)
-    spread = float(np.max(np.abs(per / per.mean() - 1.0)))
-    if spread > STEADY_TOL:
-        raise cm.MeasureError(f"CLK50 not steady after {cm.T_SETTLE_S * 1e6:.0f} us at {c}: periods "
-                              f"{', '.join(f'{p * 1e6:.2f}' for p in per)} us")
-    return e
+    return cm.check_steady(e, f"CLK50 after {cm.T_SETTLE_S * 1e6:.0f} us at {c}")
+
+
+def _run(d, c, form, tstep_s=50e-9):
+    return cm.run(steady_deck(d, c, form, tstep_s), "steady")
 
 
 def period_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", tstep_s: float = 50e-9) -> float:

@@ -36,7 +36,7 @@ def core_freqs_hz(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short"
         if len(e) < 2:
             raise cm.MeasureError(f"supply bench: {len(e)} PHI2 edges at {vdd} V in "
                                   f"[{t0*1e6:.0f}, {t1*1e6:.0f}] us")
-        out.append(1.0 / cm.mean_period_s(e))
+        out.append(1.0 / cm.mean_period_s(cm.check_steady(e, f"supply bench: PHI2 at {vdd} V, {c}")))
     return out
 
 

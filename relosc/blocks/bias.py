@@ -50,7 +50,8 @@ def divider_taps(d: Design) -> dict:
 @cache
 def divider(d: Design = Design()) -> Cell:
     """VDD -> ... -> VSS through n_div matched diode pmos, VCM and VTH at taps; ratios by
-    matching, each diode in its own n-well with the body on its source."""
+    matching, each diode in its own n-well with the body on its source; VCM also sits on a
+    capacitive divider of the same ratio."""
     dv = sizing.devices(d)["divider"]
     c = Cell("divider", ["vcm", "vth", "vdd", "vss"])
     taps = divider_taps(d)
@@ -59,5 +60,11 @@ def divider(d: Design = Design()) -> Cell:
     nodes = ["vdd"] + nodes[1:] + ["vss"]
     for i in range(d.n_div):
         c.pmos(f"mp{i}", dv["mp"], nodes[i + 1], nodes[i + 1], nodes[i], b=nodes[i])
-    c.cmim("cvcm", dv["c_vcm"], "vcm", "vss")
+    # capacitive divider beside the diode one, same ratio: VCM starts at its value when VDD
+    # ramps and follows supply steps at once, not after the diodes' RC (at 8 nA, ss, 0 C and
+    # 1.08 V that RC is tens of us and start-up took 7 periods with VCM's cap to VSS alone).
+    # VTH carries only the comparator's gate: its RC is short without a cap
+    c.cmim("cvcmt", dv["c_vcm_top"], "vcm", "vdd")
+    c.cmim("cvcmb", dv["c_vcm_bot"], "vcm", "vss")
+
     return c

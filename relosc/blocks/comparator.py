@@ -55,6 +55,6 @@ def pulse_comparator(d: Design = Design()) -> Cell:
     _preamp_and_output(c, k, "vcp", "vref", "tail", "vdd", "done", n_inv=3, load_drain="lsw", pgate="pbc")
     # PHI1: o1 low, o2 high = the state of V(C_P) < V(R_b), so PHI2 starts without an
     # early `done`. Neither pull meets a conducting path (the current sources are cut off).
-    c.nmos("mpre", k["mpd"], "o1", "osr", "vss")
+    c.nmos("mpre", k["mpre"], "o1", "osr", "vss")
     c.pmos("mpd", k["mpd"], "o2", "osrb", "vdd")
     return c

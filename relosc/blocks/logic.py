@@ -112,9 +112,15 @@ def phase_logic() -> Cell:
         # later: the other phase starts only once this one and its complement have
         # switched at the flip-flop (feedback taken before the buffers let PHI1 and PHI2
         # touch there, and the toggle raced through)
+        # The gap is a starved inverter into c_nov (tens of ns, against about 1 ns for plain
+        # gates): with 1 ns, one 10 ns simulator step spanned PHI1 falling and PHI2 rising and
+        # the master flipped with the slave open (a missed or a double CLK50 toggle at tt and
+        # ff, 85 C); a gap the solver must step through keeps the phases apart. The second
+        # starved inverter keeps the slow edge from drawing a crowbar current.
         c.inst(f"f{k}a", inv(), a=f"phi{k}b", y=f"phi{k}_f1", **s)
-        c.inst(f"f{k}b", inv(), a=f"phi{k}_f1", y=f"phi{k}_f2", **s)
-        c.inst(f"f{k}c", inv(), a=f"phi{k}_f2", y=f"phi{k}_d", **s)
+        c.inst(f"f{k}b", inverter("starved"), a=f"phi{k}_f1", y=f"phi{k}_f2", **s)
+        c.cmim(f"cnov{k}", sizing.devices()["logic"]["c_nov"], f"phi{k}_f2", "vss")
+        c.inst(f"f{k}c", inverter("starved"), a=f"phi{k}_f2", y=f"phi{k}_d", **s)
     # one-shot reset (osr = 1: C_P held empty, `done` cleared): PHI1 four gates later, so
     # `done` keeps forcing the latch until it has regenerated (PHI1 can rise while q and
     # qb are still mid-way; clearing `done` then left the latch to fall back)

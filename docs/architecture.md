@@ -29,7 +29,7 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
   one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
   PCMP trips at V(R_b) = I_b·R_b  → t = R_b·C_P ≈ 1 µs   │ ÷2      │  │  CLK50)   │
                                                         └──┬──────┘  └────┬──────┘
- VCM / VTH divider (5 diodes, 20 nA): VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
+ VCM / VTH divider (5 diodes, 8 nA):  VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
  GND ──────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -79,7 +79,8 @@ Ramp comparator: pmos-input preamp (input CM at 0.2·VDD) with a current-source
 load, gain ≈ 30 and a ~50 fF output node that limits its noise bandwidth,
 followed by a current-starved inverter. Its delay and threshold do not enter the
 period. Pulse comparator: the same preamp, comparing C_P with V(R_b) ≈ 73 mV
-(pmos inputs work at that low common mode), biased from its own pmos line (pbc)
+(pmos inputs work at that low common mode), biased from its own pmos line (pbc, a
+quarter-width diode: the line carries a quarter of one comparator unit's current)
 and switched on while PHI1 is low (osr, PHI1 four gates later), so `done` holds the
 latch until it has flipped.
 
@@ -91,6 +92,25 @@ cancels and the width tracks an RC of the same rppd and cmim as the period. The 
 code that corrects R·C2 also switches the charging units, so
 after trim the pulse stays a fixed fraction of the period (2 % at 20 kHz) over
 process; it drifts with rppd's +152 ppm/K like the period does.
+
+## Phase gaps
+
+PHI1 and PHI2 never overlap: each starts only after the other and its complement have
+switched, through a feedback path that includes a starved inverter into 50 fF (about
+20 ns). With a gap of about 1 ns, a transient simulation on the trapezoidal rule took one
+step across PHI1 falling and PHI2 rising, and the SR latch and the toggle settled in their
+other states (a missed or doubled CLK50 edge); a gap the solver has to step through keeps
+the phases apart, and gives margin against skew in silicon. A bench whose CLK50 or PHI2
+is not periodic is still rerun once with Gear (`relosc.benches.common.run_checked`).
+
+## Leakage
+
+At mos_ff and 85 C an off sg13_lv_nmos of L >= 0.5 um leaks about 12 nA per um of width,
+one of L = 0.13 um 1.75 nA/um; a pmos of L = 0.3 um 0.5 nA/um against 3.9 nA/um at 0.13 um.
+Logic and switches therefore use narrow minimum-length nmos and 0.3 um pmos, the switch
+nmos that leaks from X in PHI1 (a current error on Iref) is 0.5 um wide, and the output
+drivers are 1 um / 3 um. The divider (diodes at a fixed VSG, so its current grows 16x from
+tt 27 C to ff 85 C) runs at 8 nA.
 
 ## 50 % clock and 2 % pulse outputs
 
@@ -105,7 +125,7 @@ Both outputs are buffered by inverter chains sized for 100 fF loads.
 
 Iref comes from R itself into the virtual ground: no separate reference amplifier.
 VCM = 0.6·VDD and VTH = 0.2·VDD come from a stack of five identical diode-connected
-pmos, each in its own n-well with source-tied body (20 nA at 1.2 V, ratio set by
+pmos, each in its own n-well with source-tied body (8 nA at 1.2 V, ratio set by
 matching, not by absolute values); VCM only drives the op-amp's input gate.
 (Charging C2 between VCM and VDD, the first plan, left C2's top plate floating while
 its bottom plate swung; simulation showed the switch junctions forward-biased.)
