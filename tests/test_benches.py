@@ -13,10 +13,15 @@ from relosc import spec
 from relosc.benches import report, run
 from relosc.benches.run import DESIGNS
 
-FAULT_BENCHES = {"c2_half": ["steady_code7"], "phi2_quarter": ["steady_code7", "t_settle", "supply_freqs"]}
-def _bench(design: str, names=None) -> dict:
+# (benches, whether the tester's picked code is measured too): C2 at half size is caught by
+# its untrimmed and its trimmed frequency; the quarter PHI2 bias by settling and supply steps
+FAULT_BENCHES = {"c2_half": (["steady_code7"], True),
+                 "phi2_quarter": (["steady_code7", "t_settle", "supply_freqs"], False)}
+
+
+def _bench(design: str, names=None, picked: bool = True) -> dict:
     t0 = time.time()
-    raw = run.run_all(DESIGNS[design], "short", names)
+    raw = run.run_all(DESIGNS[design], "short", names, picked=picked)
     return run.save_result(design, "short", raw, time.time() - t0, subset=names is not None)
 
 
@@ -27,7 +32,7 @@ def nominal():
 
 @pytest.fixture(scope="session")
 def faults():
-    return {k: _bench(k, names) for k, names in FAULT_BENCHES.items()}
+    return {k: _bench(k, names, picked) for k, (names, picked) in FAULT_BENCHES.items()}
 
 
 def test_every_short_bench_measures(nominal):

@@ -140,3 +140,17 @@ def test_measure_periods_from_phi2_and_flags_a_flipflop_race():
     assert 5e-9 < r["rms_jitter_s"] < 30e-9
     assert r["n_flipflop_races"] == 1 and r["t_races_s"][0] == pytest.approx(phi2[10] + 1e-6, abs=5e-9)
     assert r["rms_jitter_clk50_s"] > 1e-6
+
+
+def test_noisy_top_without_the_phi2_source_has_no_phi2_steps():
+    p = {"opamp": {"v_rms_v": 1e-4, "t_step_s": 1e-6}, "opamp_phi2": None,
+         "comparator": {"v_rms_v": 3e-4, "t_step_s": 2e-6}}
+    lines = j.noisy_top(j.Design(), p).splitlines()
+    assert "Vnop2 nop2 0 dc 0" in lines
+
+
+def test_kept_on_c2_term():
+    # 150 uV kept on C2 per core period of 25 us, VCM 0.72 V, two per CLK50 period
+    assert j.kept_on_c2_s(150e-6, 0.72, 25e-6, 2) == pytest.approx(math.sqrt(2) * 25e-6 * 150e-6 / 0.72)
+    with pytest.raises(ValueError):
+        j.run_all(seeds=(1,), phi2_in_transient=False, static=False)

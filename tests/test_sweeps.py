@@ -80,14 +80,16 @@ def test_spec_check_takes_make_jitter_figure_only_for_this_netlist(tmp_path, mon
     from relosc.sizing import Design
     monkeypatch.setattr(jitter, "OUT", tmp_path)
     short = []
-    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or {"rms_jitter_ns_pooled": 12.5})
+    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or {
+        "rms_jitter_ns": 12.5, "rms_jitter_ns_pooled": 11.0, "phi2_term_ns": 5.9, "static": {"opamp_phi2": {"ok": True}}})
     (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": run.netlist_sha1(Design()),
                                                       "rms_jitter_ns_mean": 15.0}))
     assert spec_check.jitter_ns(Design(), 2) == (15.0, f"make jitter ({tmp_path / 'jitter.json'})") and not short
     (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": "other", "rms_jitter_ns_mean": 15.0}))
     value, source = spec_check.jitter_ns(Design(), 2)
-    assert value == 12.5 and "pooled" in source
+    assert value == 12.5 and "short form" in source
     assert short[0]["seeds"] == spec_check.JITTER_SEEDS and short[0]["n_periods"] == spec_check.JITTER_PERIODS
+    assert short[0]["phi2_in_transient"] is False and short[0]["static"] is True
 
 
 @pytest.mark.parametrize("c", [cm.Cond(), cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=-40.0, vdd_v=1.32,

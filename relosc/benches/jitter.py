@@ -59,6 +59,7 @@ from pathlib import Path
 
 import numpy as np
 
+from relosc import analysis as an
 from relosc import hand, sim, sizing, spec
 from relosc.benches import common as cm
 from relosc.benches.settling import _inst
@@ -271,14 +272,20 @@ ROLL_OFF_POWER = {"trnoise": 4, "trrandom": 2}
 
 
 # ------------------------------------------------------------------ static check
-# which sources are checked statically: (output node, transient window after T_DISCARD_S).
-# The PHI2 op-amp source steps every ~30 ns: a 100 us window (band from 10 kHz; below it the
-# PHI2 loop's noise is a few % of its power) keeps that transient to about a minute.
+# which sources are checked statically: (output node, transient window, start of the window,
+# options, source kind). The op-amp in PHI2 starts from its exact operating point (no servo to
+# settle, unlike the comparator's), so its window opens at 5 us; its source steps every ~30 ns
+# and the solver needs 1-3 min per 20 us there (a 10-30x spread between netlists that differ in
+# one switch width: the run time is not a design figure), so its window is 50 us (band from
+# 20 kHz; below that the PHI2 loop's noise at X is a few % of its power).
 # Tolerances: the comparator's o1 moves by mV (gain 30), gear at default tolerances suffices;
 # X moves by a few 100 uV around 0.72 V, below reltol=1e-3 of it: default tolerances added
 # their own error there (transient 1.6x the .noise density), so X gets the settling bench's.
-STATIC = {"comparator": ("xr.o1", None, STATIC_OPTIONS),
-          "opamp_phi2": ("x", 100e-6, ".options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15")}
+# Source kind: held samples (trrandom) jump every t_step, and at the PHI2 check's tolerances
+# and 28 ns steps the solver crawled through each jump (over 20 min, against 97 s with the
+# straight-line trnoise); that check uses trnoise (not repeatable: its rms moves by about 2 %).
+STATIC = {"comparator": ("xr.o1", None, T_DISCARD_S, STATIC_OPTIONS, "trrandom"),
+          "opamp_phi2": ("x", 50e-6, 5e-6, ".options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15", "trnoise")}
 
 
 def static_window_s(which: str, d: Design) -> float:
@@ -288,8 +295,8 @@ def static_window_s(which: str, d: Design) -> float:
 
 
 def static_deck(which: str, p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trrandom") -> str:
-    block, (node, _, options) = NOISE[which][0], STATIC[which]
-    t_stop = T_DISCARD_S + static_window_s(which, d)
+    block, (node, _, t_discard_s, options, _) = NOISE[which][0], STATIC[which]
+    t_stop = t_discard_s + static_window_s(which, d)
     return (_head(f"relosc static {kind} check, {which}, seed {seed}", d, c) + options + "\n"
             + block(d, c, source_text(p, kind)) + f""".control
 setseed {seed}
@@ -301,12 +308,13 @@ write static_data.raw v({node})
 
 
 def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TYP, seed: int = 1,
-                 kind: str = "trrandom", which: str = "comparator") -> dict:
+                 kind: str | None = None, which: str = "comparator") -> dict:
     """A block held at its operating point with its derived trnoise at its input (comparator at
     its trip point, output o1; op-amp in PHI2, output X): rms at the output from the transient
     and from .noise (output density from 1/window up, weighted by the source's own roll-off
     sinc^4(f t_step), which the transient has too)."""
     p = p or derive(which, d, c)
+    kind = kind or STATIC[which][4]
     n = p["noise"]
     dt = p["t_step_s"]
     f_lo = max(p["f_lo_hz"], 1.0 / static_window_s(which, d))
@@ -314,7 +322,7 @@ def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TY
                                 lambda f: np.sinc(f * dt) ** ROLL_OFF_POWER[kind]))
     w = cm.run(static_deck(which, p, d, c, seed, kind), "static")
     t, v = w["time"], w[f"v({STATIC[which][0]})"]
-    tu = np.arange(T_DISCARD_S, t[-1], p["t_step_s"] / 4)
+    tu = np.arange(STATIC[which][2], t[-1], p["t_step_s"] / 4)
     v_tran = float(np.std(np.interp(tu, t, v)))
     return {"which": which, "v_noise_rms_v": v_noise, "v_tran_rms_v": v_tran, "ratio": v_tran / v_noise,
             "seed": seed, "kind": kind, "tol": TOL_STATIC, "ok": abs(v_tran / v_noise - 1.0) <= TOL_STATIC}
@@ -324,7 +332,7 @@ def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TY
 def noisy_top(d: Design, p: dict) -> str:
     """The top cell's own SPICE subcircuit as `relosc_jit`, with the op-amp's inp and the
     ramp comparator's input rewired through the noise sources. `p` holds the parameters of
-    "opamp" (PHI1), "opamp_phi2" and "comparator". The op-amp's source is the PHI1 one while
+    "opamp" (PHI1), "opamp_phi2" (None: no PHI2 source, see run_all) and "comparator". The op-amp's source is the PHI1 one while
     PHI1 and the PHI2 one while PHI2: each is sized at the operating point of its phase, and
     a bench-only B source hands over with the DUT's own PHI2 (X, and with it what C2 keeps
     when its switch opens, follows the source through the PHI2 loop)."""
@@ -344,7 +352,7 @@ def noisy_top(d: Design, p: dict) -> str:
         raise ValueError(f"relosc netlist: instances {sorted(rewire)} not found")
     return "\n".join([lines[i0].replace("relosc", "relosc_jit", 1)] + body + [
         f"Vnop1 nop1 0 {source_text(p['opamp'])}",
-        f"Vnop2 nop2 0 {source_text(p['opamp_phi2'])}",
+        f"Vnop2 nop2 0 {source_text(p['opamp_phi2']) if p['opamp_phi2'] else 'dc 0'}",
         "Bnop vcm_n vcm V=v(nop1)+(v(nop2)-v(nop1))*min(max(v(phi2)/v(vdd),0),1)",
         f"Vncmp out_n out {source_text(p['comparator'])}",
         ".ends"])
@@ -423,23 +431,38 @@ def _job(kind: str, arg, d: Design = Design(), c: cm.Cond = cm.TYP):
     return out, time.time() - t0
 
 
+def kept_on_c2_s(v_x_rms_v: float, vcm_v: float, t_core_s: float, divide: int) -> float:
+    """rms period jitter from the noise at X that C2 keeps when PHI2 ends (relosc.analysis)."""
+    return an.jitter_charge_s(v_x_rms_v, vcm_v, t_core_s, divide)
+
+
 BREAKDOWN = {"op-amp PHI1 source only": ("opamp",), "op-amp PHI2 source only": ("opamp_phi2",),
              "comparator source only": ("comparator",), "floor (all sources 0 V rms)": ()}
 
 
 def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | None = None,
-            n_periods: int = N_PERIODS, breakdown: bool = True, static: bool = True) -> dict:
+            n_periods: int = N_PERIODS, breakdown: bool = True, static: bool = True,
+            phi2_in_transient: bool = True) -> dict:
     """The .noise runs, then (at most `jobs` processes) the static checks, the jitter runs per
-    seed with every source, and (breakdown) one run with each source alone and the floor."""
+    seed with every source, and (breakdown) one run with each source alone and the floor.
+
+    phi2_in_transient=False (the short form the spec check runs in CI): the PHI2 source, whose
+    ~30 ns steps make a run 3x slower, stays out of the transient; its term is added in
+    quadrature from the PHI2 static check's rms at X as sqrt(2) T_core v_x / VCM (C2 keeps
+    X when PHI2 ends). The full run (`make jitter`) measures all three sources in one
+    transient and each alone, which shows that the terms add in quadrature."""
     if not seeds:
         raise ValueError("need at least one seed")
     if n_periods < 4:
         raise ValueError(f"need at least 4 CLK50 periods for an rms, got {n_periods}")
+    if not (phi2_in_transient or static):
+        raise ValueError("the PHI2 term needs either the PHI2 source in the transient or its static check")
     cm.netlist_path(d)   # written once here, before the workers read it
     with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as ex:
         futs = {w: ex.submit(_job, "derive", w, d, c) for w in SOURCES}
         p = {w: f.result()[0] for w, f in futs.items()}
-        cases = {f"seed {s}": (p, s, n_periods) for s in seeds}
+        p_run = p if phi2_in_transient else {**p, "opamp_phi2": None}
+        cases = {f"seed {s}": (p_run, s, n_periods) for s in seeds}
         if breakdown:
             cases.update({k: ({w: p[w] if w in on else {**p[w], "v_rms_v": 0.0} for w in SOURCES},
                               seeds[0], n_periods) for k, on in BREAKDOWN.items()})
@@ -449,6 +472,13 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
         statics = {w: f.result()[0] for w, f in sf.items()}
     both = [k for k in cases if k.startswith("seed ")]
     per_seed_ns = {k: 1e9 * runs[k][0]["rms_jitter_s"] for k in both}
+    pooled_ns = 1e9 * float(np.std(np.concatenate([runs[k][0]["periods_s"] for k in both]), ddof=1))
+    if phi2_in_transient:
+        phi2_term_ns, total_ns = None, float(np.mean(list(per_seed_ns.values())))
+    else:
+        t_core_s = runs[both[0]][0]["mean_period_s"] / d.divide
+        phi2_term_ns = 1e9 * kept_on_c2_s(statics["opamp_phi2"]["v_tran_rms_v"], d.k_cm * c.vdd_v, t_core_s, d.divide)
+        total_ns = math.hypot(pooled_ns, phi2_term_ns)
     return {
         "sources": {w: _strip(v) for w, v in p.items()},
         "spectra": {w: {k: v.tolist() for k, v in p[w]["noise"].items()} for w in SOURCES},
@@ -458,7 +488,8 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
                  for k, r in runs.items()},
         "rms_jitter_ns_per_seed": per_seed_ns,
         "rms_jitter_ns_mean": float(np.mean(list(per_seed_ns.values()))),
-        "rms_jitter_ns_pooled": 1e9 * float(np.std(np.concatenate([runs[k][0]["periods_s"] for k in both]), ddof=1)),
+        "rms_jitter_ns_pooled": pooled_ns,
+        "phi2_in_transient": phi2_in_transient, "phi2_term_ns": phi2_term_ns, "rms_jitter_ns": total_ns,
         "n_flipflop_races": int(sum(r[0]["n_flipflop_races"] for r in runs.values())),
         "hand": hand.jitter_ns(d, sizing.derive(d)),
         "spec_max_ns": spec.load()["jitter"]["max"],
@@ -489,7 +520,7 @@ def render(r: dict) -> str:
     # error C2*v_n per core period, dT = T_core*v_n/VCM; two independent ones per CLK50 period
     t_core_s = next(iter(r["runs"].values()))["mean_period_s"] / 2
     x_rms_v = r["static"]["opamp_phi2"]["v_noise_rms_v"] if "opamp_phi2" in r["static"] else float("nan")
-    kept_ns = 1e9 * math.sqrt(2) * t_core_s * x_rms_v / r["vcm_v"]
+    kept_ns = 1e9 * kept_on_c2_s(x_rms_v, r["vcm_v"], t_core_s, 2)
     hand_rows = "\n".join(f"  - {k}: {v:.3g} ns" for k, v in h.items() if not k.startswith("_"))
     return f"""# Period jitter (generated by `make jitter`, relosc/benches/jitter.py)
 

@@ -49,13 +49,16 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
 
 
 def bench_names(form: str) -> list[str]:
-    codes = [0, 7, 15] if form == "short" else list(range(16))
+    # short form: the mid code (and the one a tester picks, added by run_all); the trim's
+    # ends are measured at the extreme parts (codes 0 and 15) and all 16 codes in the long form
+    codes = [7] if form == "short" else list(range(16))
     names = [f"steady_code{k}" for k in codes]
     names += ["supply_freqs", "startup", "t_settle", "period_half_step"]
     return names
 
 
-def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None) -> dict:
+def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None,
+            picked: bool = True) -> dict:
     names = names or bench_names(form)
     jobs = jobs or os.cpu_count() or 2
     cm.netlist_path(d)   # written once here, before the workers read it
@@ -72,7 +75,7 @@ def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | No
             print(f"  [{i}/{len(names)}] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)",
                   flush=True)
     # the tester's procedure: the code picked from the mid-code period is measured too
-    if f"period_code{d.trim_mid}" in res and not isinstance(res[f"period_code{d.trim_mid}"], str):
+    if picked and f"period_code{d.trim_mid}" in res and not isinstance(res[f"period_code{d.trim_mid}"], str):
         code = picked_code(d, res[f"period_code{d.trim_mid}"])
         if f"period_code{code}" not in res:
             n, v, dt = _task(f"steady_code{code}", d, form)

@@ -9,8 +9,9 @@ Parts (each measured at the mid code, trimmed as on a tester, measured again):
   - the power row's extreme corners at 1.2 V: ss/wcs/wcs at 85 C and ff/bcs/bcs at 0 C;
   - drift: f at 0 and 85 C against 27 C, typical;
   - MC_RUNS Monte Carlo parts (seeds MC_SEED..), each with its supply steps;
-  - jitter: the `make jitter` result if it was measured on this netlist, else a short run
-    (JITTER_SEEDS x JITTER_PERIODS CLK50 periods, all sources, trrandom: repeatable).
+  - jitter: the `make jitter` result if it was measured on this netlist, else its short form
+    (JITTER_SEEDS x JITTER_PERIODS CLK50 periods with the PHI1 op-amp and comparator sources,
+    rss with the PHI2 term from the static check at X; trrandom: repeatable).
 Rows that need layout (area) are shown as not measured with the reason; they are not
 counted as passing. `--mc-runs` and `--jobs` change the run; nothing else is configurable.
 """
@@ -27,8 +28,8 @@ from relosc.sizing import Design
 
 MC_RUNS = 4
 MC_SEED = 1
-JITTER_SEEDS = (1, 2)
-JITTER_PERIODS = 8
+JITTER_SEEDS = (1,)
+JITTER_PERIODS = 16
 NOT_MEASURABLE = {"area": "needs the layout (milestone 3); hand estimate in docs/hand-analysis.md"}
 # which extreme parts a row's conditions include
 ROW_PARTS = {
@@ -67,13 +68,17 @@ def jitter_ns(d: Design, jobs: int | None) -> tuple[float | None, str]:
             return saved["rms_jitter_ns_mean"], f"make jitter ({path})"
     except (OSError, json.JSONDecodeError, KeyError):
         pass
-    print(f"jitter ({len(JITTER_SEEDS)} seeds x {JITTER_PERIODS} periods):", flush=True)
+    print(f"jitter (short form: {len(JITTER_SEEDS)} seed(s) x {JITTER_PERIODS} periods):", flush=True)
     try:
-        r = jitter.run_all(d, seeds=JITTER_SEEDS, n_periods=JITTER_PERIODS, breakdown=False, static=False,
-                           jobs=jobs or len(JITTER_SEEDS))
+        r = jitter.run_all(d, seeds=JITTER_SEEDS, n_periods=JITTER_PERIODS, breakdown=False, static=True,
+                           phi2_in_transient=False, jobs=jobs)
     except (cm.MeasureError, RuntimeError) as e:
         return None, f"FAILED: {e}"
-    return r["rms_jitter_ns_pooled"], f"{len(JITTER_SEEDS)} seeds x {JITTER_PERIODS} periods, pooled"
+    if not all(st["ok"] for st in r["static"].values()):
+        return None, f"FAILED: a static noise check is off: {r['static']}"
+    return r["rms_jitter_ns"], (f"short form: {len(JITTER_SEEDS)} seed(s) x {JITTER_PERIODS} periods with the PHI1 "
+                                f"op-amp and comparator sources ({r['rms_jitter_ns_pooled']:.3g} ns), rss with the PHI2 "
+                                f"term from the static check at X ({r['phi2_term_ns']:.3g} ns)")
 
 
 def measure(d: Design, mc_runs: int = MC_RUNS, jobs: int | None = None) -> dict:

@@ -6,7 +6,7 @@ from relosc.benches import common as cm
 from relosc.sizing import Design
 
 T_RAMP_S = 10e-6
-N_AFTER = {"short": 6, "long": 10}
+N_AFTER = {"short": 5, "long": 10}
 
 
 def startup_deck(d: Design, c: cm.Cond, form: str) -> str:

@@ -46,13 +46,13 @@ make test        # the tests; .ci/run runs exactly this
 | `make sim-long` | the same, long form (16 codes, 8 periods per window, trim steps checked) |
 | `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
 | `make plot` | one steady period as `build/plot/period.png` |
-| `make jitter` | period jitter from trnoise sources sized from `.noise` -> `docs/jitter.md`, `build/jitter/jitter.json` |
-| `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` |
+| `make jitter` | period jitter: noise sources sized from `.noise` (op-amp in PHI1, op-amp in PHI2, ramp comparator), static checks, 4 seeds x 24 periods and each source alone -> `docs/jitter.md` |
+| `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), the power row's corners at 1.2 V, each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` (`--report` re-renders it from `build/corners/corners.json`) |
 | `make temp` | the temperature sweep alone |
-| `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch): `docs/mc.md`, histograms in `build/mc/` |
+| `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md` |
-| `make spec` | the specification check: every row beside the brief's figure, typical, four extreme parts, 5 Monte Carlo parts, margin, pass/fail; `build/spec_report.json`; exits 1 on a failure |
-| `make test` | pytest: analysis, tables, netlists, short benches at typical, planted faults, Monte Carlo seeds, spec-table logic |
+| `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 4 Monte Carlo parts, jitter; margin, pass/fail; `build/spec_report.json`; exits 1 on a failure |
+| `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, spec-table logic), then `make spec` |
 | `make signoff` | everything that exists so far |
 
 Later milestones add `layout`, `drc`, `lvs`, `pex`, `datasheet`.
