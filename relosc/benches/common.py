@@ -6,6 +6,7 @@ vectors. Identical decks are run once per process (a bench reading the same
 steady-state run as another does not simulate it again).
 """
 import hashlib
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -26,6 +27,12 @@ T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 45 u
 # correctly (period within 0.002 % of the trapezoidal runs that did not race).
 # One thread per ngspice: the benches run one simulation per core.
 OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+
+
+def n_jobs() -> int:
+    """Parallel simulations: the cores this process may run on (a CI runner or `taskset`
+    may allow fewer than the machine has)."""
+    return len(os.sched_getaffinity(0)) or 1
 
 
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")

@@ -52,7 +52,6 @@ Seeds: ngspice 45 draws trnoise's white noise from a generator seeded with the p
 import hashlib
 import json
 import math
-import os
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -458,7 +457,7 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
     if not (phi2_in_transient or static):
         raise ValueError("the PHI2 term needs either the PHI2 source in the transient or its static check")
     cm.netlist_path(d)   # written once here, before the workers read it
-    with ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 2) as ex:
+    with ProcessPoolExecutor(max_workers=jobs or cm.n_jobs()) as ex:
         futs = {w: ex.submit(_job, "derive", w, d, c) for w in SOURCES}
         p = {w: f.result()[0] for w, f in futs.items()}
         p_run = p if phi2_in_transient else {**p, "opamp_phi2": None}

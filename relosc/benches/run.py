@@ -6,7 +6,6 @@ writes build/bench/<design>-<form>.json: {figure: value} in the spec table's uni
 import argparse
 import json
 import math
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -60,7 +59,7 @@ def bench_names(form: str) -> list[str]:
 def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None,
             picked: bool = True) -> dict:
     names = names or bench_names(form)
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or cm.n_jobs()
     cm.netlist_path(d)   # written once here, before the workers read it
     res, times = {}, {}
     with ProcessPoolExecutor(max_workers=jobs) as ex:

@@ -7,7 +7,6 @@ steps are extra simulations asked for by name. Every figure comes from a simulat
 a failed one is reported as FAILED with its message and fails the part's rows.
 """
 import json
-import os
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -44,7 +43,7 @@ def _task(args):
 def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jobs: int | None = None,
              label: str = "") -> dict:
     """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}."""
-    jobs = jobs or os.cpu_count() or 2
+    jobs = jobs or cm.n_jobs()
     cm.netlist_path(d)   # written once, before the workers read it
     out, t_start = {}, time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:

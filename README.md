@@ -77,23 +77,50 @@ the hand model: all agree within 10 %. The long form (`make sim-long`) measures 
 16 trim codes and checks that each step lengthens the period by 0.8 .. 2 %: measured
 1.24 .. 1.96 % (monotonic), 13.5 min.
 
-Milestone 2 (issue 4, in progress): corner, temperature, Monte Carlo and specification
-runners exist (`make corners`, `make temp`, `make mc`, `make mc500`, `make spec`). The
-first `make spec` (13.7 min) fails rows at the extreme parts, which is what it is for:
-start-up at ff, 0 C, 1.32 V takes 3.9 periods (beyond the benches' 80 us settling
-window, which then spoils that part's supply figure), power reaches 1.78 uW at
-ff/bcs/bcs, 0 C, 1.32 V, and one Monte Carlo part's trimmed run showed a second PHI2 edge
-1 us after the first, once (it did not repeat with more nodes saved; such a window is now an error).
-The jitter bench (`make jitter`, about 13 min) sizes trnoise sources from `.noise`, passes
-its static check (0.92 of the `.noise` rms) and measures 22 ns rms period jitter over four
-runs (limit 20 ns, hand 10 ns; `docs/jitter.md`). Most of it is the op-amp source held on C2 at
-the end of PHI2, which needs a `.noise` at the PHI2 operating point to size properly.
-Until these are mended `make spec` stays out of `make test`.
+Milestone 2 (issue 4): corners, temperature, Monte Carlo, noise-based jitter and the
+specification check, which `make test` (and so CI) runs after pytest. Every row of
+`spec/relosc.toml` passes at typical, at the extreme parts its conditions name and over the
+short Monte Carlo (`build/spec_report.json`); area is shown as not measured (layout is
+milestone 3). Reports: `docs/corners.md`, `docs/mc.md`, `docs/mc500.md`, `docs/jitter.md`.
+
+What the corner runs found, and what was changed for it:
+- **Power over corners.** At ff and 85 C the first design drew 2.3 uW at typical passives
+  (1.73 uW at tt, 85 C). An off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um at ff, 85 C;
+  the nmos copies in weak inversion gain more from their drain voltage there; the divider's
+  diodes sit at a fixed VSG (x16). Logic and switches were redrawn for leakage (narrow
+  minimum-length nmos, 0.3 um pmos), the pulse comparator's bias line quartered:
+  typical 1.25 -> 1.15 uW, ff/bcs/bcs 85 C 2.75 -> 2.39 uW. The row's conditions (typical
+  and the extreme corners at 1.2 V) hold: 1.15 .. 1.31 uW. **Outside them it does not**:
+  tt at 85 C draws 1.57 uW, ff/bcs/bcs at 85 C 2.39 uW (PTAT bias, DIBL of the nmos copies,
+  leakage): a bias with temperature-stable currents and cascoded or pmos copies is the fix,
+  not done here.
+- **A simulator race.** With the trapezoidal rule one 7.6 ns step flipped the SR latch and the
+  toggle flip-flop into their other states (a doubled or missed CLK50 edge) in about one
+  deck in five at some corners. Every bench now integrates with Gear (1.2x the CPU), and the
+  phases have a 20 ns gap the solver must step through (also margin against skew).
+- **VCM at cold.** With a 8 nA divider, leakage at its taps moved f by +2.2 % at ss, 0 C and
+  start-up took 4 to 7 periods; the divider stays at 20 nA and VCM's decoupling is a
+  capacitive divider of its ratio (VCM follows VDD at once): start-up 0.46 .. 0.48 periods at
+  the extreme parts.
+- **Jitter.** The first bench sized one op-amp source at the PHI1 operating point and
+  measured 22 ns. The op-amp now has a source per phase; the PHI2 one is sized from `.noise`
+  at X with C2 joined (what C2 keeps when PHI2 ends) and checked statically (transient
+  149 uV against `.noise` 152 uV at X). `make jitter`: 17.7 ns rms period jitter, mean of
+  four seeds of 24 periods (13.1 .. 22.1 ns per seed); each source alone gives 10.4 (op-amp,
+  PHI1), 6.6 (op-amp, PHI2) and 13.1 ns (comparator), which add in quadrature to 18.0 ns.
+- **Supply sensitivity outside the row's conditions** (27 C): at ss, 0 C the frequency
+  rises 1.5 % from 1.2 to 1.08 V (-5.9 %/V over the static points), fs, 0 C -2.1 %/V,
+  fs, 85 C -1.4 %/V; at 27 C every MOS corner is within -0.77 .. +0.27 %/V.
 
 | job | time on this machine (8 cores) |
 |---|---|
-| `make test` (venv present; includes the short benches of the design and both faults) | about 8 min (CI, clean clone, 121 tests) |
-| `make sim` | about 2.5 min |
-| `make sim-long` | about 13.5 min |
-| `make spec` | about 14 min (first run) |
+| `make test` (CI path: pytest, then `make spec`) | TEST_TIME |
+| the same on 2 cores (`taskset -c 0,1 .ci/run`, clean clone, venv built) | CI2_TIME |
+| `make spec` alone (typical reused from the tests) | SPEC_TIME |
+| `make sim` | about 3.5 min |
+| `make sim-long` | 13.5 min before the switch to Gear (not re-timed) |
+| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min |
+| `make jitter` (11 transients) | 34 min |
+| `make mc` (40 parts) | MC40_TIME |
+| `make mc500` | MC500_TIME |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |

@@ -29,7 +29,7 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
   one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
   PCMP trips at V(R_b) = I_b·R_b  → t = R_b·C_P ≈ 1 µs   │ ÷2      │  │  CLK50)   │
                                                         └──┬──────┘  └────┬──────┘
- VCM / VTH divider (5 diodes, 8 nA):  VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
+ VCM / VTH divider (5 diodes, 20 nA): VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
  GND ──────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -110,7 +110,8 @@ one of L = 0.13 um 1.75 nA/um; a pmos of L = 0.3 um 0.5 nA/um against 3.9 nA/um 
 Logic and switches therefore use narrow minimum-length nmos and 0.3 um pmos, the switch
 nmos that leaks from X in PHI1 (a current error on Iref) is 0.5 um wide, and the output
 drivers are 1 um / 3 um. The divider (diodes at a fixed VSG, so its current grows 16x from
-tt 27 C to ff 85 C) runs at 8 nA.
+tt 27 C to ff 85 C) stays at 20 nA: at 8 nA leakage at its taps moved the frequency by +2.2 %
+at ss, 0 C (+0.8 % at 20 nA).
 
 ## 50 % clock and 2 % pulse outputs
 
@@ -125,8 +126,11 @@ Both outputs are buffered by inverter chains sized for 100 fF loads.
 
 Iref comes from R itself into the virtual ground: no separate reference amplifier.
 VCM = 0.6·VDD and VTH = 0.2·VDD come from a stack of five identical diode-connected
-pmos, each in its own n-well with source-tied body (8 nA at 1.2 V, ratio set by
-matching, not by absolute values); VCM only drives the op-amp's input gate.
+pmos, each in its own n-well with source-tied body (20 nA at 1.2 V, ratio set by
+matching, not by absolute values); VCM only drives the op-amp's input gate. VCM's 1 pF of
+decoupling is split 0.6 pF to VDD and 0.4 pF to VSS: a capacitive divider of the same
+ratio, so VCM follows VDD at power-up and through supply steps at once instead of with the
+diodes' RC (tens of us at ss, 0 C, 1.08 V).
 (Charging C2 between VCM and VDD, the first plan, left C2's top plate floating while
 its bottom plate swung; simulation showed the switch junctions forward-biased.)
 
