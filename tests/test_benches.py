@@ -19,20 +19,25 @@ FAULT_BENCHES = {"c2_half": (["steady_code7"], True),
                  "phi2_quarter": (["steady_code7", "t_settle", "supply_freqs"], False)}
 
 
-def _bench(design: str, names=None, picked: bool = True) -> dict:
+@pytest.fixture(scope="session")
+def benches():
+    """The nominal design's short benches and the faults' benches, in one pool."""
+    cases = {"nominal": (DESIGNS["nominal"], None, True)}
+    cases.update({k: (DESIGNS[k], names, picked) for k, (names, picked) in FAULT_BENCHES.items()})
     t0 = time.time()
-    raw = run.run_all(DESIGNS[design], "short", names, picked=picked)
-    return run.save_result(design, "short", raw, time.time() - t0, subset=names is not None)
+    raws = run.run_many(cases, "short")
+    wall = time.time() - t0
+    return {k: run.save_result(k, "short", raw, wall, subset=cases[k][1] is not None) for k, raw in raws.items()}
 
 
 @pytest.fixture(scope="session")
-def nominal():
-    return _bench("nominal")
+def nominal(benches):
+    return benches["nominal"]
 
 
 @pytest.fixture(scope="session")
-def faults():
-    return {k: _bench(k, names, picked) for k, (names, picked) in FAULT_BENCHES.items()}
+def faults(benches):
+    return {k: benches[k] for k in FAULT_BENCHES}
 
 
 def test_every_short_bench_measures(nominal):

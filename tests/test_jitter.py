@@ -97,7 +97,10 @@ def test_static_check_transient_reproduces_noise(comparator_noise, kind):
 def test_static_check_phi2_opamp_source_reproduces_noise_at_x():
     """The op-amp held in PHI2 (C2 joined): the trnoise sized from the PHI2 .noise gives at X
     (what C2 keeps) the rms .noise predicts there."""
-    r = j.static_check(which="opamp_phi2", seed=1)
+    p = j.derive("opamp_phi2")
+    r = j.static_check(p, which="opamp_phi2", seed=1)
+    # the spec check's short form takes this .noise figure for the PHI2 term
+    assert r["v_noise_rms_v"] == j.out_noise_rms_v(p, "opamp_phi2")
     assert r["ok"], f"transient {r['v_tran_rms_v']:.4g} V vs .noise {r['v_noise_rms_v']:.4g} V (ratio {r['ratio']:.3f})"
 
 
@@ -152,5 +155,3 @@ def test_noisy_top_without_the_phi2_source_has_no_phi2_steps():
 def test_kept_on_c2_term():
     # 150 uV kept on C2 per core period of 25 us, VCM 0.72 V, two per CLK50 period
     assert j.kept_on_c2_s(150e-6, 0.72, 25e-6, 2) == pytest.approx(math.sqrt(2) * 25e-6 * 150e-6 / 0.72)
-    with pytest.raises(ValueError):
-        j.run_all(seeds=(1,), phi2_in_transient=False, static=False)

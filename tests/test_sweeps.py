@@ -1,9 +1,13 @@
 """Conditions, Monte Carlo statistics and the spec table from given figures (no simulation)."""
+import json
+
 import pytest
 
 from relosc import spec
 from relosc.benches import common as cm
-from relosc.benches import corners, mc, spec_check
+from relosc.benches import corners, mc, spec_check, sweep
+from relosc.benches.run import DESIGNS
+from relosc.sizing import Design
 
 
 def test_cond_rejects_unknown_corners_and_codes():
@@ -89,7 +93,7 @@ def test_spec_check_takes_make_jitter_figure_only_for_this_netlist(tmp_path, mon
     value, source = spec_check.jitter_ns(Design(), 2)
     assert value == 12.5 and "short form" in source
     assert short[0]["seeds"] == spec_check.JITTER_SEEDS and short[0]["n_periods"] == spec_check.JITTER_PERIODS
-    assert short[0]["phi2_in_transient"] is False and short[0]["static"] is True
+    assert short[0]["phi2_in_transient"] is False and short[0]["static"] is False
 
 
 @pytest.mark.parametrize("c", [cm.Cond(), cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=-40.0, vdd_v=1.32,
@@ -98,3 +102,25 @@ def test_cond_text_round_trip(c):
     assert cm.Cond.parse(str(c)) == c
     with pytest.raises(ValueError, match="not a part"):
         cm.Cond.parse("tt 27C")
+
+
+def test_sim_store_keeps_only_results_of_the_same_benches(tmp_path):
+    store = tmp_path / "sims.jsonl"
+    store.write_text(json.dumps({"key": "A:short", "kind": "steady", "cond": "x", "raw": {"period_s": 5e-5}}) + "\n"
+                     + json.dumps({"key": "B:short", "kind": "steady", "cond": "y", "raw": {"period_s": 6e-5}}) + "\n")
+    assert sweep.load_store(store, "A:short") == {("steady", "x"): {"period_s": 5e-5}}
+    assert sweep.load_store(store, "C:short") == {}
+    assert sweep.load_store(tmp_path / "none.jsonl", "A:short") == {}
+
+
+def test_sim_store_with_a_broken_line_names_the_file(tmp_path):
+    store = tmp_path / "sims.jsonl"
+    store.write_text('{"key": "A:short"\n')
+    with pytest.raises(ValueError, match="sims.jsonl:1"):
+        sweep.load_store(store, "A:short")
+
+
+def test_bench_key_follows_the_netlist():
+    assert sweep.bench_key(Design(), "short") == sweep.bench_key(Design(), "short")
+    assert sweep.bench_key(Design(), "short") != sweep.bench_key(Design(), "long")
+    assert sweep.bench_key(Design(), "short") != sweep.bench_key(DESIGNS["c2_half"], "short")

@@ -306,6 +306,16 @@ write static_data.raw v({node})
 """)
 
 
+def out_noise_rms_v(p: dict, which: str, d: Design = Design(), kind: str | None = None) -> float:
+    """rms at the block's output (STATIC[which][0]) from .noise, over the static check's band,
+    weighted by the source's roll-off: what the static transient must reproduce."""
+    kind = kind or STATIC[which][4]
+    n, dt = p["noise"], p["t_step_s"]
+    f_lo = max(p["f_lo_hz"], 1.0 / static_window_s(which, d))
+    return math.sqrt(band_v2(n["f_hz"], n["s_out_v2_per_hz"], f_lo, float(n["f_hz"][-1]),
+                             lambda f: np.sinc(f * dt) ** ROLL_OFF_POWER[kind]))
+
+
 def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TYP, seed: int = 1,
                  kind: str | None = None, which: str = "comparator") -> dict:
     """A block held at its operating point with its derived trnoise at its input (comparator at
@@ -314,11 +324,7 @@ def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TY
     sinc^4(f t_step), which the transient has too)."""
     p = p or derive(which, d, c)
     kind = kind or STATIC[which][4]
-    n = p["noise"]
-    dt = p["t_step_s"]
-    f_lo = max(p["f_lo_hz"], 1.0 / static_window_s(which, d))
-    v_noise = math.sqrt(band_v2(n["f_hz"], n["s_out_v2_per_hz"], f_lo, float(n["f_hz"][-1]),
-                                lambda f: np.sinc(f * dt) ** ROLL_OFF_POWER[kind]))
+    v_noise = out_noise_rms_v(p, which, d, kind)
     w = cm.run(static_deck(which, p, d, c, seed, kind), "static")
     t, v = w["time"], w[f"v({STATIC[which][0]})"]
     tu = np.arange(STATIC[which][2], t[-1], p["t_step_s"] / 4)
@@ -447,15 +453,14 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
 
     phi2_in_transient=False (the short form the spec check runs in CI): the PHI2 source, whose
     ~30 ns steps make a run 3x slower, stays out of the transient; its term is added in
-    quadrature from the PHI2 static check's rms at X as sqrt(2) T_core v_x / VCM (C2 keeps
-    X when PHI2 ends). The full run (`make jitter`) measures all three sources in one
+    quadrature from the rms at X as sqrt(2) T_core v_x / VCM (C2 keeps X when PHI2 ends):
+    the PHI2 static check's transient rms, or without static checks (static=False; the
+    tests run them) the .noise rms at X that check holds the transient to. The full run (`make jitter`) measures all three sources in one
     transient and each alone, which shows that the terms add in quadrature."""
     if not seeds:
         raise ValueError("need at least one seed")
     if n_periods < 4:
         raise ValueError(f"need at least 4 CLK50 periods for an rms, got {n_periods}")
-    if not (phi2_in_transient or static):
-        raise ValueError("the PHI2 term needs either the PHI2 source in the transient or its static check")
     cm.netlist_path(d)   # written once here, before the workers read it
     with ProcessPoolExecutor(max_workers=jobs or cm.n_jobs()) as ex:
         futs = {w: ex.submit(_job, "derive", w, d, c) for w in SOURCES}
@@ -476,7 +481,9 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
         phi2_term_ns, total_ns = None, float(np.mean(list(per_seed_ns.values())))
     else:
         t_core_s = runs[both[0]][0]["mean_period_s"] / d.divide
-        phi2_term_ns = 1e9 * kept_on_c2_s(statics["opamp_phi2"]["v_tran_rms_v"], d.k_cm * c.vdd_v, t_core_s, d.divide)
+        v_x = (statics["opamp_phi2"]["v_tran_rms_v"] if static
+               else out_noise_rms_v(p["opamp_phi2"], "opamp_phi2", d))
+        phi2_term_ns = 1e9 * kept_on_c2_s(v_x, d.k_cm * c.vdd_v, t_core_s, d.divide)
         total_ns = math.hypot(pooled_ns, phi2_term_ns)
     return {
         "sources": {w: _strip(v) for w, v in p.items()},

@@ -58,31 +58,49 @@ def bench_names(form: str) -> list[str]:
 
 def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None,
             picked: bool = True) -> dict:
-    names = names or bench_names(form)
+    return run_many({"": (d, names, picked)}, form, jobs)[""]
+
+
+def run_many(cases: dict, form: str, jobs: int | None = None) -> dict:
+    """{key: raw} for cases {key: (design, bench names or None for all, picked)}, all in one
+    pool: the benches of every case first, then the codes a tester picks (measured too)."""
     jobs = jobs or cm.n_jobs()
-    cm.netlist_path(d)   # written once here, before the workers read it
-    res, times = {}, {}
-    with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(_task, n, d, form) for n in names]
-        for i, f in enumerate(futs, 1):
-            n, v, dt = f.result()
-            if isinstance(v, dict):
-                res.update(v)
-            else:
-                res[n] = v
-            times[n] = dt
-            print(f"  [{i}/{len(names)}] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)",
-                  flush=True)
+    todo = {k: (d, names or bench_names(form), picked) for k, (d, names, picked) in cases.items()}
+    for d, _, _ in todo.values():
+        cm.netlist_path(d)   # written here, before the workers read it
+    res = {k: {} for k in todo}
+    times = {k: {} for k in todo}
+
+    def collect(tasks):
+        with ProcessPoolExecutor(max_workers=jobs) as ex:
+            futs = [(k, ex.submit(_task, n, todo[k][0], form)) for k, n in tasks]
+            for i, (k, f) in enumerate(futs, 1):
+                n, v, dt = f.result()
+                res[k].update(v if isinstance(v, dict) else {n: v})
+                times[k][n] = dt
+                print(f"  [{i}/{len(tasks)}] {k + ' ' if k else ''}{n:18s} "
+                      f"{v if isinstance(v, str) else 'done'} ({dt:.1f} s)", flush=True)
+
+    # the longest benches first, so the pool ends together
+    first = [(k, n) for k, (_, names, _) in todo.items() for n in names]
+    collect(sorted(first, key=lambda kn: BENCH_ORDER.get(kn[1], 2.5)))
     # the tester's procedure: the code picked from the mid-code period is measured too
-    if picked and f"period_code{d.trim_mid}" in res and not isinstance(res[f"period_code{d.trim_mid}"], str):
-        code = picked_code(d, res[f"period_code{d.trim_mid}"])
-        if f"period_code{code}" not in res:
-            n, v, dt = _task(f"steady_code{code}", d, form)
-            res.update(v if isinstance(v, dict) else {n: v})
-            times[n] = dt
-            print(f"  [+] {n:18s} {v if isinstance(v, str) else 'done'} ({dt:.1f} s)", flush=True)
-    res["_sim_time_s"] = times
+    second = []
+    for k, (d, _, picked) in todo.items():
+        mid = res[k].get(f"period_code{d.trim_mid}")
+        if picked and mid is not None and not isinstance(mid, str):
+            code = picked_code(d, mid)
+            if f"period_code{code}" not in res[k]:
+                second.append((k, f"steady_code{code}"))
+    if second:
+        collect(second)
+    for k in res:
+        res[k]["_sim_time_s"] = times[k]
     return res
+
+
+# bench names by run time, longest first (steady codes: 2.5)
+BENCH_ORDER = {"startup": 0, "supply_freqs": 1, "period_half_step": 2, "t_settle": 3}
 
 
 def picked_code(d: Design, period_mid_s: float) -> int:

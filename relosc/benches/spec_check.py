@@ -20,6 +20,7 @@ import json
 import math
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from relosc import spec
 from relosc.benches import common as cm
@@ -70,36 +71,44 @@ def jitter_ns(d: Design, jobs: int | None) -> tuple[float | None, str]:
         pass
     print(f"jitter (short form: {len(JITTER_SEEDS)} seed(s) x {JITTER_PERIODS} periods):", flush=True)
     try:
-        r = jitter.run_all(d, seeds=JITTER_SEEDS, n_periods=JITTER_PERIODS, breakdown=False, static=True,
+        # the static checks are tests (tests/test_jitter.py); here the PHI2 term is the .noise
+        # rms at X they hold the transient to
+        r = jitter.run_all(d, seeds=JITTER_SEEDS, n_periods=JITTER_PERIODS, breakdown=False, static=False,
                            phi2_in_transient=False, jobs=jobs)
     except (cm.MeasureError, RuntimeError) as e:
         return None, f"FAILED: {e}"
-    if not all(st["ok"] for st in r["static"].values()):
-        return None, f"FAILED: a static noise check is off: {r['static']}"
     return r["rms_jitter_ns"], (f"short form: {len(JITTER_SEEDS)} seed(s) x {JITTER_PERIODS} periods with the PHI1 "
                                 f"op-amp and comparator sources ({r['rms_jitter_ns_pooled']:.3g} ns), rss with the PHI2 "
-                                f"term from the static check at X ({r['phi2_term_ns']:.3g} ns)")
+                                f"term from the .noise rms at X ({r['phi2_term_ns']:.3g} ns)")
 
 
 def measure(d: Design, mc_runs: int = MC_RUNS, jobs: int | None = None) -> dict:
+    """Every simulation of the check in one pool (the extreme parts, their start-up, the drift
+    points, the Monte Carlo parts with their supply steps; then the codes a tester picks),
+    with the jitter run beside it in a process of its own."""
     t0 = time.time()
     typ, typ_raw = typical(d)
-    print("extreme parts:", flush=True)
-    ext = sweep.measure_parts(d, list(PARTS), "short", trim=True, jobs=jobs, label="corner ")
-    extra = sweep.run_sims(d, [("startup", c) for c in corners.EXTREMES]
-                           + [("steady", cm.Cond(temp_c=t)) for t in DRIFT_TEMPS_C], "short", jobs, "corner ")
-    for (kind, c), r in extra.items():
-        if kind == "startup":
-            sweep.merge_extra(ext[c], kind, r)
-        elif isinstance(r, str):
-            typ["drift_failed"] = r
-    drift = [100.0 * (1.0 / extra[("steady", cm.Cond(temp_c=t))]["period_s"] / 1e3 / typ["f_out_khz"] - 1.0)
-             for t in DRIFT_TEMPS_C if isinstance(extra[("steady", cm.Cond(temp_c=t))], dict)]
-    if len(drift) == len(DRIFT_TEMPS_C):
-        typ["drift"] = max(drift, key=abs)
-    print(f"Monte Carlo ({mc_runs} parts, seeds {MC_SEED}..):", flush=True)
-    mcf = mc.run(d, mc_runs, MC_SEED, jobs)
-    typ["jitter"], jitter_src = jitter_ns(d, jobs)
+    mc_conds = mc.conds(mc_runs, MC_SEED)
+    drift_conds = [cm.Cond(temp_c=t) for t in DRIFT_TEMPS_C]
+    sims = ([("startup", c) for c in corners.EXTREMES] + [("supply", c) for c in mc_conds]
+            + [("steady", c) for c in list(PARTS) + mc_conds + drift_conds])
+    print(f"extreme parts, drift, Monte Carlo ({mc_runs} parts, seeds {MC_SEED}..) and jitter:", flush=True)
+    with ThreadPoolExecutor(1) as th:
+        jit = th.submit(jitter_ns, d, 1)
+        raw = sweep.run_sims(d, sims, "short", jobs, "spec ")
+        picks = sweep.pick_codes(d, list(PARTS) + mc_conds, raw)
+        raw.update(sweep.run_sims(d, [("steady", p) for p in picks.values() if ("steady", p) not in raw],
+                                  "short", jobs, "spec trim "))
+        typ["jitter"], jitter_src = jit.result()
+    ext = {c: sweep.part_figures(d, c, raw, picks.get(c), ("startup",) if c in corners.EXTREMES else ())
+           for c in PARTS}
+    mcf = {c: sweep.part_figures(d, c, raw, picks.get(c), ("supply",)) for c in mc_conds}
+    drift = [raw[("steady", c)] for c in drift_conds]
+    bad = [r for r in drift if isinstance(r, str)]
+    if bad:
+        typ["drift_failed"] = bad[0]
+    else:
+        typ["drift"] = max((100.0 * (1.0 / r["period_s"] / 1e3 / typ["f_out_khz"] - 1.0) for r in drift), key=abs)
     if typ["jitter"] is None:
         typ.pop("jitter")
         typ["jitter_failed"] = jitter_src

@@ -6,11 +6,13 @@ at the code a tester picks from that period (trimmed frequency); start-up and su
 steps are extra simulations asked for by name. Every figure comes from a simulation;
 a failed one is reported as FAILED with its message and fails the part's rows.
 """
+import hashlib
 import json
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
 from relosc.benches import common as cm
 from relosc.benches import run, startup, steady, supply
@@ -40,25 +42,62 @@ def _task(args):
     return kind, c, _sim(d, kind, c, form), time.time() - t0
 
 
+def bench_key(d: Design, form: str) -> str:
+    """What a stored result depends on: the netlist, the bench sources and the form."""
+    h = hashlib.sha1(cm.netlist_path(d).read_bytes())
+    for mod in (cm, steady, startup, supply):
+        h.update(Path(mod.__file__).read_bytes())
+    return f"{h.hexdigest()}:{form}"
+
+
+def load_store(store: Path | None, key: str) -> dict:
+    """{(kind, cond text): raw} of the successful simulations already in `store` for `key`."""
+    if store is None or not store.exists():
+        return {}
+    done = {}
+    for n, line in enumerate(store.read_text().splitlines(), 1):
+        try:
+            e = json.loads(line)
+        except json.JSONDecodeError as err:
+            raise ValueError(f"{store}:{n}: not a JSON line ({err}); delete the file to start over") from err
+        if e.get("key") == key:
+            done[(e["kind"], e["cond"])] = e["raw"]
+    return done
+
+
 def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jobs: int | None = None,
-             label: str = "") -> dict:
-    """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}."""
+             label: str = "", store: Path | None = None) -> dict:
+    """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}.
+    With `store` (a JSON-lines file) every successful result is appended as it finishes and
+    results already there for the same netlist and benches are reused: a long run resumes."""
     jobs = jobs or cm.n_jobs()
     cm.netlist_path(d)   # written once, before the workers read it
-    out, t_start = {}, time.time()
+    key = bench_key(d, form)
+    done = load_store(store, key)
+    out = {(k, c): done[(k, str(c))] for k, c in sims if (k, str(c)) in done}
+    todo = [(k, c) for k, c in sims if (k, c) not in out]
+    if out:
+        print(f"  {label}{len(out)} of {len(sims)} simulations reused from {store}", flush=True)
+    if store is not None:
+        store.parent.mkdir(parents=True, exist_ok=True)
+    t_start = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(_task, (d, k, c, form)) for k, c in sims]
+        futs = [ex.submit(_task, (d, k, c, form)) for k, c in todo]
         for i, f in enumerate(futs, 1):
             kind, c, raw, dt = f.result()
             out[(kind, c)] = raw
+            if store is not None and isinstance(raw, dict):
+                with store.open("a") as fh:
+                    fh.write(json.dumps({"key": key, "kind": kind, "cond": str(c), "raw": raw}) + "\n")
             state = raw if isinstance(raw, str) else "done"
-            print(f"  {label}[{i}/{len(sims)}] {kind:8s} {c}  {state} ({dt:.0f} s, "
+            print(f"  {label}[{i}/{len(todo)}] {kind:8s} {c}  {state} ({dt:.0f} s, "
                   f"{time.time() - t_start:.0f} s elapsed)", flush=True)
     return out
 
 
 def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bool = True,
-                  extras: tuple = (), jobs: int | None = None, label: str = "") -> dict:
+                  extras: tuple = (), jobs: int | None = None, label: str = "",
+                  store: Path | None = None) -> dict:
     """{cond: figures} for parts at the mid code (cond.code must be d.trim_mid)."""
     for c in conds:
         if c.code != d.trim_mid:
@@ -67,17 +106,23 @@ def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bo
     if bad:
         raise ValueError(f"unknown extra simulations {sorted(bad)} (have {EXTRAS})")
     sims = [("steady", c) for c in conds] + [(k, c) for c in conds for k in extras]
-    raw = run_sims(d, sims, form, jobs, label)
+    raw = run_sims(d, sims, form, jobs, label, store)
     picks = {}
     if trim:
-        for c in conds:
-            r = raw[("steady", c)]
-            if isinstance(r, dict):
-                code = run.picked_code(d, r["period_s"])
-                picks[c] = replace(c, code=code)
+        picks = pick_codes(d, conds, raw)
         todo = [("steady", p) for p in picks.values() if ("steady", p) not in raw]
-        raw.update(run_sims(d, todo, form, jobs, label + "trim "))
+        raw.update(run_sims(d, todo, form, jobs, label + "trim ", store))
     return {c: part_figures(d, c, raw, picks.get(c), extras) for c in conds}
+
+
+def pick_codes(d: Design, conds: list[cm.Cond], raw: dict) -> dict:
+    """{cond: the cond at the code a tester picks from its mid-code period} (measured parts)."""
+    out = {}
+    for c in conds:
+        r = raw[("steady", c)]
+        if isinstance(r, dict):
+            out[c] = replace(c, code=run.picked_code(d, r["period_s"]))
+    return out
 
 
 def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras: tuple) -> dict:
