@@ -5,7 +5,7 @@ import pytest
 
 from relosc import spec
 from relosc.benches import common as cm
-from relosc.benches import corners, mc, spec_check, sweep
+from relosc.benches import corners, mc, run, spec_check, sweep
 from relosc.benches.run import DESIGNS
 from relosc.sizing import Design
 
@@ -28,6 +28,10 @@ def test_mc_seeds_and_stats():
     st = mc.stats(figs)["duty"]
     assert st["n"] == 2 and st["min"] == 50.0 and st["max"] == 53.0
     assert st["yield_pct"] == pytest.approx(100.0 / 3)   # one passes, one fails, one did not run
+    bad = mc.failing_parts(figs, spec.load())["duty"]
+    assert sorted(bad) == [(2, 53.0), (3, None)]
+    md = mc.report_md(mc.stats(figs), 3, 1, 60.0, spec.load(), failing={"duty": bad})
+    assert "Outside the duty limit: 2 part(s): seed 2: 53, seed 3: failed" in md
 
 
 def test_corner_cross_sizes():
@@ -124,3 +128,25 @@ def test_bench_key_follows_the_netlist():
     assert sweep.bench_key(Design(), "short") == sweep.bench_key(Design(), "short")
     assert sweep.bench_key(Design(), "short") != sweep.bench_key(Design(), "long")
     assert sweep.bench_key(Design(), "short") != sweep.bench_key(DESIGNS["c2_half"], "short")
+
+
+def test_run_sims_follows_up_and_resumes_from_its_store(tmp_path, monkeypatch):
+    d = Design()
+    calls = []
+
+    def fake_sim(d_, kind, c, form):
+        calls.append((kind, c))
+        return {"period_s": 1.05 / d_.f_out_hz if c.code == d_.trim_mid else 1.0 / d_.f_out_hz}
+
+    monkeypatch.setattr(sweep, "_sim", fake_sim)   # the workers are forked: they see it too
+    store, part = tmp_path / "sims.jsonl", cm.Cond(mc_seed=3)
+    out = sweep.run_sims(d, [("steady", part)], jobs=2, store=store, then=sweep.then_trim(d, [part]))
+    picked = cm.Cond(mc_seed=3, code=run.picked_code(d, 1.05 / d.f_out_hz))
+    assert picked.code != d.trim_mid and set(out) == {("steady", part), ("steady", picked)}
+    assert len(store.read_text().splitlines()) == 2
+
+    def no_sim(*a):
+        raise AssertionError("a stored result was simulated again")
+    monkeypatch.setattr(sweep, "_sim", no_sim)
+    again = sweep.run_sims(d, [("steady", part)], jobs=2, store=store, then=sweep.then_trim(d, [part]))
+    assert again == out

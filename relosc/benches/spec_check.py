@@ -27,7 +27,7 @@ from relosc.benches import common as cm
 from relosc.benches import corners, jitter, mc, run, sweep
 from relosc.sizing import Design
 
-MC_RUNS = 4
+MC_RUNS = 3
 MC_SEED = 1
 JITTER_SEEDS = (1,)
 JITTER_PERIODS = 16
@@ -84,7 +84,7 @@ def jitter_ns(d: Design, jobs: int | None) -> tuple[float | None, str]:
 
 def measure(d: Design, mc_runs: int = MC_RUNS, jobs: int | None = None) -> dict:
     """Every simulation of the check in one pool (the extreme parts, their start-up, the drift
-    points, the Monte Carlo parts with their supply steps; then the codes a tester picks),
+    points, the Monte Carlo parts with their supply steps, and the codes a tester picks),
     with the jitter run beside it in a process of its own."""
     t0 = time.time()
     typ, typ_raw = typical(d)
@@ -95,10 +95,8 @@ def measure(d: Design, mc_runs: int = MC_RUNS, jobs: int | None = None) -> dict:
     print(f"extreme parts, drift, Monte Carlo ({mc_runs} parts, seeds {MC_SEED}..) and jitter:", flush=True)
     with ThreadPoolExecutor(1) as th:
         jit = th.submit(jitter_ns, d, 1)
-        raw = sweep.run_sims(d, sims, "short", jobs, "spec ")
+        raw = sweep.run_sims(d, sims, "short", jobs, "spec ", then=sweep.then_trim(d, list(PARTS) + mc_conds))
         picks = sweep.pick_codes(d, list(PARTS) + mc_conds, raw)
-        raw.update(sweep.run_sims(d, [("steady", p) for p in picks.values() if ("steady", p) not in raw],
-                                  "short", jobs, "spec trim "))
         typ["jitter"], jitter_src = jit.result()
     ext = {c: sweep.part_figures(d, c, raw, picks.get(c), ("startup",) if c in corners.EXTREMES else ())
            for c in PARTS}

@@ -10,7 +10,7 @@ import hashlib
 import json
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import replace
 from pathlib import Path
 
@@ -66,33 +66,66 @@ def load_store(store: Path | None, key: str) -> dict:
 
 
 def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jobs: int | None = None,
-             label: str = "", store: Path | None = None) -> dict:
+             label: str = "", store: Path | None = None, then=None) -> dict:
     """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}.
+    `then(kind, cond, raw)` names further simulations a result asks for (the code a tester
+    picks); they join the same pool at once, so it never waits for a batch to end.
     With `store` (a JSON-lines file) every successful result is appended as it finishes and
     results already there for the same netlist and benches are reused: a long run resumes."""
     jobs = jobs or cm.n_jobs()
     cm.netlist_path(d)   # written once, before the workers read it
     key = bench_key(d, form)
-    done = load_store(store, key)
-    out = {(k, c): done[(k, str(c))] for k, c in sims if (k, str(c)) in done}
-    todo = [(k, c) for k, c in sims if (k, c) not in out]
-    if out:
-        print(f"  {label}{len(out)} of {len(sims)} simulations reused from {store}", flush=True)
+    stored = load_store(store, key)
     if store is not None:
         store.parent.mkdir(parents=True, exist_ok=True)
-    t_start = time.time()
+    out, pending, n_reused, t_start = {}, {}, 0, time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-        futs = [ex.submit(_task, (d, k, c, form)) for k, c in todo]
-        for i, f in enumerate(futs, 1):
-            kind, c, raw, dt = f.result()
-            out[(kind, c)] = raw
-            if store is not None and isinstance(raw, dict):
-                with store.open("a") as fh:
-                    fh.write(json.dumps({"key": key, "kind": kind, "cond": str(c), "raw": raw}) + "\n")
-            state = raw if isinstance(raw, str) else "done"
-            print(f"  {label}[{i}/{len(todo)}] {kind:8s} {c}  {state} ({dt:.0f} s, "
-                  f"{time.time() - t_start:.0f} s elapsed)", flush=True)
+
+        def ask(k: str, c: cm.Cond) -> None:
+            nonlocal n_reused
+            if (k, c) in out or (k, c) in pending.values():
+                return
+            if (k, str(c)) in stored:
+                n_reused += 1
+                done(k, c, stored[(k, str(c))])
+            else:
+                pending[ex.submit(_task, (d, k, c, form))] = (k, c)
+
+        def done(k: str, c: cm.Cond, raw) -> None:
+            out[(k, c)] = raw
+            for k2, c2 in (then(k, c, raw) if then else ()):
+                ask(k2, c2)
+
+        for k, c in sims:
+            ask(k, c)
+        if n_reused:
+            print(f"  {label}{n_reused} simulations reused from {store}", flush=True)
+        n_run = 0
+        while pending:
+            finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for f in finished:
+                pending.pop(f)
+                kind, c, raw, dt = f.result()
+                if store is not None and isinstance(raw, dict):
+                    with store.open("a") as fh:
+                        fh.write(json.dumps({"key": key, "kind": kind, "cond": str(c), "raw": raw}) + "\n")
+                n_run += 1
+                state = raw if isinstance(raw, str) else "done"
+                print(f"  {label}[{n_run} done, {len(pending)} to go] {kind:8s} {c}  {state} ({dt:.0f} s, "
+                      f"{time.time() - t_start:.0f} s elapsed)", flush=True)
+                done(kind, c, raw)
     return out
+
+
+def then_trim(d: Design, conds) -> callable:
+    """A `then` for run_sims: each part's mid-code steady result asks for the code a tester picks."""
+    conds = set(conds)
+
+    def follow(kind: str, c: cm.Cond, raw):
+        if kind == "steady" and c in conds and isinstance(raw, dict):
+            return [("steady", replace(c, code=run.picked_code(d, raw["period_s"])))]
+        return []
+    return follow
 
 
 def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bool = True,
@@ -106,12 +139,8 @@ def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bo
     if bad:
         raise ValueError(f"unknown extra simulations {sorted(bad)} (have {EXTRAS})")
     sims = [("steady", c) for c in conds] + [(k, c) for c in conds for k in extras]
-    raw = run_sims(d, sims, form, jobs, label, store)
-    picks = {}
-    if trim:
-        picks = pick_codes(d, conds, raw)
-        todo = [("steady", p) for p in picks.values() if ("steady", p) not in raw]
-        raw.update(run_sims(d, todo, form, jobs, label + "trim ", store))
+    raw = run_sims(d, sims, form, jobs, label, store, then_trim(d, conds) if trim else None)
+    picks = pick_codes(d, conds, raw) if trim else {}
     return {c: part_figures(d, c, raw, picks.get(c), extras) for c in conds}
 
 

@@ -50,8 +50,8 @@ make test        # the tests; .ci/run runs exactly this
 | `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), the power row's corners at 1.2 V, each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` (`--report` re-renders it from `build/corners/corners.json`) |
 | `make temp` | the temperature sweep alone |
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
-| `make mc500` | the same with 500 parts: `docs/mc500.md` |
-| `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 4 Monte Carlo parts, jitter; margin, pass/fail; `build/spec_report.json`; exits 1 on a failure |
+| `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
+| `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 16 periods, PHI2 term from `.noise` at X, unless `make jitter` measured this netlist); margin, pass/fail; `build/spec_report.json`; exits 1 on a failure. All its simulations share one pool (jobs = cores), with progress lines |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, spec-table logic), then `make spec` |
 | `make signoff` | everything that exists so far |
 
@@ -80,8 +80,10 @@ the hand model: all agree within 10 %. The long form (`make sim-long`) measures 
 Milestone 2 (issue 4): corners, temperature, Monte Carlo, noise-based jitter and the
 specification check, which `make test` (and so CI) runs after pytest. Every row of
 `spec/relosc.toml` passes at typical, at the extreme parts its conditions name and over the
-short Monte Carlo (`build/spec_report.json`); area is shown as not measured (layout is
-milestone 3). Reports: `docs/corners.md`, `docs/mc.md`, `docs/mc500.md`, `docs/jitter.md`.
+check's 3 Monte Carlo parts (`build/spec_report.json`); area is shown as not measured (layout
+is milestone 3). **Over 40 Monte Carlo parts one row does not hold for every part**: supply
+sensitivity, 97.5 % yield (seed 28: 1.02 %/V; see below). Reports: `docs/corners.md`,
+`docs/mc.md`, `docs/jitter.md` (`docs/mc500.md` once `make mc500` has finished, see the times).
 
 What the corner runs found, and what was changed for it:
 - **Power over corners.** At ff and 85 C the first design drew 2.3 uW at typical passives
@@ -108,6 +110,16 @@ What the corner runs found, and what was changed for it:
   149 uV against `.noise` 152 uV at X). `make jitter`: 17.7 ns rms period jitter, mean of
   four seeds of 24 periods (13.1 .. 22.1 ns per seed); each source alone gives 10.4 (op-amp,
   PHI1), 6.6 (op-amp, PHI2) and 13.1 ns (comparator), which add in quadrature to 18.0 ns.
+- **Supply sensitivity under mismatch.** VCM is a fixed fraction k of VDD, so an op-amp
+  offset Vos moves f by Vos/(k(1-k)VDD) and that error scales as 1/VDD: sensitivity
+  = Vos/(k(1-k)VDD^2), 0.29 %/V per mV. At typical it is 0.08 %/V; over 40 parts the mean is
+  0.33 %/V, sigma 0.27, and one part reaches 1.02 %/V (its untrimmed f is +1.5 %, the
+  largest of the 40). The hand analysis put the 3-sigma offset (pair and mirror load) at
+  3.2 mV, i.e. 0.94 %/V: 6 % of margin, too little (the worst of 40 parts lies at 3.3 of
+  those sigmas, a hint that more than the pair and its load adds to the offset). The limit stays; the design must change: a larger
+  first-stage mirror load (it contributes more than the pair) and pair, or chopping the
+  op-amp's input on alternate core periods with the toggle (the offset then cancels over a
+  CLK50 period to first order). Not done in this milestone.
 - **Supply sensitivity outside the row's conditions** (27 C): at ss, 0 C the frequency
   rises 1.5 % from 1.2 to 1.08 V (-5.9 %/V over the static points), fs, 0 C -2.1 %/V,
   fs, 85 C -1.4 %/V; at 27 C every MOS corner is within -0.77 .. +0.27 %/V.

@@ -12,3 +12,5 @@ Histograms: `build/mc/hist-40.png`.
 | duty | 48 .. 52 % | 50 | 9.726e-05 | 50 | 50 | 100.0 % (40) |
 | pulse_width | 0.8 .. 1.2 us | 1.015 | 0.06974 | 0.8866 | 1.139 | 100.0 % (40) |
 | power | <= 1.5 uW | 1.166 | 0.06639 | 1.012 | 1.295 | 100.0 % (40) |
+
+Outside the supply_sens limit: 1 part(s): seed 28: 1.02.
