@@ -114,7 +114,8 @@ What the corner runs found, and what was changed for it:
   offset Vos moves f by Vos/(k(1-k)VDD) and that error scales as 1/VDD: sensitivity
   = Vos/(k(1-k)VDD^2), 0.29 %/V per mV. At typical it is 0.08 %/V; over 40 parts the mean is
   0.33 %/V, sigma 0.27, and one part reaches 1.02 %/V (its untrimmed f is +1.5 %, the
-  largest of the 40). The hand analysis put the 3-sigma offset (pair and mirror load) at
+  largest of the 40; over the 40 parts the sensitivity follows |f - mean f| with a
+  correlation of 0.81, as an offset error would). The hand analysis put the 3-sigma offset (pair and mirror load) at
   3.2 mV, i.e. 0.94 %/V: 6 % of margin, too little (the worst of 40 parts lies at 3.3 of
   those sigmas, a hint that more than the pair and its load adds to the offset). The limit stays; the design must change: a larger
   first-stage mirror load (it contributes more than the pair) and pair, or chopping the
