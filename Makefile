@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners temp mc mc500 spec test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners temp mc mc500 supply-terms spec test signoff clean distclean
 
 all: hand
 
@@ -86,6 +86,10 @@ mc: check
 
 mc500: check
 	$(PY) -m relosc.benches.mc --runs 500
+
+# diagnostic: supply sensitivity against the op-amp's PHI1 tail current -> docs/supply-terms.md
+supply-terms: check
+	$(PY) -m relosc.benches.supply_terms
 
 # the specification check: typical, the extreme parts, short Monte Carlo, jitter -> build/spec_report.json
 spec: check

@@ -51,6 +51,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make temp` | the temperature sweep alone |
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
+| `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts) -> `docs/supply-terms.md` |
 | `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 16 periods, PHI2 term from `.noise` at X, unless `make jitter` measured this netlist); margin, pass/fail; `build/spec_report.json`; exits 1 on a failure. All its simulations share one pool (jobs = cores), with progress lines |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, spec-table logic), then `make spec` |
 | `make signoff` | everything that exists so far |
@@ -110,30 +111,47 @@ What the corner runs found, and what was changed for it:
   149 uV against `.noise` 152 uV at X). `make jitter`: 17.7 ns rms period jitter, mean of
   four seeds of 24 periods (13.1 .. 22.1 ns per seed); each source alone gives 10.4 (op-amp,
   PHI1), 6.6 (op-amp, PHI2) and 13.1 ns (comparator), which add in quadrature to 18.0 ns.
-- **Supply sensitivity under mismatch.** VCM is a fixed fraction k of VDD, so an op-amp
-  offset Vos moves f by Vos/(k(1-k)VDD) and that error scales as 1/VDD: sensitivity
-  = Vos/(k(1-k)VDD^2), 0.29 %/V per mV. At typical it is 0.08 %/V; over 40 parts the mean is
-  0.33 %/V, sigma 0.27, and one part reaches 1.02 %/V (its untrimmed f is +1.5 %, the
-  largest of the 40; over the 40 parts the sensitivity follows |f - mean f| with a
-  correlation of 0.81, as an offset error would). The hand analysis put the 3-sigma offset (pair and mirror load) at
-  3.2 mV, i.e. 0.94 %/V: 6 % of margin, too little (the worst of 40 parts lies at 3.3 of
-  those sigmas, a hint that more than the pair and its load adds to the offset). The limit stays; the design must change: a larger
-  first-stage mirror load (it contributes more than the pair) and pair, or chopping the
-  op-amp's input on alternate core periods with the toggle (the offset then cancels over a
-  CLK50 period to first order). Not done in this milestone.
+- **Supply sensitivity under mismatch.** At typical 0.08 %/V; over 40 parts the mean is
+  0.33 %/V, sigma 0.27, and one part reaches 1.02 %/V (97.5 % yield; `make mc500` measures
+  500 parts: `docs/mc500.md`). This was first read as op-amp offset: VCM is a fixed fraction
+  k of VDD, so an offset Vos gives Vos/(k(1-k)VDD^2), 0.29 %/V per mV (hand 3-sigma: 0.94 %/V).
+  The diagnostic `make supply-terms` (`docs/supply-terms.md`) shows more: the typical
+  0.08 %/V is the small difference of two large terms. Over PHI1 tail currents of 40, 60 and
+  80 nA the sensitivity is -0.08, -1.12 and -1.57 %/V, which S = -3.06 + 119/I_tail[nA] %/V
+  fits: the ramp term (X sits Cc*Iref/(C1*gm1) above VCM, R_ramp = 3.5 % of R) shrinks as the
+  tail, a bias mirror whose drain sits at VCM - VGS, draws more current at a higher VDD
+  (about +3 %/V at 40 nA); a term of about -3 %/V does not depend on the tail, and VCM's
+  recovery from the kick of the op-amp's bias change at PHI2 is a large part of it (VCM
+  decoupling 0.25 / 1 / 4 pF: -1.47 / -0.08 / +0.75 %/V; the divider's diodes sit at
+  VSG = VDD/5 in weak inversion, so their current, and the recovery, changes severalfold over
+  1.08 .. 1.32 V). A few % of tail mismatch moves the first term by tenths of %/V: that,
+  more than the offset, is the spread. An op-amp chopper (the pair's inputs and the mirror's
+  sides swapped on alternate core periods) was built and measured with the supply bench in
+  this milestone and not kept: it removed the offset's share, but eight chopped parts still
+  spread over -0.18 .. +1.27 %/V (the variant is not on `main`). The limit stays; the design
+  must make the two terms small rather than balanced: a PHI1 tail current that does not move
+  with VDD (cascode, supply-stable bias), a bias change at PHI2 that does not kick VCM (or a
+  VCM that is not a weak-inversion diode stack), then the sizing again. Not done in this
+  milestone.
 - **Supply sensitivity outside the row's conditions** (27 C): at ss, 0 C the frequency
   rises 1.5 % from 1.2 to 1.08 V (-5.9 %/V over the static points), fs, 0 C -2.1 %/V,
-  fs, 85 C -1.4 %/V; at 27 C every MOS corner is within -0.77 .. +0.27 %/V.
+  fs, 85 C -1.4 %/V; at 27 C every MOS corner is within -0.77 .. +0.27 %/V. The cold, slow
+  corners are where the divider's diodes carry least current (the VCM term above).
 
-| job | time on this machine (8 cores) |
+Times on this machine (8 vCPUs; `nproc` 8, the machine notes say the kind has 2 cores, and
+two runs side by side slowed each other by up to 1.5x, so the vCPUs share the host):
+
+| job | time measured |
 |---|---|
-| `make test` (CI path: pytest, then `make spec`) | TEST_TIME |
-| the same on 2 cores (`taskset -c 0,1 .ci/run`, clean clone, venv built) | CI2_TIME |
-| `make spec` alone (typical reused from the tests) | SPEC_TIME |
+| `make test` (CI path: venv, pytest, then `make spec`), clean clone, 8 cores | 16.5 min (pytest 7.4 min, spec 8.4 min: its tail is the jitter transient, one process) |
+| the same on 2 cores (`taskset -c 0,1 .ci/run`, clean clone of e4e897a; up to six single-core simulations ran on the other cores part of the time) | 30.4 min (pytest 12.2 min, spec 17.7 min) |
+| the same on 2 cores while `make mc500` ran on the other 6 | 48.3 min (pytest 20.0 min, spec 27.2 min) |
+| `make spec` alone (typical reused from the tests) | 8.4 min on 8 cores |
 | `make sim` | about 3.5 min |
 | `make sim-long` | 13.5 min before the switch to Gear (not re-timed) |
-| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min |
-| `make jitter` (11 transients) | 34 min |
-| `make mc` (40 parts) | MC40_TIME |
-| `make mc500` | MC500_TIME |
+| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min (8 cores) |
+| `make jitter` (11 transients) | 34 min (8 cores) |
+| `make mc` (40 parts: 40 x steady, supply steps, picked code) | 42.2 min on 6 cores (`taskset -c 2-7`, the CI on the other 2) |
+| `make mc500` | **not finished here.** It ran 91 min on 6 cores (246 of about 1200 simulations, 23 s of wall per simulation) and was stopped to time the CI; at that rate the whole run takes about 7.7 h on 6 cores, 5-6 h on 8. It resumes from `build/mc/sims.jsonl` where it stopped |
+| `make supply-terms` (11 supply-step simulations) | 12.6 min on 2 cores (`taskset -c 0,1`) |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |
