@@ -1,5 +1,5 @@
-"""Supply sensitivity against two design choices (`make supply-terms`): a diagnostic for
-the design, not a spec figure.
+"""What the supply sensitivity is made of (`make supply-terms`): a diagnostic for the
+design, not a spec figure.
 
 While OUT ramps, stage 1 must feed Cc*dVout/dt = Cc*Iref/C1 into the Miller cap, so X sits
 Cc*Iref/(C1*gm1) above VCM (about 16 mV, 3.5 % of VDD - VCM: the series term R_ramp of the
@@ -15,6 +15,11 @@ divider. Its diodes sit at VSG = VDD/5 in weak inversion, so their current, and 
 of that recovery, changes several times over 1.08 .. 1.32 V: what is left of the kick when
 C2 is sampled at the end of PHI2 depends on VDD. The second sweep changes VCM's decoupling.
 
+The third table takes the block apart: the bias generator, the VCM/VTH divider and the
+op-amp's PHI1 tail are replaced, in the bench's copy of the netlist only, by ideal sources
+of their nominal values (currents that do not move with VDD; VCM = k_cm*VDD exactly), one
+set at a time; what S moves by is that part's share.
+
 Writes docs/supply-terms.md.
 """
 import argparse
@@ -22,9 +27,12 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
+from pathlib import Path
 
+from relosc import sizing
 from relosc.benches import common as cm
 from relosc.benches import supply, sweep
+from relosc.blocks.top import _join_continuations
 from relosc.sizing import Design
 
 SEEDS = (0, 1, 2)
@@ -32,6 +40,13 @@ SEEDS = (0, 1, 2)
 SWEEPS = (("i_tail_phi1_a", (40e-9, 60e-9, 80e-9), 1e9, "PHI1 tail (nA)", SEEDS),
           ("c_vcm_f", (1e-12, 0.25e-12, 4e-12), 1e12, "VCM decoupling (pF)", (0,)))
 DOC = cm.BUILD.parent / "docs" / "supply-terms.md"
+IDEAL = {"bias": "bias generator", "vcm": "VCM/VTH divider", "tail": "PHI1 tail"}
+SUBSTITUTIONS = (("bias",), ("vcm",), ("bias", "vcm"), ("bias", "vcm", "tail"))
+# the bias generator's diodes that stay, fed by ideal currents (I_b multiples): the rest of
+# the generator (the beta multiplier's other branch, its start-up, the mirrors) goes
+KEEP_BIAS = {"xmn1": ("vdd", "nbias", 1.0), "xmp2": ("pbias", "vss", 1.0),
+             "xmn_n2": ("vdd", "nbias2", sizing.I_NBIAS2_A_FRAC), "xmp_pc": ("pbc", "vss", 1.0 / sizing.PBC_SHARE),
+             "xrb0": ("vdd", "vrb", 1.0)}
 
 
 def tasks() -> list[tuple]:
@@ -53,6 +68,7 @@ def measure(jobs: int | None = None) -> dict:
     out = {}
     jobs_ = [(d, "supply", c, "short") for d, c in todo]
     with ProcessPoolExecutor(jobs or cm.n_jobs()) as ex:
+        ideal = {parts: ex.submit(ideal_sens, parts) for parts in SUBSTITUTIONS}
         for (d, _, c, _), (_, _, raw, wall) in zip(jobs_, ex.map(sweep._task, jobs_)):
             if isinstance(raw, str):
                 val = raw
@@ -62,7 +78,56 @@ def measure(jobs: int | None = None) -> dict:
             for key in todo[(d, c)]:
                 out[key] = val
             print(f"  {todo[(d, c)][0][:2]}, {c}: {val} ({wall:.0f} s)", flush=True)
+        for parts, fut in ideal.items():
+            out[("ideal", parts)] = fut.result()
+            print(f"  ideal {parts}: {out[('ideal', parts)]}", flush=True)
     return out
+
+
+def _subckt_span(lines: list[str], name: str) -> tuple[int, int]:
+    i0 = next(i for i, ln in enumerate(lines) if ln.lower().startswith(f".subckt {name} "))
+    return i0, next(i for i in range(i0, len(lines)) if lines[i].lower().startswith(".ends"))
+
+
+def ideal_netlist_text(d: Design, parts: tuple[str, ...]) -> str:
+    """The design's SPICE netlist with `parts` (keys of IDEAL) replaced by ideal sources."""
+    lines = _join_continuations(cm.netlist_path(d).read_text())
+    if "bias" in parts:
+        i0, i1 = _subckt_span(lines, "bias")
+        body = [ln for ln in lines[i0 + 1:i1] if ln.split() and (ln.split()[0] in KEEP_BIAS or ln.startswith("xrb"))]
+        src = [f"Iid_{k} {a} {b} {d.i_bias_a * m:.6g}" for k, (a, b, m) in KEEP_BIAS.items()]
+        lines = lines[:i0 + 1] + body + src + lines[i1:]
+    if "vcm" in parts:
+        i0, i1 = _subckt_span(lines, "divider")
+        lines = lines[:i0 + 1] + [f"Eid_vcm vcm vss vdd vss {d.k_cm:g}", f"Eid_vth vth vss vdd vss {d.k_th:g}"] + lines[i1:]
+    if "tail" in parts:
+        i0, i1 = _subckt_span(lines, "opamp")
+        k = next(i for i in range(i0, i1) if lines[i].startswith("xmt1 "))
+        if lines[k].split()[1:4] != ["tail", "nbias", "vss"]:
+            raise ValueError(f"opamp: xmt1 is not the PHI1 tail (tail, nbias, vss): {lines[k]}")
+        lines[k] = f"Iid_tail tail vss {d.i_tail_phi1_a:.6g}"
+    return "\n".join(lines) + "\n"
+
+
+def ideal_sens(parts: tuple[str, ...], form: str = "short"):
+    """S (%/V) and the 1.08 V repeatability of the typical part with `parts` ideal."""
+    d, c = Design(), cm.TYP
+    net = cm.BUILD / "supply_terms" / f"ideal-{'-'.join(parts)}.spice"
+    net.parent.mkdir(parents=True, exist_ok=True)
+    net.write_text(ideal_netlist_text(d, parts))
+    deck = supply.supply_deck(d, c, form).replace(str(cm.netlist_path(d)), str(net))
+    try:
+        wv = cm.run(deck, "supply")
+        f = []
+        for t0, t1, vdd in supply._windows(d, form):
+            e = cm.crossings_s(wv["time"], wv["v(xdut.phi2)"], vdd / 2, True)
+            e = e[(e >= t0) & (e <= t1)]
+            if len(e) < 2:
+                raise cm.MeasureError(f"ideal {parts}: {len(e)} PHI2 edges at {vdd} V")
+            f.append(1.0 / cm.mean_period_s(e))
+    except (cm.MeasureError, RuntimeError) as e:
+        return f"FAILED: {e}"
+    return supply.sens_pct_per_v(f, d.divide * d.f_out_hz), 100.0 * (f[2] / f[0] - 1.0)
 
 
 def _cell(v) -> str:
@@ -70,8 +135,8 @@ def _cell(v) -> str:
 
 
 def report_md(res: dict, wall_s: float) -> str:
-    lines = ["# Supply sensitivity against two design choices (generated by `make supply-terms`)", ""]
-    lines += [para.replace("\n", " ") + "\n" for para in __doc__.split("\n\n")[1:3]]
+    lines = ["# What the supply sensitivity is made of (generated by `make supply-terms`)", ""]
+    lines += [para.replace("\n", " ") + "\n" for para in __doc__.split("\n\n")[1:4]]
     lines += ["Supply sensitivity in %/V from the supply-step bench (short form, tt, 27 C); in brackets",
               "f at 1.08 V after the steps against before them, in % (VCM not yet settled when it is not 0).", ""]
     for field, values, scale, label, seeds in SWEEPS:
@@ -81,7 +146,14 @@ def report_md(res: dict, wall_s: float) -> str:
             mark = " (design)" if v == getattr(Design(), field) else ""
             lines.append(f"| {v * scale:g}{mark} | " + " | ".join(_cell(res[(field, v, s)]) for s in seeds) + " |")
         lines.append("")
-    lines.append(f"{wall_s / 60:.1f} min on this machine.")
+    lines += ["| ideal (bench-only what-if, typical) | S (%/V) | share of the real part |", "|---|---|---|",
+              f"| none (the design) | {_cell(res[('i_tail_phi1_a', SWEEPS[0][1][0], 0)])} | |"]
+    s0 = res[("i_tail_phi1_a", SWEEPS[0][1][0], 0)]
+    for parts in SUBSTITUTIONS:
+        v = res[("ideal", parts)]
+        share = "" if isinstance(v, str) or isinstance(s0, str) else f"{s0[0] - v[0]:+.3f}"
+        lines.append(f"| {' + '.join(IDEAL[p] for p in parts)} | {_cell(v)} | {share} |")
+    lines += ["", f"{wall_s / 60:.1f} min on this machine."]
     return "\n".join(lines) + "\n"
 
 

@@ -51,7 +51,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make temp` | the temperature sweep alone |
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
-| `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts) -> `docs/supply-terms.md` |
+| `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
 | `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 16 periods, PHI2 term from `.noise` at X, unless `make jitter` measured this netlist); margin, pass/fail; `build/spec_report.json`; exits 1 on a failure. All its simulations share one pool (jobs = cores), with progress lines |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, spec-table logic), then `make spec` |
 | `make signoff` | everything that exists so far |
@@ -116,22 +116,24 @@ What the corner runs found, and what was changed for it:
   500 parts: `docs/mc500.md`). This was first read as op-amp offset: VCM is a fixed fraction
   k of VDD, so an offset Vos gives Vos/(k(1-k)VDD^2), 0.29 %/V per mV (hand 3-sigma: 0.94 %/V).
   The diagnostic `make supply-terms` (`docs/supply-terms.md`) shows more: the typical
-  0.08 %/V is the small difference of two large terms. Over PHI1 tail currents of 40, 60 and
+  0.08 %/V is the small difference of large terms. Over PHI1 tail currents of 40, 60 and
   80 nA the sensitivity is -0.08, -1.12 and -1.57 %/V, which S = -3.06 + 119/I_tail[nA] %/V
   fits: the ramp term (X sits Cc*Iref/(C1*gm1) above VCM, R_ramp = 3.5 % of R) shrinks as the
-  tail, a bias mirror whose drain sits at VCM - VGS, draws more current at a higher VDD
-  (about +3 %/V at 40 nA); a term of about -3 %/V does not depend on the tail, and VCM's
-  recovery from the kick of the op-amp's bias change at PHI2 is a large part of it (VCM
-  decoupling 0.25 / 1 / 4 pF: -1.47 / -0.08 / +0.75 %/V; the divider's diodes sit at
-  VSG = VDD/5 in weak inversion, so their current, and the recovery, changes severalfold over
-  1.08 .. 1.32 V). A few % of tail mismatch moves the first term by tenths of %/V: that,
+  tail, a bias mirror whose drain sits at VCM - VGS, draws more current at a higher VDD.
+  Replacing parts by ideal sources in the bench's copy of the netlist gives each part's
+  share: the bias generator (its current rises with VDD) +1.26 %/V, the VCM/VTH divider
+  -1.37 %/V (VCM is kicked by the op-amp's bias change at PHI2 and recovers through diodes
+  at VSG = VDD/5 in weak inversion, whose current changes severalfold over 1.08 .. 1.32 V;
+  VCM decoupling 0.25 / 1 / 4 pF: -1.47 / -0.08 / +0.75 %/V), the PHI1 tail's drain-voltage
+  dependence +1.45 %/V, and with all three ideal -1.54 %/V remain, a fourth term not yet
+  found. A few % of tail mismatch moves the ramp term by tenths of %/V: that,
   more than the offset, is the spread. An op-amp chopper (the pair's inputs and the mirror's
   sides swapped on alternate core periods) was built and measured with the supply bench in
   this milestone and not kept: it removed the offset's share, but eight chopped parts still
   spread over -0.18 .. +1.27 %/V (the variant is not on `main`). The limit stays; the design
-  must make the two terms small rather than balanced: a PHI1 tail current that does not move
-  with VDD (cascode, supply-stable bias), a bias change at PHI2 that does not kick VCM (or a
-  VCM that is not a weak-inversion diode stack), then the sizing again. Not done in this
+  must make each term small rather than the sum: a bias current and a PHI1 tail that do not
+  move with VDD (cascodes), a bias change at PHI2 that does not kick VCM (or a VCM that is
+  not a weak-inversion diode stack), the fourth term found, then the sizing again. Not done in this
   milestone.
 - **Supply sensitivity outside the row's conditions** (27 C): at ss, 0 C the frequency
   rises 1.5 % from 1.2 to 1.08 V (-5.9 %/V over the static points), fs, 0 C -2.1 %/V,
@@ -153,5 +155,5 @@ two runs side by side slowed each other by up to 1.5x, so the vCPUs share the ho
 | `make jitter` (11 transients) | 34 min (8 cores) |
 | `make mc` (40 parts: 40 x steady, supply steps, picked code) | 42.2 min on 6 cores (`taskset -c 2-7`, the CI on the other 2) |
 | `make mc500` | **not finished here.** It ran 91 min on 6 cores (246 of about 1200 simulations, 23 s of wall per simulation) and was stopped to time the CI; at that rate the whole run takes about 7.7 h on 6 cores, 5-6 h on 8. It resumes from `build/mc/sims.jsonl` where it stopped |
-| `make supply-terms` (11 supply-step simulations) | 12.6 min on 2 cores (`taskset -c 0,1`) |
+| `make supply-terms` (15 supply-step simulations) | 18.3 min on 2 cores (`taskset -c 0,1`, `make mc500` on the other 6) |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |
