@@ -13,11 +13,13 @@ def test_each_sweep_starts_at_the_design_and_the_shared_point_runs_once():
 def test_report_marks_the_design_and_shows_failures():
     res = {(f, v, c.mc_seed): (0.25, 0.0) for f, v, _, c in st.tasks()}
     res.update({("ideal", parts): (-1.0, 0.0) for parts in st.SUBSTITUTIONS})
+    res.update({("budget", 1.08): [-0.6, 1.2, 2.5, 0.1], ("budget", 1.32): [-0.6, 1.26, 2.5, 0.1]})
     res[("c_vcm_f", 4e-12, 0)] = "FAILED: no PHI2 edges"
     md = st.report_md(res, 60.0)
     assert "| 40 (design) | +0.250 (+0.0000) |" in md
     assert "| 4 | FAILED: no PHI2 edges |" in md
     assert "| bias generator + VCM/VTH divider | -1.000 (+0.0000) | +1.250 |" in md
+    assert "| Iref: first 2 us of PHI1 | 1.200 | 1.260 | -0.25 |" in md and "| whole period | 3.200 | 3.260 | -0.25 |" in md
 
 
 def test_ideal_netlist_replaces_only_the_named_parts():
@@ -29,3 +31,17 @@ def test_ideal_netlist_replaces_only_the_named_parts():
     assert "xmn2 " not in bias and "xmst " not in bias      # the loop and its start-up are gone
     only_vcm = st.ideal_netlist_text(Design(), ("vcm",))
     assert "xmn2 " in only_vcm and "Iid_" not in only_vcm and "xmt1 tail nbias vss" in only_vcm
+
+
+def test_charge_budget_splits_a_constant_error_by_time():
+    # X 12 mV above k*VDD throughout, PHI2 1 us wide every 25 us: each part's share is its
+    # time fraction of 12 mV / ((1 - k) VDD) (to the 10 ns grid's 1 % on the 1 us PHI2)
+    import numpy as np
+    d, vdd = Design(), 1.2
+    t = np.arange(0.0, 160e-6, 10e-9)
+    phi2 = np.where(((t - 81e-6) % 25e-6) < 1e-6, vdd, 0.0) * (t > 81e-6)
+    w = {"time": t, "v(xdut.phi2)": phi2, "v(xdut.x)": np.full_like(t, d.k_cm * vdd + 12e-3)}
+    shares = st.budget_shares(w, d, vdd)
+    full = 100 * 12e-3 / ((1 - d.k_cm) * vdd)
+    assert shares == __import__("pytest").approx([full * 1 / 25, full * 2 / 25, full * 22 / 25,
+                                                 100 * 12e-3 / (d.k_cm * vdd)], rel=2e-2)
