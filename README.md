@@ -108,7 +108,7 @@ What the corner runs found, and what was changed for it:
 - **Jitter.** The first bench sized one op-amp source at the PHI1 operating point and
   measured 22 ns. The op-amp now has a source per phase; the PHI2 one is sized from `.noise`
   at X with C2 joined (what C2 keeps when PHI2 ends) and checked statically (transient
-  149 uV against `.noise` 152 uV at X). `make jitter`: 17.7 ns rms period jitter, mean of
+  148 uV against `.noise` 146 uV at X). `make jitter`: 17.7 ns rms period jitter, mean of
   four seeds of 24 periods (13.1 .. 22.1 ns per seed); each source alone gives 10.4 (op-amp,
   PHI1), 6.6 (op-amp, PHI2) and 13.1 ns (comparator), which add in quadrature to 18.0 ns.
 - **Supply sensitivity under mismatch.** At typical 0.08 %/V; over 40 parts the mean is
@@ -151,8 +151,8 @@ two runs side by side slowed each other by up to 1.5x, so the vCPUs share the ho
 | `make spec` alone (typical reused from the tests) | 8.4 min on 8 cores |
 | `make sim` | about 3.5 min |
 | `make sim-long` | 13.5 min before the switch to Gear (not re-timed) |
-| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min (8 cores) |
-| `make jitter` (11 transients) | 34 min (8 cores) |
+| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min (8 cores); 84.7 min on 2 cores from a clean clone of 54957a0 (`make mc500` on the other 6), every figure of `docs/corners.md` the same to the last digit |
+| `make jitter` (11 transients) | 34 min (8 cores); 69 min on 2 cores from the same clean clone, the same periods to the last digit; the PHI2 static check at X gave 148 / 146 uV (transient / `.noise`) against 149 / 152 uV in the report committed at 7efa934, now replaced |
 | `make mc` (40 parts: 40 x steady, supply steps, picked code) | 42.2 min on 6 cores (`taskset -c 2-7`, the CI on the other 2) |
 | `make mc500` | **not finished here.** It ran 91 min on 6 cores (246 of about 1200 simulations, 23 s of wall per simulation) and was stopped to time the CI; at that rate the whole run takes about 7.7 h on 6 cores, 5-6 h on 8. It resumes from `build/mc/sims.jsonl` where it stopped |
 | `make supply-terms` (15 supply-step simulations) | 18.3 min on 2 cores (`taskset -c 0,1`, `make mc500` on the other 6) |

@@ -25,20 +25,20 @@ from 1/window up, weighted by the source's roll-off (sinc^2(f t_step) for held s
 | block | transient (uV) | .noise (uV) | ratio | tolerance | |
 |---|---|---|---|---|---|
 | comparator | 4335 | 4431 | 0.978 | +-20 % | **pass** |
-| opamp_phi2 | 149 | 152 | 0.980 | +-20 % | **pass** |
+| opamp_phi2 | 147.8 | 146.4 | 1.010 | +-20 % | **pass** |
 
 ## Period jitter (CLK50, 24 periods after 80 us, tran step 50 ns)
 
 | run | rms period jitter (ns) | from the CLK50 edges (ns) | flip-flop races | mean period (us) | run time (s) |
 |---|---|---|---|---|---|
-| seed 1 | 16.97 | 16.97 | 0 | 49.788 | 1636 |
-| seed 2 | 13.12 | 13.12 | 0 | 49.788 | 1640 |
-| seed 3 | 22.06 | 22.06 | 0 | 49.79 | 1596 |
-| seed 4 | 18.43 | 18.43 | 0 | 49.787 | 1602 |
-| op-amp PHI1 source only | 10.37 | 10.37 | 0 | 49.789 | 1556 |
-| op-amp PHI2 source only | 6.633 | 6.633 | 0 | 49.788 | 1645 |
-| comparator source only | 13.05 | 13.05 | 0 | 49.788 | 1571 |
-| floor (all sources 0 V rms) | 0.05349 | 0.05349 | 0 | 49.788 | 1530 |
+| seed 1 | 16.97 | 16.97 | 0 | 49.788 | 965 |
+| seed 2 | 13.12 | 13.12 | 0 | 49.788 | 971 |
+| seed 3 | 22.06 | 22.06 | 0 | 49.79 | 945 |
+| seed 4 | 18.43 | 18.43 | 0 | 49.787 | 959 |
+| op-amp PHI1 source only | 10.37 | 10.37 | 0 | 49.789 | 1016 |
+| op-amp PHI2 source only | 6.633 | 6.633 | 0 | 49.788 | 1017 |
+| comparator source only | 13.05 | 13.05 | 0 | 49.788 | 1047 |
+| floor (all sources 0 V rms) | 0.05349 | 0.05349 | 0 | 49.788 | 1086 |
 
 A CLK50 period is taken from the PHI2 rising edges CLK50 toggles on (PHI2 to the second PHI2
 after it). The CLK50 edges themselves give the same figure unless the divide-by-two flip-flop
@@ -61,9 +61,9 @@ the whole PHI2 -> PHI1 change); that moves the divider by a whole core period, n
 
 Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
 noise at X then: a charge error C2 v_n per core period that the balance remembers,
-sqrt(2) T_core v_x / VCM = 7.43 ns per CLK50 period with the static check's
-152 uV at X. Milestone 2's first bench sized one op-amp source at the PHI1 operating
+sqrt(2) T_core v_x / VCM = 7.16 ns per CLK50 period with the static check's
+146 uV at X. Milestone 2's first bench sized one op-amp source at the PHI1 operating
 point only (398 uV sample rms, flat to 1.2 MHz) and so put 19.5 ns on C2 where the PHI2 loop
 holds about 150 uV; it measured 22 ns.
 
-Wall time: 2011 s.
+Wall time: 4140 s.
