@@ -20,6 +20,7 @@ def test_report_marks_the_design_and_shows_failures():
     assert "| 4 | FAILED: no PHI2 edges |" in md
     assert "| bias generator + VCM/VTH divider | -1.000 (+0.0000) | +1.250 |" in md
     assert "| Iref: first 2 us of PHI1 | 1.200 | 1.260 | -0.25 |" in md and "| whole period | 3.200 | 3.260 | -0.25 |" in md
+    assert "its whole period gives -0.25 %/V where the supply-step bench measures +0.25 %/V" in md
 
 
 def test_ideal_netlist_replaces_only_the_named_parts():

@@ -207,6 +207,10 @@ def report_md(res: dict, wall_s: float) -> str:
             continue
         lo, hi = (sum(x) if i == len(BUDGET_PARTS) else x[i] for x in b)
         lines.append(f"| {name} | {lo:.3f} | {hi:.3f} | {-(hi - lo) / (BUDGET_VDD_V[1] - BUDGET_VDD_V[0]):+.2f} |")
+    if not (isinstance(s0, str) or any(isinstance(x, str) for x in b)):
+        whole = -(sum(b[1]) - sum(b[0])) / (BUDGET_VDD_V[1] - BUDGET_VDD_V[0])
+        lines += ["", f"The budget is first order (T = C2*VX*R/mean(VDD - VX), one CLK50 period after start-up): "
+                      f"its whole period gives {whole:+.2f} %/V where the supply-step bench measures {s0[0]:+.2f} %/V."]
     lines += ["", f"{wall_s / 60:.1f} min on this machine."]
     return "\n".join(lines) + "\n"
 

@@ -6,6 +6,8 @@ At PHI2's edges the op-amp changes its bias (tail 40 nA <-> 1 uA) and X steps; t
 
 The third table takes the block apart: the bias generator, the VCM/VTH divider and the op-amp's PHI1 tail are replaced, in the bench's copy of the netlist only, by ideal sources of their nominal values (currents that do not move with VDD; VCM = k_cm*VDD exactly), one set at a time; what S moves by is that part's share.
 
+The last table is the period's charge budget, T = C2*VX(end of PHI2)*R/mean(VDD - VX). Wherever X sits above k_cm*VDD charge is missing from Iref*T: the time integral of X - k_cm*VDD over PHI2, the first 2 us of PHI1 (the op-amp leaving its fast bias) and the rest of the ramp, as a share of (1 - k_cm)*VDD*T; and C2 takes X - k_cm*VDD more than C2*k_cm*VDD when PHI2 ends, a share of k_cm*VDD. Each share lengthens the period by itself, at 1.08 and 1.32 V: a share that changes with VDD moves f by that change, -(change)/0.24 V of supply sensitivity.
+
 Supply sensitivity in %/V from the supply-step bench (short form, tt, 27 C); in brackets
 f at 1.08 V after the steps against before them, in % (VCM not yet settled when it is not 0).
 
@@ -29,4 +31,12 @@ f at 1.08 V after the steps against before them, in % (VCM not yet settled when 
 | bias generator + VCM/VTH divider | -0.068 (-0.0002) | -0.015 |
 | bias generator + VCM/VTH divider + PHI1 tail | -1.536 (-0.0002) | +1.453 |
 
-18.3 min on this machine.
+| part of the core period (typical) | missing at 1.08 V (%) | missing at 1.32 V (%) | supply sensitivity from it (%/V) |
+|---|---|---|---|
+| Iref: PHI2 | -0.591 | -0.529 | -0.26 |
+| Iref: first 2 us of PHI1 | 0.794 | 0.672 | +0.51 |
+| Iref: rest of the ramp | 2.931 | 2.614 | +1.32 |
+| C2: X when PHI2 ends | -0.745 | -0.392 | -1.47 |
+| whole period | 2.389 | 2.365 | +0.10 |
+
+17.9 min on this machine.
