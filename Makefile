@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners temp mc mc500 supply-terms spec test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet test signoff clean distclean
 
 all: hand
 
@@ -76,6 +76,11 @@ jitter: check
 corners: check
 	$(PY) -m relosc.benches.corners
 
+# every row's whole population from spec/relosc.toml (405 parts, each trimmed: hours)
+# -> docs/corners-full.md
+corners-full: check
+	$(PY) -m relosc.benches.corners --full
+
 # temperature sweep only (-40 .. 125 C at typical) -> build/corners/temp.{json,md}
 temp: check
 	$(PY) -m relosc.benches.corners --temp-only
@@ -91,15 +96,26 @@ mc500: check
 supply-terms: check
 	$(PY) -m relosc.benches.supply_terms
 
-# the specification check: typical, the extreme parts, short Monte Carlo, jitter -> build/spec_report.json
+# the specification check: typical, the extreme parts, short Monte Carlo, jitter (what runs is
+# spec/relosc.toml's [checker]) -> build/spec_report.json; then the unmet list holds it
 spec: check
 	$(PY) -m relosc.benches.spec_check
+	$(PY) -m relosc.unmet
+
+# the unmet list (spec/unmet.toml) beside the last spec report, printed in full; fails on a
+# regression (a row failing where the list does not say so) and on a stale list
+unmet: $(STAMP)
+	$(PY) -m relosc.unmet
 
 # the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
-# checks, ...), then the specification check, which reuses the typical benches just measured
+# checks, gates just past their limits, ...), then the specification check, which reuses the
+# typical benches just measured, then the unmet list, last, whatever failed before it
 test: check
-	$(PY) -m pytest tests -q -rxX
-	$(PY) -m relosc.benches.spec_check
+	@rc=0; \
+	$(PY) -m pytest tests -q -rxX || rc=1; \
+	$(PY) -m relosc.benches.spec_check || rc=1; \
+	$(PY) -m relosc.unmet || rc=1; \
+	exit $$rc
 
 # grows milestone by milestone toward full sign-off
 signoff: hand netlist sim faults plot corners mc jitter test

@@ -62,7 +62,6 @@ def test_c2_half_fault_is_caught(faults):
     fig = faults["c2_half"]["figures"]
     rows = spec.load()
     assert not spec.passes(rows["f_untrimmed"], fig["f_untrimmed"])
-    assert not spec.passes(rows["f_untrimmed_passive"], fig["f_untrimmed"])
     # no trim code brings it back: the picked code (0) is still far off
     assert not spec.passes(rows["f_trimmed"], fig["f_trimmed"])
 
@@ -75,9 +74,7 @@ def test_phi2_quarter_fault_is_caught(faults):
 
 
 @pytest.mark.parametrize("figure", ["f_out_khz", "duty", "pulse_width", "power", "startup", "t_settle_us"])
-def test_hand_versus_measured_within_10_percent(nominal, figure, request):
-    if figure in report.NOT_HOLDING:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=report.NOT_HOLDING[figure]))
+def test_hand_versus_measured_within_10_percent(nominal, figure):
     m, h = nominal["figures"][figure], report.hand_figures()[figure]
     assert math.isfinite(m) and abs(m / h - 1.0) <= report.TOL_PCT / 100, f"{figure}: hand {h:.4g}, measured {m:.4g}"
 

@@ -27,9 +27,10 @@ def test_pass_and_margin():
 
 
 @pytest.mark.parametrize("text,what", [
-    ("[[row]]\nid = 'x'\n", "lacks"),
+    ("[corners]\nmos=[]\nres=[]\ncap=[]\ntemps_c=[]\nvdds_v=[]\n[[row]]\nid = 'x'\n", "lacks"),
     ("not toml [", "not valid TOML"),
     ("[meta]\n", "no [[row]]"),
+    ("[[row]]\nid = 'x'\n", "no [corners]"),
 ])
 def test_bad_spec_files_name_the_file(tmp_path, text, what):
     p = tmp_path / "bad.toml"
@@ -45,3 +46,41 @@ def test_missing_brief_row_is_an_error(tmp_path):
     p.write_text(text)
     with pytest.raises(spec.SpecError, match="brief rows missing: area"):
         spec.load(p)
+
+
+def _edited(tmp_path, old, new):
+    text = spec.SPEC_PATH.read_text()
+    assert old in text
+    p = tmp_path / "s.toml"
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ('mos = ["mos_tt"]\nres = ["res_typ"]', 'mos = ["mos_nokit"]\nres = ["res_typ"]', "mos = ['mos_nokit']"),
+    ('code = "picked"', 'code = "best"', "code must be one of"),
+    ('temp_c = [0.0, 85.0]', 'temp_c = [85.0, 0.0]', "temp_c must be a range"),
+    ('temp_c = [27.0, 27.0]\nvdd_v = [1.2, 1.2]\ncode = "picked"\nmc = true',
+     'temp_c = [27.0, 27.0]\nvdd_v = [1.2, 1.2]\ncode = "picked"', "lacks mc"),
+    ('{ mos = "mos_ss", res = "res_wcs", cap = "cap_wcs", temp_c = 85.0, vdd_v = 1.08 },',
+     '{ mos = "mos_nokit", res = "res_wcs", cap = "cap_wcs", temp_c = 85.0, vdd_v = 1.08 },', "[checker] part"),
+])
+def test_malformed_conditions_name_what_is_wrong(tmp_path, old, new, what):
+    p = _edited(tmp_path, old, new)
+    with pytest.raises(spec.SpecError) as exc:
+        spec.load_all(p)
+    assert str(p) in str(exc.value) and what in str(exc.value)
+
+
+def test_population_and_membership_agree():
+    s = spec.load_all()
+    from relosc.benches import common as cm
+    for row in s["rows"].values():
+        pop = [cm.Cond(**p) for p in spec.population(row, s["corners"])]
+        assert all(spec.in_population(row, s["corners"], c) for c in pop)
+    f_t = s["rows"]["f_trimmed"]
+    assert spec.in_population(f_t, s["corners"], cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs"))
+    assert not spec.in_population(f_t, s["corners"], cm.Cond(temp_c=85.0))
+    assert spec.in_population(f_t, s["corners"], cm.Cond(mc_seed=4))
+    assert not spec.in_population(s["rows"]["jitter"], s["corners"], cm.Cond(mc_seed=4))
+    assert len(spec.population(s["rows"]["f_untrimmed"], s["corners"])) == 405

@@ -39,29 +39,6 @@ def test_corner_cross_sizes():
     assert all(c.res == "res_typ" and c.cap == "cap_typ" for c in corners.mos_cross())
 
 
-def _measurement(mc_duty=50.0, failed=False):
-    rows = spec.load()
-    typ = {rid: (rows[rid].get("min", 0.0) + rows[rid].get("max", 0.0)) / 2 if "min" in rows[rid]
-           else 0.5 * rows[rid]["max"] for rid in rows if rid != "area"}
-    ext = {c: dict(typ) for c in spec_check.PARTS}
-    m = {cm.Cond(mc_seed=1): {**typ, "duty": mc_duty}}
-    if failed:
-        m[cm.Cond(mc_seed=2)] = {"failed": "ngspice failed: timestep too small"}
-    return {"typical": typ, "extremes": ext, "mc": m}
-
-
-def test_spec_table_passes_fails_and_keeps_every_row():
-    rows = spec.load()
-    ok = {r["id"]: r for r in spec_check.table(_measurement())}
-    assert list(ok) == list(rows)                       # every row of the brief, in order
-    assert ok["duty"]["status"] == "pass" and ok["area"]["status"] == "not measured"
-    assert ok["duty"]["brief"] == rows["duty"]["brief"]
-    bad = {r["id"]: r for r in spec_check.table(_measurement(mc_duty=53.0))}
-    assert bad["duty"]["status"] == "FAIL" and bad["duty"]["mc_worst"][1] == 53.0
-    failed = {r["id"]: r for r in spec_check.table(_measurement(failed=True))}
-    assert failed["power"]["status"] == "FAIL" and failed["power"]["failed_parts"]
-
-
 def test_extra_simulations_merge_into_a_part():
     from relosc.benches import sweep
     fig = {"f_out_khz": 20.0}
@@ -88,15 +65,20 @@ def test_spec_check_takes_make_jitter_figure_only_for_this_netlist(tmp_path, mon
     from relosc.sizing import Design
     monkeypatch.setattr(jitter, "OUT", tmp_path)
     short = []
-    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or {
-        "rms_jitter_ns": 12.5, "rms_jitter_ns_pooled": 11.0, "phi2_term_ns": 5.9, "static": {"opamp_phi2": {"ok": True}}})
-    (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": run.netlist_sha1(Design()),
-                                                      "rms_jitter_ns_mean": 15.0}))
-    assert spec_check.jitter_ns(Design(), 2) == (15.0, f"make jitter ({tmp_path / 'jitter.json'})") and not short
-    (tmp_path / "jitter.json").write_text(json.dumps({"netlist_sha1": "other", "rms_jitter_ns_mean": 15.0}))
-    value, source = spec_check.jitter_ns(Design(), 2)
-    assert value == 12.5 and "short form" in source
-    assert short[0]["seeds"] == spec_check.JITTER_SEEDS and short[0]["n_periods"] == spec_check.JITTER_PERIODS
+    r_short = {"rms_jitter_ns": 12.5, "rms_jitter_ns_pooled": 11.0, "phi2_term_ns": 5.9, "n_periods": 16,
+               "rms_jitter_ns_per_seed": {"seed 1": 11.0}}
+    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or r_short)
+    r_long = {"netlist_sha1": run.netlist_sha1(Design()), "rms_jitter_ns_pooled": 15.0, "n_periods": 24,
+              "rms_jitter_ns_per_seed": {f"seed {k}": 15.0 for k in range(4)}, "phi2_term_ns": None}
+    (tmp_path / "jitter.json").write_text(json.dumps(r_long))
+    pl = spec_check.plan(Design())
+    fig = spec_check.jitter_figures(Design(), pl, 2)
+    assert not short and fig["jitter_estimate"] == 15.0 and fig["jitter_dof"] == 4 * 24 - 1
+    assert "make jitter" in fig["jitter_source"] and fig["jitter"] > 15.0
+    (tmp_path / "jitter.json").write_text(json.dumps({**r_long, "netlist_sha1": "other"}))
+    fig = spec_check.jitter_figures(Design(), pl, 2)
+    assert fig["jitter_estimate"] == pytest.approx((11.0 ** 2 + 5.9 ** 2) ** 0.5) and "short form" in fig["jitter_source"]
+    assert short[0]["seeds"] == pl["jitter_seeds"] and short[0]["n_periods"] == pl["jitter_periods"]
     assert short[0]["phi2_in_transient"] is False and short[0]["static"] is False
 
 

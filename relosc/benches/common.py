@@ -68,6 +68,11 @@ class Cond:
         """Control lines that draw this part's mismatch (empty without a seed)."""
         return f"setseed {self.mc_seed}\nmc_source\n" if self.mc_seed else ""
 
+    def part(self) -> str:
+        """The part's name without its trim code (a part is one die at one condition)."""
+        mc = f" mc{self.mc_seed}" if self.mc_seed else ""
+        return f"{self.mos}/{self.res}/{self.cap} {self.temp_c:g}C {self.vdd_v:g}V{mc}"
+
     def __str__(self) -> str:
         mc = f" mc{self.mc_seed}" if self.mc_seed else ""
         return f"{self.mos}/{self.res}/{self.cap} {self.temp_c:g}C {self.vdd_v:g}V code{self.code}{mc}"

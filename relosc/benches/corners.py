@@ -1,21 +1,24 @@
 """Corners: the kit's MOS, RES and CAP corners crossed with temperature and supply, and a
-temperature sweep. `python -m relosc.benches.corners [--temp-only]` writes
-build/corners/corners.json and docs/corners.md.
+temperature sweep. `python -m relosc.benches.corners [--temp-only | --full]` writes
+build/corners/corners.json and docs/corners.md (docs/corners-full.md with --full).
 
-The full cross is 5 MOS x 3 RES x 3 CAP x 3 T x 3 VDD = 405 parts. It is reduced by
-this argument: the period is C2*VCM/Iref with Iref = (VDD - VCM)/R, so the passives
-enter as the product R*C2 (times their temperature coefficients) and the MOS devices,
-the supply and the temperature enter only through small terms (op-amp offset and
-gain, ramp resistance). The frequency therefore factors as
+The sections, temperatures and supplies are the spec file's [corners]; each row's
+population is its [row.where] (relosc.spec). `--full` (`make corners-full`) runs the union
+of every row's population: 5 MOS x 3 RES x 3 CAP x 3 T x 3 VDD = 405 parts. The default
+(`make corners`) reduces it by this argument: the period is C2*VCM/Iref with
+Iref = (VDD - VCM)/R, so the passives enter as the product R*C2 (times their temperature
+coefficients) and the MOS devices, the supply and the temperature enter only through
+small terms (op-amp offset and gain, ramp resistance). The frequency therefore factors as
 f = f_RC(res, cap, T) * (1 + delta(mos, T, VDD)), and the cross splits into
   (a) MOS x T x VDD at res_typ/cap_typ (45 parts): delta, supply sensitivity, drift,
       duty, pulse and power over MOS corners;
   (b) RES x CAP x T at mos_tt, 1.2 V (24 more parts): f_RC;
-  (c) the two stacked extremes (ss/wcs/wcs at 85 C, 1.08 V and ff/bcs/bcs at 0 C,
-      1.32 V), simulated and compared with the product of (a) and (b): the check
-      that the factorisation holds, and the extremes of the passive row.
+  (c) the spec check's extreme parts ([checker] parts), among them the two stacked
+      extremes, simulated and compared with the product of (a) and (b): the check that
+      the factorisation holds.
 Each part is trimmed as on a tester: measured at the mid code, the code picked, measured
-again. Start-up is simulated at the four extreme parts.
+again. Start-up is simulated at the checker's start-up parts and the two MOS extremes.
+Every figure is a simulation: the reduced run judges each row only on the parts it ran.
 """
 import argparse
 import itertools
@@ -23,44 +26,51 @@ import json
 import sys
 import time
 
-from relosc import analysis as an
+from relosc import spec
 from relosc.benches import common as cm
 from relosc.benches import sweep
 from relosc.sizing import Design
 
-TEMPS_C = (0.0, 27.0, 85.0)
-VDDS_V = (1.08, 1.2, 1.32)
-TEMPS_INFO_C = (-40.0, 125.0)
+SPEC = spec.load_all()
+TEMPS_C = tuple(SPEC["corners"]["temps_c"])
+VDDS_V = tuple(SPEC["corners"]["vdds_v"])
+TEMPS_INFO_C = tuple(SPEC["corners"]["temps_info_c"])
+MOS = tuple(SPEC["corners"]["mos"])
+RES = tuple(SPEC["corners"]["res"])
+CAP = tuple(SPEC["corners"]["cap"])
 OUT = cm.BUILD / "corners"
 DOC = cm.BUILD.parent / "docs" / "corners.md"
-EXTREMES = (cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0, vdd_v=1.08),
-            cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=0.0, vdd_v=1.32))
-MOS_EXTREMES = (cm.Cond(mos="mos_ss", temp_c=85.0, vdd_v=1.08), cm.Cond(mos="mos_ff", temp_c=0.0, vdd_v=1.32))
-# the corners of the power row ("typical and the extreme corners at 1.2 V"): the two stacked
-# extremes at 1.2 V, and the part that draws the most: ff (leakage, DIBL of the nmos copies),
-# res_bcs (Iref and the bias current up 11 %), 85 C (PTAT bias)
-POWER_EXTREMES = (cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0),
-                  cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=0.0))
-POWER_MAX = cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=85.0)
+CHECKER_PARTS = tuple(cm.Cond(**p) for p in SPEC["checker"]["parts"])
+EXTREMES = tuple(cm.Cond(**p) for p in SPEC["checker"]["startup_parts"])   # the stacked extremes
+MOS_EXTREMES = tuple(cm.Cond(mos=x.mos, temp_c=x.temp_c, vdd_v=x.vdd_v) for x in EXTREMES)
 
 
 def mos_cross() -> list[cm.Cond]:
-    return [cm.Cond(mos=m, temp_c=t, vdd_v=v) for m, t, v in itertools.product(cm.MOS_CORNERS, TEMPS_C, VDDS_V)]
+    return [cm.Cond(mos=m, temp_c=t, vdd_v=v) for m, t, v in itertools.product(MOS, TEMPS_C, VDDS_V)]
 
 
 def passive_cross() -> list[cm.Cond]:
-    return [cm.Cond(res=r, cap=c, temp_c=t)
-            for r, c, t in itertools.product(cm.RES_CORNERS, cm.CAP_CORNERS, TEMPS_C)]
+    return [cm.Cond(res=r, cap=c, temp_c=t) for r, c, t in itertools.product(RES, CAP, TEMPS_C)]
+
+
+def full_cross(s: dict = SPEC) -> list[cm.Cond]:
+    """The union of every row's population at the sweep's points (in file order)."""
+    parts = [cm.Cond(**p) for row in s["rows"].values() for p in spec.population(row, s["corners"])]
+    return list(dict.fromkeys(parts))
 
 
 def temp_sweep() -> list[cm.Cond]:
     return [cm.Cond(temp_c=t) for t in sorted(TEMPS_C + TEMPS_INFO_C)]
 
 
-def run(d: Design, temp_only: bool = False) -> dict:
+def reduced_cross() -> list[cm.Cond]:
+    return list(dict.fromkeys(mos_cross() + passive_cross() + list(CHECKER_PARTS) + temp_sweep()))
+
+
+def run(d: Design, temp_only: bool = False, full: bool = False) -> dict:
     sweep_conds = temp_sweep()
-    conds = sweep_conds if temp_only else list(dict.fromkeys(
-        mos_cross() + passive_cross() + list(EXTREMES) + list(POWER_EXTREMES) + [POWER_MAX] + sweep_conds))
+    conds = sweep_conds if temp_only else list(dict.fromkeys((full_cross() + sweep_conds) if full
+                                                             else reduced_cross()))
     figs = sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
     if not temp_only:
         su = sweep.run_sims(d, [("startup", c) for c in EXTREMES + MOS_EXTREMES], "short", label="start-up ")
@@ -69,44 +79,32 @@ def run(d: Design, temp_only: bool = False) -> dict:
     return figs
 
 
-def summary(d: Design, figs: dict) -> dict:
-    """Per spec row: the worst value over the parts its conditions name."""
-    def vals(conds, key):
-        return [figs[c][key] for c in conds if c in figs and key in figs[c]]
-
-    mos = [c for c in figs if c.res == "res_typ" and c.cap == "cap_typ" and c.temp_c in TEMPS_C]
-    allc = [c for c in figs if c.temp_c in TEMPS_C]
-    s = {}
-    fu = vals(mos, "f_untrimmed")
-    s["f_untrimmed"] = (min(fu), max(fu)) if fu else None
-    fp = vals(allc, "f_untrimmed")
-    s["f_untrimmed_passive"] = (min(fp), max(fp)) if fp else None
-    # the trimmed row's population: parts whose R*C a code can bring back (spec conditions)
-    lo, hi = an.trim_range_rc(d.trim_step, d.trim_mid)
-    in_range = [c for c in allc if c.temp_c == 27.0 and c.vdd_v == 1.2 and "f_untrimmed" in figs[c]
-                and lo <= 1.0 / (1.0 + figs[c]["f_untrimmed"] / 100.0) <= hi]
-    ft = vals(in_range, "f_trimmed")
-    s["f_trimmed"] = (min(ft), max(ft)) if ft else None
-    s["f_trimmed_parts"] = len(ft)
-    for key in ("duty", "pulse_width", "power", "startup"):
-        v = vals(allc, key)
-        s[key] = (min(v), max(v)) if v else None
-    # the power row's conditions: typical and the extreme corners, at 1.2 V
-    v = vals([cm.Cond()] + list(POWER_EXTREMES), "power")
-    s["power_row"] = (min(v), max(v)) if v else None
-    s["power_max_part"] = figs.get(POWER_MAX, {}).get("power")
-    # supply sensitivity from the VDD axis of the MOS cross, drift from its T axis
-    sens, drift = [], []
-    for m in cm.MOS_CORNERS:
+def summary(d: Design, figs: dict, sp: dict = SPEC) -> dict:
+    """Per spec row: min .. max over the measured parts of its population, how many of the
+    population's parts were measured, and the verdict on those; and information beyond the
+    rows (untrimmed frequency at typical passives, supply sensitivity from the VDD axis of
+    each MOS corner and temperature, the most power a part draws)."""
+    sweep.add_corner_drift(figs)
+    s = {"rows": {}}
+    for rid, row in sp["rows"].items():
+        inside = [(c, g) for c, g in figs.items() if spec.in_population(row, sp["corners"], c)]
+        v = [g[rid] for _, g in inside if rid in g]
+        failed = [str(c) for c, g in inside if "failed" in g]
+        s["rows"][rid] = {"range": (min(v), max(v)) if v else None, "n": len(v),
+                          "n_population": len(spec.population(row, sp["corners"])),
+                          "met": bool(v) and not failed and all(spec.passes(row, x) for x in v), "failed": failed}
+    mos = [g["f_untrimmed"] for c, g in figs.items()
+           if c.res == "res_typ" and c.cap == "cap_typ" and c.temp_c in TEMPS_C and "f_untrimmed" in g]
+    s["f_untrimmed_typ_passives"] = (min(mos), max(mos)) if mos else None
+    sens = []
+    for m in MOS:
         for t in TEMPS_C:
             f = {v: figs.get(cm.Cond(mos=m, temp_c=t, vdd_v=v), {}).get("f_out_khz") for v in VDDS_V}
             if None not in f.values():
-                sens.append(100.0 * (f[1.32] - f[1.08]) / f[1.2] / (1.32 - 1.08))
-        f = {t: figs.get(cm.Cond(mos=m, temp_c=t), {}).get("f_out_khz") for t in TEMPS_C}
-        if None not in f.values():
-            drift += [100.0 * (f[t] / f[27.0] - 1.0) for t in TEMPS_C]
-    s["supply_sens"] = (min(sens), max(sens)) if sens else None
-    s["drift"] = (min(drift), max(drift)) if drift else None
+                sens.append(100.0 * (f[VDDS_V[-1]] - f[VDDS_V[0]]) / f[1.2] / (VDDS_V[-1] - VDDS_V[0]))
+    s["supply_sens_axis"] = (min(sens), max(sens)) if sens else None
+    pw = [(g["power"], str(c)) for c, g in figs.items() if "power" in g and c.temp_c in TEMPS_C]
+    s["power_max_part"] = max(pw) if pw else None
     s["factorisation_pct"] = factorisation_error_pct(figs)
     return s
 
@@ -127,25 +125,25 @@ def _fmt(v) -> str:
     return "-" if v is None else (f"{v[0]:.3g} .. {v[1]:.3g}" if isinstance(v, tuple) else f"{v:.4g}")
 
 
-def report_md(d: Design, figs: dict, s: dict, wall_s: float) -> str:
-    lines = ["# Corners and temperature (generated by `make corners`)", "",
-             "Reduced cross (argument in `relosc/benches/corners.py`): MOS x T x VDD at typical",
-             "passives, RES x CAP x T at mos_tt 1.2 V, and the two stacked extremes. Each part is",
-             "trimmed as on a tester (mid code measured, code picked, measured again).",
-             f"{len(figs)} parts, {wall_s / 60:.1f} min on this machine.", "",
-             "| row | over | min .. max |", "|---|---|---|",
-             f"| f_untrimmed (%) | MOS x 0/27/85 C x 1.08/1.2/1.32 V, typ passives | {_fmt(s['f_untrimmed'])} |",
-             f"| f_untrimmed_passive (%) | every part at 0/27/85 C | {_fmt(s['f_untrimmed_passive'])} |",
-             f"| f_trimmed (%) | {s['f_trimmed_parts']} parts at 27 C, 1.2 V whose R*C the trim range covers (code picked per part) | {_fmt(s['f_trimmed'])} |",
-             f"| drift (%) | f(T)/f(27 C) - 1 at 1.2 V, each MOS corner, fixed code | {_fmt(s['drift'])} |",
-             f"| supply_sens (%/V) | each MOS corner and T, from the VDD axis | {_fmt(s['supply_sens'])} |",
-             f"| duty (%) | every part | {_fmt(s['duty'])} |",
-             f"| pulse_width (us) | every part | {_fmt(s['pulse_width'])} |",
-             f"| power (uW) | the row's conditions: typical and the extreme corners at 1.2 V | {_fmt(s['power_row'])} |",
-             f"| power (uW) | every part (outside the row's conditions too) | {_fmt(s['power'])} |",
-             f"| power (uW) | {POWER_MAX} (information: the most a part draws) | {_fmt(s['power_max_part'])} |",
-             f"| startup (periods) | the four extreme parts | {_fmt(s['startup'])} |", "",
-             "Factorisation check (extreme part measured against f_RC * (1 + delta)):", ""]
+def report_md(d: Design, figs: dict, s: dict, wall_s: float, full: bool = False) -> str:
+    how = ("the whole population of every row (`make corners-full`)" if full else
+           "the reduced cross (argument in `relosc/benches/corners.py`): MOS x T x VDD at typical "
+           "passives, RES x CAP x T at mos_tt 1.2 V, and the spec check's extreme parts")
+    lines = [f"# Corners and temperature (generated by `make corners{'-full' if full else ''}`)", "",
+             f"Parts: {how}. Each part is trimmed as on a tester (mid code measured, code picked,",
+             "measured again). A row is judged on the measured parts of its population (spec/relosc.toml",
+             f"[row.where]). {len(figs)} parts, {wall_s / 60:.1f} min on this machine.", "",
+             "| row | limit | parts measured / population | min .. max | on these parts |", "|---|---|---|---|---|"]
+    for rid, r in s["rows"].items():
+        row = SPEC["rows"][rid]
+        verdict = "not measured" if not r["n"] else ("met" if r["met"] else "NOT MET")
+        lines.append(f"| {rid} | {spec.limit_text(row)} | {r['n']} / {r['n_population']} | {_fmt(r['range'])} | {verdict} |")
+    pm = s["power_max_part"]
+    lines += ["", "Information beyond the rows:", "",
+              f"- f untrimmed at typical passives (MOS x 0/27/85 C x 1.08/1.2/1.32 V): {_fmt(s['f_untrimmed_typ_passives'])} %",
+              f"- supply sensitivity from the VDD axis of each MOS corner and temperature: {_fmt(s['supply_sens_axis'])} %/V",
+              f"- the most power a part draws: {'-' if pm is None else f'{pm[0]:.4g} uW at {pm[1]}'}", "",
+              "Factorisation check (extreme part measured against f_RC * (1 + delta)):", ""]
     lines += [f"- {name}: {err:+.3f} %" for name, err in s["factorisation_pct"]]
     lines += ["", "## Temperature sweep (mos_tt, typ passives, 1.2 V, code 7)", "",
               "| T (C) | f (kHz) | f/f(27 C) - 1 (%) | duty (%) | pulse (us) | power (uW) |", "|---|---|---|---|---|---|"]
@@ -155,7 +153,7 @@ def report_md(d: Design, figs: dict, s: dict, wall_s: float) -> str:
         if "f_out_khz" in g and f27:
             lines.append(f"| {c.temp_c:g} | {g['f_out_khz']:.4f} | {100 * (g['f_out_khz'] / f27 - 1):+.3f} | "
                          f"{g['duty']:.2f} | {g['pulse_width']:.3f} | {g['power']:.3f} |")
-    lines += ["", "-40 and 125 C are information (outside the spec's 0..85 C).", "",
+    lines += ["", f"{' and '.join(f'{t:g}' for t in TEMPS_INFO_C)} C are information (outside the spec's 0..85 C).", "",
               "## Every part", "", "| part | f untrimmed (%) | code | f trimmed (%) | duty | pulse (us) | power (uW) |",
               "|---|---|---|---|---|---|---|"]
     for c, g in figs.items():
@@ -177,22 +175,24 @@ def load_parts(path) -> tuple[dict, float]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--temp-only", action="store_true", help="only the temperature sweep")
+    ap.add_argument("--full", action="store_true", help="every row's whole population (405 parts, hours)")
     ap.add_argument("--report", action="store_true", help="re-render the report from build/corners/corners.json")
     a = ap.parse_args(argv)
     d = Design()
+    name = "temp" if a.temp_only else ("corners-full" if a.full else "corners")
     if a.report:
-        figs, wall = load_parts(OUT / "corners.json")
+        figs, wall = load_parts(OUT / f"{name}.json")
     else:
         t0 = time.time()
-        figs = run(d, a.temp_only)
+        figs = run(d, a.temp_only, a.full)
         wall = time.time() - t0
     s = summary(d, figs)
-    name = "temp" if a.temp_only else "corners"
     sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall)
-    md = report_md(d, figs, s, wall)
-    (DOC if not a.temp_only else OUT / "temp.md").write_text(md)
+    md = report_md(d, figs, s, wall, a.full)
+    (OUT / "temp.md" if a.temp_only else DOC.with_name(f"{name}.md")).write_text(md)
     print(md)
     return sweep.exit_code(figs)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -59,7 +59,7 @@ from pathlib import Path
 import numpy as np
 
 from relosc import analysis as an
-from relosc import hand, sim, sizing, spec
+from relosc import confidence, hand, sim, sizing, spec
 from relosc.benches import common as cm
 from relosc.benches.settling import _inst
 from relosc.blocks import bias, comparator, core, opamp
@@ -511,6 +511,15 @@ WHERE = {"opamp": "op-amp inp, PHI1 (whole PHI1 loop referred there; deciding ou
          "comparator": "ramp comparator input (at its trip point; output o1)"}
 
 
+def upper_bound_ns(r: dict, conf: float = 0.95) -> tuple[int, int, float]:
+    """(seeds, degrees of freedom, upper bound in ns) of the pooled rms period jitter, with the
+    PHI2 term from .noise in quadrature when it was not in the transient."""
+    n_seeds = len(r["rms_jitter_ns_per_seed"])
+    dof = n_seeds * r["n_periods"] - 1
+    hi = math.hypot(confidence.rms_upper_bound(r["rms_jitter_ns_pooled"], dof, conf), r.get("phi2_term_ns") or 0.0)
+    return n_seeds, dof, hi
+
+
 def render(r: dict) -> str:
     s, h = r["sources"], r["hand"]
     rows = [f"| {w}: {WHERE[w]} | {1e9 * math.sqrt(v['s_eq_v2_per_hz']):.4g} | {v['f_3db_hz'] / 1e3:.4g} | "
@@ -521,7 +530,8 @@ def render(r: dict) -> str:
         f"+-{100 * st['tol']:.0f} % | **{'pass' if st['ok'] else 'FAIL'}** |" for w, st in r["static"].items())
     runs = "\n".join(f"| {k} | {v['rms_jitter_ns']:.4g} | {v['rms_jitter_clk50_ns']:.4g} | {v['n_flipflop_races']} | "
                      f"{1e6 * v['mean_period_s']:.5g} | {v['run_time_s']:.0f} |" for k, v in r["runs"].items())
-    verdict = "meets" if r["rms_jitter_ns_mean"] <= r["spec_max_ns"] else "FAILS"
+    n_seeds, dof, hi_ns = upper_bound_ns(r)
+    verdict = "meets" if hi_ns <= r["spec_max_ns"] else "FAILS"
     # X follows the op-amp's inp in PHI2, so C2 leaves PHI2 charged to VCM + v_n: a charge
     # error C2*v_n per core period, dT = T_core*v_n/VCM; two independent ones per CLK50 period
     t_core_s = next(iter(r["runs"].values()))["mean_period_s"] / 2
@@ -572,7 +582,9 @@ the whole PHI2 -> PHI1 change); that moves the divider by a whole core period, n
 - hand (relosc.hand):
 {hand_rows}
   (R current noise and kT/C2 are not in this transient)
-- spec: at most {r['spec_max_ns']:g} ns: {verdict}
+- upper 95 % confidence bound of the pooled rms ({n_seeds} seed(s) x {r['n_periods']} periods, {dof} degrees of
+  freedom{', PHI2 term from .noise in quadrature' if r.get('phi2_term_ns') else ''}): **{hi_ns:.4g} ns**
+- spec: at most {r['spec_max_ns']:g} ns, judged at that bound: {verdict}
 
 Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
 noise at X then: a charge error C2 v_n per core period that the balance remembers,
@@ -595,7 +607,7 @@ def main() -> int:
     print(DOC.read_text())
     print(f"wrote {DOC} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
     ok = all(st["ok"] for st in r["static"].values())
-    return 0 if ok and r["rms_jitter_ns_mean"] <= r["spec_max_ns"] else 1
+    return 0 if ok and upper_bound_ns(r)[2] <= r["spec_max_ns"] else 1
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ import time
 
 import numpy as np
 
-from relosc import spec
+from relosc import confidence, spec
 from relosc.benches import common as cm
 from relosc.benches import sweep
 from relosc.sizing import Design
@@ -35,7 +35,8 @@ def run(d: Design, runs: int, seed: int = 1, jobs: int | None = None, store=None
 
 
 def stats(figs: dict, rows: dict | None = None) -> dict:
-    """{row: {mean, sigma, min, max, yield_pct, n}}; a failed part counts against yield."""
+    """{row: {mean, sigma, min, max, yield_pct, yield_interval_pct, n}}; a failed part counts
+    against yield; the interval is the two-sided 95 % Clopper-Pearson interval of the yield."""
     rows = rows or spec.load()
     out = {}
     for rid in ROWS:
@@ -45,7 +46,8 @@ def stats(figs: dict, rows: dict | None = None) -> dict:
         out[rid] = {"n": len(v), "mean": float(v.mean()) if len(v) else None,
                     "sigma": float(v.std(ddof=1)) if len(v) > 1 else None,
                     "min": float(v.min()) if len(v) else None, "max": float(v.max()) if len(v) else None,
-                    "yield_pct": 100.0 * passed / n_all}
+                    "yield_pct": 100.0 * passed / n_all, "n_passed": passed, "n_parts": n_all,
+                    "yield_interval_pct": confidence.yield_interval_pct(passed, n_all, 0.95)}
     return out
 
 
@@ -83,14 +85,17 @@ def report_md(st: dict, runs: int, seed: int, wall_s: float, rows: dict, resumed
              f"Local mismatch (kit _mismatch sections: MOS delvto, rppd, cap_cmim) at tt, 27 C, 1.2 V;",
              f"seeds {seed} .. {seed + runs - 1}; each part trimmed as on a tester. {took}.",
              f"Histograms: `build/mc/hist-{runs}.png`.", "",
-             "| row | limit | mean | sigma | min | max | yield |", "|---|---|---|---|---|---|---|"]
+             "Yield: parts inside the row's limit / parts run (a failed simulation counts as outside), with its",
+             "two-sided 95 % confidence interval (Clopper-Pearson). Every row is held on every part.", "",
+             "| row | limit | mean | sigma | min | max | yield (95 % interval) |", "|---|---|---|---|---|---|---|"]
     for rid, s in st.items():
         if s["mean"] is None:
-            lines.append(f"| {rid} | {spec.limit_text(rows[rid])} | no part measured | | | | 0 % |")
+            lines.append(f"| {rid} | {spec.limit_text(rows[rid])} | no part measured | | | | 0 % ({s['n_parts']} run) |")
             continue
         sig = "-" if s["sigma"] is None else f"{s['sigma']:.4g}"
         lines.append(f"| {rid} | {spec.limit_text(rows[rid]).strip()} | {s['mean']:.4g} | {sig} | "
-                     f"{s['min']:.4g} | {s['max']:.4g} | {s['yield_pct']:.1f} % ({s['n']}) |")
+                     f"{s['min']:.4g} | {s['max']:.4g} | {s['yield_pct']:.1f} % ({s['n_passed']}/{s['n_parts']}; "
+                     f"{s['yield_interval_pct'][0]:.1f} .. {s['yield_interval_pct'][1]:.1f} %) |")
     for rid, parts in (failing or {}).items():
         shown = ", ".join(f"seed {k}: {'failed' if v is None else f'{v:.4g}'}" for k, v in sorted(parts)[:20])
         lines.append(f"\nOutside the {rid} limit: {len(parts)} part(s): {shown}{' ...' if len(parts) > 20 else ''}.")

@@ -14,6 +14,7 @@ from relosc import analysis as an
 from relosc import gmid, hand, sizing, spec
 from relosc.benches import common as cm
 from relosc.benches.settling import EPS_BENCH
+from relosc.benches.steady import PULSE_LAG_MAX_S
 from relosc.sizing import Design
 
 DOC = Path(__file__).resolve().parents[2] / "docs" / "hand-vs-measured.md"
@@ -23,6 +24,9 @@ TYP_ROWS = ("f_trimmed", "supply_sens", "duty", "pulse_width", "power", "startup
 DESIGN_CHECKS = {
     "t_settle_us": (None, 0.8, "PHI2 settling to eps = 1e-3 must end within the shortest pulse (0.8 us)"),
     "step_check_pct": (None, 0.1, "halving the maximum time step moves the period by < 0.1 %"),
+    # PULSE rises with CLK50's fall (both from one PHI2 edge); the other edge is 25 us away
+    "pulse_after_clk50_fall_us": (-PULSE_LAG_MAX_S * 1e6, PULSE_LAG_MAX_S * 1e6,
+                                  "PULSE rises with CLK50's falling edge, not its rising one"),
 }
 # long form only (all 16 codes): the trim is monotonic and its steps let the picked code
 # land within +-1 % (the residual is at most half a step)
@@ -31,8 +35,6 @@ LONG_CHECKS = {
     "trim_step_max_pct": (None, 2.0, "no step above 2 %: half a step stays within the +-1 % trimmed row"),
 }
 TOL_PCT = 10.0
-# figures whose hand model is known not to hold yet, with the reason (empty: all hold)
-NOT_HOLDING: dict[str, str] = {}
 # what the comparison found and how the design or the hand model was mended
 MENDED = [
     "**power** (was +14 %): nmos copies were drawn in wider fingers than their 4 um diodes; "
@@ -105,7 +107,7 @@ def hand_figures(d: Design = Design()) -> dict:
         "duty": 50.0,
         "pulse_width": 1e6 * (x.c_pulse_f * x.r_bias_ohm * d.ch_units_per_ib / (d.ch_units_max - d.trim_mid)
                               + d.t_comp_pulse_s),
-        "power": pred["power"].hi,
+        "power": pred["power"].lo,
         "startup": pred["startup"].hi,
         "t_settle_us": 1e6 * t_settle,
     }
@@ -126,9 +128,6 @@ def hand_vs_measured_md(meas: dict, d: Design = Design(), form: str = "short") -
         dev = 100.0 * (m / h - 1.0)
         lines.append(f"| {k} | {h:.4g} | {m:.4g} | {dev:+.1f} % | {'yes' if abs(dev) <= TOL_PCT else 'no'} |")
     lines += ["", "## Found by this comparison and mended", ""] + [f"- {m}." for m in MENDED]
-    if NOT_HOLDING:
-        lines += ["", "## Where the hand model does not hold yet", ""]
-        lines += [f"- **{k}**: {why}." for k, why in NOT_HOLDING.items()]
     lines += [""]
     return "\n".join(lines)
 

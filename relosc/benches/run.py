@@ -21,7 +21,7 @@ OUT = cm.BUILD / "bench"
 
 
 def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
-    """One simulation and the figures measured on it (steady_code7 feeds four benches)."""
+    """One simulation and the figures measured on it (steady_code7 feeds five benches)."""
     t0 = time.time()
     c = cm.TYP
     try:
@@ -31,7 +31,8 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
             v = {f"period_code{code}": steady.period_s(d, ck, form)}
             if code == d.trim_mid:
                 v.update(duty=steady.duty_pct(d, ck, form), pulse_width=steady.pulse_width_s(d, ck, form),
-                         power=steady.power_w(d, ck, form))
+                         power=steady.power_w(d, ck, form),
+                         pulse_after_clk50_fall=steady.pulse_after_clk50_fall_s(d, ck, form))
         elif name == "period_half_step":
             v = {name: steady.period_s(d, c, form, tstep_s=25e-9)}
         elif name == "supply_freqs":
@@ -134,6 +135,8 @@ def figures(d: Design, raw: dict) -> dict:
         fig["pulse_width"] = raw["pulse_width"] * 1e6
     if ok("power"):
         fig["power"] = raw["power"] * 1e6
+    if ok("pulse_after_clk50_fall"):
+        fig["pulse_after_clk50_fall_us"] = raw["pulse_after_clk50_fall"] * 1e6
     if ok("supply_freqs") and ok("period_code7"):
         # the spec row is a magnitude; the sign is kept beside it
         fig["supply_sens_signed"] = supply.sens_pct_per_v(raw["supply_freqs"], 2.0 / raw["period_code7"])

@@ -1,7 +1,7 @@
 """Steady-state benches on one transient of the whole block (after start-up):
-period/frequency of CLK50, its duty, the PULSE width and the supply power.
-Each is its own function measuring one figure; they read the same deck, which
-runs once."""
+period/frequency of CLK50, its duty, the PULSE width, the CLK50 edge PULSE rises with
+and the supply power. Each is its own function measuring one figure; they read the same
+deck, which runs once."""
 import numpy as np
 
 from relosc.benches import common as cm
@@ -57,3 +57,41 @@ def power_w(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> f
     w = _run(d, c, form)
     up = _clk_edges(w, d, c)
     return c.vdd_v * -cm.avg_over_s(w["time"], w["i(vdd)"], up[0], up[-1])
+
+
+# PULSE and CLK50's fall are driven by the same PHI2 rising edge, through two gates
+# (nand2, inverter) and four (the toggle's slave, three inverters): ns apart. Beyond a fifth
+# of the pulse width a PULSE is not on that PHI2; the other CLK50 edge is half a period away.
+PULSE_LAG_MAX_S = 0.2e-6
+
+
+def _pulse_lags_s(w, c):
+    """PULSE rising edges after start-up minus the nearest CLK50 falling edge (negative: PULSE
+    first). A PULSE nearer a CLK50 rising edge or further than PULSE_LAG_MAX_S from a fall,
+    or a CLK50 fall without its PULSE, is an error, not a figure."""
+    t, half = w["time"], c.vdd_v / 2
+    pu = cm.edges_after(t, w["v(pulse)"], half, cm.T_SETTLE_S, True, 2, "PULSE")
+    rise = cm.crossings_s(t, w["v(clk50)"], half, rising=True)
+    fall = cm.crossings_s(t, w["v(clk50)"], half, rising=False)
+
+    def nearest(edges, p):
+        return p - edges[np.argmin(np.abs(edges - p))] if len(edges) else np.inf
+
+    lags = np.array([nearest(fall, p) for p in pu])
+    for p, lag in zip(pu, lags):
+        if abs(lag) > PULSE_LAG_MAX_S or abs(nearest(rise, p)) < abs(lag):
+            raise cm.MeasureError(f"PULSE rising at {p * 1e6:.3f} us does not follow a CLK50 fall within "
+                                  f"{PULSE_LAG_MAX_S * 1e6:g} us (nearest fall {lag * 1e6:+.3f} us, "
+                                  f"nearest rise {nearest(rise, p) * 1e6:+.3f} us) at {c}")
+    inside = fall[(fall >= cm.T_SETTLE_S + PULSE_LAG_MAX_S) & (fall <= t[-1] - PULSE_LAG_MAX_S)]
+    lone = [f for f in inside if not np.any(np.abs(pu - f) <= PULSE_LAG_MAX_S)]
+    if lone:
+        raise cm.MeasureError(f"no PULSE at the CLK50 falls at {', '.join(f'{f * 1e6:.3f}' for f in lone)} us at {c}")
+    return lags
+
+
+def pulse_after_clk50_fall_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
+    """PULSE's rising edge minus CLK50's falling edge (negative: PULSE first), the largest
+    in size over the steady window; an error if PULSE follows any other edge."""
+    lags = _pulse_lags_s(_run(d, c, form), c)
+    return float(lags[np.argmax(np.abs(lags))])

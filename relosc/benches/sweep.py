@@ -193,6 +193,15 @@ def merge_extra(fig: dict, kind: str, raw) -> None:
         raise ValueError(f"unknown extra simulation {kind}")
 
 
+def add_corner_drift(figs: dict) -> None:
+    """Drift of a part at 1.2 V against the same part at 27 C (same code), where both were
+    measured: f(T)/f(27 C) - 1 in %, as the part's 'drift' figure."""
+    for c, g in figs.items():
+        ref = figs.get(replace(c, temp_c=27.0))
+        if c.temp_c != 27.0 and c.vdd_v == 1.2 and not c.mc_seed and ref and "f_out_khz" in g and "f_out_khz" in ref:
+            g["drift"] = 100.0 * (g["f_out_khz"] / ref["f_out_khz"] - 1.0)
+
+
 def write_parts_json(path, figs: dict, **extra) -> None:
     """The parts' figures (keyed by their condition text) and extra fields, as JSON."""
     path.parent.mkdir(parents=True, exist_ok=True)

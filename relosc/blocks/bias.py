@@ -1,5 +1,5 @@
 """Bias: weak-inversion beta multiplier with a self-disabling start-up, its reference legs, and
-the VCM / VTH divider (four matched diode pmos, each with its own body)."""
+the VCM / VTH divider (n_div = 5 matched diode pmos, each with its own body)."""
 from functools import cache
 
 from relosc import sizing

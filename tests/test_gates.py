@@ -1,0 +1,267 @@
+"""Every gate shown to fail just past its limit and to pass just inside it, on each side it
+bounds; and the conditions the checker and the corner sweep run compared with the spec
+file's values. No simulation: the checker is fed figures."""
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from relosc import confidence, spec
+from relosc.benches import common as cm
+from relosc.benches import corners, jitter, report, spec_check, sweep
+from relosc.sizing import Design
+
+S = spec.load_all()
+ROWS = S["rows"]
+CONF = S["checker"]["confidence"]
+
+
+def _mid(row: dict) -> float:
+    lo, hi = row.get("min"), row.get("max")
+    return (lo + hi) / 2 if lo is not None and hi is not None else (0.5 * hi if hi is not None else 2 * lo)
+
+
+def measurement() -> dict:
+    """A check where every part the checker runs measured every row's figure mid-limit."""
+    pl = spec_check.plan(Design())
+    good = {rid: _mid(row) for rid, row in ROWS.items() if not row.get("layout")}
+    figs = {cm.TYP: dict(good)}
+    figs.update({c: dict(good) for c in pl["parts"] + pl["mc"]})
+    return {"figs": figs, "confidence": CONF, "layout": {rid: _mid(r) for rid, r in ROWS.items() if r.get("layout")}}
+
+
+def status(m: dict, rid: str) -> str:
+    return {r["id"]: r for r in spec_check.table(m)}[rid]["status"]
+
+
+def _sides():
+    return [(rid, side) for rid, row in ROWS.items() for side in ("min", "max") if side in row]
+
+
+def _just(row: dict, side: str) -> tuple[float, float]:
+    """(just inside, just outside) the limit on that side."""
+    lim = row[side]
+    eps = 1e-6 * max(1.0, abs(lim))
+    return (lim + eps, lim - eps) if side == "min" else (lim - eps, lim + eps)
+
+
+def test_spec_table_keeps_every_row_in_order_with_the_briefs_figure_and_limit():
+    tab = spec_check.table(measurement())
+    assert [r["id"] for r in tab] == list(ROWS)
+    assert all(r["brief"] == ROWS[r["id"]]["brief"] and r["limit"] == spec.limit_text(ROWS[r["id"]]).strip()
+               for r in tab)
+
+
+def test_every_row_passes_mid_limit_everywhere():
+    assert all(r["status"] == "pass" for r in spec_check.table(measurement()))
+
+
+@pytest.mark.parametrize("rid,side", _sides())
+def test_row_gate_just_past_each_side(rid, side):
+    row = ROWS[rid]
+    inside, outside = _just(row, side)
+    for value, expect in ((inside, "pass"), (outside, "FAIL")):
+        m = measurement()
+        if row.get("layout"):
+            m["layout"][rid] = value
+        else:
+            m["figs"][cm.TYP][rid] = value
+        assert status(m, rid) == expect, (rid, side, value)
+
+
+@pytest.mark.parametrize("rid,side", [(r, s) for r, s in _sides() if ROWS[r].get("where", {}).get("mc")])
+def test_one_monte_carlo_part_just_past_fails_the_row(rid, side):
+    _, outside = _just(ROWS[rid], side)
+    m = measurement()
+    seed = next(c for c in m["figs"] if c.mc_seed)
+    m["figs"][seed][rid] = outside
+    r = {x["id"]: x for x in spec_check.table(m)}[rid]
+    k, n, lo, hi = r["mc_yield"]
+    assert r["status"] == "FAIL" and k == n - 1 and seed.part() in r["failing"]
+    assert (lo, hi) == pytest.approx(confidence.yield_interval_pct(n - 1, n, CONF))
+
+
+@pytest.mark.parametrize("rid", [r for r in ROWS if not ROWS[r].get("layout")])
+def test_a_failed_simulation_is_never_a_pass(rid):
+    m = measurement()
+    part = next(c for c in m["figs"] if spec.in_population(ROWS[rid], S["corners"], c))
+    m["figs"][part] = {"failed": "FAILED: ngspice: timestep too small"}
+    r = {x["id"]: x for x in spec_check.table(m)}[rid]
+    assert r["status"] == "FAIL" and part.part() in r["failing"]
+
+
+def test_a_row_without_a_measured_part_is_not_measured_and_unmet():
+    m = measurement()
+    m["layout"] = {}
+    r = {x["id"]: x for x in spec_check.table(m)}["area"]
+    assert r["status"] == "not measured" and r["failing"] == ["not measured"]
+
+
+def test_a_part_outside_a_rows_population_does_not_judge_it():
+    # the jitter row holds at typical only; power at 1.2 V only
+    m = measurement()
+    hot = next(c for c in m["figs"] if c.vdd_v != 1.2)
+    m["figs"][hot]["power"] = 99.0
+    m["figs"][hot]["jitter"] = 99.0
+    assert status(m, "power") == "pass" and status(m, "jitter") == "pass"
+
+
+def test_the_worst_part_is_the_least_margin_on_either_side():
+    m = measurement()
+    parts = [c for c in m["figs"] if c != cm.TYP and not c.mc_seed]
+    m["figs"][parts[0]]["duty"] = 51.9          # 0.1 from the max
+    m["figs"][parts[1]]["duty"] = 48.05         # 0.05 from the min: the worst
+    r = {x["id"]: x for x in spec_check.table(m)}["duty"]
+    assert r["worst"]["part"] == parts[1].part() and r["margin"] == pytest.approx(0.05)
+    at12 = [c for c in parts if c.vdd_v == 1.2]
+    m["figs"][at12[0]]["power"], m["figs"][at12[1]]["power"] = 1.49, 0.2   # bounded above: the largest
+    r = {x["id"]: x for x in spec_check.table(m)}["power"]
+    assert r["worst"]["value"] == 1.49
+
+
+def test_jitter_is_judged_at_its_upper_bound():
+    # an estimate under the limit whose bound over 15 degrees of freedom is above it fails
+    r = {"rms_jitter_ns_per_seed": {"seed 1": 16.0}, "n_periods": 16, "rms_jitter_ns_pooled": 16.0, "phi2_term_ns": 0.0}
+    fig = spec_check.jitter_bound(r, CONF, "test")
+    assert fig["jitter_estimate"] == pytest.approx(16.0) and fig["jitter_dof"] == 15
+    assert fig["jitter"] == pytest.approx(16.0 * math.sqrt(15 / 7.26094), rel=1e-4)   # chi2(0.05, 15) = 7.261
+    m = measurement()
+    m["figs"][cm.TYP].update(fig)
+    assert status(m, "jitter") == "FAIL"
+    # 25 seeds x 16 periods: the bound comes within 6 % of the estimate
+    r400 = {**r, "rms_jitter_ns_per_seed": {f"seed {k}": 16.0 for k in range(25)}}
+    assert spec_check.jitter_bound(r400, CONF, "test")["jitter"] < 17.0
+    # the PHI2 term adds in quadrature to the bound, not to the estimate's square
+    r2 = {**r, "phi2_term_ns": 6.0}
+    hi = spec_check.jitter_bound(r2, CONF, "test")["jitter"]
+    assert hi == pytest.approx(math.hypot(fig["jitter"], 6.0))
+    assert jitter.upper_bound_ns(r2, CONF)[2] == pytest.approx(hi)
+
+
+def test_confidence_bounds_against_known_values():
+    assert confidence.rms_upper_bound(1.0, 15, 0.95) == pytest.approx(math.sqrt(15 / 7.26094), rel=1e-4)
+    assert confidence.yield_interval_pct(40, 40, 0.95) == pytest.approx((91.19, 100.0), abs=0.01)
+    lo, hi = confidence.yield_interval_pct(39, 40, 0.95)
+    assert lo == pytest.approx(86.84, abs=0.01) and hi == pytest.approx(99.94, abs=0.01)
+    with pytest.raises(ValueError):
+        confidence.yield_interval_pct(5, 4)
+
+
+# ------------------------------------------------------------ design and bench checks
+@pytest.mark.parametrize("cid", sorted({**report.DESIGN_CHECKS, **report.LONG_CHECKS}))
+def test_design_check_just_past_each_side(cid):
+    lo, hi, _why = {**report.DESIGN_CHECKS, **report.LONG_CHECKS}[cid]
+    for side, lim in (("min", lo), ("max", hi)):
+        if lim is None:
+            continue
+        inside, outside = _just({side: lim}, side)
+        assert report.check({cid: inside}, "long")[cid][1], (cid, side, inside)
+        assert not report.check({cid: outside}, "long")[cid][1], (cid, side, outside)
+
+
+def test_steady_window_just_past_its_tolerance():
+    tol = cm.STEADY_TOL
+    for spread, ok in ((0.999 * tol, True), (1.001 * tol, False)):
+        per = np.array([50e-6 * (1 + spread), 50e-6 * (1 - spread), 50e-6, 50e-6 * (1 + spread), 50e-6 * (1 - spread)])
+        edges = np.concatenate([[0.0], np.cumsum(per)])
+        # the check measures against the mean of the window's periods
+        worst = float(np.max(np.abs(per / per.mean() - 1.0)))
+        if ok:
+            assert worst <= tol and cm.check_steady(edges, "CLK50") is edges
+        else:
+            assert worst > tol
+            with pytest.raises(cm.MeasureError, match="not steady"):
+                cm.check_steady(edges, "CLK50")
+
+
+# ------------------------------------------------------------ what runs is the spec's data
+def test_checker_plan_is_the_spec_files():
+    d = Design()
+    pl = spec_check.plan(d)
+    ck = S["checker"]
+    assert [(c.mos, c.res, c.cap, c.temp_c, c.vdd_v) for c in pl["parts"]] == \
+           [tuple(p[k] for k in spec.PART_KEYS) for p in ck["parts"]]
+    assert all(c.code == d.trim_mid and not c.mc_seed for c in pl["parts"])
+    assert [c.mc_seed for c in pl["mc"]] == ck["mc_seeds"] and all(c.part().startswith("mos_tt/res_typ/cap_typ 27C 1.2V")
+                                                                     for c in pl["mc"])
+    assert [c.temp_c for c in pl["drift"]] == ck["drift_temps_c"]
+    assert list(pl["jitter_seeds"]) == ck["jitter_seeds"] and pl["jitter_periods"] == ck["jitter_periods"]
+    assert pl["confidence"] == ck["confidence"]
+    # every checker part belongs to at least one row's population, and the rows the brief
+    # holds over corners are judged at parts beyond typical
+    for c in pl["parts"]:
+        assert any(spec.in_population(r, S["corners"], c) for r in ROWS.values()), c
+    for rid in ("f_untrimmed", "f_trimmed", "drift", "duty", "pulse_width", "power", "startup"):
+        assert any(spec.in_population(ROWS[rid], S["corners"], c) for c in pl["parts"]), rid
+
+
+def test_checker_runs_exactly_its_plan(monkeypatch):
+    d = Design()
+    pl = spec_check.plan(d)
+    asked = []
+
+    def fake_run_sims(d_, sims, form, jobs, label, store=None, then=None):
+        out, todo = {}, list(sims)
+        while todo:
+            k, c = todo.pop(0)
+            asked.append((k, c))
+            out[(k, c)] = ({"period_s": 1.0 / d_.f_out_hz, "duty_pct": 50.0, "pulse_s": 1e-6, "power_w": 1e-6}
+                           if k == "steady" else {"startup_periods": 0.5} if k == "startup"
+                           else {"supply_freqs_hz": [40e3, 40e3, 40e3]})
+            todo += [x for x in (then(k, c, out[(k, c)]) if then else []) if x not in out]
+        return out
+
+    monkeypatch.setattr(sweep, "run_sims", fake_run_sims)
+    monkeypatch.setattr(spec_check, "typical", lambda d_: {"f_untrimmed": 0.0})
+    monkeypatch.setattr(spec_check, "jitter_figures", lambda d_, p, j: {"jitter": 10.0})
+    m = spec_check.measure(d)
+    want = ({("startup", c) for c in pl["startup"]} | {("supply", c) for c in pl["mc"]}
+            | {("steady", c) for c in pl["parts"] + pl["mc"] + pl["drift"]})
+    assert set(asked) == want            # every part at the mid code; its picked code is the mid one here
+    assert set(m["figs"]) == {cm.TYP, *pl["parts"], *pl["mc"]}
+    assert all("startup" in m["figs"][c] for c in pl["startup"])
+
+
+def test_corner_sweep_runs_the_spec_files_corners():
+    c = S["corners"]
+    assert (corners.MOS, corners.RES, corners.CAP) == (tuple(c["mos"]), tuple(c["res"]), tuple(c["cap"]))
+    assert corners.TEMPS_C == tuple(c["temps_c"]) and corners.VDDS_V == tuple(c["vdds_v"])
+    full = corners.full_cross()
+    assert len(full) == len(c["mos"]) * len(c["res"]) * len(c["cap"]) * len(c["temps_c"]) * len(c["vdds_v"])
+    pops = {cm.Cond(**p) for row in ROWS.values() for p in spec.population(row, c)}
+    assert set(full) == pops
+    red = corners.reduced_cross()
+    for key, values in (("mos", c["mos"]), ("res", c["res"]), ("cap", c["cap"]), ("temp_c", c["temps_c"]),
+                        ("vdd_v", c["vdds_v"])):
+        assert {getattr(p, key) for p in red if p.temp_c in c["temps_c"]} == set(values), key
+    assert set(corners.CHECKER_PARTS) <= set(red) and set(corners.CHECKER_PARTS) <= set(full)
+
+
+def test_rows_hold_over_the_briefs_populations():
+    """No row narrower than the brief: the rows the brief states over corners hold over every
+    kit section, the untrimmed frequency and start-up over 0..85 C and 1.08..1.32 V."""
+    allc = {k: S["corners"][k] for k in ("mos", "res", "cap")}
+    for rid in ("f_untrimmed", "f_trimmed", "drift", "duty", "pulse_width", "power", "startup"):
+        for k, v in allc.items():
+            assert spec.sections(ROWS[rid], S["corners"], k) == v, (rid, k)
+    for rid in ("f_untrimmed", "duty", "pulse_width", "startup"):
+        assert ROWS[rid]["where"]["temp_c"] == [0.0, 85.0] and ROWS[rid]["where"]["vdd_v"] == [1.08, 1.32]
+    assert ROWS["drift"]["where"]["temp_c"] == [0.0, 85.0]
+    assert ROWS["supply_sens"]["where"]["vdd_v"] == [1.08, 1.32]
+    assert ROWS["f_untrimmed"]["where"]["code"] == "mid" and ROWS["f_trimmed"]["where"]["code"] == "picked"
+    assert ROWS["f_trimmed"]["where"]["mc"]
+    limits = {rid: (row.get("min"), row.get("max")) for rid, row in ROWS.items()}
+    assert limits == {"f_trimmed": (-1.0, 1.0), "f_untrimmed": (-3.0, 3.0), "drift": (-1.5, 1.5),
+                      "supply_sens": (None, 1.0), "duty": (48.0, 52.0), "pulse_width": (0.8, 1.2),
+                      "power": (None, 1.5), "jitter": (None, 20.0), "startup": (None, 5.0), "area": (None, 0.04)}
+    assert set(ROWS) == set(spec.BRIEF_ROWS)
+    assert not any("revised_because" in row for row in ROWS.values())
+
+
+def test_corner_drift_is_against_the_same_part_at_27c():
+    hot = cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0)
+    figs = {hot: {"f_out_khz": 19.8}, replace(hot, temp_c=27.0): {"f_out_khz": 20.0},
+            cm.Cond(temp_c=85.0, vdd_v=1.08): {"f_out_khz": 19.0}}
+    sweep.add_corner_drift(figs)
+    assert figs[hot]["drift"] == pytest.approx(-1.0) and "drift" not in figs[cm.Cond(temp_c=85.0, vdd_v=1.08)]

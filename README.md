@@ -19,7 +19,9 @@ make test        # the tests; .ci/run runs exactly this
 
 | what | where |
 |---|---|
-| spec table (brief figure beside ours) | `spec/relosc.toml`, loader `relosc/spec.py` |
+| spec table: the brief's limits, each row's conditions as data (`[row.where]`), what the check runs (`[checker]`), what the brief asks to be built (`[[deliverable]]`) | `spec/relosc.toml`, loader `relosc/spec.py` |
+| the unmet list: every row not met at a part the check runs, every deliverable not built | `spec/unmet.toml`, check `relosc/unmet.py` (`make unmet`), analysis and attempts per row `docs/unmet/<row>.md` |
+| confidence bounds (rms jitter, Monte Carlo yield) | `relosc/confidence.py` |
 | architecture, block diagram | `docs/architecture.md` |
 | hand analysis (generated: `make hand`) | `docs/hand-analysis.md`, from `relosc/hand.py` |
 | hand-analysis functions | `relosc/analysis.py` (`t_settle_s`, `period_s`, jitter, drift, power, area, trim) |
@@ -52,8 +54,10 @@ make test        # the tests; .ci/run runs exactly this
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
 | `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
-| `make spec` | the specification check: every row beside the brief's figure; typical, the extreme parts its rows' conditions name, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 16 periods, PHI2 term from `.noise` at X, unless `make jitter` measured this netlist); margin, pass/fail; `build/spec_report.json`; exits 1 on a failure. All its simulations share one pool (jobs = cores), with progress lines |
-| `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, spec-table logic), then `make spec` |
+| `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
+| `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 9 extreme parts (each at the mid code, then at the code a tester picks), start-up at the two stacked extremes, drift at 0 and 85 C, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
+| `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
+| `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 
 Later milestones add `layout`, `drc`, `lvs`, `pex`, `datasheet`.
@@ -78,11 +82,36 @@ the hand model: all agree within 10 %. The long form (`make sim-long`) measures 
 16 trim codes and checks that each step lengthens the period by 0.8 .. 2 %: measured
 1.24 .. 1.96 % (monotonic), 13.5 min.
 
+**Specification honesty (issue 12).** `spec/relosc.toml` holds the brief's limits over the
+brief's populations again: the untrimmed frequency over every MOS x RES x CAP corner, 0..85 C
+and 1.08..1.32 V; the trimmed one at every corner at 27 C, 1.2 V and every Monte Carlo part;
+power at every corner at 1.2 V, 0..85 C (the added passive row, and every `revised_because`,
+are gone). Conditions are data (`[row.where]`, `[checker]`), compared in `tests/test_gates.py`
+with what the check and `make corners` run; every limit has a case just inside and just
+outside it there. The check now judges jitter at the upper 95 % bound of its estimate and
+gives Monte Carlo yields with their interval. What it measured on 2026-12-17 (`make spec`,
+8.1 min on 8 cores), and so what `spec/unmet.toml` lists:
+
+| row | not met at | measured | limit |
+|---|---|---|---|
+| f_trimmed | ss/wcs/wcs and ff/bcs/bcs, 27 C, 1.2 V | -6.27 / +9.78 % | +-1 % |
+| f_untrimmed | the 7 stacked res/cap parts the check runs | -17.5 .. +24.2 % | +-3 % |
+| power | ff/bcs/bcs, 85 C, 1.2 V | 2.39 uW | 1.5 uW |
+| jitter | typical (1 seed x 16 periods) | estimate 17.1 ns, upper 95 % bound 23.4 ns | 20 ns |
+| area | not measured (no layout) | hand 0.0399 mm2 | 0.04 mm2 |
+
+Drift (-0.66 % worst), supply sensitivity (0.57 %/V worst, MC part 3), duty (50.0 %), pulse
+(1.02 .. 1.15 us) and start-up (0.49 periods) hold at every part the check runs. The frequency
+rows' analysis and first design attempt (a 2.9 % trim step: the stacked extremes trim to
++0.7/+0.9 %, but a Monte Carlo part then sits at +1.33 %; the nominal frequency centred in the
+passives' spread: -20.1/+20.2 %) are in `docs/unmet/`; no 4-bit trim meets +-1 % over the
+stacked corners (16 codes span at most 1.02^15 = 1.35 in R*C, the corners 1.49). The list also
+holds every cell, view, gate and planted fault of the brief not built yet; `make unmet` prints
+it at the end of every `make test` and fails if it is wrong either way. PULSE rises with
+CLK50's falling edge (0.2 ns before it at typical), a design check of the typical bench.
+
 Milestone 2 (issue 4): corners, temperature, Monte Carlo, noise-based jitter and the
-specification check, which `make test` (and so CI) runs after pytest. Every row of
-`spec/relosc.toml` passes at typical, at the extreme parts its conditions name and over the
-check's 3 Monte Carlo parts (`build/spec_report.json`); area is shown as not measured (layout
-is milestone 3). **Over 40 Monte Carlo parts one row does not hold for every part**: supply
+specification check, which `make test` (and so CI) runs after pytest. **Over 40 Monte Carlo parts one row does not hold for every part**: supply
 sensitivity, 97.5 % yield (seed 28: 1.02 %/V; see below). Reports: `docs/corners.md`,
 `docs/mc.md`, `docs/jitter.md` (`docs/mc500.md` once `make mc500` has finished, see the times).
 

@@ -19,17 +19,18 @@ with sg13_lv_nmos/pmos, rppd and cap_cmim only. Numbers: `relosc/sizing.py`
        │   C2 top ── S1(Φ1) ── VSS     │ bias: Φ1 low / Φ2 fast        │
        │   C2 (cmim 2.68 pF at code 7) │                                ▼
        │   C2 bottom ── VSS            │                   ┌────────────────────┐
-       │                               │                   │ PHASE LOGIC        │
-       │   + TRIM[3:0] binary units    │                   │ CMP↓ sets Φ2 latch │
-       │     of C2 (1.6 %/LSB)         │                   │ PCMP resets it     │
-       │                               │                   └──┬──────────┬──────┘
+       │   + TRIM[3:0]: cmim units of  │                   │ PHASE LOGIC        │
+       │     1,2,4,8 × 1.6 % of C2;    │                   │ CMP↑ sets Φ2 latch │
+       │     bit 1: TG to C2 top,      │                   │ PCMP resets it     │
+       │     bit 0: held at VSS (nmos) │                   └──┬──────────┬──────┘
   β-multiplier bias (rppd R_b 1.09 MΩ, I_b = 40 nA, K = 4)      │Φ1/Φ2     │Φ2
        │ mirrors: op-amp Φ1/Φ2, comparators, one-shot          ▼          ▼
        │                                                ┌─────────┐  ┌───────────┐
-  one-shot: C_P (0.55 pF + trim) charged by I_b,        │ TOGGLE  │  │ AND(Φ2,   │
-  PCMP trips at V(R_b) = I_b·R_b  → t = R_b·C_P ≈ 1 µs   │ ÷2      │  │  CLK50)   │
-                                                        └──┬──────┘  └────┬──────┘
+  one-shot: C_P (1.30 pF) charged by (70−code)·I_b/40,  │ TOGGLE  │  │ AND(Φ2,   │
+  PCMP trips at V(R_b) = I_b·R_b                        │ ÷2    qm├─▶│  qm)      │
+  → t = 40·R_b·C_P/(70−code) + t_comp ≈ 1 µs            └──┬──────┘  └────┬──────┘
  VCM / VTH divider (5 diodes, 20 nA): VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
+ qm: the toggle's master, i.e. CLK50 before this Φ2 toggles it: PULSE comes with CLK50's fall
  GND ──────────────────────────────────────────────────────────────────────────────
 ```
 
@@ -75,14 +76,15 @@ is the Φ2 device of the stage-2 sink and tail at 1/4 width.
 
 ## Comparators
 
-Ramp comparator: pmos-input preamp (input CM at 0.2·VDD) with a current-source
-load, gain ≈ 30 and a ~50 fF output node that limits its noise bandwidth,
-followed by a current-starved inverter. Its delay and threshold do not enter the
-period. Pulse comparator: the same preamp, comparing C_P with V(R_b) ≈ 73 mV
-(pmos inputs work at that low common mode), biased from its own pmos line (pbc, a
-quarter-width diode: the line carries a quarter of one comparator unit's current)
-and switched on while PHI1 is low (osr, PHI1 four gates later), so `done` holds the
-latch until it has flipped.
+Ramp comparator: pmos-input preamp (input CM at 0.2·VDD) with an nmos mirror load, an
+nmos common-source stage with a pmos current-source load, gain ≈ 30 and a ~50 fF output
+node that limits its noise bandwidth, followed by a current-starved inverter and a
+normal one: CMP = 1 while OUT < VTH, and CMP rising sets the Φ2 latch. Its delay and
+threshold do not enter the period. Pulse comparator: the same preamp, comparing C_P with
+V(R_b) ≈ 73 mV (pmos inputs work at that low common mode), biased from its own pmos line
+(pbc, a quarter-width diode: the line carries a quarter of one comparator unit's
+current) and switched on while PHI1 is low (osr, PHI1 four gates later), so `done` holds
+the latch until it has flipped.
 
 ## Φ2 pulse width (1 µs, 2 % of the 20 kHz period)
 
@@ -115,12 +117,23 @@ at ss, 0 C (+0.8 % at 20 nA).
 
 ## 50 % clock and 2 % pulse outputs
 
-A toggle flip-flop (transmission-gate master-slave, drawn from transistors, master
-open in Φ1 and slave in Φ2, keepers weak, the loop slowed by a weak inverter into
-100 fF) gives CLK50 at f_core/2 = 20 kHz. Its duty is the
-ratio of two consecutive core periods, i.e. 50 % independent of the pulse width.
-PULSE = Φ2 AND CLK50-rising-half: every other Φ2, i.e. 1 µs at 20 kHz = 2 %.
-Both outputs are buffered by inverter chains sized for 100 fF loads.
+A toggle flip-flop (transmission-gate master-slave, drawn from transistors, master open
+in Φ1 and slave in Φ2, keepers weak, the loop slowed by a weak inverter into 100 fF)
+gives CLK50 at f_core/2 = 20 kHz. Its duty is the ratio of two consecutive core periods,
+i.e. 50 % independent of the pulse width. PULSE = Φ2 AND qm, where qm, the toggle's
+master, holds CLK50's value from before this Φ2 while the slave toggles CLK50: PULSE is
+every other Φ2 (1 µs at 20 kHz = 2 %), the one on which CLK50 falls. Both come from the
+same Φ2 rising edge, PULSE through a NAND and an inverter, CLK50 through the slave's
+gate and three inverters, so **PULSE rises with CLK50's falling edge** and the pulse
+opens CLK50's low half: at typical (tt, 27 C, 1.2 V, code 7) PULSE rises 0.6 ns and
+CLK50 falls 0.8 ns after Φ2, PULSE 0.24 ns first. This is a property of the block: the
+steady bench checks it (`relosc.benches.steady.pulse_after_clk50_fall_s`, PULSE's rising
+edge minus CLK50's nearest falling edge, positive when PULSE is later), and a PULSE
+nearer a CLK50 rising edge, more than 0.2 µs from a fall, or a CLK50 fall without its
+PULSE, is a failed bench. The figure is the design check `pulse_after_clk50_fall_us`
+(−0.2 .. 0.2 µs) of the short benches at typical (`make sim`,
+`tests/test_benches.py::test_design_checks`). Both outputs are buffered by inverter
+chains sized for 100 fF loads.
 
 ## Reference current, VCM and VTH
 
@@ -137,18 +150,22 @@ its bottom plate swung; simulation showed the switch junctions forward-biased.)
 ## 4-bit trim
 
 TRIM[3:0] switches cmim units of 1, 2, 4, 8 × 1.6 % of C2 (at code 7) in parallel
-with C2: a unit whose bit is 1 has its bottom plate driven with C2's (VDD in Φ1,
-GND in Φ2), one whose bit is 0 is held at VCM and moves no charge. f ∝ 1/C2(code)
+with C2. Every unit's bottom plate is on VSS, like C2's. A unit whose bit is 1 has its
+top plate joined to C2's top plate (c2t) by a transmission gate, so it is discharged
+with C2 in Φ1 and charged to VCM with it in Φ2; one whose bit is 0 has its top plate
+held at VSS by an nmos (gate: the bit's complement) and moves no charge. f ∝ 1/C2(code)
 with C2(code) = C2·(1 + 0.016·(code − 7)): the range corrects R·C from −11.4 % to
 +12.6 % (−2.4σ/+2.7σ of the kit's `_stat` spread) with a worst residual of ±0.9 %.
-The same code switches units of C_P for the pulse.
+The same code switches the one-shot's charging current, not C_P: a bit of 1 turns off
+2^i pmos units of I_b/40, so C_P charges with (70 − code) units (see the Φ2 pulse width).
 
 ## Start-up
 
 The β-multiplier has a start-up leg (a weak pmos that injects current into the
 nmos diode until the loop conducts, then turns off). At power-up C1 is empty so
 OUT starts near VCM, above VTH, and the first ramp reaches the threshold within
-about 16 µs; the latch is reset at power-up (Φ1) by a power-on node on a cmim.
+about 16 µs. The latch has no power-on reset: should it come up set (Φ2), PHI1 is
+low, so the one-shot runs and ends Φ2 after one pulse width as in every period.
 If OUT is ever below VTH at the end of Φ2 the latch fires again, so the loop
 cannot stall low.
 
@@ -158,7 +175,8 @@ cannot stall low.
 |---|---|---|
 | VDD | supply | 1.2 V (1.08..1.32 V) |
 | VSS | ground | |
-| EN | in | enable: low gates the bias and holds Φ1 (optional; tied high in benches) |
 | TRIM[3:0] | in | frequency trim code, 7 = nominal |
 | CLK50 | out | 20 kHz, 50 % duty |
-| PULSE | out | 1 µs pulse at 20 kHz (2 %) |
+| PULSE | out | 1 µs pulse at 20 kHz (2 %), rising with CLK50's falling edge |
+
+There is no enable pin: the block is always on (`relosc.blocks.top.PINS`).
