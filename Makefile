@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck test signoff clean distclean
 
 all: hand
 
@@ -107,6 +107,23 @@ spec: check
 unmet: $(STAMP)
 	$(PY) -m relosc.unmet
 
+# layout of each cell drawn so far (op-amp, reference resistor R) from relosc.sizing, with
+# the CDL LVS compares it to -> build/layout/<cell>.{gds,cdl}
+layout: check
+	$(PY) -m relosc.signoff.flow layout
+
+# the kit's full DRC deck on each cell (one after another), short logs docs/signoff/<cell>-drc.txt
+drc: check
+	$(PY) -m relosc.signoff.flow drc
+
+# the kit's LVS deck and the pin check on each cell, short logs docs/signoff/<cell>-lvs.txt
+lvs: check
+	$(PY) -m relosc.signoff.flow lvs
+
+# the guard ring around the op-amp, read from its GDS -> docs/signoff/opamp-ring.txt
+ringcheck: check
+	$(PY) -m relosc.signoff.flow ringcheck
+
 # the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
 # checks, gates just past their limits, ...), then the specification check, which reuses the
 # typical benches just measured, then the unmet list, last, whatever failed before it
@@ -118,7 +135,7 @@ test: check
 	exit $$rc
 
 # grows milestone by milestone toward full sign-off
-signoff: hand netlist sim faults plot corners mc jitter test
+signoff: hand netlist sim faults plot layout drc lvs ringcheck corners mc jitter test
 
 clean:
 	rm -rf build

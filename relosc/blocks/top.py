@@ -58,9 +58,11 @@ def _join_continuations(text: str) -> list[str]:
 DEVICE_PREFIX = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "rppd": "R", "cap_cmim": "C"}
 
 
-def cdl_text(top: Cell) -> str:
+def cdl_text(top: Cell, dirs: dict | None = None) -> str:
     """CDL for the kit's LVS: devices as M/R/C (rppd with b=0), unquoted values,
-    and a PININFO line on the top cell."""
+    and a PININFO line on the top cell (directions from `dirs`, else the block's pins',
+    else B)."""
+    dirs = PIN_DIRS if dirs is None else dirs
     out = []
     for ln in _join_continuations(spice_text(top)):
         if not ln or ln.startswith("*"):
@@ -80,7 +82,7 @@ def cdl_text(top: Cell) -> str:
             ln = " ".join(toks)
         out.append(ln)
         if ln.upper().startswith(".SUBCKT") and ln.split()[1] == top.m.name:
-            out.append("*.PININFO " + " ".join(f"{p}:{PIN_DIRS[p]}" for p in top.ports))
+            out.append("*.PININFO " + " ".join(f"{p}:{dirs.get(p, 'B')}" for p in top.ports))
     return "\n".join(out) + "\n"
 
 

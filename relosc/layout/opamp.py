@@ -1,0 +1,429 @@
+"""Layout of the two-stage op-amp (relosc.blocks.opamp) from the kit's SG13_dev PCells.
+
+Placement plan (bottom to top, x from 0 to the right):
+  row A (nmos): input pair min1/min2 as 4 + 4 single-finger PCells, common centroid
+                D A B B A A B B A D (D: dummy), then mt1, mts, mt2
+  row B (nmos): ms1, mss, ms2, msn
+  substrate tap bar (joins the guard ring's sides between row B and the n-well)
+  row P (pmos, one NWell with an n-tap ring): msp, mirror load D A B B A D, mo
+  channel:      one Metal3 vertical per net that leaves its row (right of the rows)
+  guard ring:   substrate ring (Activ + pSD + Cont + Metal1, vss) around rows and channel
+  caps:         cnb2, cc, csoft in a column right of the ring, plates brought down to
+                Metal4 by via stacks, Metal4 to the channel.
+Each row: gate nets on Metal2 tracks below it (poly bar + contacts + Metal1 stub per
+device), source/drain nets on Metal2 tracks above it (Metal1 strips extended up).
+
+Widths split into fingers on the 10 nm grid whose sum is the schematic's w exactly:
+the kit's LVS combines the parallel pieces (same L, same nets) back into one device.
+Dummies are in `schematic(d)` too and are compared by LVS: gate and bulk on the rail,
+drain = source = a signal net (nmos: `tail`, the pair's common source; pmos: `d1`), so the
+kit's LVS deck keeps them (it purges only devices with all terminals on one net).
+
+Helpers that common.py lacks are here: `split_w`, `Unit`, `Row`, `_cap`.
+All coordinates in um.
+"""
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from relosc import sizing
+from relosc.blocks import opamp as opamp_block
+from relosc.blocks.cell import Cell
+from relosc.blocks.top import cdl_text
+from relosc.layout import common as C
+from relosc.sizing import Design
+
+CELL = "opamp"
+PINS = ["inp", "inm", "out", "phi2b", "nbias", "nbias2", "vdd", "vss"]
+PIN_DIRS = {"inp": "I", "inm": "I", "out": "O", "phi2b": "I", "nbias": "I", "nbias2": "I", "vdd": "B", "vss": "B"}
+
+UNIT_GAP_UM = 1.0           # Activ to Activ between PCell instances in a row
+TRACK_W_UM = 0.30           # Metal2 track width
+TRACK_PITCH_UM = 0.70
+PAD_UM = 0.30               # Metal1 / Metal2 landing pad of a Via1 / Via2
+POLY_BAR_H_UM = 0.44        # gate poly bar below the fingers
+CHANNEL_PITCH_UM = 0.80
+CH_W_UM = 0.30              # Metal3 channel vertical width
+RING_W_UM = 0.36
+CAP_GAP_UM = 3.0
+
+
+def _um(x_m: float) -> float:
+    return round(x_m * 1e6, 4)
+
+
+def split_w(w_um: float, n: int) -> list[float]:
+    """n finger widths on the 10 nm grid summing exactly to w_um (the wider ones last)."""
+    cents = round(w_um * 100)
+    base, r = divmod(cents, n)
+    return [base / 100] * (n - r) + [(base + 1) / 100] * r
+
+
+@dataclass
+class Unit:
+    """One PCell instance: ng fingers of width wf (um), strips' nets left to right, gate net."""
+    name: str
+    kind: str          # nmos / pmos
+    wf: float
+    l: float
+    ng: int
+    strips: list
+    gate: str
+
+
+def _fingers(name: str, kind: str, dev: dict, s: str, dn: str, g: str, n_max_units: int = 0) -> list[Unit]:
+    """A multi-finger device as at most two PCells (fingers of equal width each) with
+    alternating source/drain strips."""
+    ng = dev["ng"]
+    ws = split_w(_um(dev["w"]), ng)
+    groups: list[tuple[float, int]] = []
+    for w in ws:
+        if groups and groups[-1][0] == w:
+            groups[-1] = (w, groups[-1][1] + 1)
+        else:
+            groups.append((w, 1))
+    out = []
+    for i, (w, n) in enumerate(groups):
+        strips = [s if k % 2 == 0 else dn for k in range(n + 1)]
+        out.append(Unit(f"{name}_{i}", kind, w, _um(dev["l"]), n, strips, g))
+    return out
+
+
+def _even(ng: int) -> int:
+    """Fingers per device of a matched pair: the sizing's ng rounded up to even (ABBA)."""
+    return 2 * ((ng + 1) // 2)
+
+
+def plan(d: Design) -> dict:
+    """Rows of units (bottom to top) from the sizing table; dummies listed separately."""
+    o = sizing.devices(d)["opamp"]
+    pair_w = split_w(_um(o["min"]["w"]), _even(o["min"]["ng"]))
+    l_in = _um(o["min"]["l"])
+    a_w = [pair_w[0], pair_w[-1]] + pair_w[1:-1] if len(pair_w) > 2 else list(pair_w)
+    b_w = list(pair_w)
+    row_a: list[Unit] = []
+    dummies: list[Unit] = []
+    ai = bi = 0
+    n = len(pair_w) // 2
+    for k, c in enumerate("D" + "ABBA" * n + "D"):
+        if c == "D":
+            u = Unit(f"mdn{k}", "nmos", pair_w[0], l_in, 1, ["tail", "tail"], "vss")
+            dummies.append(u)
+        elif c == "A":
+            u = Unit(f"min1_{ai}", "nmos", a_w[ai], l_in, 1, ["tail", "d1"], "inm")
+            ai += 1
+        else:
+            u = Unit(f"min2_{bi}", "nmos", b_w[bi], l_in, 1, ["tail", "o1"], "inp")
+            bi += 1
+        row_a.append(u)
+    row_a += _fingers("mt1", "nmos", o["mt1"], "vss", "tail", "nbias")
+    row_a += _fingers("mts", "nmos", o["mts"], "tail", "t2", "phi2l")
+    row_a += _fingers("mt2", "nmos", o["mt2"], "vss", "t2", "nbias2")
+    row_b = (_fingers("ms1", "nmos", o["ms1"], "vss", "out", "nbias")
+             + _fingers("mss", "nmos", o["mss"], "out", "s2", "phi2l")
+             + _fingers("ms2", "nmos", o["ms2"], "vss", "s2", "nbias2")
+             + _fingers("msn", "nmos", o["soft_n"], "phi2l", "vss", "phi2b"))
+    load_w = split_w(_um(o["mld"]["w"]), _even(o["mld"]["ng"]))
+    l_ld = _um(o["mld"]["l"])
+    row_p = _fingers("msp", "pmos", o["soft_p"], "vdd", "phi2l", "phi2b")
+    ai = bi = 0
+    for k, c in enumerate("D" + "ABBA" * (len(load_w) // 2) + "D"):
+        if c == "D":
+            u = Unit(f"mdp{k}", "pmos", load_w[0], l_ld, 1, ["d1", "d1"], "vdd")
+            dummies.append(u)
+        elif c == "A":
+            u = Unit(f"mld1_{ai}", "pmos", load_w[ai], l_ld, 1, ["vdd", "d1"], "d1")
+            ai += 1
+        else:
+            u = Unit(f"mld2_{bi}", "pmos", load_w[bi], l_ld, 1, ["vdd", "o1"], "d1")
+            bi += 1
+        row_p.append(u)
+    row_p += _fingers("mo", "pmos", o["mo"], "vdd", "out", "o1")
+    caps = [("cnb2", o["c_nbias2"], "nbias2", "vss"), ("cc", o["cc"], "o1", "out"),
+            ("csoft", o["c_soft"], "phi2l", "vss")]
+    return {"rows": [row_a, row_b, row_p], "dummies": dummies, "caps": caps}
+
+
+# ---------------------------------------------------------------- schematic
+# The dummies are drawn with gate and bulk on their rail and drain = source = a signal
+# net (nmos `tail`, pmos `d1`). The kit's LVS deck drops from the *layout* netlist every
+# device whose terminals are all on one net (rule_decks/rfmos_model_mapping.lvs,
+# `target_netlist.purge_devices`), but not from the schematic: rail-tied dummies (all four
+# terminals on the rail) could never be compared. Tied like this they stay in both
+# netlists and are compared like any other device.
+def schematic(d: Design = Design()) -> Cell:
+    """The op-amp's Cell from the block generator (a fresh copy, the cached one is not
+    touched) with the dummies as drawn."""
+    c = opamp_block.opamp.__wrapped__(d)
+    for u in plan(d)["dummies"]:
+        dev = {"w": u.wf * u.ng * 1e-6, "l": u.l * 1e-6, "ng": u.ng}
+        sd = u.strips[0]
+        if u.kind == "nmos":
+            c.nmos(u.name, dev, sd, u.gate, sd, "vss")
+        else:
+            c.pmos(u.name, dev, sd, u.gate, sd, "vdd")
+    return c
+
+
+def cdl(d: Design = Design()) -> str:
+    return cdl_text(schematic(d), dirs=PIN_DIRS)
+
+
+# ---------------------------------------------------------------- geometry helpers
+def _shapes(cell: db.Cell, lay: str) -> list[db.DBox]:
+    ly = cell.layout()
+    out = []
+    for s in cell.shapes(C.layer(ly, lay)).each():
+        b = s.dbbox()
+        if b not in out:
+            out.append(b)
+    return out
+
+
+def _fit(w: float, r_want: float = 0.30) -> float:
+    """w grown so that common.contacts() leaves >= 0.14 um of the box around its contact
+    row: (w - 0.14) mod 0.36 = r_want (a bare fit can put a contact 0.01 outside)."""
+    r = (w - 0.14) % 0.36
+    return round(w + (r_want - r) % 0.36, 3)
+
+
+def _fit_box(b: db.DBox) -> db.DBox:
+    """b grown to the right and up so that both its sides suit common.contacts()."""
+    return db.DBox(b.left, b.bottom, b.left + _fit(b.width()), b.bottom + _fit(b.height()))
+
+
+def _via1(top: db.Cell, x: float, y: float) -> None:
+    h = PAD_UM / 2
+    C.via_array(top, "m1", "m2", db.DBox(x - h, y - h, x + h, y + h))
+
+
+def _via2(top: db.Cell, x: float, y: float) -> None:
+    h = PAD_UM / 2
+    C.via_array(top, "m2", "m3", db.DBox(x - h, y - h, x + h, y + h))
+
+
+@dataclass
+class Row:
+    """A placed row: tracks {net: (y, [xmin, xmax])} above (s/d) and below (gates)."""
+    units: list
+    y0: float                                   # bottom of the row's lower track band
+    kind: str
+    tracks: dict = field(default_factory=dict)  # (band, net) -> [y, xmin, xmax]
+    dev_box: db.DBox = None                     # union of the PCells' boxes
+    psd_box: db.DBox = None
+    top_y: float = 0.0                          # top of the upper track band
+    poly: list = field(default_factory=list)    # gate poly bars (for the planted fault)
+
+
+def draw_row(top: db.Cell, units: list, x0: float, y0: float) -> Row:
+    ly = top.layout()
+    cells = [C.pcell(ly, u.kind, {"w": C.um(u.wf * u.ng * 1e-6), "l": C.um(u.l * 1e-6), "ng": str(u.ng)})
+             for u in units]
+    gates = list(dict.fromkeys(u.gate for u in units))
+    sds = list(dict.fromkeys(n for u in units for n in u.strips))
+    row = Row(units, y0, units[0].kind)
+    # lower band: gate tracks, then the poly bar zone, then the devices
+    y_track_lo = {n: y0 + PAD_UM / 2 + (len(gates) - 1 - k) * TRACK_PITCH_UM for k, n in enumerate(gates)}
+    y_dev = y0 + (len(gates) - 1) * TRACK_PITCH_UM + PAD_UM + 0.45 + POLY_BAR_H_UM + 0.18 + 0.2
+    x = x0
+    lo_x: dict = {n: [] for n in gates}
+    hi_x: dict = {n: [] for n in sds}
+    boxes = db.DBox()
+    pads_hi = []      # (x, net)
+    act_top = y_dev
+    for u, c in zip(units, cells):
+        act = db.DBox()
+        for b in _shapes(c, "activ"):
+            act += b
+        t = db.DTrans(db.DVector(x - act.left, y_dev - act.bottom))
+        top.insert(db.DCellInstArray(c.cell_index(), t))
+        boxes += c.dbbox().transformed(t)
+        act_top = max(act_top, act.transformed(t).top)
+        # gate poly bar with contacts and a Metal1 stub down to the gate track
+        polys = [b.transformed(t) for b in _shapes(c, "gatpoly")]
+        pl, pr = min(p.left for p in polys), max(p.right for p in polys)
+        pb = min(p.bottom for p in polys)
+        cx = (pl + pr) / 2
+        half = max((pr - pl) / 2, 0.25)
+        bar = C.box(top, "gatpoly", cx - half, pb - POLY_BAR_H_UM, cx + half, pb)
+        row.poly.append(bar)
+        cont_row = db.DBox(bar.left + 0.09, bar.bottom + 0.07, bar.right - 0.09, bar.top - 0.07)
+        C.contacts(top, cont_row)
+        C.box(top, "m1", bar.left + 0.02, bar.bottom + 0.06, bar.right - 0.02, bar.top - 0.08)
+        yg = y_track_lo[u.gate]
+        C.box(top, "m1", cx - PAD_UM / 2, yg - PAD_UM / 2, cx + PAD_UM / 2, bar.bottom + 0.1)
+        _via1(top, cx, yg)
+        lo_x[u.gate].append(cx)
+        # source/drain strips (Metal1 of the PCell), left to right
+        strips = sorted((b.transformed(t) for b in _shapes(c, "m1")), key=lambda b: b.left)
+        if len(strips) != len(u.strips):
+            raise RuntimeError(f"{u.name}: {len(strips)} Metal1 strips in the PCell, {len(u.strips)} nets planned")
+        for b, n in zip(strips, u.strips):
+            pads_hi.append((b, n))
+        x = act.transformed(t).right + UNIT_GAP_UM
+    y_track_hi = {n: act_top + 0.6 + PAD_UM / 2 + k * TRACK_PITCH_UM for k, n in enumerate(sds)}
+    for b, n in pads_hi:
+        xc = b.center().x
+        yt = y_track_hi[n]
+        C.box(top, "m1", b.left, b.bottom, b.right, yt)
+        _via1(top, xc, yt)
+        hi_x[n].append(xc)
+    for n in gates:
+        row.tracks[("lo", n)] = [y_track_lo[n], min(lo_x[n]) - PAD_UM / 2, max(lo_x[n]) + PAD_UM / 2]
+    for n in sds:
+        row.tracks[("hi", n)] = [y_track_hi[n], min(hi_x[n]) - PAD_UM / 2, max(hi_x[n]) + PAD_UM / 2]
+    row.dev_box = boxes
+    row.top_y = max(y_track_hi.values()) + PAD_UM / 2
+    if row.kind == "pmos":
+        bars_bottom = min(p.bottom for p in row.poly)
+        row.psd_box = db.DBox(boxes.left + 0.13, bars_bottom - 0.1, boxes.right - 0.13, act_top + 0.3)
+        C.box(top, "psd", row.psd_box.left, row.psd_box.bottom, row.psd_box.right, row.psd_box.top)
+    return row
+
+
+def draw_tracks(top: db.Cell, row: Row) -> None:
+    for (band, n), (y, x1, x2) in row.tracks.items():
+        C.box(top, "m2", x1, y - TRACK_W_UM / 2, x2, y + TRACK_W_UM / 2)
+
+
+def _cap(top: db.Cell, dev: dict, x: float, y: float) -> dict:
+    """A cmim with its MIM's lower-left at (x, y); the bottom plate (Metal5) and the top
+    plate (TopMetal1) brought to Metal4 pads left of the unit. Returns the pad centres."""
+    ly = top.layout()
+    w, l = _um(dev["w"]), _um(dev["l"])
+    c = C.pcell(ly, "cmim", {"w": C.um(w * 1e-6), "l": C.um(l * 1e-6)})
+    top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DVector(x, y))))
+    # bottom plate tab (Metal5) at the lower left
+    yb = y + 1.0
+    C.box(top, "m5", x - 2.6, yb - 0.5, x - 0.5, yb + 0.5)
+    vs = C.pcell(ly, "via_stack", {"b_layer": "Metal4", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2})
+    xb = x - 1.9
+    top.insert(db.DCellInstArray(vs.cell_index(), db.DTrans(db.DVector(xb, yb))))
+    # top plate tab (TopMetal1) at the upper left, over a separate Metal5 island
+    yt = y + l - 1.3
+    C.box(top, "tm1", x - 4.0, yt - 1.0, x + 1.5, yt + 1.0)
+    vt = C.pcell(ly, "via_stack", {"b_layer": "Metal4", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                                   "vt1_columns": 1, "vt1_rows": 1})
+    xt = x - 3.0
+    top.insert(db.DCellInstArray(vt.cell_index(), db.DTrans(db.DVector(xt, yt))))
+    return {"bot": (xb, yb), "top": (xt, yt), "box": db.DBox(x - 0.6, y - 0.6, x + w + 0.6, y + l + 0.6)}
+
+
+# ---------------------------------------------------------------- the op-amp
+def draw(d: Design = Design(), poly_gap_um: float | None = None, no_ring: bool = False,
+         short: bool = False) -> db.Layout:
+    ly = C.new_layout()
+    top = ly.create_cell(CELL)
+    p = plan(d)
+    row_a_units, row_b_units, row_p_units = p["rows"]
+    # rows, bottom to top
+    row_a = draw_row(top, row_a_units, 0.0, 0.0)
+    row_b = draw_row(top, row_b_units, 0.0, row_a.top_y + 1.2)
+    bar_y = row_b.top_y + 1.0                          # substrate tap bar between nmos and pmos
+    nring_in_bottom = bar_y + RING_W_UM + 1.0 + 0.31 + RING_W_UM   # inside the n-tap ring
+    row_p = draw_row(top, row_p_units, 0.0, nring_in_bottom + 0.5)
+    rows = [row_a, row_b, row_p]
+    # n-well: an n-tap ring (vdd) around the pmos row, one NWell box over ring and row
+    p_in = _fit_box(db.DBox(min(row_p.dev_box.left, min(t[1] for t in row_p.tracks.values())) - 0.7, nring_in_bottom,
+                   max(row_p.dev_box.right, max(t[2] for t in row_p.tracks.values())) + 0.7, row_p.top_y + 0.5))
+    n_out = C.ring(top, p_in, RING_W_UM, "n")
+    nwell = n_out.enlarged(0.31, 0.31)
+    C.box(top, "nwell", nwell.left, nwell.bottom, nwell.right, nwell.top)
+    # channel of Metal3 verticals, right of everything drawn so far
+    right = max(max(r.dev_box.right for r in rows), nwell.right,
+                max(t[2] for r in rows for t in r.tracks.values()))
+    ch_nets = ["vss", "nbias2", "nbias", "phi2b", "phi2l", "d1", "o1", "out"]
+    ch_x = {n: right + 1.2 + CH_W_UM / 2 + k * CHANNEL_PITCH_UM for k, n in enumerate(ch_nets)}
+    ch_right = max(ch_x.values()) + CH_W_UM / 2
+    # substrate guard ring around rows, n-well and channel
+    s_in = _fit_box(db.DBox(min(-1.0, nwell.left - 1.0), -1.0, ch_right + 1.0, nwell.top + 1.0))
+    s_out = s_in.enlarged(RING_W_UM, RING_W_UM)
+    # tracks: extend to their net's channel vertical / to the ring that ties them
+    for r in rows:
+        for (band, n), t in r.tracks.items():
+            if n == "vss":
+                t[2] = s_in.right + RING_W_UM / 2 + PAD_UM / 2
+                _via1(top, s_in.right + RING_W_UM / 2, t[0])
+            elif n == "vdd":
+                t[2] = p_in.right + RING_W_UM / 2 + PAD_UM / 2
+                _via1(top, p_in.right + RING_W_UM / 2, t[0])
+            if n in ch_x:
+                t[2] = max(t[2], ch_x[n] + PAD_UM / 2)
+                _via2(top, ch_x[n], t[0])
+        draw_tracks(top, r)
+    # caps in a column right of the ring
+    cap_x = s_out.right + 5.0
+    y = s_out.bottom + 0.6
+    ch_span = {n: [] for n in ch_nets}
+    for r in rows:
+        for (band, n), t in r.tracks.items():
+            if n in ch_span:
+                ch_span[n].append(t[0])
+    cap_boxes = []
+    for name, dev, n_top, n_bot in p["caps"]:
+        cp = _cap(top, dev, cap_x, y)
+        cap_boxes.append(cp["box"])
+        for (xp, yp), n in ((cp["bot"], n_bot), (cp["top"], n_top)):
+            C.box(top, "m4", ch_x[n] - PAD_UM / 2, yp - 0.25, xp, yp + 0.25)
+            C.via_array(top, "m3", "m4", db.DBox(ch_x[n] - PAD_UM / 2, yp - PAD_UM / 2,
+                                                   ch_x[n] + PAD_UM / 2, yp + PAD_UM / 2))
+            ch_span[n].append(yp)
+        y = cp["box"].top + CAP_GAP_UM + 0.6
+    for n, ys in ch_span.items():
+        if len(ys) > 1:
+            C.box(top, "m3", ch_x[n] - CH_W_UM / 2, min(ys) - PAD_UM / 2, ch_x[n] + CH_W_UM / 2, max(ys) + PAD_UM / 2)
+    # tap bar across the ring between the nmos rows and the n-well (kept with no_ring: an
+    # open bar, no loop, so the nmos bulk is still vss and the layout still matches)
+    bar = C.box(top, "activ", s_in.left, bar_y, s_in.right, bar_y + RING_W_UM)
+    C.box(top, "m1", bar.left, bar.bottom, bar.right, bar.top)
+    C.box(top, "psd", bar.left - 0.1, bar.bottom - 0.1, bar.right + 0.1, bar.top + 0.1)
+    C.contacts(top, db.DBox(bar.left + 0.5, bar.bottom, bar.left + 0.5 + _fit(bar.width() - 1.4), bar.top))
+    if not no_ring:
+        C.ring(top, s_in, RING_W_UM, "p")
+        C.label(top, "m1", s_out.left + RING_W_UM / 2, s_out.bottom + RING_W_UM / 2, "vss")
+    else:   # planted fault: no substrate ring; a Metal1 strip where its right side was
+        C.box(top, "m1", s_in.right, s_in.bottom, s_in.right + RING_W_UM, s_in.top)   # joins the vss tracks
+    # pin labels on the Metal2 tracks
+    done = set()
+    for r in rows:
+        for (band, n), (yt, x1, x2) in r.tracks.items():
+            if n in PINS and n not in done and not (n == "vss" and not no_ring):
+                C.label(top, "m2", x1 + 0.15, yt, n)
+                done.add(n)
+    if poly_gap_um is not None:   # planted fault: a poly stub poly_gap_um below the first gate bar
+        # In database units from the bar as stored, so the gap is exact (Gat.b: 0.18 um). The
+        # stub is 0.4 x 0.3 um, centred under the bar and narrower than it, so that it faces
+        # the bar's bottom edge only (that edge is the bar's alone, not the PCell's gate poly):
+        # one edge pair. Beside the bar, where bar and PCell poly share an edge, 0.17 gave 3.
+        b = row_a.poly[0].to_itype(ly.dbu)
+        gap, hw, h = round(poly_gap_um / ly.dbu), round(0.2 / ly.dbu), round(0.3 / ly.dbu)
+        xc = (b.left + b.right) // 2
+        if b.width() < 2 * hw + round(0.4 / ly.dbu):
+            raise RuntimeError(f"gate bar {b} too narrow for the poly-gap stub")
+        top.shapes(C.layer(ly, "gatpoly")).insert(db.Box(xc - hw, b.bottom - gap - h, xc + hw, b.bottom - gap))
+    if short:        # planted fault: Metal3 bridge between the o1 and out verticals
+        yb = (max(min(ch_span["o1"]), min(ch_span["out"])) + min(max(ch_span["o1"]), max(ch_span["out"]))) / 2
+        C.box(top, "m3", ch_x["o1"], yb - 0.15, ch_x["out"], yb + 0.15)
+    return ly
+
+
+def write_gds(d: Design = Design(), path: Path | None = None, **faults) -> Path:
+    ly = draw(d, **faults)
+    path = Path(path) if path else C.BUILD / "opamp.gds"
+    return C.write(ly, ly.cell(CELL), path)
+
+
+def main() -> int:
+    gds = write_gds()
+    cdl_path = C.BUILD / "opamp.cdl"
+    cdl_path.write_text(cdl())
+    ly = db.Layout()
+    ly.read(str(gds))
+    print(gds, cdl_path, "bbox um:", ly.top_cell().dbbox())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

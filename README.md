@@ -33,6 +33,8 @@ make test        # the tests; .ci/run runs exactly this
 | benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power), `supply.py`, `startup.py`, `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
 | hand versus measured (generated: `make hvm`) | `docs/hand-vs-measured.md` |
 | ngspice through spicelib | `relosc/sim.py` (an aborted analysis is a failure even with exit 0) |
+| layout generators (KLayout Python, the kit's SG13_dev PCells through the pip `klayout` module), one per cell, sizes from `relosc.sizing` | `relosc/layout/`: `common.py` (PCells, layers, vias, tap ring), `opamp.py` (op-amp in its guard ring), `rref.py` (R: rppd serpentine with dummies) |
+| sign-off: DRC (kit's full deck), LVS (kit's deck, verdict from its log), pin check, guard-ring check, the flow per cell | `relosc/signoff/`: `drc.py`, `lvs.py`, `pins.py`, `rings.py`, `flow.py`; short logs `docs/signoff/<cell>-{drc,lvs,ring}.txt` |
 | set-up checks | `relosc/env.py` (`make check`) |
 
 ## Make targets
@@ -57,6 +59,10 @@ make test        # the tests; .ci/run runs exactly this
 | `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
 | `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 9 extreme parts (each at the mid code, then at the code a tester picks), start-up at the two stacked extremes, drift at 0 and 85 C, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
 | `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
+| `make layout` | GDS and LVS netlist (CDL, dummies included) of each cell laid out so far: `build/layout/<cell>.{gds,cdl}`, area printed |
+| `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another; counts per rule from the `.lyrdb` (a run without one is a failed run); `docs/signoff/<cell>-drc.txt` |
+| `make lvs` | the kit's LVS (`run_lvs.py`; match read from its log, which the exit code does not give) and the pin check on the extracted netlist; `docs/signoff/<cell>-lvs.txt` |
+| `make ringcheck` | the op-amp's guard ring read from its GDS: a closed, contacted p+ ring with Metal1 all along, labelled vss, around every MOS gate; `docs/signoff/opamp-ring.txt` |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 

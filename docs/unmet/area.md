@@ -1,8 +1,13 @@
 # area: at most 0.04 mm2 (not measured)
 
 Row `area` of `spec/relosc.toml`: the bounding box of the laid-out block, with dummies and
-guard rings. Nothing of `relosc` is laid out yet, so the row has no measured figure and is
+guard rings. The block is not laid out whole yet, so the row has no measured figure and is
 on the unmet list as "not measured" (a row that is not measured never passes).
+
+Cells laid out so far (`make layout`, bounding boxes): the op-amp in its guard ring
+5591 um2 (93.2 x 60.0 um), R with its dummies and tap ring 9310 um2 (88.4 x 105.3 um):
+0.0149 mm2 of the 0.04 mm2 before the capacitor arrays, the one-shot, the bias, the divider,
+the comparators and the logic.
 
 Hand estimate (`relosc/hand.py`, docs/hand-analysis.md): 0.0399 mm2 with a 70 % fill
 factor, 0.3 % under the limit: the passives (R 6 MOhm of rppd, C1 2.98 pF, C2 2.68 pF with
