@@ -1,14 +1,16 @@
 # relosc: make targets named after what a designer runs.
 # Set-up on a fresh machine: `make signoff` (main job so far), `make test` (tests).
 PYTHON311 ?= python3
+PYTHON312 ?= $(firstword $(wildcard /root/.pyenv/versions/3.12.1/bin/python3.12) python3.12)
 VENV      := .venv
 PY        := $(VENV)/bin/python
 STAMP     := $(VENV)/.installed
+PEX_STAMP := .venv-pex/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck pex test signoff clean distclean
 
 all: hand
 
@@ -20,6 +22,14 @@ $(STAMP): requirements.txt
 	touch $@
 
 venv: $(STAMP)
+
+# klayout-pex needs Python 3.12: a venv of its own, pinned in requirements-pex.txt
+$(PEX_STAMP): requirements-pex.txt
+	@$(PYTHON312) -c 'import sys; assert sys.version_info[:2] == (3, 12), "need Python 3.12 as $(PYTHON312)"'
+	$(PYTHON312) -m venv .venv-pex
+	.venv-pex/bin/pip install -q --upgrade pip
+	.venv-pex/bin/pip install -q -r requirements-pex.txt
+	touch $@
 
 # tools, PDK_ROOT and kit files present?
 check: $(STAMP)
@@ -124,10 +134,16 @@ lvs: check
 ringcheck: check
 	$(PY) -m relosc.signoff.flow ringcheck
 
+# parasitic extraction (kpex, R and C, MIM kept) of the op-amp and R and their post-extraction
+# benches beside the schematic ones, with a planted parasitic that must fail
+# -> build/pex/, docs/signoff/pex.md
+pex: check $(PEX_STAMP)
+	$(PY) -m relosc.benches.post_pex
+
 # the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
 # checks, gates just past their limits, ...), then the specification check, which reuses the
 # typical benches just measured, then the unmet list, last, whatever failed before it
-test: check
+test: check $(PEX_STAMP)
 	@rc=0; \
 	$(PY) -m pytest tests -q -rxX || rc=1; \
 	$(PY) -m relosc.benches.spec_check || rc=1; \
@@ -135,10 +151,10 @@ test: check
 	exit $$rc
 
 # grows milestone by milestone toward full sign-off
-signoff: hand netlist sim faults plot layout drc lvs ringcheck corners mc jitter test
+signoff: hand netlist sim faults plot layout drc lvs ringcheck pex corners mc jitter test
 
 clean:
 	rm -rf build
 
 distclean: clean
-	rm -rf $(VENV)
+	rm -rf $(VENV) .venv-pex

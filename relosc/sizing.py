@@ -312,6 +312,14 @@ def _fingers(w_m: float, w_finger_max_m: float = 10e-6) -> int:
     return max(1, math.ceil(w_m / w_finger_max_m - 1e-9))
 
 
+def _fingers_matched(w_m: float) -> int:
+    """Fingers of a device drawn common-centroid with its twin (A B B A ...): an even count,
+    so the netlist's fingers are the layout's (in weak inversion the current per um moves
+    with the finger width)."""
+    n = _fingers(w_m)
+    return n + n % 2
+
+
 def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M, nmos_vds_v: float | None = None,
            w_unit_m: float = W_BIAS_DIODE_M) -> dict:
     """Copy of a diode (finger width w_unit_m) at density_a_per_m carrying i_a. An nmos copy
@@ -370,8 +378,8 @@ def devices(d: Design = Design()) -> dict:
         "divider": {"mp": divider_diode(d),
                     "c_vcm_top": cap_square(d.k_cm * d.c_vcm_f), "c_vcm_bot": cap_square((1 - d.k_cm) * d.c_vcm_f)},
         "opamp": {
-            "min": mos(w_in, d.l_in_m, _fingers(w_in)),
-            "mld": mos(_grid(ld["w_m"]), d.l_load_m, _fingers(ld["w_m"])),
+            "min": mos(w_in, d.l_in_m, _fingers_matched(w_in)),
+            "mld": mos(_grid(ld["w_m"]), d.l_load_m, _fingers_matched(ld["w_m"])),
             "mld2": mos(w_leg, d.l_out_p_m, _fingers(w_leg)), "mlds": mos(4e-6, L_SW_P_M),
             "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
             # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;

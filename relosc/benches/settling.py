@@ -7,7 +7,9 @@ error C2*dVX/(C2*VCM) < eps); the slow common drift of VCM itself is excluded.
 The bench resolves eps = 1e-3 (EPS_BENCH): below that the input error keeps a
 slow tail of a few 1e-4 from finite gain while OUT ramps and from the VCM kick,
 a static charge error that shifts the period (measured by the period bench),
-not a settling transient. The hand figure is scaled to the same eps."""
+not a settling transient. The hand figure is scaled to the same eps.
+
+`amp`: an extracted op-amp (relosc.signoff.pex.for_bench) in place of the schematic one."""
 import numpy as np
 
 from relosc.benches import common as cm
@@ -24,8 +26,17 @@ def _inst(name: str, cell, **conns) -> str:
     return f"{name} " + " ".join(conns.get(p, p) for p in cell.ports) + f" {cell.m.name}"
 
 
-def settling_deck(d: Design, c: cm.Cond, tstep_s: float = 1e-9) -> str:
+def amp_lines(d: Design, amp, **nets) -> tuple[str, str]:
+    """(.include line, instance line) of the op-amp: the schematic one, or an extracted one."""
+    if amp is None:
+        return "", _inst("Xa", opamp.opamp(d), **nets)
+    from relosc.signoff import pex
+    return f".include {amp[0]}\n", pex.instance("Xa", amp, nets)
+
+
+def settling_deck(d: Design, c: cm.Cond, tstep_s: float = 1e-9, amp=None) -> str:
     net = cm.netlist_path(d)
+    inc, xa = amp_lines(d, amp, inp="vcm", inm="x", vss="0")
     v = c.vdd_v
     t1 = T0_S + T_PHI2_S
     e = T_EDGE_S
@@ -33,13 +44,13 @@ def settling_deck(d: Design, c: cm.Cond, tstep_s: float = 1e-9) -> str:
     trims = "\n".join(cm.trim_sources(c.code).splitlines())
     return f"""* relosc PHI2 settling, {c}
 {c.libs()}.include {net}
-.temp {c.temp_c}
+{inc}.temp {c.temp_c}
 .options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15 num_threads=1
 Vdd vdd 0 {v}
 {trims}
 {_inst("Xb", bias.bias(d), **s)}
 {_inst("Xd", bias.divider(d), **s)}
-{_inst("Xa", opamp.opamp(d), inp="vcm", inm="x", **s)}
+{xa}
 {_inst("Xc", core.core(d), trim0="t0", trim1="t1", trim2="t2", trim3="t3", **s)}
 {_inst("Xr", comparator.ramp_comparator(d), inp="out", thr="vth", **s)}
 Vp1 phi1 0 pwl(0 {v} {T0_S - 2*e:g} {v} {T0_S - e:g} 0 {t1 + e:g} 0 {t1 + 2*e:g} {v})
@@ -55,11 +66,11 @@ write settling_data.raw v(x) v(out) v(vcm)
 """
 
 
-def t_settle_s(d: Design = Design(), c: cm.Cond = cm.TYP, eps: float | None = None) -> float:
+def t_settle_s(d: Design = Design(), c: cm.Cond = cm.TYP, eps: float | None = None, amp=None) -> float:
     """Time from the PHI2 edge until |VX - VX(end of PHI2)| < eps*VCM for good.
     Returns +inf if X is still outside the band at the end of PHI2."""
     d_eps = EPS_BENCH if eps is None else eps
-    w = cm.run(settling_deck(d, c), "settling")
+    w = cm.run(settling_deck(d, c, amp=amp), "settling")
     t, x, vcm = w["time"], w["v(x)"], w["v(vcm)"]
     t1 = T0_S + T_PHI2_S - T_EDGE_S
     m = (t >= T0_S) & (t <= t1)

@@ -196,6 +196,24 @@ def text(tab: list[dict]) -> str:
     return "\n".join(lines)
 
 
+def extracted(d: Design) -> dict | None:
+    """The post-extraction figures of the laid-out cells (`make pex` or the tests), if they
+    were measured on this netlist: the extracted column of the report."""
+    try:
+        m = json.loads((cm.BUILD / "pex" / "post_pex.json").read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+    return m if m.get("netlist_sha1") == run.netlist_sha1(d) else None
+
+
+def extracted_text(x: dict | None) -> str:
+    if x is None:
+        return "extracted cells: not measured on this netlist (run `make pex`)"
+    lines = ["extracted cells (op-amp, R; schematic beside each in docs/signoff/pex.md):"]
+    lines += [f"    {'pass' if g['pass'] else 'FAIL'}: {g['text']}" for g in x["gates"].values()]
+    return "\n".join(lines)
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: number of cores)")
@@ -203,9 +221,12 @@ def main(argv=None) -> int:
     d = Design()
     m = measure(d, a.jobs)
     tab = table(m)
+    x = extracted(d)
     print(text(tab))
+    print(extracted_text(x))
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(json.dumps({"rows": tab, "parts": {str(c): g for c, g in m["figs"].items()},
+                                  "extracted": None if x is None else {k: x[k] for k in ("raw", "gates", "caps_f")},
                                   "netlist_sha1": run.netlist_sha1(d), "wall_s": m["wall_s"]}, indent=1, default=str))
     n_fail = sum(r["status"] != "pass" for r in tab)
     print(f"wrote {REPORT}; {n_fail} row(s) not met; {m['wall_s'] / 60:.1f} min "

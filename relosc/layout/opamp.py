@@ -92,8 +92,11 @@ def _fingers(name: str, kind: str, dev: dict, s: str, dn: str, g: str, n_max_uni
 
 
 def _even(ng: int) -> int:
-    """Fingers per device of a matched pair: the sizing's ng rounded up to even (ABBA)."""
-    return 2 * ((ng + 1) // 2)
+    """Fingers per device of a matched pair, as sizing gives them (sizing._fingers_matched):
+    the A B B A pattern needs an even count, and the layout draws the netlist's fingers."""
+    if ng % 2:
+        raise ValueError(f"a common-centroid pair needs an even finger count from relosc.sizing, got {ng}")
+    return ng
 
 
 def plan(d: Design) -> dict:
@@ -313,7 +316,7 @@ def _cap(top: db.Cell, dev: dict, x: float, y: float) -> dict:
 
 # ---------------------------------------------------------------- the op-amp
 def draw(d: Design = Design(), poly_gap_um: float | None = None, no_ring: bool = False,
-         short: bool = False) -> db.Layout:
+         short: bool = False, o1_route_um: float = 0.0) -> db.Layout:
     ly = C.new_layout()
     top = ly.create_cell(CELL)
     p = plan(d)
@@ -406,7 +409,39 @@ def draw(d: Design = Design(), poly_gap_um: float | None = None, no_ring: bool =
     if short:        # planted fault: Metal3 bridge between the o1 and out verticals
         yb = (max(min(ch_span["o1"]), min(ch_span["out"])) + min(max(ch_span["o1"]), max(ch_span["out"]))) / 2
         C.box(top, "m3", ch_x["o1"], yb - 0.15, ch_x["out"], yb + 0.15)
+    if o1_route_um > 0:   # planted parasitic: a long, wide o1 route below the cell, shielded to vss
+        _o1_route(top, o1_route_um, ch_x, ch_span, s_out)
     return ly
+
+
+O1_ROUTE_W_UM = 10.0
+
+
+def _o1_route(top: db.Cell, length: float, ch_x: dict, ch_span: dict, s_out: db.DBox) -> None:
+    """Planted parasitic (issue 14): a Metal2 strip O1_ROUTE_W_UM wide and `length` um long
+    below the guard ring, running down, on o1; a Metal1 strip under it and a Metal3 strip over
+    it, both of the same outline and on vss, so the route carries a large wiring capacitance
+    to vss and changes nothing else in the netlist. o1's Metal3 channel vertical is extended
+    down past the ring to a Via2 on a Metal2 neck into the strip; the vss Metal3 vertical is
+    extended down onto the Metal3 shield, and a Metal1 stub joins the Metal1 shield to the ring.
+    Only boxes are added; nothing of the good layout is moved."""
+    h = CH_W_UM / 2
+    x1 = ch_x["vss"] - h                      # strip from the vss vertical's left edge to the right
+    x2 = x1 + O1_ROUTE_W_UM
+    if not (x1 < ch_x["o1"] - PAD_UM / 2 and ch_x["o1"] + PAD_UM / 2 < x2):
+        raise RuntimeError("o1 route: the o1 vertical is not over the strip")
+    y_c = s_out.bottom - 1.0                  # Via2 of o1, below the ring
+    y2 = y_c - PAD_UM / 2 - 0.6               # top of the strip (Metal3 shield 0.6 below o1's pad)
+    y1 = y2 - length
+    for lay in ("m1", "m2", "m3"):
+        C.box(top, lay, x1, y1, x2, y2)
+    # o1: Metal3 vertical down to the Via2, Metal2 neck down into the strip
+    C.box(top, "m3", ch_x["o1"] - h, y_c - PAD_UM / 2, ch_x["o1"] + h, min(ch_span["o1"]))
+    _via2(top, ch_x["o1"], y_c)
+    C.box(top, "m2", ch_x["o1"] - TRACK_W_UM / 2, y2 - 0.1, ch_x["o1"] + TRACK_W_UM / 2, y_c)
+    # vss: Metal3 vertical down onto the Metal3 shield, Metal1 stub from the ring to the Metal1 shield
+    C.box(top, "m3", ch_x["vss"] - h, y2 - 0.5, ch_x["vss"] + h, min(ch_span["vss"]))
+    C.box(top, "m1", x1, y2 - 0.5, x1 + 1.0, s_out.bottom + RING_W_UM / 2)
 
 
 def write_gds(d: Design = Design(), path: Path | None = None, **faults) -> Path:

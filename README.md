@@ -34,7 +34,8 @@ make test        # the tests; .ci/run runs exactly this
 | hand versus measured (generated: `make hvm`) | `docs/hand-vs-measured.md` |
 | ngspice through spicelib | `relosc/sim.py` (an aborted analysis is a failure even with exit 0) |
 | layout generators (KLayout Python, the kit's SG13_dev PCells through the pip `klayout` module), one per cell, sizes from `relosc.sizing` | `relosc/layout/`: `common.py` (PCells, layers, vias, tap ring), `opamp.py` (op-amp in its guard ring), `rref.py` (R: rppd serpentine with dummies) |
-| sign-off: DRC (kit's full deck), LVS (kit's deck, verdict from its log), pin check, guard-ring check, the flow per cell | `relosc/signoff/`: `drc.py`, `lvs.py`, `pins.py`, `rings.py`, `flow.py`; short logs `docs/signoff/<cell>-{drc,lvs,ring}.txt` |
+| sign-off: DRC (kit's full deck), LVS (kit's deck, verdict from its log), pin check, guard-ring check, the flow per cell, parasitic extraction (kpex) | `relosc/signoff/`: `drc.py`, `lvs.py`, `pins.py`, `rings.py`, `flow.py`, `pex.py`; short logs `docs/signoff/<cell>-{drc,lvs,ring}.txt` |
+| post-extraction benches (op-amp settling and operating point, R) beside the schematic | `relosc/benches/post_pex.py` (with `opamp_dc.py`, `rref_dc.py`, `settling.py`), table `docs/signoff/pex.md` |
 | set-up checks | `relosc/env.py` (`make check`) |
 
 ## Make targets
@@ -63,6 +64,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another; counts per rule from the `.lyrdb` (a run without one is a failed run); `docs/signoff/<cell>-drc.txt` |
 | `make lvs` | the kit's LVS (`run_lvs.py`; match read from its log, which the exit code does not give) and the pin check on the extracted netlist; `docs/signoff/<cell>-lvs.txt` |
 | `make ringcheck` | the op-amp's guard ring read from its GDS: a closed, contacted p+ ring with Metal1 all along, labelled vss, around every MOS gate; `docs/signoff/opamp-ring.txt` |
+| `make pex` | makes `.venv-pex` (Python 3.12, `requirements-pex.txt`: klayout-pex) once, extracts the op-amp and R (kpex 2.5D, R and C, MIM kept as devices, 2 threads, TICER at 1 ps) into `build/pex/`, and runs the post-extraction benches beside the schematic ones: PHI2 settling with the extracted op-amp, its PHI1 input error at the ramp's ends, R; a planted parasitic (o1's route 800 um long) must fail settling. `docs/signoff/pex.md`; about 1.5 min |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 
@@ -115,6 +117,26 @@ stacked corners (16 codes span at most 1.02^15 = 1.35 in R*C, the corners 1.49).
 holds every cell, view, gate and planted fault of the brief not built yet; `make unmet` prints
 it at the end of every `make test` and fails if it is wrong either way. PULSE rises with
 CLK50's falling edge (0.2 ns before it at typical), a design check of the typical bench.
+
+**Sign-off spine (issues 13, 14).** The op-amp (interdigitated pair A B B A with dummies, mirror
+load likewise, 93 x 60 um inside a closed p+ guard ring, pmos in one n-well with its tap ring)
+and R (117 rppd segments of 0.5 x 99.8 um at 0.72 um pitch, a dummy each side, a tap ring,
+88 x 105 um) are drawn by `relosc/layout/` from `relosc.sizing` with the kit's PCells. Both are
+DRC-clean on the full deck and match in LVS with their pins (`docs/signoff/`); the op-amp's
+dummies are compared too (tied drain = source to `tail` / `d1`, since the kit's deck purges a
+device whose terminals share one net from the layout side only). The pair and the load are
+drawn in an even number of fingers, and `relosc.sizing` now gives the netlist the same
+(`_fingers_matched`: ng 3 -> 4 and 1 -> 2): in weak inversion the current per um moves with the
+finger width, so the netlist draws what the layout has. Planted layout faults, each a
+generator parameter, are caught in `make test`: the rppd leg opened (LVS), a GatPoly stub at
+0.17 um (exactly one Gat.b; at 0.18 um it is clean), the guard ring deleted (ring check), o1
+shorted to out (LVS); a 1 % W change fails LVS, a missing pin label the pin check. Extracted
+(kpex), the op-amp settles in PHI2 in 0.430 us (schematic 0.456 us: the extracted fingers carry
+their drawn junctions), holds OUT across the ramp with the same input error (-0.93 / -1.58 /
+-1.98 mV at bottom / middle / top, within 0.01 mV of the schematic), and R is 5.947 MOhm
+(schematic 5.946, designed 6: -0.9 %). The planted o1 route (1.16 pF) takes settling to 0.94 us
+and fails. Finding for the supply work (issue 16): X sits 0.9 .. 2.0 mV below VCM while OUT
+ramps, and the error grows by 1 mV over the ramp (a PHI1 open-loop gain of about 600).
 
 Milestone 2 (issue 4): corners, temperature, Monte Carlo, noise-based jitter and the
 specification check, which `make test` (and so CI) runs after pytest. **Over 40 Monte Carlo parts one row does not hold for every part**: supply
