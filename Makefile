@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck pex test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
 
 all: hand
 
@@ -139,6 +139,11 @@ ringcheck: check
 # -> build/pex/, docs/signoff/pex.md
 pex: check $(PEX_STAMP)
 	$(PY) -m relosc.benches.post_pex
+
+# benchmark (not a test): CPU s per simulated CLK50 period of the steady, supply-step and
+# start-up benches beside the reference decks of before issue 15 -> docs/speed.md
+bench-speed: check
+	$(PY) -m relosc.benches.speed
 
 # the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
 # checks, gates just past their limits, ...), then the specification check, which reuses the

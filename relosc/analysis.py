@@ -72,6 +72,17 @@ def t_slew_s(dv_out_v: float, i_tail_a: float, cc_f: float) -> float:
     return dv_out_v * cc_f / i_tail_a
 
 
+def t_settle_tanh_s(v0_v: float, v_end_v: float, v_lin_v: float, tau_s: float) -> float:
+    """Settling of an input error from v0_v to v_end_v when the pair's output current is
+    I_tail*tanh(v/v_lin) (a pair in weak inversion, v_lin = I_tail/gm1 = 2 n UT): with
+    dv/dt = -(v_lin/tau)*tanh(v/v_lin) the exact time is tau*ln(sinh(v0/v_lin)/sinh(v_end/v_lin)).
+    It joins slewing (v0 >> v_lin: v0*tau/v_lin, i.e. the swing at I_tail/Cc) and linear
+    settling (v0 << v_lin: tau*ln(v0/v_end)) without a hand-picked boundary."""
+    if not (v0_v > v_end_v > 0 and v_lin_v > 0 and tau_s > 0):
+        raise ValueError("need v0 > v_end > 0, v_lin > 0 and tau > 0")
+    return tau_s * math.log(math.sinh(v0_v / v_lin_v) / math.sinh(v_end_v / v_lin_v))
+
+
 def gm2_for_phase_margin_s(gm1_s: float, cc_f: float, beta: float, c_load_f: float,
                            ratio: float = 2.5) -> float:
     """Second-stage gm placing p2 = gm2/C_L at `ratio` times the loop unity-gain

@@ -199,18 +199,26 @@ def slew_swing_v(d: Design, dv_out_v: float) -> float:
 
 def t_settle_phi2_s(d: Design, beta: float, dv_out_v: float, dx0: float, i_tail_a: float,
                     gm_id_in: float, eps: float) -> float:
-    """PHI2 settling of the Miller op-amp: slewing OUT by slew_swing_v at I_tail/Cc, then
-    linear settling of X from dx0*VCM to eps*VCM with tau = Cc/(beta*gm1), gm1 = gm/ID*I_tail/2."""
-    t_slew = an.t_slew_s(slew_swing_v(d, dv_out_v), i_tail_a, d.cc_f)
+    """PHI2 settling of the Miller op-amp: OUT must travel slew_swing_v (it starts near
+    ground), an input error of beta*swing, down to eps*VCM, through the weak-inversion pair's
+    tanh (an.t_settle_tanh_s: slewing and linear settling in one), tau = Cc/(beta*gm1),
+    gm1 = gm/ID*I_tail/2, v_lin = I_tail/gm1. (The piecewise model, a full slew then linear
+    settling from dx0, gave 0.506 us against 0.46 us measured: it counts the error twice
+    where the two meet. The sizing's budget, opamp_phi2_bandwidth, keeps that conservative
+    form. dx0 is kept in the signature for it.)"""
     gm1 = gm_id_in * i_tail_a / 2
-    return t_slew + an.tau_miller_s(gm1, d.cc_f, beta) * math.log(dx0 / eps)
+    vcm = d.k_cm * d.vdd_v
+    return an.t_settle_tanh_s(beta * slew_swing_v(d, dv_out_v), eps * vcm, i_tail_a / gm1,
+                              an.tau_miller_s(gm1, d.cc_f, beta))
 
 
 def opamp_phi2_bandwidth(d: Design, beta: float, dv_out_v: float, dx0: float, w_in_m: float):
     """Loop bandwidth wu = beta*gm1/Cc (rad/s), PHI2 tail current and pair gm/ID that settle
     in t_settle_budget_s. The pair's width is set by offset, so gm/ID follows from the tail
     current: t_slew*wu = swing*beta*(gm/ID)/2 is fixed by gm/ID, and
-    wu = (swing*beta*(gm/ID)/2 + ln(dx0/eps))/t_budget; I_tail = 2*wu*Cc/(beta*gm/ID)."""
+    wu = (swing*beta*(gm/ID)/2 + ln(dx0/eps))/t_budget; I_tail = 2*wu*Cc/(beta*gm/ID).
+    A budget: the full slew plus linear settling from dx0 is longer than the tanh model of
+    t_settle_phi2_s (by about 10 %), so the sizing keeps that margin."""
     gm_id = d.gm_id_in
     for _ in range(30):
         wu = (slew_swing_v(d, dv_out_v) * beta * gm_id / 2 + math.log(dx0 / d.eps_phi2)) / d.t_settle_budget_s

@@ -23,7 +23,9 @@ class UnmetError(ValueError):
 
 
 def load(path: Path = UNMET_PATH) -> dict:
-    """{'rows': {(row id, part): entry}, 'items': {id: entry}}."""
+    """{'rows': {(row id, part): entry}, 'items': {id: entry}, 'targets': [entry]}. A target is
+    a benchmark figure an issue asked for (speed, wall time): printed with its best measured
+    value; CI cannot hold it (tests do not time), `make bench-speed` measures it."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -42,7 +44,11 @@ def load(path: Path = UNMET_PATH) -> dict:
         if "id" not in e or e["id"] in items:
             raise UnmetError(f"{path}: an [[item]] entry without id or listed twice: {e}")
         items[e["id"]] = e
-    return {"rows": rows, "items": items}
+    targets = data.get("target", [])
+    for e in targets:
+        if not {"id", "what", "best", "limit"} <= set(e):
+            raise UnmetError(f"{path}: a [[target]] entry needs id, what, best and limit: {e}")
+    return {"rows": rows, "items": items, "targets": targets}
 
 
 def load_report(path: Path = REPORT) -> list[dict]:
@@ -104,7 +110,8 @@ def _fig(v) -> str:
 
 def render(report_rows: list[dict], listed: dict, s: dict) -> str:
     fails = failing(report_rows)
-    lines = [f"UNMET LIST (spec/unmet.toml): {len(listed['rows'])} row entries, {len(listed['items'])} items not built"]
+    lines = [f"UNMET LIST (spec/unmet.toml): {len(listed['rows'])} row entries, {len(listed['items'])} items not built, "
+             f"{len(listed.get('targets', []))} targets not reached"]
     for (rid, part), e in listed["rows"].items():
         row = s["rows"].get(rid, {})
         now = _fig(fails[(rid, part)]) if (rid, part) in fails else "met"
@@ -114,6 +121,8 @@ def render(report_rows: list[dict], listed: dict, s: dict) -> str:
     known = {dl["id"]: dl["what"] for dl in s["deliverables"]}
     for i in listed["items"]:
         lines.append(f"  not built: {i}: {known.get(i, '?')}")
+    for t in listed.get("targets", []):
+        lines.append(f"  target not reached: {t['id']}: {t['what']}: best {t['best']}, asked {t['limit']}")
     return "\n".join(lines)
 
 

@@ -165,3 +165,20 @@ def test_ramp_error_acts_as_series_resistance():
     f0 = an.f_core_model_hz(1.2, 6e6, 3e-12, 0.6, 0.0)
     f1 = an.f_core_model_hz(1.2, 6e6, 3e-12, 0.6, 0.0, r_ramp_ohm=2e5)
     assert f1 / f0 == pytest.approx(6e6 / 6.2e6)
+
+
+def test_tanh_settling_joins_slew_and_linear_limits():
+    import math
+    import pytest
+    from relosc import analysis as an
+    tau, v_lin = 40e-9, 0.066
+    # small errors: linear settling tau*ln(v0/v_end)
+    assert an.t_settle_tanh_s(1e-3, 1e-5, v_lin, tau) == pytest.approx(tau * math.log(100), rel=1e-3)
+    # large errors: the slew v0*tau/v_lin (= swing*Cc/I_tail) plus a log term
+    t = an.t_settle_tanh_s(2.0, 1e-3, v_lin, tau)
+    assert t == pytest.approx(tau * (2.0 / v_lin - math.log(2) - math.log(1e-3 / v_lin)), rel=1e-3)
+    # between: shorter than a full slew followed by linear settling from v0
+    piecewise = 0.4 * tau / v_lin + tau * math.log(0.4 / 7e-4)
+    assert an.t_settle_tanh_s(0.4, 7e-4, v_lin, tau) < piecewise
+    with pytest.raises(ValueError):
+        an.t_settle_tanh_s(1e-3, 1e-2, v_lin, tau)

@@ -16,7 +16,8 @@ from relosc.benches.run import DESIGNS
 # (benches, whether the tester's picked code is measured too): C2 at half size is caught by
 # its untrimmed and its trimmed frequency; the quarter PHI2 bias by settling and supply steps
 FAULT_BENCHES = {"c2_half": (["steady_code7"], True),
-                 "phi2_quarter": (["steady_code7", "t_settle", "supply_freqs"], False)}
+                 "phi2_quarter": (["steady_code7", "t_settle", "supply_freqs", "static_vdd1.08", "static_vdd1.32"],
+                                  False)}
 
 
 @pytest.fixture(scope="session")
@@ -77,6 +78,15 @@ def test_phi2_quarter_fault_is_caught(faults):
 def test_hand_versus_measured_within_10_percent(nominal, figure):
     m, h = nominal["figures"][figure], report.hand_figures()[figure]
     assert math.isfinite(m) and abs(m / h - 1.0) <= report.TOL_PCT / 100, f"{figure}: hand {h:.4g}, measured {m:.4g}"
+
+
+def test_supply_sensitivity_from_line_steps_matches_static_points(faults):
+    """The line-step bench against its independent twin, the part powered up at 1.08 and at
+    1.32 V, on the part whose sensitivity is large (the quarter PHI2 bias, about 3 %/V): a
+    factor of 2 or a swapped sign cannot pass."""
+    fig = faults["phi2_quarter"]["figures"]
+    assert fig["supply_sens"] > 1.0, fig
+    assert abs(fig["supply_sens_static_signed"] / fig["supply_sens_signed"] - 1.0) <= 0.25, fig
 
 
 def test_picked_code_moves_the_frequency_toward_target():

@@ -265,3 +265,15 @@ def test_corner_drift_is_against_the_same_part_at_27c():
             cm.Cond(temp_c=85.0, vdd_v=1.08): {"f_out_khz": 19.0}}
     sweep.add_corner_drift(figs)
     assert figs[hot]["drift"] == pytest.approx(-1.0) and "drift" not in figs[cm.Cond(temp_c=85.0, vdd_v=1.08)]
+
+
+def test_jitter_quadrature_check_just_past_its_tolerance():
+    base = {"rms_jitter_ns_per_seed": {"seed 1": 10.0}, "n_periods": 16, "rms_jitter_ns_pooled": 10.0,
+            "phi2_term_ns": 0.0}
+    tol = spec_check.QUADRATURE_TOL
+    for rss_ns, ok in ((10.0 / (1 + 0.99 * tol), True), (10.0 / (1 + 1.01 * tol), False),
+                       (10.0 / (1 - 0.99 * tol), True), (10.0 / (1 - 1.01 * tol), False), (5.0, False)):
+        r = {**base, "alone_ns": {"opamp": rss_ns / math.sqrt(2), "comparator": rss_ns / math.sqrt(2)}}
+        fig = spec_check.jitter_bound(r, CONF, "test")
+        assert ("jitter" in fig) == ok, (rss_ns, fig)
+        assert ("jitter_failed" in fig) != ok

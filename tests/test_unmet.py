@@ -100,3 +100,13 @@ def test_the_committed_list_knows_every_item_and_lists_every_item_not_built():
     assert not_built == set(listed["items"])
     for e in listed["rows"].values():
         assert e["id"] in S["rows"] and (unmet.ROOT / e["doc"]).is_file(), e
+
+
+def test_targets_are_printed_with_their_best_figure(tmp_path):
+    p = tmp_path / "u.toml"
+    p.write_text('[[target]]\nid = "fast"\nwhat = "a bench 5x faster"\nbest = "1.3x"\nlimit = ">= 5x"\n')
+    listed = unmet.load(p)
+    assert "target not reached: fast: a bench 5x faster: best 1.3x, asked >= 5x" in unmet.render([], listed, S)
+    p.write_text('[[target]]\nid = "fast"\n')
+    with pytest.raises(unmet.UnmetError, match="needs id, what, best and limit"):
+        unmet.load(p)

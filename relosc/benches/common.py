@@ -25,8 +25,19 @@ T_SETTLE_S = 80e-6        # start-up is over by then (start-up bench: about 45 u
 # (the ramp comparator's output was still low): a doubled or missed CLK50 edge, in about
 # one deck in five at some corners. Gear, at the same tolerances, integrated every such deck
 # correctly (period within 0.002 % of the trapezoidal runs that did not race).
+# Why a step can skip an event (issue 15): ngspice accepts a step by its truncation error,
+# whose tolerance it scales with the step itself and the two before it; a full-rail jump of
+# the latch or the flip-flop in one step h is accepted when roughly
+# del^2 = 6.75*trtol*reltol*(h1+h2)(h1+h2+h3) exceeds the step (at reltol 1e-3 a 4.2 ns step
+# flipped both with cmp and done at 0 V). In the circuit the phases stay 20.9 ns apart at the
+# flip-flop and no keeper overpowers a driver: a solver artefact, not a silicon race. The
+# benches catch one anyway (cm.settled_edges: a missed or doubled edge is an error) and the
+# step check halves the time step. reltol 2e-4 keeps the test well inside that limit and
+# gives the reference deck's figures (tests/test_reference_deck.py); reltol 1e-3 also
+# aborts at the ramp comparator's trip ("timestep too small" at nbias). docs/speed.md.
 # One thread per ngspice: the benches run one simulation per core.
-OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+OPTIONS = ".options method=gear reltol=2e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+TSTEP_S = 1e-6            # the transient's maximum step: events set the steps, not this cap
 
 
 def n_jobs() -> int:
@@ -106,14 +117,15 @@ def trim_sources(code: int, vdd: str = "vdd") -> str:
 
 
 def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[str], name: str,
-         extra: str = "", form: str = "short") -> str:
-    """A full transient deck around the top cell."""
+         extra: str = "", form: str = "short", after: str = "", options: str = OPTIONS) -> str:
+    """A full transient deck around the top cell; `after`: control lines run after the
+    transient (meas statements)."""
     net = netlist_path(d)
     vec = " ".join(saves)
     return f"""* {title}
 {c.libs()}.include {net}
 .temp {c.temp_c}
-{OPTIONS}
+{options}
 Vdd vdd 0 {vdd_src}
 {trim_sources(c.code)}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
@@ -124,7 +136,7 @@ Cl2 pulse 0 {LOAD_F}
 {c.mc_lines()}set wr_singlescale
 save {vec}
 {tran}
-write {name}_data.raw {vec}
+{after}write {name}_data.raw {vec}
 .endc
 .end
 """
@@ -133,11 +145,15 @@ write {name}_data.raw {vec}
 _CACHE: dict = {}
 
 
+def run_dir(deck_text: str, name: str) -> Path:
+    return BUILD / "sim" / f"{name}-{hashlib.sha1(deck_text.encode()).hexdigest()[:12]}"
+
+
 def run(deck_text: str, name: str) -> dict:
     """Run a deck (once per identical text) in build/sim/<name>-<hash>."""
     key = hashlib.sha1(deck_text.encode()).hexdigest()[:12]
     if key not in _CACHE:
-        _CACHE[key] = sim.run_deck(deck_text, name, BUILD / "sim" / f"{name}-{key}")
+        _CACHE[key] = sim.run_deck(deck_text, name, run_dir(deck_text, name))
     return _CACHE[key]
 
 
@@ -155,6 +171,33 @@ def crossings_s(t: np.ndarray, v: np.ndarray, level: float, rising: bool = True)
 
 
 STEADY_TOL = 0.01   # every period of a steady window within 1 % of their mean
+SETTLE_TOL = 2e-4   # a settled window: consecutive periods within 0.02 % of each other
+RACE_TOL = 0.25     # a period 25 % off the settled one is a missed or doubled edge, not settling
+
+
+class NotSettled(MeasureError):
+    """The part's periods are still moving at the end of the simulated time."""
+
+
+def settled_edges(edges: np.ndarray, n_min: int, what: str, tol: float = SETTLE_TOL, skip: int = 2) -> np.ndarray:
+    """The edges from the first one after which every period is within `tol` of the one
+    before it (the part's own settling, not a fixed time), with at least n_min periods;
+    NotSettled otherwise. A period (after the first `skip`, start-up) more than RACE_TOL off
+    the last one is a missed or doubled edge: a MeasureError, never a settling transient."""
+    per = np.diff(edges)
+    if len(per) < n_min:
+        raise NotSettled(f"{what}: {len(per)} periods simulated, need {n_min}")
+    odd = np.nonzero(np.abs(per[skip:] / per[-1] - 1.0) > RACE_TOL)[0]
+    if len(odd):
+        i = odd[0] + skip
+        raise MeasureError(f"{what}: period {i} is {per[i] * 1e6:.3f} us against {per[-1] * 1e6:.3f} us: "
+                           f"a missed or doubled edge")
+    moving = np.nonzero(np.abs(per[1:] / per[:-1] - 1.0) > tol)[0]
+    start = 0 if len(moving) == 0 else moving[-1] + 1
+    if len(per) - start < n_min:
+        raise NotSettled(f"{what}: not settled to {tol:.0e}: last periods "
+                         f"{', '.join(f'{p * 1e6:.4f}' for p in per[-4:])} us")
+    return edges[start:]
 
 
 def check_steady(edges: np.ndarray, what: str) -> np.ndarray:
@@ -180,6 +223,10 @@ def mean_period_s(edges: np.ndarray) -> float:
 
 
 def avg_over_s(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> float:
-    """Time average of y over [t0, t1] (trapezoids on the simulator's own steps)."""
-    m = (t >= t0) & (t <= t1)
-    return float(np.trapezoid(y[m], t[m]) / (t[m][-1] - t[m][0]))
+    """Time average of y over exactly [t0, t1] (trapezoids on the simulator's own steps, the
+    ends interpolated: with microsecond steps a window cut to whole samples is short by up to
+    two steps)."""
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[m], [t1]])
+    yy = np.concatenate([[np.interp(t0, t, y)], y[m], [np.interp(t1, t, y)]])
+    return float(np.trapezoid(yy, tt) / (t1 - t0))

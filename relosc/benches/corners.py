@@ -17,8 +17,9 @@ f = f_RC(res, cap, T) * (1 + delta(mos, T, VDD)), and the cross splits into
       extremes, simulated and compared with the product of (a) and (b): the check that
       the factorisation holds.
 Each part is trimmed as on a tester: measured at the mid code, the code picked, measured
-again. Start-up is simulated at the checker's start-up parts and the two MOS extremes.
-Every figure is a simulation: the reduced run judges each row only on the parts it ran.
+again.
+Start-up is simulated at every spec-check part and the two MOS extremes. Every figure is a
+simulation: the reduced run judges each row only on the parts it ran.
 """
 import argparse
 import itertools
@@ -41,7 +42,8 @@ CAP = tuple(SPEC["corners"]["cap"])
 OUT = cm.BUILD / "corners"
 DOC = cm.BUILD.parent / "docs" / "corners.md"
 CHECKER_PARTS = tuple(cm.Cond(**p) for p in SPEC["checker"]["parts"])
-EXTREMES = tuple(cm.Cond(**p) for p in SPEC["checker"]["startup_parts"])   # the stacked extremes
+# the stacked extremes: both passives off typical and the supply at an end
+EXTREMES = tuple(c for c in CHECKER_PARTS if c.res != "res_typ" and c.cap != "cap_typ" and c.vdd_v != 1.2)
 MOS_EXTREMES = tuple(cm.Cond(mos=x.mos, temp_c=x.temp_c, vdd_v=x.vdd_v) for x in EXTREMES)
 
 
@@ -73,7 +75,7 @@ def run(d: Design, temp_only: bool = False, full: bool = False) -> dict:
                                                              else reduced_cross()))
     figs = sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
     if not temp_only:
-        su = sweep.run_sims(d, [("startup", c) for c in EXTREMES + MOS_EXTREMES], "short", label="start-up ")
+        su = sweep.run_sims(d, [("startup", c) for c in CHECKER_PARTS + MOS_EXTREMES], "short", label="start-up ")
         for (kind, c), r in su.items():
             sweep.merge_extra(figs[c], kind, r)
     return figs

@@ -79,7 +79,7 @@ G_SERVO_S = 1e-3
 T_MATCH_S = 100e-9               # a CLK50 edge follows its PHI2 rising edge within this
 T_DISCARD_S = 50e-6              # static check: start of its window
 # static check: a smooth small circuit; gear at default tolerances is 10-30x faster than
-# cm.OPTIONS there and gives the same rms within 2 % (measured on one seed)
+# JITTER_OPTIONS there and gives the same rms within 2 % (measured on one seed)
 STATIC_OPTIONS = ".options method=gear"
 
 
@@ -363,6 +363,11 @@ def noisy_top(d: Design, p: dict) -> str:
         ".ends"])
 
 
+# the jitter transient resolves ns in 50 us periods: it keeps the tight tolerance of before
+# issue 15 (the benches' reltol 2e-4 is held to 0.001 % of the period, about 0.5 ns)
+JITTER_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+
+
 def jitter_deck(d: Design, c: cm.Cond, p: dict, seed: int, n_periods: int = N_PERIODS,
                 tstep_s: float = TSTEP_S) -> str:
     t_stop = cm.T_SETTLE_S + (n_periods + 1.3) / d.f_out_hz
@@ -370,7 +375,7 @@ def jitter_deck(d: Design, c: cm.Cond, p: dict, seed: int, n_periods: int = N_PE
 {sim.lib_lines(c.mos, c.res, c.cap)}.include {cm.netlist_path(d)}
 {noisy_top(d, p)}
 .temp {c.temp_c}
-{cm.OPTIONS}
+{JITTER_OPTIONS}
 Vdd vdd 0 pwl(0 0 10u {c.vdd_v})
 {cm.trim_sources(c.code)}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc_jit
@@ -447,7 +452,7 @@ BREAKDOWN = {"op-amp PHI1 source only": ("opamp",), "op-amp PHI2 source only": (
 
 def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | None = None,
             n_periods: int = N_PERIODS, breakdown: bool = True, static: bool = True,
-            phi2_in_transient: bool = True) -> dict:
+            phi2_in_transient: bool = True, alone: tuple = ()) -> dict:
     """The .noise runs, then (at most `jobs` processes) the static checks, the jitter runs per
     seed with every source, and (breakdown) one run with each source alone and the floor.
 
@@ -470,6 +475,10 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
         if breakdown:
             cases.update({k: ({w: p[w] if w in on else {**p[w], "v_rms_v": 0.0} for w in SOURCES},
                               seeds[0], n_periods) for k, on in BREAKDOWN.items()})
+        # `alone`: each named transient source by itself (the others at 0 V), first seed: the
+        # sum in quadrature of these is the independent check of the all-sources figure
+        cases.update({f"{w} alone": ({x: (p_run[x] if x == w or p_run[x] is None else {**p_run[x], "v_rms_v": 0.0})
+                                      for x in SOURCES}, seeds[0], n_periods) for w in alone})
         jf = {k: ex.submit(_job, "jitter", v, d, c) for k, v in cases.items()}
         sf = {w: ex.submit(_job, "static", (w, p[w]), d, c) for w in (STATIC if static else ())}
         runs = {k: f.result() for k, f in jf.items()}
@@ -493,6 +502,7 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
                      "rms_jitter_clk50_ns": 1e9 * r[0]["rms_jitter_clk50_s"], "run_time_s": r[1]}
                  for k, r in runs.items()},
         "rms_jitter_ns_per_seed": per_seed_ns,
+        "alone_ns": {w: 1e9 * runs[f"{w} alone"][0]["rms_jitter_s"] for w in alone},
         "rms_jitter_ns_mean": float(np.mean(list(per_seed_ns.values()))),
         "rms_jitter_ns_pooled": pooled_ns,
         "phi2_in_transient": phi2_in_transient, "phi2_term_ns": phi2_term_ns, "rms_jitter_ns": total_ns,

@@ -23,7 +23,7 @@ TYP_ROWS = ("f_trimmed", "supply_sens", "duty", "pulse_width", "power", "startup
 # design checks that are not spec rows: limit in the figure's unit, and why
 DESIGN_CHECKS = {
     "t_settle_us": (None, 0.8, "PHI2 settling to eps = 1e-3 must end within the shortest pulse (0.8 us)"),
-    "step_check_pct": (None, 0.1, "halving the maximum time step moves the period by < 0.1 %"),
+    "step_check_pct": (None, 0.1, "halving reltol (and a 50 ns step cap) moves the period by < 0.1 %"),
     # PULSE rises with CLK50's fall (both from one PHI2 edge); the other edge is 25 us away
     "pulse_after_clk50_fall_us": (-PULSE_LAG_MAX_S * 1e6, PULSE_LAG_MAX_S * 1e6,
                                   "PULSE rises with CLK50's falling edge, not its rising one"),
@@ -53,6 +53,11 @@ MENDED = [
     "VCM's RC and then ramped OUT from VCM; VCM now follows VDD at once, and OUT starts near the top "
     "of its ramp range (the stage-2 pmos conducts before its sink at power-up), so the model ramps "
     "one full range",
+    "**t_settle_us** (issue 14): drawing the input pair in 4 fingers (common-centroid, as laid out; "
+    "3 before) moved the measured settling from 0.462 to 0.456 us and the piecewise model (a full slew, "
+    "then linear settling from the whole initial error) fell 10.0 % off. It counts the error twice "
+    "where slewing and linear settling meet; the weak-inversion pair's tanh gives the exact time "
+    "tau*ln(sinh(v0/v_lin)/sinh(v_end/v_lin)) (`analysis.t_settle_tanh_s`), which the hand figure now uses",
     "**t_settle_us** (milestone 2): with the PHI2 reference leg halved (a 2 um diode at the same "
     "density, or the 4 um one at half) the PHI2 copies ran 10-20 % above their sizing and the model "
     "fell 14-25 % off; the leg stays at 2 I_b",

@@ -28,13 +28,16 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
         if name.startswith("steady_code"):
             code = int(name[len("steady_code"):])
             ck = replace(c, code=code)
-            v = {f"period_code{code}": steady.period_s(d, ck, form)}
+            f = steady.figures(d, ck, form)     # settled window, held to the deck's meas statements
+            v = {f"period_code{code}": f["period_s"]}
             if code == d.trim_mid:
-                v.update(duty=steady.duty_pct(d, ck, form), pulse_width=steady.pulse_width_s(d, ck, form),
-                         power=steady.power_w(d, ck, form),
+                v.update(duty=f["duty_pct"], pulse_width=f["pulse_s"], power=f["power_w"],
                          pulse_after_clk50_fall=steady.pulse_after_clk50_fall_s(d, ck, form))
         elif name == "period_half_step":
-            v = {name: steady.period_s(d, c, form, tstep_s=25e-9)}
+            # the step check: the bench's period again at half its reltol and a 50 ns step cap
+            v = {name: steady.period_s(d, c, form, tstep_s=50e-9, options=steady.TIGHT_OPTIONS)}
+        elif name.startswith("static_vdd"):      # a static point: the part powered up at that VDD
+            v = {name: steady.period_s(d, replace(c, vdd_v=float(name[len("static_vdd"):])), form)}
         elif name == "supply_freqs":
             v = {name: supply.core_freqs_hz(d, c, form)}
         elif name == "startup":
@@ -145,6 +148,10 @@ def figures(d: Design, raw: dict) -> dict:
         fig["startup"] = raw["startup"]
     if ok("t_settle"):
         fig["t_settle_us"] = raw["t_settle"] * 1e6 if math.isfinite(raw["t_settle"]) else float("inf")
+    if ok("static_vdd1.08") and ok("static_vdd1.32") and ok("period_code7"):
+        # the supply row from static points, the line-step bench's independent twin
+        fig["supply_sens_static_signed"] = (100.0 * (raw["static_vdd1.08"] / raw["static_vdd1.32"] - 1.0)
+                                            * raw["period_code7"] / raw["static_vdd1.08"] / (supply.V_HI - supply.V_LO))
     if ok("period_half_step") and ok("period_code7"):
         fig["step_check_pct"] = 100.0 * abs(raw["period_half_step"] / raw["period_code7"] - 1.0)
     return fig

@@ -75,16 +75,40 @@ def jitter_figures(d: Design, pl: dict, jobs: int | None) -> dict:
             # the static checks are tests (tests/test_jitter.py); here the PHI2 term is the .noise
             # rms at X they hold the transient to
             r = jitter.run_all(d, seeds=pl["jitter_seeds"], n_periods=pl["jitter_periods"], breakdown=False,
-                               static=False, phi2_in_transient=False, jobs=jobs)
+                               static=False, phi2_in_transient=False, jobs=jobs, alone=QUADRATURE_SOURCES)
         except (cm.MeasureError, RuntimeError) as e:
             return {"jitter_failed": f"FAILED: {e}"}
         src = "short form"
     return jitter_bound(r, pl["confidence"], src)
 
 
+# the jitter's independent check: the transient's sources, each alone, added in quadrature,
+# against the run with all of them. One seed's rms over 16 periods has a relative standard
+# error near 18 %: 40 % holds the two estimates apart by 2.2 sigma and still fails a factor of 2.
+QUADRATURE_SOURCES = ("opamp", "comparator")
+QUADRATURE_TOL = 0.40
+
+
+def quadrature_check(r: dict) -> str | None:
+    """Why the all-sources jitter disagrees with its sources alone in quadrature, or None."""
+    alone = r.get("alone_ns") or {}
+    if not alone:
+        return None
+    rss = math.sqrt(sum(v * v for v in alone.values()))
+    first = next(iter(r["rms_jitter_ns_per_seed"].values()))
+    if abs(first / rss - 1.0) > QUADRATURE_TOL:
+        return (f"jitter with every transient source {first:.3g} ns against its sources alone in quadrature "
+                f"{rss:.3g} ns ({', '.join(f'{k} {v:.3g}' for k, v in alone.items())}): more than "
+                f"{100 * QUADRATURE_TOL:g} % apart")
+    return None
+
+
 def jitter_bound(r: dict, conf: float, src: str) -> dict:
     """The jitter row's figure: the upper bound of the pooled rms (jitter.upper_bound_ns), and
     beside it the estimate and its degrees of freedom."""
+    bad = quadrature_check(r)
+    if bad:
+        return {"jitter_failed": f"FAILED: {bad}"}
     n_seeds, dof, hi = jitter.upper_bound_ns(r, conf)
     extra = r.get("phi2_term_ns") or 0.0
     est = math.hypot(r["rms_jitter_ns_pooled"], extra)
@@ -92,7 +116,9 @@ def jitter_bound(r: dict, conf: float, src: str) -> dict:
             "jitter_source": (f"{src}: {n_seeds} seed(s) x {r['n_periods']} periods, pooled "
                               f"{r['rms_jitter_ns_pooled']:.3g} ns"
                               + (f", rss with the PHI2 term {extra:.3g} ns from .noise" if extra else "")
-                              + f"; estimate {est:.3g} ns, upper {100 * conf:g} % bound {hi:.3g} ns")}
+                              + f"; estimate {est:.3g} ns, upper {100 * conf:g} % bound {hi:.3g} ns"
+                              + (f"; sources alone in quadrature {math.sqrt(sum(v * v for v in r['alone_ns'].values())):.3g}"
+                                 f" ns" if r.get("alone_ns") else ""))}
 
 
 def measure(d: Design, jobs: int | None = None, s: dict | None = None) -> dict:

@@ -1,62 +1,206 @@
-"""Steady-state benches on one transient of the whole block (after start-up):
-period/frequency of CLK50, its duty, the PULSE width, the CLK50 edge PULSE rises with
-and the supply power. Each is its own function measuring one figure; they read the same
-deck, which runs once."""
+"""Steady-state benches on one transient of the whole block: period/frequency of CLK50,
+its duty, the PULSE width, the CLK50 edge PULSE rises with and the supply power. Each is
+its own function measuring one figure; they read the same deck, which runs once.
+
+Every figure is read from a settled window: the CLK50 periods from the first one after
+which consecutive periods agree within cm.SETTLE_TOL (0.02 %), found in the part's own
+waveform. A part that has not settled within the simulated periods is simulated again for
+longer (N_TRY, by count of periods); one that never settles is an error naming it. The
+same deck also measures period, duty, pulse and power with ngspice `meas` statements over
+its last MEAS_PERIODS periods: `check_meas` holds the figures to them (MEAS_TOL).
+"""
+import re
+
 import numpy as np
 
 from relosc.benches import common as cm
 from relosc.sizing import Design
 
-N_PERIODS = {"short": 3, "long": 8}
+T_RAMP_S = 10e-6                                  # VDD ramp 0 -> VDD
+N_TRY = {"short": (5, 10, 20), "long": (12, 24)}   # CLK50 periods simulated after the ramp, in turn
+N_SETTLED = {"short": 3, "long": 8}               # settled periods a figure is read from
+MEAS_PERIODS = 2                                  # meas window: the last two CLK50 periods
+MEAS_TOL = 2e-3                                   # figures within 0.2 % of the meas ones
+TSTEP_S = cm.TSTEP_S
 SAVES = ["v(clk50)", "v(pulse)", "v(xdut.phi2)", "i(vdd)"]
 
 
-def steady_deck(d: Design, c: cm.Cond, form: str, tstep_s: float = 50e-9) -> str:
-    t_stop = cm.T_SETTLE_S + (N_PERIODS[form] + 0.3) / (d.f_out_hz) + 2e-6
-    return cm.deck(f"relosc steady state, {c}", d, c, f"pwl(0 0 10u {c.vdd_v})",
-                   f"tran {tstep_s:g} {t_stop:g}", SAVES, "steady", form=form)
+def _meas_lines(c: cm.Cond, t_from_s: float) -> str:
+    h = c.vdd_v / 2
+    return (f"meas tran m_t1 WHEN v(clk50)={h:g} RISE=1 TD={t_from_s:g}\n"
+            f"meas tran m_t3 WHEN v(clk50)={h:g} RISE={MEAS_PERIODS + 1} TD={t_from_s:g}\n"
+            f"meas tran m_f1 WHEN v(clk50)={h:g} FALL=1 TD=$&m_t1\n"
+            f"meas tran m_p1 WHEN v(pulse)={h:g} RISE=1 TD=$&m_t1\n"
+            f"meas tran m_p2 WHEN v(pulse)={h:g} FALL=1 TD=$&m_p1\n"
+            f"let m_per = (m_t3 - m_t1) / {MEAS_PERIODS}\nlet m_hi = m_f1 - m_t1\nlet m_pw = m_p2 - m_p1\n"
+            f"let m_a = m_t1 + m_per / 4\nlet m_b = m_t3 + m_per / 4\n"
+            # INTEG, not AVG: with microsecond steps ngspice 45's AVG read 0.48 % high here
+            f"meas tran m_q INTEG i(vdd) FROM=$&m_a TO=$&m_b\nlet m_i = m_q / (m_b - m_a)\n"
+            f'echo "MEAS $&m_t1 $&m_per $&m_hi $&m_pw $&m_i" > steady_meas.txt\n')
 
 
-def _clk_edges(w, d, c):
-    """CLK50 rising edges after start-up; a window whose periods spread by more than
-    cm.STEADY_TOL (a part still starting, a missed or doubled PHI2) is an error, not a figure."""
-    e = cm.edges_after(w["time"], w["v(clk50)"], c.vdd_v / 2, cm.T_SETTLE_S, True, 3, "CLK50")
-    return cm.check_steady(e, f"CLK50 after {cm.T_SETTLE_S * 1e6:.0f} us at {c}")
+def steady_deck(d: Design, c: cm.Cond, form: str, n_periods: int | None = None, tstep_s: float = TSTEP_S,
+                options: str = cm.OPTIONS) -> str:
+    n = N_TRY[form][0] if n_periods is None else n_periods
+    t_stop = T_RAMP_S + (n + 0.3) / d.f_out_hz
+    # MEAS_PERIODS + 1 rising edges and a quarter, for parts up to 25 % slow
+    t_meas = t_stop - 1.25 * (MEAS_PERIODS + 1.5) / d.f_out_hz
+    return cm.deck(f"relosc steady state, {c}", d, c, f"pwl(0 0 {T_RAMP_S:g} {c.vdd_v})",
+                   f"tran {tstep_s:g} {t_stop:g}", SAVES, "steady", form=form, after=_meas_lines(c, t_meas),
+                   options=options)
 
 
-def _run(d, c, form, tstep_s=50e-9):
-    return cm.run(steady_deck(d, c, form, tstep_s), "steady")
+# ------------------------------------------------------------ the reference deck
+# The steady bench as it was before issue 15 (fixed 80 us skip, 3 CLK50 periods, Gear at
+# reltol 1e-4): kept to hold every cheaper deck to it (tests/test_speed.py, make bench-speed).
+REF_OPTIONS = ".options method=gear reltol=1e-4 abstol=1e-14 chgtol=1e-16 num_threads=1"
+# the step check's deck: the bench's options at half the reltol (with a 50 ns step cap)
+TIGHT_OPTIONS = cm.OPTIONS.replace("reltol=2e-4", "reltol=1e-4")
+REF_SKIP_S = 80e-6
+REF_PERIODS = 3
 
 
-def period_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", tstep_s: float = 50e-9) -> float:
-    """Mean CLK50 period over whole periods after start-up."""
-    w = _run(d, c, form, tstep_s)
-    return cm.mean_period_s(_clk_edges(w, d, c))
+def reference_deck(d: Design, c: cm.Cond) -> str:
+    t_stop = REF_SKIP_S + (REF_PERIODS + 0.3) / d.f_out_hz + 2e-6
+    return cm.deck(f"relosc steady state (reference deck), {c}", d, c, f"pwl(0 0 {T_RAMP_S:g} {c.vdd_v})",
+                   f"tran 50n {t_stop:g}", SAVES, "steady", options=REF_OPTIONS)
+
+
+def reference_figures(d: Design = Design(), c: cm.Cond = cm.TYP) -> dict:
+    """Period, duty, pulse width and power of the reference deck, measured as it was: whole
+    CLK50 periods after the fixed skip."""
+    w = cm.run(reference_deck(d, c), "steady")
+    t, half = w["time"], c.vdd_v / 2
+    up = cm.edges_after(t, w["v(clk50)"], half, REF_SKIP_S, True, 3, "CLK50 (reference deck)")
+    dn = cm.crossings_s(t, w["v(clk50)"], half, rising=False)
+    pr = cm.crossings_s(t, w["v(pulse)"], half, True)
+    pr = pr[pr >= REF_SKIP_S]
+    pf = cm.crossings_s(t, w["v(pulse)"], half, rising=False)
+    per = cm.mean_period_s(up)
+    return {"period_s": per,
+            "duty_pct": 100.0 * float(np.mean([dn[(dn > a) & (dn < b)][0] - a for a, b in zip(up[:-1], up[1:])])) / per,
+            "pulse_s": float(np.mean([pf[pf > a][0] - a for a in pr if np.any(pf > a)])),
+            "power_w": c.vdd_v * -cm.avg_over_s(t, w["i(vdd)"], up[0], up[-1]),
+            "sim_s": float(t[-1])}
+
+
+PULSE_SETTLE_TOL = 1e-3   # consecutive PULSE widths within 0.1 % (the row holds 20 %, the
+                          # reference comparison 0.5 %): the first pulse after power-up is 2 % short
+
+
+def _pulses_s(w, c) -> tuple[np.ndarray, np.ndarray]:
+    """(rising edges, widths) of the PULSEs."""
+    t, v, h = w["time"], w["v(pulse)"], c.vdd_v / 2
+    rise, fall = cm.crossings_s(t, v, h, True), cm.crossings_s(t, v, h, rising=False)
+    rise = np.array([a for a in rise if np.any(fall > a)])
+    return rise, np.array([fall[fall > a][0] - a for a in rise])
+
+
+def _settled(w, d, c, form) -> np.ndarray:
+    """CLK50 rising edges of the window where both the period (cm.SETTLE_TOL) and the PULSE
+    width (PULSE_SETTLE_TOL) have settled."""
+    e = cm.crossings_s(w["time"], w["v(clk50)"], c.vdd_v / 2, True)
+    e = cm.settled_edges(e[e > T_RAMP_S], N_SETTLED[form], f"CLK50 at {c}")
+    rise, width = _pulses_s(w, c)
+    keep = (rise > e[0]) & (rise < e[-1])
+    rise, width = rise[keep], width[keep]
+    moving = np.nonzero(np.abs(width[1:] / width[:-1] - 1.0) > PULSE_SETTLE_TOL)[0]
+    if len(moving):
+        e = e[e > rise[moving[-1] + 1] - 0.75 * cm.mean_period_s(e)]   # from the period of the first settled pulse
+    if len(e) - 1 < N_SETTLED[form]:
+        raise cm.NotSettled(f"PULSE at {c}: widths {', '.join(f'{x * 1e9:.1f}' for x in width)} ns not settled "
+                            f"to {PULSE_SETTLE_TOL:.0e} over {N_SETTLED[form]} periods")
+    return e
+
+
+def window(d: Design, c: cm.Cond, form: str = "short", tstep_s: float = TSTEP_S, options: str = cm.OPTIONS) -> dict:
+    """{'w': vectors, 'edges': the settled window's CLK50 rising edges, 'deck': its text}:
+    the shortest of N_TRY[form] whose end has settled."""
+    last = None
+    for n in N_TRY[form]:
+        text = steady_deck(d, c, form, n, tstep_s, options)
+        w = cm.run(text, "steady")
+        try:
+            edges = _settled(w, d, c, form)
+            t1 = _meas_values(text, c)[0]
+            if t1 < edges[0] - 1e-9:
+                raise cm.NotSettled(f"the meas window starts at {t1 * 1e6:.2f} us, before the settled window "
+                                    f"({edges[0] * 1e6:.2f} us)")
+            return {"w": w, "edges": edges, "deck": text}
+        except cm.NotSettled as e:
+            last = e
+    raise cm.MeasureError(f"{c}: not settled within {N_TRY[form][-1]} CLK50 periods ({last})")
+
+
+def period_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", tstep_s: float = TSTEP_S,
+             options: str = cm.OPTIONS) -> float:
+    """Mean CLK50 period over the settled window."""
+    return cm.mean_period_s(window(d, c, form, tstep_s, options)["edges"])
 
 
 def duty_pct(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    w = _run(d, c, form)
-    t, v = w["time"], w["v(clk50)"]
-    up = _clk_edges(w, d, c)
+    win = window(d, c, form)
+    t, v, up = win["w"]["time"], win["w"]["v(clk50)"], win["edges"]
     dn = cm.crossings_s(t, v, c.vdd_v / 2, rising=False)
     highs = [dn[(dn > a) & (dn < b)][0] - a for a, b in zip(up[:-1], up[1:])]
     return 100.0 * float(np.mean(highs)) / cm.mean_period_s(up)
 
 
 def pulse_width_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    w = _run(d, c, form)
-    t, v = w["time"], w["v(pulse)"]
-    up = cm.edges_after(t, v, c.vdd_v / 2, cm.T_SETTLE_S, True, 2, "PULSE")
-    dn = cm.crossings_s(t, v, c.vdd_v / 2, rising=False)
-    widths = [dn[dn > a][0] - a for a in up if np.any(dn > a)]
-    return float(np.mean(widths))
+    """Mean PULSE width (rise to fall at VDD/2) of the pulses in the settled window."""
+    win = window(d, c, form)
+    rise, width = _pulses_s(win["w"], c)
+    width = width[(rise >= win["edges"][0]) & (rise <= win["edges"][-1])]
+    if not len(width):
+        raise cm.MeasureError(f"PULSE: no pulse in the settled window at {c}")
+    return float(np.mean(width))
 
 
 def power_w(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    """VDD times the supply current averaged over whole CLK50 periods."""
-    w = _run(d, c, form)
-    up = _clk_edges(w, d, c)
-    return c.vdd_v * -cm.avg_over_s(w["time"], w["i(vdd)"], up[0], up[-1])
+    """VDD times the supply current averaged over the settled window's whole CLK50 periods,
+    each taken from a quarter period after a rising edge (mid-ramp, where the current is
+    quiet: a window edge on the PHI2 kick would count a share of it that hangs on where a
+    solver step falls)."""
+    win = window(d, c, form)
+    up = win["edges"]
+    q = cm.mean_period_s(up) / 4
+    return c.vdd_v * -cm.avg_over_s(win["w"]["time"], win["w"]["i(vdd)"], up[0] + q, up[-2] + q)
+
+
+def _meas_values(deck_text: str, c: cm.Cond) -> tuple:
+    """(t1, period, high time, pulse width, mean supply current) the deck's meas wrote."""
+    path = cm.run_dir(deck_text, "steady") / "steady_meas.txt"
+    text = path.read_text() if path.is_file() else ""
+    m = re.search(r"MEAS\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text)
+    try:
+        return tuple(float(x) for x in m.groups())
+    except (AttributeError, ValueError):
+        raise cm.MeasureError(f"{c}: the deck's meas statements found no value ({path}: {text.strip()[:200]!r})")
+
+
+def meas_figures(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> dict:
+    """Period, duty, pulse width and power from the deck's own ngspice `meas` statements
+    (their last MEAS_PERIODS periods, inside the settled window), independent of the edge
+    code above."""
+    t1, per, hi, pw, i = _meas_values(window(d, c, form)["deck"], c)
+    return {"period_s": per, "duty_pct": 100.0 * hi / per, "pulse_s": pw, "power_w": -c.vdd_v * i}
+
+
+def check_meas(fig: dict, meas: dict, c: cm.Cond) -> None:
+    """A MeasureError when a figure and its `meas` twin differ by more than MEAS_TOL."""
+    for k, v in fig.items():
+        dev = abs(v / meas[k] - 1.0)
+        if dev > MEAS_TOL:
+            raise cm.MeasureError(f"{c}: {k} {v:.6g} from the edges against {meas[k]:.6g} from meas "
+                                  f"({100 * dev:.3f} % > {100 * MEAS_TOL:g} %)")
+
+
+def figures(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> dict:
+    """Period, duty, pulse and power of the settled window, held to the deck's meas ones."""
+    fig = {"period_s": period_s(d, c, form), "duty_pct": duty_pct(d, c, form),
+           "pulse_s": pulse_width_s(d, c, form), "power_w": power_w(d, c, form)}
+    check_meas(fig, meas_figures(d, c, form), c)
+    return fig
 
 
 # PULSE and CLK50's fall are driven by the same PHI2 rising edge, through two gates
@@ -65,12 +209,12 @@ def power_w(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> f
 PULSE_LAG_MAX_S = 0.2e-6
 
 
-def _pulse_lags_s(w, c):
+def _pulse_lags_s(w, c, t_from_s: float = cm.T_SETTLE_S):
     """PULSE rising edges after start-up minus the nearest CLK50 falling edge (negative: PULSE
     first). A PULSE nearer a CLK50 rising edge or further than PULSE_LAG_MAX_S from a fall,
     or a CLK50 fall without its PULSE, is an error, not a figure."""
     t, half = w["time"], c.vdd_v / 2
-    pu = cm.edges_after(t, w["v(pulse)"], half, cm.T_SETTLE_S, True, 2, "PULSE")
+    pu = cm.edges_after(t, w["v(pulse)"], half, t_from_s, True, 2, "PULSE")
     rise = cm.crossings_s(t, w["v(clk50)"], half, rising=True)
     fall = cm.crossings_s(t, w["v(clk50)"], half, rising=False)
 
@@ -83,7 +227,7 @@ def _pulse_lags_s(w, c):
             raise cm.MeasureError(f"PULSE rising at {p * 1e6:.3f} us does not follow a CLK50 fall within "
                                   f"{PULSE_LAG_MAX_S * 1e6:g} us (nearest fall {lag * 1e6:+.3f} us, "
                                   f"nearest rise {nearest(rise, p) * 1e6:+.3f} us) at {c}")
-    inside = fall[(fall >= cm.T_SETTLE_S + PULSE_LAG_MAX_S) & (fall <= t[-1] - PULSE_LAG_MAX_S)]
+    inside = fall[(fall >= t_from_s + PULSE_LAG_MAX_S) & (fall <= t[-1] - PULSE_LAG_MAX_S)]
     lone = [f for f in inside if not np.any(np.abs(pu - f) <= PULSE_LAG_MAX_S)]
     if lone:
         raise cm.MeasureError(f"no PULSE at the CLK50 falls at {', '.join(f'{f * 1e6:.3f}' for f in lone)} us at {c}")
@@ -93,5 +237,6 @@ def _pulse_lags_s(w, c):
 def pulse_after_clk50_fall_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
     """PULSE's rising edge minus CLK50's falling edge (negative: PULSE first), the largest
     in size over the steady window; an error if PULSE follows any other edge."""
-    lags = _pulse_lags_s(_run(d, c, form), c)
+    win = window(d, c, form)
+    lags = _pulse_lags_s(win["w"], c, win["edges"][0])
     return float(lags[np.argmax(np.abs(lags))])

@@ -163,13 +163,7 @@ def ideal_sens(parts: tuple[str, ...], form: str = "short"):
     deck = supply.supply_deck(d, c, form).replace(str(cm.netlist_path(d)), str(net))
     try:
         wv = cm.run(deck, "supply")
-        f = []
-        for t0, t1, vdd in supply._windows(d, form):
-            e = cm.crossings_s(wv["time"], wv["v(xdut.phi2)"], vdd / 2, True)
-            e = e[(e >= t0) & (e <= t1)]
-            if len(e) < 2:
-                raise cm.MeasureError(f"ideal {parts}: {len(e)} PHI2 edges at {vdd} V")
-            f.append(1.0 / cm.mean_period_s(e))
+        f = supply.freqs_hz(wv, d, c, supply.TRIES[form][0])
     except (cm.MeasureError, RuntimeError) as e:
         return f"FAILED: {e}"
     return supply.sens_pct_per_v(f, d.divide * d.f_out_hz), 100.0 * (f[2] / f[0] - 1.0)

@@ -25,8 +25,7 @@ def _sim(d: Design, kind: str, c: cm.Cond, form: str):
     """One simulation of one part; returns its raw values (a dict) or 'FAILED: ...'."""
     try:
         if kind == "steady":
-            return {"period_s": steady.period_s(d, c, form), "duty_pct": steady.duty_pct(d, c, form),
-                    "pulse_s": steady.pulse_width_s(d, c, form), "power_w": steady.power_w(d, c, form)}
+            return steady.figures(d, c, form)
         if kind == "startup":
             return {"startup_periods": startup.startup_periods(d, c, form)}
         if kind == "supply":

@@ -30,7 +30,7 @@ make test        # the tests; .ci/run runs exactly this
 | mirror table: copy/diode current versus drain voltage (`make mirror`) | `relosc/data/mirror_sg13_lv.csv`, bench `relosc/char/mirror_bench.py`, lookup `relosc/mirror.py` |
 | generators (Hdl21) of every sub-block | `relosc/blocks/`: `opamp.py`, `comparator.py`, `bias.py` (bias, divider), `core.py` (R, C1, C2, trim, switches), `oneshot.py`, `logic.py` (gates, latch, phases, toggle, outputs), `top.py` (`relosc`, SPICE/CDL writers) |
 | netlists (`make netlist`) | `build/netlist/<design>/relosc.{spice,cdl}` |
-| benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power), `supply.py`, `startup.py`, `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
+| benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power, from a settled window, held to the deck's own `meas` statements; the reference deck of before issue 15), `supply.py`, `startup.py`, `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
 | hand versus measured (generated: `make hvm`) | `docs/hand-vs-measured.md` |
 | ngspice through spicelib | `relosc/sim.py` (an aborted analysis is a failure even with exit 0) |
 | layout generators (KLayout Python, the kit's SG13_dev PCells through the pip `klayout` module), one per cell, sizes from `relosc.sizing` | `relosc/layout/`: `common.py` (PCells, layers, vias, tap ring), `opamp.py` (op-amp in its guard ring), `rref.py` (R: rppd serpentine with dummies) |
@@ -58,13 +58,14 @@ make test        # the tests; .ci/run runs exactly this
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
 | `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
 | `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
-| `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 9 extreme parts (each at the mid code, then at the code a tester picks), start-up at the two stacked extremes, drift at 0 and 85 C, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
+| `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 10 extreme parts (each at the mid code, then at the code a tester picks), start-up at every one of them, drift at 0 and 85 C, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
 | `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
 | `make layout` | GDS and LVS netlist (CDL, dummies included) of each cell laid out so far: `build/layout/<cell>.{gds,cdl}`, area printed |
 | `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another; counts per rule from the `.lyrdb` (a run without one is a failed run); `docs/signoff/<cell>-drc.txt` |
 | `make lvs` | the kit's LVS (`run_lvs.py`; match read from its log, which the exit code does not give) and the pin check on the extracted netlist; `docs/signoff/<cell>-lvs.txt` |
 | `make ringcheck` | the op-amp's guard ring read from its GDS: a closed, contacted p+ ring with Metal1 all along, labelled vss, around every MOS gate; `docs/signoff/opamp-ring.txt` |
 | `make pex` | makes `.venv-pex` (Python 3.12, `requirements-pex.txt`: klayout-pex) once, extracts the op-amp and R (kpex 2.5D, R and C, MIM kept as devices, 2 threads, TICER at 1 ps) into `build/pex/`, and runs the post-extraction benches beside the schematic ones: PHI2 settling with the extracted op-amp, its PHI1 input error at the ramp's ends, R; a planted parasitic (o1's route 800 um long) must fail settling. `docs/signoff/pex.md`; about 1.5 min |
+| `make bench-speed` | a benchmark, not a test: CPU s of ngspice per simulated CLK50 period of the steady, supply-step and start-up benches beside the reference decks of before issue 15, run side by side; `docs/speed.md` with each deck's figures and what was tried; about 2.5 min on 8 cores |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 
@@ -137,6 +138,28 @@ their drawn junctions), holds OUT across the ramp with the same input error (-0.
 (schematic 5.946, designed 6: -0.9 %). The planted o1 route (1.16 pF) takes settling to 0.94 us
 and fails. Finding for the supply work (issue 16): X sits 0.9 .. 2.0 mV below VCM while OUT
 ramps, and the error grows by 1 mV over the ramp (a PHI1 open-loop gain of about 600).
+
+**Benches (issue 15).** Every steady figure now comes from a settled window found in the part's
+own waveform: from the first CLK50 period after which consecutive periods agree within
+0.02 % and consecutive PULSE widths within 0.1 % (at ff, 27 C, 1.32 V the first pulse after
+power-up is 2 % short while the period has already settled); a part not settled within
+5 simulated periods is run for 10, then 20, then it is an error naming it; a period 25 % off
+is a missed or doubled edge, an error, never settling. The supply-step bench holds each of
+its three windows to the same criterion, and start-up is measured against a settled final
+period at every part the spec check runs (all 9 extreme parts and typical). The same deck
+measures period, duty, pulse and power with ngspice `meas` statements over its last two
+periods, and every steady simulation fails unless they agree within 0.2 % (ngspice 45's
+`meas AVG` read the supply current 0.48 % high with microsecond steps: the deck uses `INTEG`);
+the supply row is checked against static points on the quarter-PHI2 fault (3 %/V, signs
+kept); jitter against its transient sources alone in quadrature (within 40 %); settling and
+start-up against the hand model (the settling model is now the weak-inversion pair's exact
+tanh settling, `analysis.t_settle_tanh_s`: 0.416 us against 0.456 measured). Why a step can
+skip an edge, and what it costs to avoid: `docs/speed.md` (a solver artefact, not a silicon
+race). The benches run Gear at reltol 2e-4 with a 1 us step cap: 1.3-1.5x less CPU per
+simulated CLK50 period than the reference deck, all figures within 0.01 % / 0.002 %-points /
+0.02 % / 0.01 % of it (`tests/test_reference_deck.py` at tt and ss/wcs/wcs 85 C 1.08 V).
+**The 5x target is not reached** (options alone cannot: 87 % of the time is device evaluation
+at the PHI2 events), nor `make mc500` within 60 min: both are on the unmet list as targets.
 
 Milestone 2 (issue 4): corners, temperature, Monte Carlo, noise-based jitter and the
 specification check, which `make test` (and so CI) runs after pytest. **Over 40 Monte Carlo parts one row does not hold for every part**: supply

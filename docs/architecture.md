@@ -102,8 +102,13 @@ switched, through a feedback path that includes a starved inverter into 50 fF (a
 20 ns). With a gap of about 1 ns, a transient simulation on the trapezoidal rule took one
 step across PHI1 falling and PHI2 rising, and the SR latch and the toggle settled in their
 other states (a missed or doubled CLK50 edge); a gap the solver has to step through keeps
-the phases apart, and gives margin against skew in silicon. A bench whose CLK50 or PHI2
-is not periodic is still rerun once with Gear (`relosc.benches.common.run_checked`).
+the phases apart, and gives margin against skew in silicon. At looser tolerances (reltol
+1e-3) a single step still flips the latch and the toggle's slave with nothing driving them:
+ngspice accepts a step by an error tolerance that grows with the step history. In the
+circuit the phases stay 20.9 ns apart at the flip-flop and its nodes move by at most 0.12 V
+at the phase edges, so it is a solver artefact, not a race silicon could show
+(`docs/speed.md`). The benches run at reltol 2e-4, where such a step is rejected, and treat
+any missed or doubled edge as an error, never as a figure (`relosc.benches.common.settled_edges`).
 
 ## Leakage
 

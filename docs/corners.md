@@ -2,41 +2,41 @@
 
 Parts: the reduced cross (argument in `relosc/benches/corners.py`): MOS x T x VDD at typical passives, RES x CAP x T at mos_tt 1.2 V, and the spec check's extreme parts. Each part is trimmed as on a tester (mid code measured, code picked,
 measured again). A row is judged on the measured parts of its population (spec/relosc.toml
-[row.where]). 78 parts, 33.8 min on this machine.
+[row.where]). 78 parts, 24.6 min on this machine.
 
 | row | limit | parts measured / population | min .. max | on these parts |
 |---|---|---|---|---|
 | f_trimmed | -1 .. 1 % | 15 / 45 | -6.28 .. 9.83 | NOT MET |
-| f_untrimmed | -3 .. 3 % | 76 / 405 | -17.5 .. 24.3 | NOT MET |
-| drift | -1.5 .. 1.5 % | 29 / 135 | -0.706 .. 0.68 | met |
+| f_untrimmed | -3 .. 3 % | 76 / 405 | -17.5 .. 24.2 | NOT MET |
+| drift | -1.5 .. 1.5 % | 29 / 135 | -0.699 .. 0.59 | met |
 | supply_sens | <= 1 %/V | 0 / 3 | - | not measured |
-| duty | 48 .. 52 % | 76 / 405 | 49.9 .. 50 | met |
+| duty | 48 .. 52 % | 76 / 405 | 50 .. 50 | met |
 | pulse_width | 0.8 .. 1.2 us | 76 / 405 | 0.89 .. 1.15 | met |
-| power | <= 1.5 uW | 44 / 135 | 0.948 .. 2.39 | NOT MET |
+| power | <= 1.5 uW | 44 / 135 | 0.947 .. 2.39 | NOT MET |
 | jitter | <= 20 ns | 0 / 1 | - | not measured |
-| startup | <= 5 periods | 4 / 405 | 0.457 .. 0.482 | met |
+| startup | <= 5 periods | 9 / 405 | 0.447 .. 0.514 | met |
 | area | <= 0.04 mm2 | 0 / 0 | - | not measured |
 
 Information beyond the rows:
 
-- f untrimmed at typical passives (MOS x 0/27/85 C x 1.08/1.2/1.32 V): -0.397 .. 2.21 %
-- supply sensitivity from the VDD axis of each MOS corner and temperature: -5.9 .. 0.59 %/V
+- f untrimmed at typical passives (MOS x 0/27/85 C x 1.08/1.2/1.32 V): -0.377 .. 1.43 %
+- supply sensitivity from the VDD axis of each MOS corner and temperature: -1.7 .. 0.573 %/V
 - the most power a part draws: 2.878 uW at mos_ff/res_typ/cap_typ 85C 1.32V code7
 
 Factorisation check (extreme part measured against f_RC * (1 + delta)):
 
-- mos_ss/res_wcs/cap_wcs 85C 1.08V code7: -0.080 %
+- mos_ss/res_wcs/cap_wcs 85C 1.08V code7: -0.077 %
 - mos_ff/res_bcs/cap_bcs 0C 1.32V code7: -0.100 %
 
 ## Temperature sweep (mos_tt, typ passives, 1.2 V, code 7)
 
 | T (C) | f (kHz) | f/f(27 C) - 1 (%) | duty (%) | pulse (us) | power (uW) |
 |---|---|---|---|---|---|
-| -40 | 20.2901 | +1.021 | 49.99 | 1.034 | 0.885 |
-| 0 | 20.1414 | +0.280 | 50.00 | 1.021 | 1.036 |
-| 27 | 20.0851 | +0.000 | 50.00 | 1.021 | 1.153 |
-| 85 | 19.9803 | -0.522 | 50.00 | 1.007 | 1.569 |
-| 125 | 19.9636 | -0.605 | 50.00 | 0.961 | 2.277 |
+| -40 | 20.2819 | +0.981 | 50.00 | 1.034 | 0.885 |
+| 0 | 20.1399 | +0.274 | 50.00 | 1.021 | 1.035 |
+| 27 | 20.0849 | +0.000 | 50.00 | 1.021 | 1.152 |
+| 85 | 19.9838 | -0.504 | 50.00 | 1.007 | 1.568 |
+| 125 | 19.9696 | -0.574 | 50.00 | 0.961 | 2.276 |
 
 -40 and 125 C are information (outside the spec's 0..85 C).
 
@@ -45,80 +45,80 @@ Factorisation check (extreme part measured against f_RC * (1 + delta)):
 | part | f untrimmed (%) | code | f trimmed (%) | duty | pulse (us) | power (uW) |
 |---|---|---|---|---|---|---|
 | mos_tt/res_typ/cap_typ 0C 1.08V code7 | +0.792 | 7 | +0.792 | 50.00 | 1.023 | 0.838 |
-| mos_tt/res_typ/cap_typ 0C 1.2V code7 | +0.707 | 7 | +0.707 | 50.00 | 1.021 | 1.036 |
-| mos_tt/res_typ/cap_typ 0C 1.32V code7 | +0.673 | 7 | +0.673 | 50.00 | 1.019 | 1.268 |
-| mos_tt/res_typ/cap_typ 27C 1.08V code7 | +0.430 | 7 | +0.430 | 50.00 | 1.022 | 0.932 |
-| mos_tt/res_typ/cap_typ 27C 1.2V code7 | +0.425 | 7 | +0.425 | 50.00 | 1.021 | 1.153 |
-| mos_tt/res_typ/cap_typ 27C 1.32V code7 | +0.410 | 7 | +0.410 | 50.00 | 1.019 | 1.417 |
-| mos_tt/res_typ/cap_typ 85C 1.08V code7 | -0.047 | 7 | -0.047 | 50.00 | 1.007 | 1.258 |
-| mos_tt/res_typ/cap_typ 85C 1.2V code7 | -0.099 | 7 | -0.099 | 50.00 | 1.007 | 1.569 |
-| mos_tt/res_typ/cap_typ 85C 1.32V code7 | -0.091 | 7 | -0.091 | 50.00 | 1.007 | 1.962 |
-| mos_ss/res_typ/cap_typ 0C 1.08V code7 | +2.206 | 8 | +0.886 | 49.89 | 1.082 | 0.769 |
-| mos_ss/res_typ/cap_typ 0C 1.2V code7 | +1.148 | 8 | -0.136 | 49.98 | 1.080 | 0.948 |
-| mos_ss/res_typ/cap_typ 0C 1.32V code7 | +0.773 | 7 | +0.773 | 50.00 | 1.039 | 1.146 |
-| mos_ss/res_typ/cap_typ 27C 1.08V code7 | +0.588 | 7 | +0.588 | 49.99 | 1.043 | 0.848 |
-| mos_ss/res_typ/cap_typ 27C 1.2V code7 | +0.464 | 7 | +0.464 | 50.00 | 1.041 | 1.043 |
-| mos_ss/res_typ/cap_typ 27C 1.32V code7 | +0.402 | 7 | +0.402 | 50.00 | 1.039 | 1.265 |
-| mos_ss/res_typ/cap_typ 85C 1.08V code7 | -0.225 | 7 | -0.225 | 50.00 | 1.037 | 1.067 |
-| mos_ss/res_typ/cap_typ 85C 1.2V code7 | -0.245 | 7 | -0.245 | 50.00 | 1.037 | 1.311 |
-| mos_ss/res_typ/cap_typ 85C 1.32V code7 | -0.277 | 7 | -0.277 | 50.00 | 1.037 | 1.597 |
-| mos_ff/res_typ/cap_typ 0C 1.08V code7 | +0.735 | 7 | +0.735 | 50.00 | 0.982 | 0.933 |
-| mos_ff/res_typ/cap_typ 0C 1.2V code7 | +0.724 | 7 | +0.724 | 50.00 | 0.980 | 1.174 |
-| mos_ff/res_typ/cap_typ 0C 1.32V code7 | +0.742 | 7 | +0.742 | 50.00 | 0.978 | 1.489 |
-| mos_ff/res_typ/cap_typ 27C 1.08V code7 | +0.444 | 7 | +0.444 | 50.00 | 0.982 | 1.060 |
-| mos_ff/res_typ/cap_typ 27C 1.2V code7 | +0.445 | 7 | +0.445 | 50.00 | 0.981 | 1.347 |
-| mos_ff/res_typ/cap_typ 27C 1.32V code7 | +0.509 | 7 | +0.509 | 50.00 | 0.980 | 1.734 |
-| mos_ff/res_typ/cap_typ 85C 1.08V code7 | -0.036 | 7 | -0.036 | 50.00 | 0.933 | 1.731 |
-| mos_ff/res_typ/cap_typ 85C 1.2V code7 | -0.025 | 7 | -0.025 | 50.00 | 0.933 | 2.221 |
-| mos_ff/res_typ/cap_typ 85C 1.32V code7 | +0.005 | 7 | +0.005 | 50.00 | 0.933 | 2.878 |
-| mos_sf/res_typ/cap_typ 0C 1.08V code7 | +0.759 | 7 | +0.759 | 50.00 | 0.972 | 0.865 |
-| mos_sf/res_typ/cap_typ 0C 1.2V code7 | +0.760 | 7 | +0.760 | 50.00 | 0.970 | 1.072 |
-| mos_sf/res_typ/cap_typ 0C 1.32V code7 | +0.769 | 7 | +0.769 | 50.00 | 0.968 | 1.322 |
-| mos_sf/res_typ/cap_typ 27C 1.08V code7 | +0.245 | 7 | +0.245 | 50.00 | 0.994 | 0.936 |
-| mos_sf/res_typ/cap_typ 27C 1.2V code7 | +0.273 | 7 | +0.273 | 50.00 | 0.992 | 1.167 |
-| mos_sf/res_typ/cap_typ 27C 1.32V code7 | +0.308 | 7 | +0.308 | 50.00 | 0.990 | 1.459 |
-| mos_sf/res_typ/cap_typ 85C 1.08V code7 | -0.397 | 7 | -0.397 | 50.00 | 0.994 | 1.238 |
-| mos_sf/res_typ/cap_typ 85C 1.2V code7 | -0.342 | 7 | -0.342 | 50.00 | 0.994 | 1.580 |
-| mos_sf/res_typ/cap_typ 85C 1.32V code7 | -0.256 | 7 | -0.256 | 50.00 | 0.993 | 2.033 |
-| mos_fs/res_typ/cap_typ 0C 1.08V code7 | +1.548 | 8 | +0.253 | 49.97 | 1.056 | 0.864 |
-| mos_fs/res_typ/cap_typ 0C 1.2V code7 | +1.188 | 8 | -0.096 | 50.00 | 1.054 | 1.067 |
-| mos_fs/res_typ/cap_typ 0C 1.32V code7 | +1.028 | 8 | -0.247 | 50.00 | 1.052 | 1.300 |
-| mos_fs/res_typ/cap_typ 27C 1.08V code7 | +0.837 | 8 | -0.453 | 50.00 | 1.055 | 0.960 |
-| mos_fs/res_typ/cap_typ 27C 1.2V code7 | +0.761 | 7 | +0.761 | 50.00 | 1.027 | 1.179 |
-| mos_fs/res_typ/cap_typ 27C 1.32V code7 | +0.702 | 7 | +0.702 | 50.00 | 1.026 | 1.437 |
-| mos_fs/res_typ/cap_typ 85C 1.08V code7 | +0.465 | 7 | +0.465 | 50.00 | 1.006 | 1.341 |
-| mos_fs/res_typ/cap_typ 85C 1.2V code7 | +0.210 | 7 | +0.210 | 50.00 | 1.007 | 1.646 |
-| mos_fs/res_typ/cap_typ 85C 1.32V code7 | +0.120 | 7 | +0.120 | 50.00 | 1.007 | 2.015 |
-| mos_tt/res_typ/cap_bcs 0C 1.2V code7 | +11.797 | 14 | +0.688 | 50.00 | 1.041 | 1.048 |
-| mos_tt/res_typ/cap_bcs 27C 1.2V code7 | +11.470 | 14 | +0.372 | 50.00 | 1.042 | 1.166 |
-| mos_tt/res_typ/cap_bcs 85C 1.2V code7 | +10.862 | 14 | -0.177 | 50.00 | 1.029 | 1.585 |
-| mos_tt/res_typ/cap_wcs 0C 1.2V code7 | -8.384 | 2 | -0.262 | 50.00 | 1.030 | 1.030 |
-| mos_tt/res_typ/cap_wcs 27C 1.2V code7 | -8.630 | 2 | -0.511 | 50.00 | 1.030 | 1.147 |
-| mos_tt/res_typ/cap_wcs 85C 1.2V code7 | -9.089 | 1 | +0.759 | 50.00 | 1.005 | 1.566 |
-| mos_tt/res_bcs/cap_typ 0C 1.2V code7 | +11.921 | 14 | +0.793 | 50.00 | 1.032 | 1.139 |
-| mos_tt/res_bcs/cap_typ 27C 1.2V code7 | +11.602 | 14 | +0.485 | 50.00 | 1.034 | 1.267 |
-| mos_tt/res_bcs/cap_typ 85C 1.2V code7 | +10.985 | 14 | -0.075 | 50.00 | 1.024 | 1.705 |
-| mos_tt/res_bcs/cap_bcs 0C 1.2V code7 | +24.251 | 15 | +10.188 | 50.00 | 0.957 | 1.156 |
-| mos_tt/res_bcs/cap_bcs 27C 1.2V code7 | +23.881 | 15 | +9.827 | 50.00 | 0.958 | 1.284 |
-| mos_tt/res_bcs/cap_bcs 85C 1.2V code7 | +23.168 | 15 | +9.176 | 50.00 | 0.947 | 1.724 |
-| mos_tt/res_bcs/cap_wcs 0C 1.2V code7 | +1.814 | 8 | +0.501 | 50.00 | 1.017 | 1.127 |
-| mos_tt/res_bcs/cap_wcs 27C 1.2V code7 | +1.535 | 8 | +0.227 | 50.00 | 1.019 | 1.254 |
-| mos_tt/res_bcs/cap_wcs 85C 1.2V code7 | +0.993 | 8 | -0.288 | 50.00 | 1.010 | 1.691 |
-| mos_tt/res_wcs/cap_typ 0C 1.2V code7 | -8.464 | 2 | -0.326 | 50.00 | 1.039 | 0.957 |
-| mos_tt/res_wcs/cap_typ 27C 1.2V code7 | -8.716 | 2 | -0.582 | 50.00 | 1.039 | 1.066 |
-| mos_tt/res_wcs/cap_typ 85C 1.2V code7 | -9.164 | 1 | +0.701 | 50.00 | 1.011 | 1.469 |
-| mos_tt/res_wcs/cap_bcs 0C 1.2V code7 | +1.613 | 8 | +0.362 | 50.00 | 1.035 | 0.964 |
-| mos_tt/res_wcs/cap_bcs 27C 1.2V code7 | +1.319 | 8 | +0.074 | 50.00 | 1.035 | 1.073 |
-| mos_tt/res_wcs/cap_bcs 85C 1.2V code7 | +0.798 | 8 | -0.416 | 50.00 | 1.020 | 1.475 |
-| mos_tt/res_wcs/cap_wcs 0C 1.2V code7 | -16.724 | 0 | -5.977 | 50.00 | 1.101 | 0.948 |
-| mos_tt/res_wcs/cap_wcs 27C 1.2V code7 | -16.945 | 0 | -6.203 | 50.00 | 1.102 | 1.056 |
-| mos_tt/res_wcs/cap_wcs 85C 1.2V code7 | -17.335 | 0 | -6.603 | 50.00 | 1.086 | 1.456 |
-| mos_ss/res_wcs/cap_wcs 85C 1.08V code7 | -17.505 | 0 | -6.868 | 50.00 | 1.143 | 0.984 |
-| mos_ff/res_bcs/cap_bcs 0C 1.32V code7 | +24.169 | 15 | +10.090 | 50.00 | 0.935 | 1.647 |
-| mos_ss/res_wcs/cap_wcs 85C 1.2V code7 | -17.502 | 0 | -6.839 | 50.00 | 1.142 | 1.210 |
-| mos_ff/res_bcs/cap_bcs 0C 1.2V code7 | +24.191 | 15 | +10.089 | 50.00 | 0.937 | 1.306 |
-| mos_ff/res_bcs/cap_bcs 85C 1.2V code7 | +23.238 | 15 | +9.272 | 50.00 | 0.890 | 2.389 |
-| mos_ss/res_wcs/cap_wcs 27C 1.2V code7 | -16.951 | 0 | -6.283 | 50.00 | 1.152 | 0.959 |
-| mos_ff/res_bcs/cap_bcs 27C 1.2V code7 | +23.833 | 15 | +9.792 | 50.00 | 0.937 | 1.491 |
-| mos_tt/res_typ/cap_typ -40C 1.2V code7 | +1.450 | 8 | +0.167 | 49.99 | 1.034 | 0.885 |
-| mos_tt/res_typ/cap_typ 125C 1.2V code7 | -0.182 | 7 | -0.182 | 50.00 | 0.961 | 2.277 |
+| mos_tt/res_typ/cap_typ 0C 1.2V code7 | +0.700 | 7 | +0.700 | 50.00 | 1.021 | 1.035 |
+| mos_tt/res_typ/cap_typ 0C 1.32V code7 | +0.667 | 7 | +0.667 | 50.00 | 1.018 | 1.267 |
+| mos_tt/res_typ/cap_typ 27C 1.08V code7 | +0.428 | 7 | +0.428 | 50.00 | 1.022 | 0.932 |
+| mos_tt/res_typ/cap_typ 27C 1.2V code7 | +0.425 | 7 | +0.425 | 50.00 | 1.021 | 1.152 |
+| mos_tt/res_typ/cap_typ 27C 1.32V code7 | +0.411 | 7 | +0.411 | 50.00 | 1.019 | 1.416 |
+| mos_tt/res_typ/cap_typ 85C 1.08V code7 | -0.032 | 7 | -0.032 | 50.00 | 1.007 | 1.258 |
+| mos_tt/res_typ/cap_typ 85C 1.2V code7 | -0.081 | 7 | -0.081 | 50.00 | 1.007 | 1.568 |
+| mos_tt/res_typ/cap_typ 85C 1.32V code7 | -0.075 | 7 | -0.075 | 50.00 | 1.007 | 1.961 |
+| mos_ss/res_typ/cap_typ 0C 1.08V code7 | +1.095 | 8 | -0.183 | 50.00 | 1.082 | 0.766 |
+| mos_ss/res_typ/cap_typ 0C 1.2V code7 | +1.053 | 8 | -0.226 | 50.00 | 1.080 | 0.947 |
+| mos_ss/res_typ/cap_typ 0C 1.32V code7 | +0.765 | 7 | +0.765 | 50.00 | 1.039 | 1.145 |
+| mos_ss/res_typ/cap_typ 27C 1.08V code7 | +0.547 | 7 | +0.547 | 50.00 | 1.043 | 0.848 |
+| mos_ss/res_typ/cap_typ 27C 1.2V code7 | +0.460 | 7 | +0.460 | 50.00 | 1.041 | 1.043 |
+| mos_ss/res_typ/cap_typ 27C 1.32V code7 | +0.393 | 7 | +0.393 | 50.00 | 1.039 | 1.264 |
+| mos_ss/res_typ/cap_typ 85C 1.08V code7 | -0.226 | 7 | -0.226 | 50.00 | 1.037 | 1.067 |
+| mos_ss/res_typ/cap_typ 85C 1.2V code7 | -0.242 | 7 | -0.242 | 50.00 | 1.037 | 1.310 |
+| mos_ss/res_typ/cap_typ 85C 1.32V code7 | -0.272 | 7 | -0.272 | 50.00 | 1.037 | 1.596 |
+| mos_ff/res_typ/cap_typ 0C 1.08V code7 | +0.739 | 7 | +0.739 | 50.00 | 0.982 | 0.932 |
+| mos_ff/res_typ/cap_typ 0C 1.2V code7 | +0.730 | 7 | +0.730 | 50.00 | 0.980 | 1.173 |
+| mos_ff/res_typ/cap_typ 0C 1.32V code7 | +0.749 | 7 | +0.749 | 50.00 | 0.978 | 1.488 |
+| mos_ff/res_typ/cap_typ 27C 1.08V code7 | +0.457 | 7 | +0.457 | 50.00 | 0.982 | 1.059 |
+| mos_ff/res_typ/cap_typ 27C 1.2V code7 | +0.460 | 7 | +0.460 | 50.00 | 0.981 | 1.347 |
+| mos_ff/res_typ/cap_typ 27C 1.32V code7 | +0.522 | 7 | +0.522 | 50.00 | 0.979 | 1.734 |
+| mos_ff/res_typ/cap_typ 85C 1.08V code7 | -0.000 | 7 | -0.000 | 50.00 | 0.933 | 1.730 |
+| mos_ff/res_typ/cap_typ 85C 1.2V code7 | +0.008 | 7 | +0.008 | 50.00 | 0.933 | 2.221 |
+| mos_ff/res_typ/cap_typ 85C 1.32V code7 | +0.032 | 7 | +0.032 | 50.00 | 0.933 | 2.878 |
+| mos_sf/res_typ/cap_typ 0C 1.08V code7 | +0.756 | 7 | +0.756 | 50.00 | 0.972 | 0.864 |
+| mos_sf/res_typ/cap_typ 0C 1.2V code7 | +0.757 | 7 | +0.757 | 50.00 | 0.970 | 1.071 |
+| mos_sf/res_typ/cap_typ 0C 1.32V code7 | +0.768 | 7 | +0.768 | 50.00 | 0.968 | 1.322 |
+| mos_sf/res_typ/cap_typ 27C 1.08V code7 | +0.246 | 7 | +0.246 | 50.00 | 0.993 | 0.935 |
+| mos_sf/res_typ/cap_typ 27C 1.2V code7 | +0.274 | 7 | +0.274 | 50.00 | 0.992 | 1.167 |
+| mos_sf/res_typ/cap_typ 27C 1.32V code7 | +0.313 | 7 | +0.313 | 50.00 | 0.990 | 1.459 |
+| mos_sf/res_typ/cap_typ 85C 1.08V code7 | -0.377 | 7 | -0.377 | 50.00 | 0.994 | 1.237 |
+| mos_sf/res_typ/cap_typ 85C 1.2V code7 | -0.323 | 7 | -0.323 | 50.00 | 0.994 | 1.579 |
+| mos_sf/res_typ/cap_typ 85C 1.32V code7 | -0.240 | 7 | -0.240 | 50.00 | 0.993 | 2.033 |
+| mos_fs/res_typ/cap_typ 0C 1.08V code7 | +1.434 | 8 | +0.148 | 50.00 | 1.056 | 0.864 |
+| mos_fs/res_typ/cap_typ 0C 1.2V code7 | +1.187 | 8 | -0.096 | 50.00 | 1.054 | 1.066 |
+| mos_fs/res_typ/cap_typ 0C 1.32V code7 | +1.022 | 8 | -0.254 | 50.00 | 1.052 | 1.300 |
+| mos_fs/res_typ/cap_typ 27C 1.08V code7 | +0.838 | 8 | -0.451 | 50.00 | 1.055 | 0.960 |
+| mos_fs/res_typ/cap_typ 27C 1.2V code7 | +0.759 | 7 | +0.759 | 50.00 | 1.027 | 1.178 |
+| mos_fs/res_typ/cap_typ 27C 1.32V code7 | +0.700 | 7 | +0.700 | 50.00 | 1.026 | 1.436 |
+| mos_fs/res_typ/cap_typ 85C 1.08V code7 | +0.440 | 7 | +0.440 | 50.00 | 1.006 | 1.340 |
+| mos_fs/res_typ/cap_typ 85C 1.2V code7 | +0.225 | 7 | +0.225 | 50.00 | 1.007 | 1.645 |
+| mos_fs/res_typ/cap_typ 85C 1.32V code7 | +0.136 | 7 | +0.136 | 50.00 | 1.007 | 2.015 |
+| mos_tt/res_typ/cap_bcs 0C 1.2V code7 | +11.788 | 14 | +0.682 | 50.00 | 1.041 | 1.047 |
+| mos_tt/res_typ/cap_bcs 27C 1.2V code7 | +11.467 | 14 | +0.372 | 50.00 | 1.042 | 1.165 |
+| mos_tt/res_typ/cap_bcs 85C 1.2V code7 | +10.882 | 14 | -0.158 | 50.00 | 1.029 | 1.584 |
+| mos_tt/res_typ/cap_wcs 0C 1.2V code7 | -8.390 | 2 | -0.270 | 50.00 | 1.030 | 1.029 |
+| mos_tt/res_typ/cap_wcs 27C 1.2V code7 | -8.631 | 2 | -0.514 | 50.00 | 1.030 | 1.146 |
+| mos_tt/res_typ/cap_wcs 85C 1.2V code7 | -9.073 | 1 | +0.776 | 50.00 | 1.005 | 1.565 |
+| mos_tt/res_bcs/cap_typ 0C 1.2V code7 | +11.914 | 14 | +0.787 | 50.00 | 1.032 | 1.138 |
+| mos_tt/res_bcs/cap_typ 27C 1.2V code7 | +11.600 | 14 | +0.484 | 50.00 | 1.034 | 1.266 |
+| mos_tt/res_bcs/cap_typ 85C 1.2V code7 | +11.004 | 14 | -0.058 | 50.00 | 1.024 | 1.704 |
+| mos_tt/res_bcs/cap_bcs 0C 1.2V code7 | +24.242 | 15 | +10.181 | 50.00 | 0.957 | 1.155 |
+| mos_tt/res_bcs/cap_bcs 27C 1.2V code7 | +23.877 | 15 | +9.827 | 50.00 | 0.958 | 1.284 |
+| mos_tt/res_bcs/cap_bcs 85C 1.2V code7 | +23.189 | 15 | +9.196 | 50.00 | 0.946 | 1.724 |
+| mos_tt/res_bcs/cap_wcs 0C 1.2V code7 | +1.808 | 8 | +0.496 | 50.00 | 1.017 | 1.126 |
+| mos_tt/res_bcs/cap_wcs 27C 1.2V code7 | +1.533 | 8 | +0.226 | 50.00 | 1.019 | 1.253 |
+| mos_tt/res_bcs/cap_wcs 85C 1.2V code7 | +1.010 | 8 | -0.271 | 50.00 | 1.009 | 1.690 |
+| mos_tt/res_wcs/cap_typ 0C 1.2V code7 | -8.470 | 2 | -0.333 | 50.00 | 1.039 | 0.957 |
+| mos_tt/res_wcs/cap_typ 27C 1.2V code7 | -8.717 | 2 | -0.584 | 50.00 | 1.039 | 1.065 |
+| mos_tt/res_wcs/cap_typ 85C 1.2V code7 | -9.148 | 1 | +0.718 | 50.00 | 1.010 | 1.469 |
+| mos_tt/res_wcs/cap_bcs 0C 1.2V code7 | +1.606 | 8 | +0.355 | 50.00 | 1.035 | 0.963 |
+| mos_tt/res_wcs/cap_bcs 27C 1.2V code7 | +1.318 | 8 | +0.073 | 50.00 | 1.035 | 1.072 |
+| mos_tt/res_wcs/cap_bcs 85C 1.2V code7 | +0.816 | 8 | -0.399 | 50.00 | 1.020 | 1.474 |
+| mos_tt/res_wcs/cap_wcs 0C 1.2V code7 | -16.729 | 0 | -5.985 | 50.00 | 1.101 | 0.947 |
+| mos_tt/res_wcs/cap_wcs 27C 1.2V code7 | -16.945 | 0 | -6.205 | 50.00 | 1.102 | 1.055 |
+| mos_tt/res_wcs/cap_wcs 85C 1.2V code7 | -17.321 | 0 | -6.588 | 50.00 | 1.086 | 1.455 |
+| mos_ss/res_wcs/cap_wcs 85C 1.08V code7 | -17.505 | 0 | -6.869 | 50.00 | 1.143 | 0.984 |
+| mos_ff/res_bcs/cap_bcs 0C 1.32V code7 | +24.179 | 15 | +10.099 | 50.00 | 0.935 | 1.646 |
+| mos_ss/res_wcs/cap_wcs 85C 1.2V code7 | -17.499 | 0 | -6.837 | 50.00 | 1.142 | 1.210 |
+| mos_ff/res_bcs/cap_bcs 0C 1.2V code7 | +24.197 | 15 | +10.096 | 50.00 | 0.937 | 1.305 |
+| mos_ff/res_bcs/cap_bcs 85C 1.2V code7 | +23.277 | 15 | +9.271 | 50.00 | 0.890 | 2.389 |
+| mos_ss/res_wcs/cap_wcs 27C 1.2V code7 | -16.955 | 0 | -6.279 | 50.00 | 1.152 | 0.959 |
+| mos_ff/res_bcs/cap_bcs 27C 1.2V code7 | +23.850 | 15 | +9.792 | 50.00 | 0.937 | 1.491 |
+| mos_tt/res_typ/cap_typ -40C 1.2V code7 | +1.410 | 8 | +0.142 | 50.00 | 1.034 | 0.885 |
+| mos_tt/res_typ/cap_typ 125C 1.2V code7 | -0.152 | 7 | -0.152 | 50.00 | 0.961 | 2.276 |
