@@ -225,15 +225,15 @@ two runs side by side slowed each other by up to 1.5x, so the vCPUs share the ho
 
 | job | time measured |
 |---|---|
-| `make test` (CI path: venv, pytest, then `make spec`), clean clone, 8 cores | 16.5 min (pytest 7.4 min, spec 8.4 min: its tail is the jitter transient, one process) |
-| the same on 2 cores (`taskset -c 0,1 .ci/run`, clean clone of e4e897a; up to six single-core simulations ran on the other cores part of the time) | 30.4 min (pytest 12.2 min, spec 17.7 min) |
-| the same on 2 cores while `make mc500` ran on the other 6 | 48.3 min (pytest 20.0 min, spec 27.2 min) |
-| `make spec` alone (typical reused from the tests) | 8.4 min on 8 cores |
-| `make sim` | about 3.5 min |
-| `make sim-long` | 13.5 min before the switch to Gear (not re-timed) |
-| `make corners` (76 parts, each trimmed, start-up at 4) | 43 min (8 cores); 84.7 min on 2 cores from a clean clone of 54957a0 (`make mc500` on the other 6), every figure of `docs/corners.md` the same to the last digit |
-| `make jitter` (11 transients) | 34 min (8 cores); 69 min on 2 cores from the same clean clone, the same periods to the last digit; the PHI2 static check at X gave 148 / 146 uV (transient / `.noise`) against 149 / 152 uV in the report committed at 7efa934, now replaced |
-| `make mc` (40 parts: 40 x steady, supply steps, picked code) | 42.2 min on 6 cores (`taskset -c 2-7`, the CI on the other 2) |
-| `make mc500` | **not finished here.** It ran 91 min on 6 cores (246 of about 1200 simulations, 23 s of wall per simulation) and was stopped to time the CI; at that rate the whole run takes about 7.7 h on 6 cores, 5-6 h on 8. It resumes from `build/mc/sims.jsonl` where it stopped |
-| `make supply-terms` (15 supply-step simulations) | 18.3 min on 2 cores (`taskset -c 0,1`, `make mc500` on the other 6) |
+| `.ci/run` (clean clone, empty HOME, `taskset -c 0,1`), at 02d58df | **52.9 min** (pytest 12.8 min, spec check 39.2 min: 10 extreme parts with start-up, the cold-slow part runs 5, 10 and 20 periods before it settles; 4 Monte Carlo parts; jitter with its two sources alone); 94 min of CPU. Issue 15's target of 30 min is not reached (unmet list) |
+| the same at 7248b01 (before the settled windows; other runs on the other 6 cores) | 32.5 min (pytest 11.5 min, spec 19 min) |
+| `make spec` alone (typical reused from the tests; 10 extreme parts with start-up, 4 Monte Carlo parts, jitter with its sources alone) | 17.1 min on 6 cores, 39.2 min on 2 (in the CI run above) |
+| `make corners` (78 parts, each trimmed, start-up at 11) | 24.6 min on 6 cores (`taskset -c 2-7`) |
+| `make mc` (40 parts: steady, picked code, supply steps) | 18.3 min on 6 cores |
+| `make mc500` | **not run to the end** (about 1500 simulations of 45-55 CPU s: about 2.6 h on 8 cores); on the unmet list as a target. It resumes from `build/mc/sims.jsonl` |
+| `make pex` | 1.3 min on 8 cores (three extractions of about 25 s, nine simulations) |
+| `make bench-speed` | 2.2 min on 8 cores |
+| `make drc` / `make lvs` | 17 s and 12 s of DRC per cell, 3-4 s of LVS |
+| `make jitter` (11 transients) | 34 min (8 cores), before issue 15 (its decks keep reltol 1e-4) |
+| `make supply-terms` (15 supply-step simulations) | 18.3 min on 2 cores, before issue 15 |
 | `make gmid`, `make mirror` | about 1 s of ngspice each |
