@@ -83,14 +83,9 @@ def load_all(path: Path = SPEC_PATH) -> dict:
     checker = data.get("checker")
     if not isinstance(checker, dict) or "parts" not in checker:
         raise SpecError(f"{path}: no [checker] table with parts")
-    if checker.get("startup_parts") == "all":
-        checker["startup_parts"] = list(checker["parts"])
-    for p in checker["parts"] + checker.get("startup_parts", []):
+    for p in checker["parts"]:
         if set(p) != set(PART_KEYS) or any(p[k] not in corners[k] for k in ("mos", "res", "cap")):
             raise SpecError(f"{path}: [checker] part {p} needs exactly {PART_KEYS} with [corners] sections")
-    for p in checker.get("startup_parts", []):
-        if p not in checker["parts"]:
-            raise SpecError(f"{path}: [checker] startup part {p} is not one of its parts")
     return {"meta": data.get("meta", {}), "corners": corners, "checker": checker, "rows": table,
             "deliverables": data.get("deliverable", [])}
 

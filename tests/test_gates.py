@@ -136,7 +136,8 @@ def test_jitter_is_judged_at_its_upper_bound():
     r2 = {**r, "phi2_term_ns": 6.0}
     hi = spec_check.jitter_bound(r2, CONF, "test")["jitter"]
     assert hi == pytest.approx(math.hypot(fig["jitter"], 6.0))
-    assert jitter.upper_bound_ns(r2, CONF)[2] == pytest.approx(hi)
+    assert jitter.bound_ns(r2, CONF)["upper"] == pytest.approx(hi)
+    assert jitter.bound_ns(r2, CONF)["estimate"] == pytest.approx(math.hypot(16.0, 6.0))
 
 
 def test_confidence_bounds_against_known_values():
@@ -204,23 +205,23 @@ def test_checker_runs_exactly_its_plan(monkeypatch):
     def fake_run_sims(d_, sims, form, jobs, label, store=None, then=None):
         out, todo = {}, list(sims)
         while todo:
-            k, c = todo.pop(0)
+            k, c = todo.pop(0)[:2]          # (kind, cond[, n_first])
             asked.append((k, c))
-            out[(k, c)] = ({"period_s": 1.0 / d_.f_out_hz, "duty_pct": 50.0, "pulse_s": 1e-6, "power_w": 1e-6}
-                           if k == "steady" else {"startup_periods": 0.5} if k == "startup"
-                           else {"supply_freqs_hz": [40e3, 40e3, 40e3]})
-            todo += [x for x in (then(k, c, out[(k, c)]) if then else []) if x not in out]
+            out[(k, c)] = ({"period_s": 1.0 / d_.f_out_hz, "duty_pct": 50.0, "pulse_s": 1e-6, "power_w": 1e-6,
+                            "startup_periods": 0.5, "n_periods": 5}
+                           if k == "steady" else {"supply_freqs_hz": [40e3, 40e3, 40e3]})
+            todo += [x for x in (then(k, c, out[(k, c)]) if then else []) if x[:2] not in out]
         return out
 
     monkeypatch.setattr(sweep, "run_sims", fake_run_sims)
     monkeypatch.setattr(spec_check, "typical", lambda d_: {"f_untrimmed": 0.0})
     monkeypatch.setattr(spec_check, "jitter_figures", lambda d_, p, j: {"jitter": 10.0})
     m = spec_check.measure(d)
-    want = ({("startup", c) for c in pl["startup"]} | {("supply", c) for c in pl["mc"]}
-            | {("steady", c) for c in pl["parts"] + pl["mc"] + pl["drift"]})
+    want = {("supply", c) for c in pl["mc"]} | {("steady", c) for c in pl["parts"] + pl["mc"] + pl["drift"]}
     assert set(asked) == want            # every part at the mid code; its picked code is the mid one here
     assert set(m["figs"]) == {cm.TYP, *pl["parts"], *pl["mc"]}
-    assert all("startup" in m["figs"][c] for c in pl["startup"])
+    # start-up at every part, from its mid-code run (no simulation of its own)
+    assert all(m["figs"][c]["startup"] == 0.5 for c in pl["parts"])
 
 
 def test_corner_sweep_runs_the_spec_files_corners():

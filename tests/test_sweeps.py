@@ -42,13 +42,13 @@ def test_corner_cross_sizes():
 def test_extra_simulations_merge_into_a_part():
     from relosc.benches import sweep
     fig = {"f_out_khz": 20.0}
-    sweep.merge_extra(fig, "startup", {"startup_periods": 0.4})
     sweep.merge_extra(fig, "supply", {"supply_freqs_hz": [40e3, 40.096e3, 40e3]})
-    assert fig["startup"] == 0.4 and fig["supply_sens"] == pytest.approx(1.0)   # 0.24 % over 0.24 V
+    assert fig["supply_sens"] == pytest.approx(1.0)   # 0.24 % over 0.24 V
     sweep.merge_extra(fig, "supply", "FAILED: timestep too small")
     assert fig["failed"].startswith("FAILED")
-    with pytest.raises(ValueError):
-        sweep.merge_extra({}, "noise", {})
+    for kind in ("noise", "startup"):     # start-up is no simulation of its own (the mid-code run's)
+        with pytest.raises(ValueError):
+            sweep.merge_extra({}, kind, {})
 
 
 def test_check_steady_names_the_periods():
@@ -116,9 +116,10 @@ def test_run_sims_follows_up_and_resumes_from_its_store(tmp_path, monkeypatch):
     d = Design()
     calls = []
 
-    def fake_sim(d_, kind, c, form):
+    def fake_sim(d_, kind, c, form, n_first=None):
         calls.append((kind, c))
-        return {"period_s": 1.05 / d_.f_out_hz if c.code == d_.trim_mid else 1.0 / d_.f_out_hz}
+        return {"period_s": 1.05 / d_.f_out_hz if c.code == d_.trim_mid else 1.0 / d_.f_out_hz,
+                "n_periods": 10, "n_first": n_first}
 
     monkeypatch.setattr(sweep, "_sim", fake_sim)   # the workers are forked: they see it too
     store, part = tmp_path / "sims.jsonl", cm.Cond(mc_seed=3)
@@ -126,6 +127,8 @@ def test_run_sims_follows_up_and_resumes_from_its_store(tmp_path, monkeypatch):
     picked = cm.Cond(mc_seed=3, code=run.picked_code(d, 1.05 / d.f_out_hz))
     assert picked.code != d.trim_mid and set(out) == {("steady", part), ("steady", picked)}
     assert len(store.read_text().splitlines()) == 2
+    # the picked code starts at the length the part's mid-code run needed
+    assert out[("steady", part)]["n_first"] is None and out[("steady", picked)]["n_first"] == 10
 
     def no_sim(*a):
         raise AssertionError("a stored result was simulated again")

@@ -179,15 +179,17 @@ class NotSettled(MeasureError):
     """The part's periods are still moving at the end of the simulated time."""
 
 
-def settled_edges(edges: np.ndarray, n_min: int, what: str, tol: float = SETTLE_TOL, skip: int = 2) -> np.ndarray:
+def settled_edges(edges: np.ndarray, n_min: int, what: str, tol: float = SETTLE_TOL, skip: int = 2,
+                  race_check: bool = True) -> np.ndarray:
     """The edges from the first one after which every period is within `tol` of the one
     before it (the part's own settling, not a fixed time), with at least n_min periods;
-    NotSettled otherwise. A period (after the first `skip`, start-up) more than RACE_TOL off
-    the last one is a missed or doubled edge: a MeasureError, never a settling transient."""
+    NotSettled otherwise. With race_check, a period (after the first `skip`, start-up) more
+    than RACE_TOL off the last one is a missed or doubled edge: a MeasureError, never a
+    settling transient."""
     per = np.diff(edges)
     if len(per) < n_min:
         raise NotSettled(f"{what}: {len(per)} periods simulated, need {n_min}")
-    odd = np.nonzero(np.abs(per[skip:] / per[-1] - 1.0) > RACE_TOL)[0]
+    odd = np.nonzero(np.abs(per[skip:] / per[-1] - 1.0) > RACE_TOL)[0] if race_check else []
     if len(odd):
         i = odd[0] + skip
         raise MeasureError(f"{what}: period {i} is {per[i] * 1e6:.3f} us against {per[-1] * 1e6:.3f} us: "

@@ -18,8 +18,9 @@ f = f_RC(res, cap, T) * (1 + delta(mos, T, VDD)), and the cross splits into
       the factorisation holds.
 Each part is trimmed as on a tester: measured at the mid code, the code picked, measured
 again.
-Start-up is simulated at every spec-check part and the two MOS extremes. Every figure is a
-simulation: the reduced run judges each row only on the parts it ran.
+Start-up is read at every part from its mid-code run, which starts with the VDD ramp
+(relosc.benches.startup). Every figure is a simulation: the reduced run judges each row
+only on the parts it ran.
 """
 import argparse
 import itertools
@@ -44,7 +45,6 @@ DOC = cm.BUILD.parent / "docs" / "corners.md"
 CHECKER_PARTS = tuple(cm.Cond(**p) for p in SPEC["checker"]["parts"])
 # the stacked extremes: both passives off typical and the supply at an end
 EXTREMES = tuple(c for c in CHECKER_PARTS if c.res != "res_typ" and c.cap != "cap_typ" and c.vdd_v != 1.2)
-MOS_EXTREMES = tuple(cm.Cond(mos=x.mos, temp_c=x.temp_c, vdd_v=x.vdd_v) for x in EXTREMES)
 
 
 def mos_cross() -> list[cm.Cond]:
@@ -73,12 +73,7 @@ def run(d: Design, temp_only: bool = False, full: bool = False) -> dict:
     sweep_conds = temp_sweep()
     conds = sweep_conds if temp_only else list(dict.fromkeys((full_cross() + sweep_conds) if full
                                                              else reduced_cross()))
-    figs = sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
-    if not temp_only:
-        su = sweep.run_sims(d, [("startup", c) for c in CHECKER_PARTS + MOS_EXTREMES], "short", label="start-up ")
-        for (kind, c), r in su.items():
-            sweep.merge_extra(figs[c], kind, r)
-    return figs
+    return sweep.measure_parts(d, conds, "short", trim=not temp_only, label="corners ")
 
 
 def summary(d: Design, figs: dict, sp: dict = SPEC) -> dict:
@@ -156,15 +151,16 @@ def report_md(d: Design, figs: dict, s: dict, wall_s: float, full: bool = False)
             lines.append(f"| {c.temp_c:g} | {g['f_out_khz']:.4f} | {100 * (g['f_out_khz'] / f27 - 1):+.3f} | "
                          f"{g['duty']:.2f} | {g['pulse_width']:.3f} | {g['power']:.3f} |")
     lines += ["", f"{' and '.join(f'{t:g}' for t in TEMPS_INFO_C)} C are information (outside the spec's 0..85 C).", "",
-              "## Every part", "", "| part | f untrimmed (%) | code | f trimmed (%) | duty | pulse (us) | power (uW) |",
-              "|---|---|---|---|---|---|---|"]
+              "## Every part", "",
+              "| part | f untrimmed (%) | code | f trimmed (%) | duty | pulse (us) | power (uW) | start-up (periods) |",
+              "|---|---|---|---|---|---|---|---|"]
     for c, g in figs.items():
         if "failed" in g:
-            lines.append(f"| {c} | FAILED: {g['failed'][:80]} | | | | | |")
+            lines.append(f"| {c} | FAILED: {g['failed'][:80]} | | | | | | |")
             continue
         trimmed = f"{g['f_trimmed']:+.3f}" if "f_trimmed" in g else "-"
         lines.append(f"| {c} | {g['f_untrimmed']:+.3f} | {g.get('trim_code', '-')} | {trimmed} | "
-                     f"{g['duty']:.2f} | {g['pulse_width']:.3f} | {g['power']:.3f} |")
+                     f"{g['duty']:.2f} | {g['pulse_width']:.3f} | {g['power']:.3f} | {g['startup']:.2f} |")
     return "\n".join(lines) + "\n"
 
 

@@ -521,13 +521,16 @@ WHERE = {"opamp": "op-amp inp, PHI1 (whole PHI1 loop referred there; deciding ou
          "comparator": "ramp comparator input (at its trip point; output o1)"}
 
 
-def upper_bound_ns(r: dict, conf: float = 0.95) -> tuple[int, int, float]:
-    """(seeds, degrees of freedom, upper bound in ns) of the pooled rms period jitter, with the
-    PHI2 term from .noise in quadrature when it was not in the transient."""
+def bound_ns(r: dict, conf: float = 0.95) -> dict:
+    """The pooled rms period jitter of a run: {seeds, dof, estimate, upper} (ns), the estimate
+    and its upper bound at `conf` each with the PHI2 term from .noise in quadrature when it
+    was not in the transient (the term is a .noise figure, not a sample: it adds to the
+    bound, not to the estimate's variance)."""
     n_seeds = len(r["rms_jitter_ns_per_seed"])
     dof = n_seeds * r["n_periods"] - 1
-    hi = math.hypot(confidence.rms_upper_bound(r["rms_jitter_ns_pooled"], dof, conf), r.get("phi2_term_ns") or 0.0)
-    return n_seeds, dof, hi
+    extra = r.get("phi2_term_ns") or 0.0
+    return {"seeds": n_seeds, "dof": dof, "estimate": math.hypot(r["rms_jitter_ns_pooled"], extra),
+            "upper": math.hypot(confidence.rms_upper_bound(r["rms_jitter_ns_pooled"], dof, conf), extra)}
 
 
 def render(r: dict) -> str:
@@ -540,7 +543,8 @@ def render(r: dict) -> str:
         f"+-{100 * st['tol']:.0f} % | **{'pass' if st['ok'] else 'FAIL'}** |" for w, st in r["static"].items())
     runs = "\n".join(f"| {k} | {v['rms_jitter_ns']:.4g} | {v['rms_jitter_clk50_ns']:.4g} | {v['n_flipflop_races']} | "
                      f"{1e6 * v['mean_period_s']:.5g} | {v['run_time_s']:.0f} |" for k, v in r["runs"].items())
-    n_seeds, dof, hi_ns = upper_bound_ns(r)
+    bnd = bound_ns(r)
+    n_seeds, dof, hi_ns = bnd["seeds"], bnd["dof"], bnd["upper"]
     verdict = "meets" if hi_ns <= r["spec_max_ns"] else "FAILS"
     # X follows the op-amp's inp in PHI2, so C2 leaves PHI2 charged to VCM + v_n: a charge
     # error C2*v_n per core period, dT = T_core*v_n/VCM; two independent ones per CLK50 period
@@ -617,7 +621,7 @@ def main() -> int:
     print(DOC.read_text())
     print(f"wrote {DOC} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
     ok = all(st["ok"] for st in r["static"].values())
-    return 0 if ok and upper_bound_ns(r)[2] <= r["spec_max_ns"] else 1
+    return 0 if ok and bound_ns(r)["upper"] <= r["spec_max_ns"] else 1
 
 
 if __name__ == "__main__":

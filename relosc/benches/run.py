@@ -13,7 +13,7 @@ from dataclasses import replace
 
 from relosc import analysis as an
 from relosc.benches import common as cm
-from relosc.benches import settling, startup, steady, supply
+from relosc.benches import settling, steady, supply
 from relosc.sizing import Design
 
 DESIGNS = {"nominal": Design(), "c2_half": Design(c2_scale=0.5), "phi2_quarter": Design(phi2_bias_scale=0.25)}
@@ -21,18 +21,21 @@ OUT = cm.BUILD / "bench"
 
 
 def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
-    """One simulation and the figures measured on it (steady_code7 feeds five benches)."""
+    """One simulation and the figures measured on it (steady_code7 feeds six benches: period,
+    duty, pulse, power, the PULSE/CLK50 edge check and start-up, from its power-up)."""
     t0 = time.time()
     c = cm.TYP
     try:
         if name.startswith("steady_code"):
             code = int(name[len("steady_code"):])
             ck = replace(c, code=code)
-            f = steady.figures(d, ck, form)     # settled window, held to the deck's meas statements
+            win = steady.window(d, ck, form)
+            f = steady.window_figures(win, ck)     # held to the deck's meas statements
             v = {f"period_code{code}": f["period_s"]}
             if code == d.trim_mid:
                 v.update(duty=f["duty_pct"], pulse_width=f["pulse_s"], power=f["power_w"],
-                         pulse_after_clk50_fall=steady.pulse_after_clk50_fall_s(d, ck, form))
+                         startup=f["startup_periods"],
+                         pulse_after_clk50_fall=steady.pulse_after_clk50_fall_s(win, ck))
         elif name == "period_half_step":
             # the step check: the bench's period again at half its reltol and a 50 ns step cap
             v = {name: steady.period_s(d, c, form, tstep_s=50e-9, options=steady.TIGHT_OPTIONS)}
@@ -40,8 +43,6 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
             v = {name: steady.period_s(d, replace(c, vdd_v=float(name[len("static_vdd"):])), form)}
         elif name == "supply_freqs":
             v = {name: supply.core_freqs_hz(d, c, form)}
-        elif name == "startup":
-            v = {name: startup.startup_periods(d, c, form)}
         elif name == "t_settle":
             v = {name: settling.t_settle_s(d, c)}
         else:
@@ -56,7 +57,7 @@ def bench_names(form: str) -> list[str]:
     # ends are measured at the extreme parts (codes 0 and 15) and all 16 codes in the long form
     codes = [7] if form == "short" else list(range(16))
     names = [f"steady_code{k}" for k in codes]
-    names += ["supply_freqs", "startup", "t_settle", "period_half_step"]
+    names += ["supply_freqs", "t_settle", "period_half_step"]
     return names
 
 
@@ -104,7 +105,7 @@ def run_many(cases: dict, form: str, jobs: int | None = None) -> dict:
 
 
 # bench names by run time, longest first (steady codes: 2.5)
-BENCH_ORDER = {"startup": 0, "supply_freqs": 1, "period_half_step": 2, "t_settle": 3}
+BENCH_ORDER = {"supply_freqs": 1, "period_half_step": 2, "t_settle": 3}
 
 
 def picked_code(d: Design, period_mid_s: float) -> int:

@@ -4,8 +4,8 @@ pass/fail per part. Writes build/spec_report.json; `make unmet` (relosc.unmet) t
 the failing rows against spec/unmet.toml.
 
 What runs is data ([checker] in the spec file): typical (the short benches), the listed
-extreme parts (each at the mid code, trimmed as on a tester, measured again), start-up at
-the listed start-up parts, drift at typical from its temperatures, the Monte Carlo seeds
+extreme parts (each at the mid code with its start-up from the same power-up transient,
+trimmed as on a tester, measured again), drift at typical from its temperatures, the Monte Carlo seeds
 (each part with its supply steps), and jitter (`make jitter`'s run if it measured this
 netlist, else the short form of the listed seeds and periods). A row is judged on every
 measured part that lies in its population ([row.where]); the jitter row at the upper
@@ -33,7 +33,6 @@ def plan(d: Design, s: dict | None = None) -> dict:
     ck = (s or spec.load_all())["checker"]
     parts = [cm.Cond(**p, code=d.trim_mid) for p in ck["parts"]]
     return {"parts": parts,
-            "startup": [cm.Cond(**p, code=d.trim_mid) for p in ck["startup_parts"]],
             "mc": [cm.Cond(mc_seed=k, code=d.trim_mid) for k in ck["mc_seeds"]],
             "drift": [cm.Cond(temp_c=t, code=d.trim_mid) for t in ck["drift_temps_c"]],
             "jitter_seeds": tuple(ck["jitter_seeds"]), "jitter_periods": int(ck["jitter_periods"]),
@@ -104,14 +103,13 @@ def quadrature_check(r: dict) -> str | None:
 
 
 def jitter_bound(r: dict, conf: float, src: str) -> dict:
-    """The jitter row's figure: the upper bound of the pooled rms (jitter.upper_bound_ns), and
+    """The jitter row's figure: the upper bound of the pooled rms (jitter.bound_ns), and
     beside it the estimate and its degrees of freedom."""
     bad = quadrature_check(r)
     if bad:
         return {"jitter_failed": f"FAILED: {bad}"}
-    n_seeds, dof, hi = jitter.upper_bound_ns(r, conf)
-    extra = r.get("phi2_term_ns") or 0.0
-    est = math.hypot(r["rms_jitter_ns_pooled"], extra)
+    bnd = jitter.bound_ns(r, conf)
+    n_seeds, dof, hi, est, extra = bnd["seeds"], bnd["dof"], bnd["upper"], bnd["estimate"], r.get("phi2_term_ns")
     return {"jitter": hi, "jitter_estimate": est, "jitter_dof": dof,
             "jitter_source": (f"{src}: {n_seeds} seed(s) x {r['n_periods']} periods, pooled "
                               f"{r['rms_jitter_ns_pooled']:.3g} ns"
@@ -122,15 +120,14 @@ def jitter_bound(r: dict, conf: float, src: str) -> dict:
 
 
 def measure(d: Design, jobs: int | None = None, s: dict | None = None) -> dict:
-    """Every simulation of the check in one pool (the extreme parts, their start-up, the drift
-    points, the Monte Carlo parts with their supply steps, and the codes a tester picks),
+    """Every simulation of the check in one pool (the extreme parts, the drift points, the
+    Monte Carlo parts with their supply steps, and the codes a tester picks),
     with the jitter run beside it in a process of its own. {'figs': {Cond: figures}, ...}."""
     t0 = time.time()
     pl = plan(d, s)
     typ = typical(d)
     trimmed = pl["parts"] + pl["mc"]
-    sims = ([("startup", c) for c in pl["startup"]] + [("supply", c) for c in pl["mc"]]
-            + [("steady", c) for c in trimmed + pl["drift"]])
+    sims = [("supply", c) for c in pl["mc"]] + [("steady", c) for c in trimmed + pl["drift"]]
     print(f"{len(pl['parts'])} extreme parts, drift, {len(pl['mc'])} Monte Carlo parts and jitter:", flush=True)
     with ThreadPoolExecutor(1) as th:
         jit = th.submit(jitter_figures, d, pl, 1)
@@ -139,7 +136,7 @@ def measure(d: Design, jobs: int | None = None, s: dict | None = None) -> dict:
         typ.update(jit.result())
     figs = {cm.TYP: typ}
     for c in pl["parts"]:
-        figs[c] = sweep.part_figures(d, c, raw, picks.get(c), ("startup",) if c in pl["startup"] else ())
+        figs[c] = sweep.part_figures(d, c, raw, picks.get(c), ())
     for c in pl["mc"]:
         figs[c] = sweep.part_figures(d, c, raw, picks.get(c), ("supply",))
     drift = [raw[("steady", c)] for c in pl["drift"]]

@@ -18,15 +18,23 @@ DOC = Path(__file__).resolve().parents[2] / "docs" / "speed.md"
 PARTS = (cm.TYP, cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0, vdd_v=1.08))
 
 
-def reference_supply_deck(d: Design, c: cm.Cond) -> str:
-    """The supply-step deck before issue 15: 80 us skip, 2 core periods per window, 30 us waits."""
-    t_core = 0.5 / d.f_out_hz
-    span = 2.6 * t_core
+def _ref_supply_windows(d: Design) -> list[tuple[float, float, float]]:
+    """(start, end, VDD) of the supply-step deck's windows before issue 15: an 80 us skip,
+    2 core periods per window, 30 us waits."""
+    span = 2.6 * 0.5 / d.f_out_hz
     t1 = steady.REF_SKIP_S + span
     t2 = t1 + 30e-6 + span
+    return [(steady.REF_SKIP_S, t1, supply.V_LO), (t1 + 30e-6, t2, supply.V_HI),
+            (t2 + 30e-6, t2 + 30e-6 + span, supply.V_LO)]
+
+
+def reference_supply_deck(d: Design, c: cm.Cond) -> str:
+    """The supply-step deck before issue 15 (its windows: _ref_supply_windows)."""
+    w = _ref_supply_windows(d)
+    t1, t2 = w[0][1], w[1][1]
     pwl = f"pwl(0 0 10u {supply.V_LO} {t1:g} {supply.V_LO} {t1 + 1e-6:g} {supply.V_HI} {t2:g} {supply.V_HI} " \
           f"{t2 + 1e-6:g} {supply.V_LO})"
-    return cm.deck(f"relosc supply steps (reference deck), {c}", d, c, pwl, f"tran 50n {t2 + 30e-6 + span:g}",
+    return cm.deck(f"relosc supply steps (reference deck), {c}", d, c, pwl, f"tran 50n {w[2][1]:g}",
                    ["v(xdut.phi2)", "v(vdd)"], "supply", options=steady.REF_OPTIONS)
 
 
@@ -55,8 +63,10 @@ def _job(args):
         elif bench == "supply" and deck_kind == "reference":
             text = reference_supply_deck(d, c)
             wv = cm.run(text, "supply")
+            t = wv["time"]
             fig = {"core_freqs_hz": [1.0 / cm.mean_period_s(e[(e >= t0) & (e <= t1)])
-                                     for t0, t1, e in _ref_windows(d, wv)]}
+                                     for t0, t1, vdd in _ref_supply_windows(d)
+                                     for e in [cm.crossings_s(t, wv["v(xdut.phi2)"], vdd / 2, True)]]}
             sim_s = _sim_s(text)
         elif bench == "supply":
             fig = {"core_freqs_hz": supply.core_freqs_hz(d, c)}
@@ -65,28 +75,16 @@ def _job(args):
             text = reference_startup_deck(d, c)
             w = cm.run(text, "startup")
             e = cm.crossings_s(w["time"], w["v(clk50)"], c.vdd_v / 2, True)
-            per = (e[-1] - e[-3]) / 2
-            ok = abs((e[1:] - e[:-1]) / per - 1) <= 0.01
-            first = len(ok) - next((i for i, x in enumerate(reversed(ok)) if not x), len(ok))
-            fig = {"startup_periods": float((e[first] - startup.T_RAMP_S) / per)}
+            fig = {"startup_periods": startup.periods_to_settle(e[e > startup.T_RAMP_S], startup.T_RAMP_S)}
             sim_s = _sim_s(text)
-        else:
-            fig = {"startup_periods": startup.startup_periods(d, c)}
-            sim_s = _sim_s(startup.startup_deck(d, c, "short"))
+        else:   # start-up is read from the steady bench's own power-up run
+            win = steady.window(d, c)
+            fig = {"startup_periods": steady.window_figures(win, c)["startup_periods"]}
+            sim_s = _sim_s(win["deck"])
     except (cm.MeasureError, RuntimeError) as e:
         fig, sim_s = {"failed": str(e)[:200]}, float("nan")
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     return bench, deck_kind, str(c), fig, (r1.ru_utime + r1.ru_stime) - (r0.ru_utime + r0.ru_stime), sim_s
-
-
-def _ref_windows(d: Design, wv: dict):
-    t_core = 0.5 / d.f_out_hz
-    span = 2.6 * t_core
-    t1 = steady.REF_SKIP_S + span
-    t2 = t1 + 30e-6 + span
-    e = {v: cm.crossings_s(wv["time"], wv["v(xdut.phi2)"], v / 2, True) for v in (supply.V_LO, supply.V_HI)}
-    return [(steady.REF_SKIP_S, t1, e[supply.V_LO]), (t1 + 30e-6, t2, e[supply.V_HI]),
-            (t2 + 30e-6, t2 + 30e-6 + span, e[supply.V_LO])]
 
 
 def run(jobs: int | None = None) -> list:

@@ -7,16 +7,18 @@ which consecutive periods agree within cm.SETTLE_TOL (0.02 %), found in the part
 waveform. A part that has not settled within the simulated periods is simulated again for
 longer (N_TRY, by count of periods); one that never settles is an error naming it. The
 same deck also measures period, duty, pulse and power with ngspice `meas` statements over
-its last MEAS_PERIODS periods: `check_meas` holds the figures to them (MEAS_TOL).
+its last MEAS_PERIODS periods: `check_meas` holds the figures to them (MEAS_TOL). The
+run starts with the VDD ramp, so start-up (relosc.benches.startup) is read from it too.
 """
 import re
 
 import numpy as np
 
 from relosc.benches import common as cm
+from relosc.benches import startup
 from relosc.sizing import Design
 
-T_RAMP_S = 10e-6                                  # VDD ramp 0 -> VDD
+T_RAMP_S = startup.T_RAMP_S                       # VDD ramp 0 -> VDD
 N_TRY = {"short": (5, 10, 20), "long": (12, 24)}   # CLK50 periods simulated after the ramp, in turn
 N_SETTLED = {"short": 3, "long": 8}               # settled periods a figure is read from
 MEAS_PERIODS = 2                                  # meas window: the last two CLK50 periods
@@ -113,11 +115,14 @@ def _settled(w, d, c, form) -> np.ndarray:
     return e
 
 
-def window(d: Design, c: cm.Cond, form: str = "short", tstep_s: float = TSTEP_S, options: str = cm.OPTIONS) -> dict:
-    """{'w': vectors, 'edges': the settled window's CLK50 rising edges, 'deck': its text}:
-    the shortest of N_TRY[form] whose end has settled."""
+def window(d: Design, c: cm.Cond, form: str = "short", tstep_s: float = TSTEP_S, options: str = cm.OPTIONS,
+           n_first: int | None = None) -> dict:
+    """{'w': vectors, 'edges': the settled window's CLK50 rising edges, 'deck': its text,
+    'n_periods': the CLK50 periods it simulated}: the shortest of N_TRY[form] (from n_first,
+    when a sister simulation of the same part already needed that many) whose end has settled."""
+    tries = [n for n in N_TRY[form] if n_first is None or n >= n_first] or [N_TRY[form][-1]]
     last = None
-    for n in N_TRY[form]:
+    for n in tries:
         text = steady_deck(d, c, form, n, tstep_s, options)
         w = cm.run(text, "steady")
         try:
@@ -126,7 +131,7 @@ def window(d: Design, c: cm.Cond, form: str = "short", tstep_s: float = TSTEP_S,
             if t1 < edges[0] - 1e-9:
                 raise cm.NotSettled(f"the meas window starts at {t1 * 1e6:.2f} us, before the settled window "
                                     f"({edges[0] * 1e6:.2f} us)")
-            return {"w": w, "edges": edges, "deck": text}
+            return {"w": w, "edges": edges, "deck": text, "n_periods": n}
         except cm.NotSettled as e:
             last = e
     raise cm.MeasureError(f"{c}: not settled within {N_TRY[form][-1]} CLK50 periods ({last})")
@@ -138,17 +143,17 @@ def period_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", tst
     return cm.mean_period_s(window(d, c, form, tstep_s, options)["edges"])
 
 
-def duty_pct(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
-    win = window(d, c, form)
+# ------------------------------------------------------------ figures of one settled window
+def duty_pct(win: dict, c: cm.Cond) -> float:
+    """Mean high time of CLK50 over the mean period of the settled window, in %."""
     t, v, up = win["w"]["time"], win["w"]["v(clk50)"], win["edges"]
     dn = cm.crossings_s(t, v, c.vdd_v / 2, rising=False)
     highs = [dn[(dn > a) & (dn < b)][0] - a for a, b in zip(up[:-1], up[1:])]
     return 100.0 * float(np.mean(highs)) / cm.mean_period_s(up)
 
 
-def pulse_width_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
+def pulse_width_s(win: dict, c: cm.Cond) -> float:
     """Mean PULSE width (rise to fall at VDD/2) of the pulses in the settled window."""
-    win = window(d, c, form)
     rise, width = _pulses_s(win["w"], c)
     width = width[(rise >= win["edges"][0]) & (rise <= win["edges"][-1])]
     if not len(width):
@@ -156,12 +161,11 @@ def pulse_width_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short"
     return float(np.mean(width))
 
 
-def power_w(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
+def power_w(win: dict, c: cm.Cond) -> float:
     """VDD times the supply current averaged over the settled window's whole CLK50 periods,
     each taken from a quarter period after a rising edge (mid-ramp, where the current is
     quiet: a window edge on the PHI2 kick would count a share of it that hangs on where a
     solver step falls)."""
-    win = window(d, c, form)
     up = win["edges"]
     q = cm.mean_period_s(up) / 4
     return c.vdd_v * -cm.avg_over_s(win["w"]["time"], win["w"]["i(vdd)"], up[0] + q, up[-2] + q)
@@ -178,11 +182,11 @@ def _meas_values(deck_text: str, c: cm.Cond) -> tuple:
         raise cm.MeasureError(f"{c}: the deck's meas statements found no value ({path}: {text.strip()[:200]!r})")
 
 
-def meas_figures(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> dict:
+def meas_figures(win: dict, c: cm.Cond) -> dict:
     """Period, duty, pulse width and power from the deck's own ngspice `meas` statements
     (their last MEAS_PERIODS periods, inside the settled window), independent of the edge
     code above."""
-    t1, per, hi, pw, i = _meas_values(window(d, c, form)["deck"], c)
+    t1, per, hi, pw, i = _meas_values(win["deck"], c)
     return {"period_s": per, "duty_pct": 100.0 * hi / per, "pulse_s": pw, "power_w": -c.vdd_v * i}
 
 
@@ -195,12 +199,22 @@ def check_meas(fig: dict, meas: dict, c: cm.Cond) -> None:
                                   f"({100 * dev:.3f} % > {100 * MEAS_TOL:g} %)")
 
 
-def figures(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> dict:
-    """Period, duty, pulse and power of the settled window, held to the deck's meas ones."""
-    fig = {"period_s": period_s(d, c, form), "duty_pct": duty_pct(d, c, form),
-           "pulse_s": pulse_width_s(d, c, form), "power_w": power_w(d, c, form)}
-    check_meas(fig, meas_figures(d, c, form), c)
+def window_figures(win: dict, c: cm.Cond) -> dict:
+    """Period, duty, pulse and power of a settled window, held to the deck's meas ones; beside
+    them the start-up of the same power-up transient (startup.periods_to_settle) and the
+    CLK50 periods simulated."""
+    fig = {"period_s": cm.mean_period_s(win["edges"]), "duty_pct": duty_pct(win, c),
+           "pulse_s": pulse_width_s(win, c), "power_w": power_w(win, c)}
+    check_meas(fig, meas_figures(win, c), c)
+    e = cm.crossings_s(win["w"]["time"], win["w"]["v(clk50)"], c.vdd_v / 2, True)
+    fig["startup_periods"] = startup.periods_to_settle(e[e > T_RAMP_S], T_RAMP_S, what=f"start-up at {c}")
+    fig["n_periods"] = win["n_periods"]
     return fig
+
+
+def figures(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", n_first: int | None = None) -> dict:
+    """window_figures of the part's settled window (one simulation, N_TRY periods in turn)."""
+    return window_figures(window(d, c, form, n_first=n_first), c)
 
 
 # PULSE and CLK50's fall are driven by the same PHI2 rising edge, through two gates
@@ -234,9 +248,8 @@ def _pulse_lags_s(w, c, t_from_s: float = cm.T_SETTLE_S):
     return lags
 
 
-def pulse_after_clk50_fall_s(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> float:
+def pulse_after_clk50_fall_s(win: dict, c: cm.Cond) -> float:
     """PULSE's rising edge minus CLK50's falling edge (negative: PULSE first), the largest
-    in size over the steady window; an error if PULSE follows any other edge."""
-    win = window(d, c, form)
+    in size over the settled window; an error if PULSE follows any other edge."""
     lags = _pulse_lags_s(win["w"], c, win["edges"][0])
     return float(lags[np.argmax(np.abs(lags))])

@@ -1,10 +1,11 @@
 """Parts under conditions: the figures of one part (a Cond: corner, temperature, supply,
 Monte Carlo seed) measured as a tester would, and a parallel runner for many parts.
 
-A part is measured at the mid trim code (untrimmed frequency, duty, pulse, power), then
-at the code a tester picks from that period (trimmed frequency); start-up and supply
-steps are extra simulations asked for by name. Every figure comes from a simulation;
-a failed one is reported as FAILED with its message and fails the part's rows.
+A part is measured at the mid trim code (untrimmed frequency, duty, pulse, power, and
+start-up from the same power-up transient), then at the code a tester picks from that
+period (trimmed frequency); supply steps are an extra simulation asked for by name. Every
+figure comes from a simulation; a failed one is reported as FAILED with its message and
+fails the part's rows.
 """
 import hashlib
 import json
@@ -18,16 +19,15 @@ from relosc.benches import common as cm
 from relosc.benches import run, startup, steady, supply
 from relosc.sizing import Design
 
-EXTRAS = ("startup", "supply")
+EXTRAS = ("supply",)
 
 
-def _sim(d: Design, kind: str, c: cm.Cond, form: str):
-    """One simulation of one part; returns its raw values (a dict) or 'FAILED: ...'."""
+def _sim(d: Design, kind: str, c: cm.Cond, form: str, n_first: int | None = None):
+    """One simulation of one part; returns its raw values (a dict) or 'FAILED: ...'.
+    n_first: the CLK50 periods a steady run starts from (what the part's mid-code run needed)."""
     try:
         if kind == "steady":
-            return steady.figures(d, c, form)
-        if kind == "startup":
-            return {"startup_periods": startup.startup_periods(d, c, form)}
+            return steady.figures(d, c, form, n_first)
         if kind == "supply":
             return {"supply_freqs_hz": supply.core_freqs_hz(d, c, form)}
         raise ValueError(f"unknown simulation kind {kind}")
@@ -37,8 +37,8 @@ def _sim(d: Design, kind: str, c: cm.Cond, form: str):
 
 def _task(args):
     t0 = time.time()
-    d, kind, c, form = args
-    return kind, c, _sim(d, kind, c, form), time.time() - t0
+    d, kind, c, form, n_first = args
+    return kind, c, _sim(d, kind, c, form, n_first), time.time() - t0
 
 
 def bench_key(d: Design, form: str) -> str:
@@ -68,7 +68,8 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
              label: str = "", store: Path | None = None, then=None) -> dict:
     """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}.
     `then(kind, cond, raw)` names further simulations a result asks for (the code a tester
-    picks); they join the same pool at once, so it never waits for a batch to end.
+    picks), as (kind, cond, n_first); they join the same pool at once, so it never waits
+    for a batch to end.
     With `store` (a JSON-lines file) every successful result is appended as it finishes and
     results already there for the same netlist and benches are reused: a long run resumes."""
     jobs = jobs or cm.n_jobs()
@@ -80,7 +81,7 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
     out, pending, n_reused, t_start = {}, {}, 0, time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
 
-        def ask(k: str, c: cm.Cond) -> None:
+        def ask(k: str, c: cm.Cond, n_first: int | None = None) -> None:
             nonlocal n_reused
             if (k, c) in out or (k, c) in pending.values():
                 return
@@ -88,12 +89,12 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
                 n_reused += 1
                 done(k, c, stored[(k, str(c))])
             else:
-                pending[ex.submit(_task, (d, k, c, form))] = (k, c)
+                pending[ex.submit(_task, (d, k, c, form, n_first))] = (k, c)
 
         def done(k: str, c: cm.Cond, raw) -> None:
             out[(k, c)] = raw
-            for k2, c2 in (then(k, c, raw) if then else ()):
-                ask(k2, c2)
+            for k2, c2, n2 in (then(k, c, raw) if then else ()):
+                ask(k2, c2, n2)
 
         for k, c in sims:
             ask(k, c)
@@ -117,12 +118,14 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
 
 
 def then_trim(d: Design, conds) -> callable:
-    """A `then` for run_sims: each part's mid-code steady result asks for the code a tester picks."""
+    """A `then` for run_sims: each part's mid-code steady result asks for the code a tester
+    picks, simulated from the length the mid-code run needed to settle (the same part settles
+    alike at a neighbouring code; the window is still checked)."""
     conds = set(conds)
 
     def follow(kind: str, c: cm.Cond, raw):
         if kind == "steady" and c in conds and isinstance(raw, dict):
-            return [("steady", replace(c, code=run.picked_code(d, raw["period_s"])))]
+            return [("steady", replace(c, code=run.picked_code(d, raw["period_s"])), raw.get("n_periods"))]
         return []
     return follow
 
@@ -161,6 +164,7 @@ def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras:
         return {"failed": r}
     fig["f_untrimmed"] = 100.0 * (1.0 / r["period_s"] / d.f_out_hz - 1.0)
     fig["f_out_khz"] = 1e-3 / r["period_s"]
+    fig["startup"] = r["startup_periods"]          # the mid-code run's own power-up
     # duty, pulse and power of the part as used: trimmed (the one-shot current moves with the code)
     used = r
     if pick is not None:
@@ -180,12 +184,10 @@ def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras:
 
 
 def merge_extra(fig: dict, kind: str, raw) -> None:
-    """Add one extra simulation's figure (start-up or supply) to a part's figures, which
-    must already hold its f_out_khz; a failed simulation leaves its message."""
+    """Add one extra simulation's figure (supply steps) to a part's figures, which must
+    already hold its f_out_khz; a failed simulation leaves its message."""
     if isinstance(raw, str):
         fig["failed"] = raw
-    elif kind == "startup":
-        fig["startup"] = raw["startup_periods"]
     elif kind == "supply":
         fig["supply_sens"] = abs(supply.sens_pct_per_v(raw["supply_freqs_hz"], 2e3 * fig["f_out_khz"]))
     else:

@@ -99,28 +99,34 @@ def _even(ng: int) -> int:
     return ng
 
 
+def _cc_row(kind: str, w_a: list, w_b: list, l: float, side_a: tuple, side_b: tuple, dummy: tuple,
+            dummies: list) -> list[Unit]:
+    """A row D (A B B A)^n D of a matched pair's fingers, n = len(w_b) / 2: side_x = (name,
+    strips, gate) with finger widths w_x; the dummies (dummy = (name prefix, strips, gate), as
+    wide as side B's first finger) are also appended to `dummies`."""
+    row, ai, bi = [], 0, 0
+    for k, c in enumerate("D" + "ABBA" * (len(w_b) // 2) + "D"):
+        if c == "D":
+            u = Unit(f"{dummy[0]}{k}", kind, w_b[0], l, 1, dummy[1], dummy[2])
+            dummies.append(u)
+        elif c == "A":
+            u = Unit(f"{side_a[0]}_{ai}", kind, w_a[ai], l, 1, side_a[1], side_a[2])
+            ai += 1
+        else:
+            u = Unit(f"{side_b[0]}_{bi}", kind, w_b[bi], l, 1, side_b[1], side_b[2])
+            bi += 1
+        row.append(u)
+    return row
+
+
 def plan(d: Design) -> dict:
     """Rows of units (bottom to top) from the sizing table; dummies listed separately."""
     o = sizing.devices(d)["opamp"]
     pair_w = split_w(_um(o["min"]["w"]), _even(o["min"]["ng"]))
-    l_in = _um(o["min"]["l"])
     a_w = [pair_w[0], pair_w[-1]] + pair_w[1:-1] if len(pair_w) > 2 else list(pair_w)
-    b_w = list(pair_w)
-    row_a: list[Unit] = []
     dummies: list[Unit] = []
-    ai = bi = 0
-    n = len(pair_w) // 2
-    for k, c in enumerate("D" + "ABBA" * n + "D"):
-        if c == "D":
-            u = Unit(f"mdn{k}", "nmos", pair_w[0], l_in, 1, ["tail", "tail"], "vss")
-            dummies.append(u)
-        elif c == "A":
-            u = Unit(f"min1_{ai}", "nmos", a_w[ai], l_in, 1, ["tail", "d1"], "inm")
-            ai += 1
-        else:
-            u = Unit(f"min2_{bi}", "nmos", b_w[bi], l_in, 1, ["tail", "o1"], "inp")
-            bi += 1
-        row_a.append(u)
+    row_a = _cc_row("nmos", a_w, list(pair_w), _um(o["min"]["l"]), ("min1", ["tail", "d1"], "inm"),
+                    ("min2", ["tail", "o1"], "inp"), ("mdn", ["tail", "tail"], "vss"), dummies)
     row_a += _fingers("mt1", "nmos", o["mt1"], "vss", "tail", "nbias")
     row_a += _fingers("mts", "nmos", o["mts"], "tail", "t2", "phi2l")
     row_a += _fingers("mt2", "nmos", o["mt2"], "vss", "t2", "nbias2")
@@ -129,20 +135,9 @@ def plan(d: Design) -> dict:
              + _fingers("ms2", "nmos", o["ms2"], "vss", "s2", "nbias2")
              + _fingers("msn", "nmos", o["soft_n"], "phi2l", "vss", "phi2b"))
     load_w = split_w(_um(o["mld"]["w"]), _even(o["mld"]["ng"]))
-    l_ld = _um(o["mld"]["l"])
     row_p = _fingers("msp", "pmos", o["soft_p"], "vdd", "phi2l", "phi2b")
-    ai = bi = 0
-    for k, c in enumerate("D" + "ABBA" * (len(load_w) // 2) + "D"):
-        if c == "D":
-            u = Unit(f"mdp{k}", "pmos", load_w[0], l_ld, 1, ["d1", "d1"], "vdd")
-            dummies.append(u)
-        elif c == "A":
-            u = Unit(f"mld1_{ai}", "pmos", load_w[ai], l_ld, 1, ["vdd", "d1"], "d1")
-            ai += 1
-        else:
-            u = Unit(f"mld2_{bi}", "pmos", load_w[bi], l_ld, 1, ["vdd", "o1"], "d1")
-            bi += 1
-        row_p.append(u)
+    row_p += _cc_row("pmos", load_w, load_w, _um(o["mld"]["l"]), ("mld1", ["vdd", "d1"], "d1"),
+                     ("mld2", ["vdd", "o1"], "d1"), ("mdp", ["d1", "d1"], "vdd"), dummies)
     row_p += _fingers("mo", "pmos", o["mo"], "vdd", "out", "o1")
     caps = [("cnb2", o["c_nbias2"], "nbias2", "vss"), ("cc", o["cc"], "o1", "out"),
             ("csoft", o["c_soft"], "phi2l", "vss")]

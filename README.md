@@ -30,7 +30,7 @@ make test        # the tests; .ci/run runs exactly this
 | mirror table: copy/diode current versus drain voltage (`make mirror`) | `relosc/data/mirror_sg13_lv.csv`, bench `relosc/char/mirror_bench.py`, lookup `relosc/mirror.py` |
 | generators (Hdl21) of every sub-block | `relosc/blocks/`: `opamp.py`, `comparator.py`, `bias.py` (bias, divider), `core.py` (R, C1, C2, trim, switches), `oneshot.py`, `logic.py` (gates, latch, phases, toggle, outputs), `top.py` (`relosc`, SPICE/CDL writers) |
 | netlists (`make netlist`) | `build/netlist/<design>/relosc.{spice,cdl}` |
-| benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power, from a settled window, held to the deck's own `meas` statements; the reference deck of before issue 15), `supply.py`, `startup.py`, `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
+| benches | `relosc/benches/`: `steady.py` (period per code, duty, pulse, power, from a settled window, held to the deck's own `meas` statements; the reference deck of before issue 15), `supply.py`, `startup.py` (start-up, read from the steady bench's own power-up run), `settling.py`, `run.py` (parallel runner), `report.py` (spec check, hand versus measured), `plot.py` |
 | hand versus measured (generated: `make hvm`) | `docs/hand-vs-measured.md` |
 | ngspice through spicelib | `relosc/sim.py` (an aborted analysis is a failure even with exit 0) |
 | layout generators (KLayout Python, the kit's SG13_dev PCells through the pip `klayout` module), one per cell, sizes from `relosc.sizing` | `relosc/layout/`: `common.py` (PCells, layers, vias, tap ring), `opamp.py` (op-amp in its guard ring), `rref.py` (R: rppd serpentine with dummies) |
@@ -58,7 +58,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
 | `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
 | `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
-| `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 10 extreme parts (each at the mid code, then at the code a tester picks), start-up at every one of them, drift at 0 and 85 C, 3 Monte Carlo parts (seeds 1..3; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
+| `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 10 extreme parts (each at the mid code, with its start-up from that run's own power-up, then at the code a tester picks, simulated from the length the mid-code run needed to settle), drift at 0 and 85 C, 4 Monte Carlo parts (seeds 1, 2, 3, 6; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
 | `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
 | `make layout` | GDS and LVS netlist (CDL, dummies included) of each cell laid out so far: `build/layout/<cell>.{gds,cdl}`, area printed |
 | `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another; counts per rule from the `.lyrdb` (a run without one is a failed run); `docs/signoff/<cell>-drc.txt` |
