@@ -39,11 +39,14 @@ def _error_lines(log_text: str) -> list[str]:
     return [ln.strip() for ln in log_text.splitlines() if ERROR_PAT.search(ln)]
 
 
-def run_deck(deck: str, name: str, run_dir: Path | None = None, timeout_s: float = 1800) -> dict:
+def run_deck(deck: str, name: str, run_dir: Path | None = None) -> dict:
     """Run `deck` (text) as `<run_dir>/<name>.cir`; return {vector name: numpy array}.
 
     The deck must `write <name>_data.raw ...` in its control block (spicelib owns
-    `<name>.raw` and `<name>.log`). The first deck line is the title.
+    `<name>.raw` and `<name>.log`). The first deck line is the title. A run is bounded by
+    its deck (the transient's stop time, a count of periods), never by wall time: on a
+    loaded 2-core runner a 30-minute timeout killed a cold, slow part's 20-period run and
+    with it the whole spec check.
     """
     env.require(("ngspice",))
     run_dir = Path(run_dir or BUILD / "sim" / name)
@@ -58,7 +61,7 @@ def run_deck(deck: str, name: str, run_dir: Path | None = None, timeout_s: float
     os.environ["PDK"] = env.KIT
     NGspiceSimulator.set_compatibility_mode(None)
     with open(out, "w") as of:
-        rc = NGspiceSimulator.run(cir.name, timeout=timeout_s, stdout=of, stderr=of, cwd=run_dir)
+        rc = NGspiceSimulator.run(cir.name, timeout=None, stdout=of, stderr=of, cwd=run_dir)
     log_text = out.read_text(errors="replace") + (log.read_text(errors="replace") if log.exists() else "")
     check_run(rc, raw.exists(), log_text, cir)
     return read_raw(raw)
