@@ -1,5 +1,5 @@
 """The laid-out cells signed off: drawn from relosc.sizing, DRC 0 on the kit's full deck,
-LVS match with the kit's deck and the pin check, the op-amp inside its guard ring; the
+LVS match with the kit's deck and the pin, port-order and finger checks, the op-amp inside its guard ring; the
 area of each cell printed (the area row waits for the whole block)."""
 import pytest
 
@@ -30,8 +30,7 @@ def rref():
 def _check(cell: str, r: dict) -> None:
     print(f"\n{cell}: area {r['area_um2']:.0f} um2")
     assert r["drc"]["total"] == 0, drc.log_text(cell, r["drc"])
-    assert r["lvs"]["match"], f"{cell}: LVS does not match ({r['lvs']['extracted']})"
-    assert r["lvs"]["pins"]["ok"], f"{cell}: pins {r['lvs']['pins']}"
+    assert r["lvs"]["ok"], flow.lvs_log_text(cell, r["lvs"])
 
 
 def test_opamp_signs_off(opamp):

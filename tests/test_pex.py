@@ -1,7 +1,10 @@
 """Parasitic extraction of the spine cells and the post-extraction gates: the extracted
 op-amp settles in PHI2 within the limit, holds its operating point, R is within 1 % of its
 design; the planted parasitic (o1's route long and wide) fails settling. And the extracted
-netlist helpers on a small case."""
+netlist helpers on a small case, and the validation of an extracted netlist on hand-written
+cases: the good one passes; a missing or empty file, no .ENDS, parasitic R/C only, a header
+alone or without ports, one port missing each fail naming the cell and the reason."""
+import os
 from pathlib import Path
 
 import pytest
@@ -9,7 +12,9 @@ import pytest
 from relosc.benches import post_pex
 from relosc.signoff import pex
 
-CASE = Path(__file__).parent / "cases" / "pex_small.spice"
+CASES = Path(__file__).parent / "cases"
+CASE = CASES / "pex_small.spice"
+AMP_PORTS = ["inm", "inp", "out", "vdd", "vss"]
 
 
 @pytest.fixture(scope="module")
@@ -77,3 +82,84 @@ def _m(t_settle_s=0.43e-6, t_bad_s=0.94e-6, r_ohm=5.947e6, err_shift_v=0.0):
 def test_post_extraction_gates_just_past_their_limits(gate, inside, outside):
     assert post_pex.gates(_m(**inside))[gate][0]
     assert not post_pex.gates(_m(**outside))[gate][0]
+
+
+# ---------------------------------------------------------------- validation of an extracted netlist
+def test_good_extraction_passes_validation():
+    pex.validate(CASES / "pex_good.spice", "amp", AMP_PORTS)
+    pex.validate(CASES / "pex_good.spice", "AMP", [p.upper() for p in AMP_PORTS])   # SPICE names: any case
+    pex.validate(CASE, "amp", ["inm", "out", "vdd", "vss"])                          # no sub! port: fine too
+
+
+@pytest.mark.parametrize("case,ports,why", [
+    ("pex_no_ends.spice", AMP_PORTS, "amp: no .ENDS after .SUBCKT amp"),
+    ("pex_rc_only.spice", AMP_PORTS, r"amp: no device instance .*\(6 R/C lines only\)"),
+    ("pex_header_only.spice", AMP_PORTS, "amp: no .ENDS"),
+    ("pex_no_ports.spice", AMP_PORTS, "amp: port.s. inm, inp, out, vdd, vss missing"),
+    ("pex_port_missing.spice", AMP_PORTS, "amp: port.s. inp missing"),
+    ("pex_good.spice", AMP_PORTS + ["phi2b"], "amp: port.s. phi2b missing"),
+    ("pex_good.spice", AMP_PORTS[:-1], "amp: unexpected port.s. vss"),
+])
+def test_bad_extraction_fails_validation_naming_the_reason(case, ports, why):
+    with pytest.raises(pex.PexError, match=why):
+        pex.validate(CASES / case, "amp", ports)
+
+
+def test_missing_or_empty_netlist_fails_validation(tmp_path):
+    with pytest.raises(pex.PexError, match="amp: extracted netlist .* is missing"):
+        pex.validate(tmp_path / "none.spice", "amp", AMP_PORTS)
+    for text in ("", "\n  \n"):
+        (tmp_path / "empty.spice").write_text(text)
+        with pytest.raises(pex.PexError, match="amp: extracted netlist .* is empty"):
+            pex.validate(tmp_path / "empty.spice", "amp", AMP_PORTS)
+
+
+def test_wrong_cell_or_foreign_ends_fails_validation(tmp_path):
+    with pytest.raises(pex.PexError, match="opamp: no .SUBCKT opamp line"):
+        pex.validate(CASES / "pex_good.spice", "opamp", AMP_PORTS)
+    bad = tmp_path / "ends.spice"
+    bad.write_text((CASES / "pex_good.spice").read_text().replace(".ENDS amp", ".ENDS other"))
+    with pytest.raises(pex.PexError, match="amp: .SUBCKT amp closed by .ENDS other"):
+        pex.validate(bad, "amp", AMP_PORTS)
+
+
+def test_one_kit_device_is_enough_a_foreign_instance_is_none(tmp_path):
+    """The device gate just inside its limit (one kit device) passes; an X instance of a
+    subcircuit that is not a kit device model does not count."""
+    rc = (CASES / "pex_rc_only.spice").read_text()
+    one = tmp_path / "one.spice"
+    one.write_text(rc.replace(".ENDS amp", "X$1 \\$4 vss cap_cmim w=8.16e-06 l=8.16e-06 m=1\n.ENDS amp"))
+    pex.validate(one, "amp", AMP_PORTS)
+    foreign = tmp_path / "foreign.spice"
+    foreign.write_text(rc.replace(".ENDS amp", "X$1 out vss mystery w=1e-06\n.ENDS amp"))
+    with pytest.raises(pex.PexError, match="amp: no device instance"):
+        pex.validate(foreign, "amp", AMP_PORTS)
+
+
+def _fake_kpex(tmp_path, text: str) -> Path:
+    """A stand-in for kpex: writes `text` to the path after -o and exits 0."""
+    src = tmp_path / "netlist.txt"
+    src.write_text(text)
+    kpex = tmp_path / "kpex"
+    kpex.write_text('#!/bin/sh\nwhile [ $# -gt 0 ]; do [ "$1" = "-o" ] && out="$2"; shift; done\n'
+                    f'cp "{src}" "$out"\n')
+    os.chmod(kpex, 0o755)
+    return kpex
+
+
+def test_extract_validates_against_the_generators_pins(monkeypatch, tmp_path):
+    """extract() validates kpex's output with the layout generator's PINS: rref's pins
+    (vdd x vss) with an rppd pass; a header alone, or one pin missing, fails after an exit 0."""
+    good = ".SUBCKT rref vdd x vss\nX$1 vdd x vss rppd w=5e-07 l=9.98e-05 ps=0 b=0 m=1\n.ENDS rref\n"
+    monkeypatch.setattr(pex, "KPEX", _fake_kpex(tmp_path, good))
+    net = pex.extract("rref", tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "out")
+    assert net.read_text() == good
+    with pytest.raises(pex.PexError, match="rref: port.s. y missing"):
+        pex.extract("rref", tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "out", ports=["vdd", "x", "vss", "y"])
+    no_x = ".SUBCKT rref vdd vss\nX$1 vdd vss vss rppd w=5e-07\n.ENDS\n"
+    monkeypatch.setattr(pex, "KPEX", _fake_kpex(tmp_path, no_x))
+    with pytest.raises(pex.PexError, match="rref: port.s. x missing"):
+        pex.extract("rref", tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "out")
+    monkeypatch.setattr(pex, "KPEX", _fake_kpex(tmp_path, ".SUBCKT opamp \n"))
+    with pytest.raises(pex.PexError, match="opamp: no .ENDS"):
+        pex.extract("opamp", tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path / "out")

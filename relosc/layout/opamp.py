@@ -36,7 +36,7 @@ from relosc.layout import common as C
 from relosc.sizing import Design
 
 CELL = "opamp"
-PINS = ["inp", "inm", "out", "phi2b", "nbias", "nbias2", "vdd", "vss"]
+PINS = list(opamp_block.opamp().ports)    # the block's interface, in the order a parent instantiates it
 PIN_DIRS = {"inp": "I", "inm": "I", "out": "O", "phi2b": "I", "nbias": "I", "nbias2": "I", "vdd": "B", "vss": "B"}
 
 UNIT_GAP_UM = 1.0           # Activ to Activ between PCell instances in a row

@@ -61,15 +61,37 @@ make test        # the tests; .ci/run runs exactly this
 | `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 10 extreme parts (each at the mid code, with its start-up from that run's own power-up, then at the code a tester picks, simulated from the length the mid-code run needed to settle), drift at 0 and 85 C, 4 Monte Carlo parts (seeds 1, 2, 3, 6; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
 | `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
 | `make layout` | GDS and LVS netlist (CDL, dummies included) of each cell laid out so far: `build/layout/<cell>.{gds,cdl}`, area printed |
-| `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another; counts per rule from the `.lyrdb` (a run without one is a failed run); `docs/signoff/<cell>-drc.txt` |
-| `make lvs` | the kit's LVS (`run_lvs.py`; match read from its log, which the exit code does not give) and the pin check on the extracted netlist; `docs/signoff/<cell>-lvs.txt` |
-| `make ringcheck` | the op-amp's guard ring read from its GDS: a closed, contacted p+ ring with Metal1 all along, labelled vss, around every MOS gate; `docs/signoff/opamp-ring.txt` |
+| `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another, judged only on a complete run (see "Sign-off gates"); `docs/signoff/<cell>-drc.txt`, written also when the run fails, with the reason |
+| `make lvs` | the kit's LVS (`run_lvs.py`, strict port mode, verdict from its log) with the pin, port-order and finger checks; `docs/signoff/<cell>-lvs.txt`, written also when the run fails |
+| `make ringcheck` | the op-amp's guard ring read from its GDS: a closed p+ ring with Metal1 all along, labelled vss, every MOS gate in one of its windows, each side and tap bar contacted at the kit's 0.36 um pitch to within 1.04 um of its ends (`relosc/signoff/rings.py`); `docs/signoff/opamp-ring.txt` |
 | `make pex` | makes `.venv-pex` (Python 3.12, `requirements-pex.txt`: klayout-pex) once, extracts the op-amp and R (kpex 2.5D, R and C, MIM kept as devices, 2 threads, TICER at 1 ps) into `build/pex/`, and runs the post-extraction benches beside the schematic ones: PHI2 settling with the extracted op-amp, its PHI1 input error at the ramp's ends, R; a planted parasitic (o1's route 800 um long) must fail settling. `docs/signoff/pex.md`; about 1.5 min |
 | `make bench-speed` | a benchmark, not a test: CPU s of ngspice per simulated CLK50 period of the steady, supply-step and start-up benches beside the reference decks of before issue 15, run side by side; `docs/speed.md` with each deck's figures and what was tried; about 2.5 min on 8 cores |
 | `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 
 Later milestones add `layout`, `drc`, `lvs`, `pex`, `datasheet`.
+
+## Sign-off gates: what each compares, with what tolerance, and what it does not
+
+Each gate has tests that move its input just past its limit and that remove or garble its
+input (`tests/test_drc_gate.py`, `test_lvs_gate.py`, `test_rings.py`, `test_pex.py`,
+`test_signoff_logs.py`); a gate that cannot run is a failure with its reason, never a pass.
+
+| gate | compares | tolerance | a failed run is |
+|---|---|---|---|
+| DRC (`relosc/signoff/drc.py`) | every rule of the kit's two decks, `main` (the rule tables) and `sg13g2_maximal` (about 270 more rules), no density (a cell is not a finished tile) | 0 violations | the cell missing, unreadable or without shapes; a deck not started or its KLayout log not ending "completed in"; a traceback, exception or "Error parsing" in the run; an exit code that disagrees with the verdict line or with the report; no merged `<gds>_<top>_full.lyrdb`, one that does not parse, or one that lacks a category of a rule the main deck ran (but MIM.gR and Seal.l, which the kit writes only in a condition) or a maximal rule's printed count |
+| LVS (`relosc/signoff/lvs.py`, kit deck `run_lvs.py`) | the netlists after the deck combines parallel fingers and series rppd segments: MOS W, L, m; rppd w, l (a series chain by its summed length), ps, b, m; cmim area and perimeter; top-level labels in strict port mode (the deck's default; `--ignore_top_ports_mismatch` is never passed and a log without "strict port mode" is a failed run) | KLayout's default relative 1e-6 (the deck sets none): a size x (1 +- 5e-7) matches, x (1 +- 2e-6) fails, tested for a MOS W and L, the rppd chain's w and summed l, a cmim side | no GDS, CDL or `.SUBCKT`, an unreadable GDS, no verdict or two in the deck's log |
+| fingers (`lvs.fingers`) | each matched MOS: the layout's gate count (the device and those combined into it, from the `.lvsdb`) against the summed `ng` of the CDL devices the deck combines into its twin | exact | no matched MOS pair while the CDL has MOS |
+| port order (`lvs.port_order`) | the CDL's `.subckt` line against the cell's interface (the block generator's port list, which a parent instantiates by position) | exact order | no `.SUBCKT` |
+| pins (`relosc/signoff/pins.py`) | the names of the extracted top cell's ports against the interface: none missing, none extra | exact set | no extracted netlist or no subcircuit in it (an empty layout) |
+| guard ring (`relosc/signoff/rings.py`) | a closed p+ ring (Activ under pSD) with Metal1 all along and a `vss` label, every MOS gate in one of its windows; contacts per side and per tap bar | neighbouring contacts at most 0.36 um (+1 nm) apart; the contacted run within 1.04 um of each end of a piece | a missing, empty or unreadable GDS, no such cell |
+| extraction (`relosc/signoff/pex.py`) | kpex's netlist holds `.SUBCKT <cell>` with every interface port (and nothing else but kpex's `sub!`), at least one kit device instance, and its `.ENDS` | exact | kpex exit non-zero or any of these missing |
+
+Not compared by any gate: the MOS source/drain junction areas and perimeters (AS, AD, PS, PD).
+The schematic netlist gives none (the kit's model estimates them from w and ng), so LVS has
+nothing to hold the drawn ones against; only the post-extraction benches use the drawn values.
+It is on the unmet list (`lvs_mos_junctions`). Resistance and capacitance values are not compared
+as such: they follow from the compared w, l and area, perimeter.
 
 ## Packages
 
