@@ -10,7 +10,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
 
 all: hand
 
@@ -106,11 +106,20 @@ mc500: check
 supply-terms: check
 	$(PY) -m relosc.benches.supply_terms
 
-# the specification check: typical, the extreme parts, short Monte Carlo, jitter (what runs is
-# spec/relosc.toml's [checker]) -> build/spec_report.json; then the unmet list holds it
+# the specification check (CI): the fixed sample of spec/relosc.toml's [checker] re-measured
+# (relosc.benches.sample), held to the committed full reports, every row judged over its
+# population from them -> build/spec_report.json; then the unmet list holds it
 spec: check
 	$(PY) -m relosc.benches.spec_check
 	$(PY) -m relosc.unmet
+
+# the checker's whole population (every extreme part trimmed in one power-up, the Monte Carlo
+# parts with their supply steps, the drift points, typical) -> docs/reports/spec-full.json
+spec-full: check
+	$(PY) -m relosc.benches.spec_check --full
+
+# the full characterization, each a committed report under docs/reports/ keyed by the netlist
+characterize: spec-full corners mc jitter
 
 # the unmet list (spec/unmet.toml) beside the last spec report, printed in full; fails on a
 # regression (a row failing where the list does not say so) and on a stale list
@@ -145,9 +154,11 @@ pex: check $(PEX_STAMP)
 bench-speed: check
 	$(PY) -m relosc.benches.speed
 
-# the tests (CI runs this): pytest (short benches at typical, planted faults, static noise
-# checks, gates just past their limits, ...), then the specification check, which reuses the
-# typical benches just measured, then the unmet list, last, whatever failed before it
+# the tests (CI runs this): pytest (the CI sample in one pool: typical, the planted faults'
+# benches, the sample's extreme and Monte Carlo parts, the jitter short form, the reference
+# decks; static noise checks, every layout gate, gates just past their limits, ...), then the
+# specification check, which reuses the sample just measured, then the unmet list, last,
+# whatever failed before it
 test: check $(PEX_STAMP)
 	@rc=0; \
 	$(PY) -m pytest tests -q -rxX || rc=1; \
@@ -155,8 +166,9 @@ test: check $(PEX_STAMP)
 	$(PY) -m relosc.unmet || rc=1; \
 	exit $$rc
 
-# grows milestone by milestone toward full sign-off
-signoff: hand netlist sim faults plot layout drc lvs ringcheck pex corners mc jitter test
+# the main job: every view and every sign-off step (short logs in docs/signoff/), then the
+# tests with the CI sample; the full characterization is `make characterize`
+signoff: hand netlist layout drc lvs ringcheck pex test
 
 clean:
 	rm -rf build

@@ -20,3 +20,12 @@ def yield_interval_pct(k: int, n: int, confidence: float = 0.95) -> tuple[float,
     lo = 0.0 if k == 0 else float(beta.ppf(a / 2, k, n - k + 1))
     hi = 1.0 if k == n else float(beta.ppf(1 - a / 2, k + 1, n - k))
     return 100.0 * lo, 100.0 * hi
+
+
+def rms_interval(rms: float, dof: int, confidence: float = 0.95) -> tuple[float, float]:
+    """Two-sided interval of a Gaussian rms estimated with `dof` degrees of freedom:
+    rms * sqrt(dof / chi2_{1-a/2}(dof)) .. rms * sqrt(dof / chi2_{a/2}(dof))."""
+    if dof < 1 or not 0.0 < confidence < 1.0:
+        raise ValueError(f"need dof >= 1 and 0 < confidence < 1 (got {dof}, {confidence})")
+    a = 1.0 - confidence
+    return rms * math.sqrt(dof / chi2.ppf(1.0 - a / 2, dof)), rms * math.sqrt(dof / chi2.ppf(a / 2, dof))

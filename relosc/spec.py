@@ -86,6 +86,15 @@ def load_all(path: Path = SPEC_PATH) -> dict:
     for p in checker["parts"]:
         if set(p) != set(PART_KEYS) or any(p[k] not in corners[k] for k in ("mos", "res", "cap")):
             raise SpecError(f"{path}: [checker] part {p} needs exactly {PART_KEYS} with [corners] sections")
+    for k in ("sample_parts", "sample_mc_seeds", "mc_seeds"):
+        if not isinstance(checker.get(k), list) or not checker[k]:
+            raise SpecError(f"{path}: [checker] needs a non-empty list {k}")
+    for p in checker["sample_parts"]:
+        if p not in checker["parts"]:
+            raise SpecError(f"{path}: [checker] sample part {p} is not one of its parts")
+    for k in checker["sample_mc_seeds"]:
+        if k not in checker["mc_seeds"]:
+            raise SpecError(f"{path}: [checker] sample Monte Carlo seed {k} is not one of its mc_seeds")
     return {"meta": data.get("meta", {}), "corners": corners, "checker": checker, "rows": table,
             "deliverables": data.get("deliverable", [])}
 

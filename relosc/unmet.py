@@ -51,12 +51,14 @@ def load(path: Path = UNMET_PATH) -> dict:
     return {"rows": rows, "items": items, "targets": targets}
 
 
-def load_report(path: Path = REPORT) -> list[dict]:
+def load_report(path: Path = REPORT) -> dict:
+    """The spec report: {'rows', 'unmeasured': {'reports', 'parts'}}."""
     try:
-        return json.loads(Path(path).read_text())["rows"]
+        rep = json.loads(Path(path).read_text())
+        return {"rows": rep["rows"], "unmeasured": rep["unmeasured"]}
     except FileNotFoundError:
         raise UnmetError(f"{path}: no spec report: run `make spec` first") from None
-    except (json.JSONDecodeError, KeyError) as e:
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
         raise UnmetError(f"{path}: not a spec report ({e})") from None
 
 
@@ -82,14 +84,27 @@ def failing(report_rows: list[dict]) -> dict:
     return out
 
 
-def problems(report_rows: list[dict], listed: dict, deliverables: list[dict], root: Path = ROOT) -> list[str]:
+def not_measured(unmeasured: dict | None) -> set:
+    """Parts of the checker's population this run did not measure because a full report is of
+    another netlist (or missing): their rows are 'not measured on this design', neither a
+    regression nor a stale entry (printed, not failing; no release while they stand). With
+    such a report, a row left without any measured part is 'not measured' alike."""
+    u = unmeasured or {}
+    return set(u.get("parts", [])) | ({"not measured"} if u.get("reports") else set())
+
+
+def problems(report_rows: list[dict], listed: dict, deliverables: list[dict], root: Path = ROOT,
+             unmeasured: dict | None = None) -> list[str]:
     """What makes the list wrong: regressions, stale entries, unknown ids, missing documents."""
     out = []
     fails = failing(report_rows)
+    skip = not_measured(unmeasured)
     for key in fails.keys() - listed["rows"].keys():
-        out.append(f"regression: {key[0]} fails at {key[1]} ({fails[key]}), which spec/unmet.toml does not hold")
+        if key[1] not in skip:
+            out.append(f"regression: {key[0]} fails at {key[1]} ({fails[key]}), which spec/unmet.toml does not hold")
     for key in listed["rows"].keys() - fails.keys():
-        out.append(f"stale: spec/unmet.toml holds {key[0]} at {key[1]}, which the check now meets or did not run")
+        if key[1] not in skip:
+            out.append(f"stale: spec/unmet.toml holds {key[0]} at {key[1]}, which the check now meets or did not run")
     for e in listed["rows"].values():
         if "doc" in e and not (root / e["doc"]).is_file():
             out.append(f"missing document {e['doc']} for {e['id']}")
@@ -108,13 +123,15 @@ def _fig(v) -> str:
     return f"{v:.4g}" if isinstance(v, (int, float)) else str(v)
 
 
-def render(report_rows: list[dict], listed: dict, s: dict) -> str:
+def render(report_rows: list[dict], listed: dict, s: dict, unmeasured: dict | None = None) -> str:
     fails = failing(report_rows)
+    skip = not_measured(unmeasured)
     lines = [f"UNMET LIST (spec/unmet.toml): {len(listed['rows'])} row entries, {len(listed['items'])} items not built, "
              f"{len(listed.get('targets', []))} targets not reached"]
     for (rid, part), e in listed["rows"].items():
         row = s["rows"].get(rid, {})
-        now = _fig(fails[(rid, part)]) if (rid, part) in fails else "met"
+        now = (_fig(fails[(rid, part)]) if (rid, part) in fails else
+               "not measured on this design" if part in skip else "met")
         lines.append(f"  row {rid}: at {part}: best so far {_fig(e['best'])}, this run {now}; limit "
                      f"{spec.limit_text(row) if row else '?'}; brief: {row.get('brief', '?')}"
                      + (f" ({e['note']})" if "note" in e else "") + (f"; see {e['doc']}" if "doc" in e else ""))
@@ -123,6 +140,12 @@ def render(report_rows: list[dict], listed: dict, s: dict) -> str:
         lines.append(f"  not built: {i}: {known.get(i, '?')}")
     for t in listed.get("targets", []):
         lines.append(f"  target not reached: {t['id']}: {t['what']}: best {t['best']}, asked {t['limit']}")
+    for r in (unmeasured or {}).get("reports", []):
+        lines.append(f"  not measured on this design: the {r['report']} report's rows ({r['why']})")
+    parts = (unmeasured or {}).get("parts", [])
+    if parts:
+        lines.append(f"  not measured on this design: {len(parts)} part(s) of the checker's population: "
+                     + "; ".join(parts))
     return "\n".join(lines)
 
 
@@ -130,12 +153,13 @@ def main(argv=None) -> int:
     try:
         s = spec.load_all()
         listed = load()
-        rows = load_report()
+        rep = load_report()
     except (UnmetError, spec.SpecError) as e:
         print(f"unmet: {e}", file=sys.stderr)
         return 2
-    print(render(rows, listed, s))
-    bad = problems(rows, listed, s["deliverables"])
+    rows, um = rep["rows"], rep["unmeasured"]
+    print(render(rows, listed, s, um))
+    bad = problems(rows, listed, s["deliverables"], unmeasured=um)
     for p in bad:
         print(f"UNMET LIST WRONG: {p}")
     print("unmet list: " + ("does not match the check (see above)" if bad else "matches the check"))

@@ -1,34 +1,24 @@
 """Short benches of the whole block at typical, checked against the spec table, and the
 two planted faults (built from the same generators by a Design parameter) caught.
 
-Runs the transistor-level benches (a few minutes on 8 cores); results also land in
-build/bench/*.json like `make sim` / `make faults`.
+The benches are the CI sample's (relosc.benches.sample, one pool shared with the other tests
+and the spec check); results also land in build/bench/*.json like `make sim` / `make faults`.
 """
 import math
-import time
 
 import pytest
 
+from relosc import analysis as an
 from relosc import spec
-from relosc.benches import report, run
+from relosc.benches import report, run, sample
 from relosc.benches.run import DESIGNS
-
-# (benches, whether the tester's picked code is measured too): C2 at half size is caught by
-# its untrimmed and its trimmed frequency; the quarter PHI2 bias by settling and supply steps
-FAULT_BENCHES = {"c2_half": (["steady_code7"], True),
-                 "phi2_quarter": (["steady_code7", "t_settle", "supply_freqs", "static_vdd1.08", "static_vdd1.32"],
-                                  False)}
 
 
 @pytest.fixture(scope="session")
-def benches():
-    """The nominal design's short benches and the faults' benches, in one pool."""
-    cases = {"nominal": (DESIGNS["nominal"], None, True)}
-    cases.update({k: (DESIGNS[k], names, picked) for k, (names, picked) in FAULT_BENCHES.items()})
-    t0 = time.time()
-    raws = run.run_many(cases, "short")
-    wall = time.time() - t0
-    return {k: run.save_result(k, "short", raw, wall, subset=cases[k][1] is not None) for k, raw in raws.items()}
+def benches(ci_sample):
+    """Typical and the faults' benches, from the CI sample (tests/conftest.py)."""
+    raws = {"nominal": ci_sample["typical"], **ci_sample["faults"]}
+    return {k: run.save_result(k, "short", raw, 0.0, subset=k != "nominal") for k, raw in raws.items()}
 
 
 @pytest.fixture(scope="session")
@@ -38,7 +28,7 @@ def nominal(benches):
 
 @pytest.fixture(scope="session")
 def faults(benches):
-    return {k: benches[k] for k in FAULT_BENCHES}
+    return {k: benches[k] for k in sample.FAULTS}
 
 
 def test_every_short_bench_measures(nominal):
@@ -63,8 +53,12 @@ def test_c2_half_fault_is_caught(faults):
     fig = faults["c2_half"]["figures"]
     rows = spec.load()
     assert not spec.passes(rows["f_untrimmed"], fig["f_untrimmed"])
-    # no trim code brings it back: the picked code (0) is still far off
-    assert not spec.passes(rows["f_trimmed"], fig["f_trimmed"])
+    # no trim code brings it back: the code a tester picks from this period, in the trim model
+    # (each code moves C2 by trim_step), is still far off
+    d = DESIGNS["nominal"]
+    x = d.f_out_hz * 1e-3 / fig["f_out_khz"]
+    best = an.trimmed_error_frac(x, an.best_trim_code(x, d.trim_step, d.trim_mid), d.trim_step, d.trim_mid)
+    assert not spec.passes(rows["f_trimmed"], 100.0 * best), best
 
 
 def test_phi2_quarter_fault_is_caught(faults):

@@ -9,7 +9,7 @@ import pytest
 
 from relosc import confidence, spec
 from relosc.benches import common as cm
-from relosc.benches import corners, jitter, report, spec_check, sweep
+from relosc.benches import corners, jitter, report, run, sample, spec_check, sweep
 from relosc.sizing import Design
 
 S = spec.load_all()
@@ -197,31 +197,59 @@ def test_checker_plan_is_the_spec_files():
         assert any(spec.in_population(ROWS[rid], S["corners"], c) for c in pl["parts"]), rid
 
 
-def test_checker_runs_exactly_its_plan(monkeypatch):
+def test_spec_full_runs_exactly_its_plan(monkeypatch):
     d = Design()
     pl = spec_check.plan(d)
     asked = []
 
-    def fake_run_sims(d_, sims, form, jobs, label, store=None, then=None):
-        out, todo = {}, list(sims)
-        while todo:
-            k, c = todo.pop(0)[:2]          # (kind, cond[, n_first])
+    def fake_run_sims(d_, sims, form, jobs, label, store=None, n_first=None):
+        out = {}
+        for k, c in sims:
             asked.append((k, c))
-            out[(k, c)] = ({"period_s": 1.0 / d_.f_out_hz, "duty_pct": 50.0, "pulse_s": 1e-6, "power_w": 1e-6,
-                            "startup_periods": 0.5, "n_periods": 5}
-                           if k == "steady" else {"supply_freqs_hz": [40e3, 40e3, 40e3]})
-            todo += [x for x in (then(k, c, out[(k, c)]) if then else []) if x[:2] not in out]
+            if k == "supply":
+                out[(k, c)] = {"supply_freqs_hz": [40e3, 40e3, 40e3], "n_periods": 0}
+            else:
+                out[(k, c)] = {"period_s": 1.0 / d_.f_out_hz, "duty_pct": 50.0, "pulse_s": 1e-6, "power_w": 1e-6,
+                               "startup_periods": 0.5, "n_periods": [5, 5] if k == "steady" else 5,
+                               "picked_period_s": 1.0 / d_.f_out_hz, "picked_duty_pct": 50.0, "picked_pulse_s": 1e-6,
+                               "picked_power_w": 1e-6, "picked_code": d_.trim_mid}
         return out
 
     monkeypatch.setattr(sweep, "run_sims", fake_run_sims)
-    monkeypatch.setattr(spec_check, "typical", lambda d_: {"f_untrimmed": 0.0})
-    monkeypatch.setattr(spec_check, "jitter_figures", lambda d_, p, j: {"jitter": 10.0})
-    m = spec_check.measure(d)
-    want = {("supply", c) for c in pl["mc"]} | {("steady", c) for c in pl["parts"] + pl["mc"] + pl["drift"]}
-    assert set(asked) == want            # every part at the mid code; its picked code is the mid one here
-    assert set(m["figs"]) == {cm.TYP, *pl["parts"], *pl["mc"]}
-    # start-up at every part, from its mid-code run (no simulation of its own)
-    assert all(m["figs"][c]["startup"] == 0.5 for c in pl["parts"])
+    monkeypatch.setattr(run, "run_all", lambda d_, form, jobs=None: {"period_code7": 1.0 / d_.f_out_hz})
+    rep = spec_check.full(d)
+    want = ({("supply", c) for c in pl["mc"]} | {("steady", c) for c in pl["parts"] + pl["mc"]}
+            | {("fixed", c) for c in pl["drift"]})
+    assert set(asked) == want and len(asked) == len(want)
+    assert set(rep["parts"]) == {str(c) for c in pl["parts"] + pl["mc"]}
+    assert set(rep["drift_points"]) == {str(c) for c in pl["drift"]}
+    # start-up at every part, from its mid-code window (no simulation of its own)
+    assert all(rep["parts"][str(c)]["startup"] == 0.5 for c in pl["parts"])
+
+
+def test_the_sample_is_the_spec_files_and_runs_exactly_its_plan():
+    d = Design()
+    ck = S["checker"]
+    sp = sample.plan(d)
+    assert [(c.mos, c.res, c.cap, c.temp_c, c.vdd_v) for c in sp["parts"]] == \
+           [tuple(p[k] for k in spec.PART_KEYS) for p in ck["sample_parts"]]
+    assert [c.mc_seed for c in sp["mc"]] == ck["sample_mc_seeds"]
+    full = spec_check.plan(d)
+    assert set(sp["parts"]) <= set(full["parts"]) and set(sp["mc"]) <= set(full["mc"])
+    t = sample.tasks(d, sp, {})
+    parts = {k for k in t if k.startswith(("steady ", "supply "))}
+    assert parts == ({f"steady {c}" for c in sp["parts"] + sp["mc"]} | {f"supply {c}" for c in sp["mc"]})
+    assert "jitter short form" in t and t["jitter short form"][1][1:] == (sp["jitter_seeds"], sp["jitter_periods"])
+    assert {k for k in t if k.startswith("reference ")} == {f"reference {c}" for c in sample.REFERENCE}
+    # the slow, hot, low-supply reference part is a sample part: its bench run is the sample's
+    assert all(c == cm.TYP or c in sp["parts"] for c in sample.REFERENCE)
+
+
+def test_spec_file_rejects_a_sample_outside_the_checker(tmp_path):
+    text = spec.SPEC_PATH.read_text().replace("sample_mc_seeds = [3, 6]", "sample_mc_seeds = [3, 99]")
+    (tmp_path / "s.toml").write_text(text)
+    with pytest.raises(spec.SpecError, match="sample Monte Carlo seed 99"):
+        spec.load_all(tmp_path / "s.toml")
 
 
 def test_corner_sweep_runs_the_spec_files_corners():
@@ -269,12 +297,13 @@ def test_corner_drift_is_against_the_same_part_at_27c():
 
 
 def test_jitter_quadrature_check_just_past_its_tolerance():
-    base = {"rms_jitter_ns_per_seed": {"seed 1": 10.0}, "n_periods": 16, "rms_jitter_ns_pooled": 10.0,
-            "phi2_term_ns": 0.0}
+    base = {"rms_jitter_ns_per_seed": {"seed 1": 10.0}, "n_periods": 24, "rms_jitter_ns_pooled": 10.0,
+            "phi2_term_ns": None}
     tol = spec_check.QUADRATURE_TOL
+    keys = spec_check.BREAKDOWN_KEYS
     for rss_ns, ok in ((10.0 / (1 + 0.99 * tol), True), (10.0 / (1 + 1.01 * tol), False),
                        (10.0 / (1 - 0.99 * tol), True), (10.0 / (1 - 1.01 * tol), False), (5.0, False)):
-        r = {**base, "alone_ns": {"opamp": rss_ns / math.sqrt(2), "comparator": rss_ns / math.sqrt(2)}}
+        r = {**base, "runs": {k: {"rms_jitter_ns": rss_ns / len(keys) ** 0.5} for k in keys}}
         fig = spec_check.jitter_bound(r, CONF, "test")
         assert ("jitter" in fig) == ok, (rss_ns, fig)
         assert ("jitter_failed" in fig) != ok

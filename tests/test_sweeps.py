@@ -59,29 +59,6 @@ def test_check_steady_names_the_periods():
         cm.check_steady(np.array([0.0, 50e-6, 75e-6, 125e-6]), "CLK50")
 
 
-def test_spec_check_takes_make_jitter_figure_only_for_this_netlist(tmp_path, monkeypatch):
-    import json
-    from relosc.benches import jitter, run
-    from relosc.sizing import Design
-    monkeypatch.setattr(jitter, "OUT", tmp_path)
-    short = []
-    r_short = {"rms_jitter_ns": 12.5, "rms_jitter_ns_pooled": 11.0, "phi2_term_ns": 5.9, "n_periods": 16,
-               "rms_jitter_ns_per_seed": {"seed 1": 11.0}}
-    monkeypatch.setattr(jitter, "run_all", lambda *a, **k: short.append(k) or r_short)
-    r_long = {"netlist_sha1": run.netlist_sha1(Design()), "rms_jitter_ns_pooled": 15.0, "n_periods": 24,
-              "rms_jitter_ns_per_seed": {f"seed {k}": 15.0 for k in range(4)}, "phi2_term_ns": None}
-    (tmp_path / "jitter.json").write_text(json.dumps(r_long))
-    pl = spec_check.plan(Design())
-    fig = spec_check.jitter_figures(Design(), pl, 2)
-    assert not short and fig["jitter_estimate"] == 15.0 and fig["jitter_dof"] == 4 * 24 - 1
-    assert "make jitter" in fig["jitter_source"] and fig["jitter"] > 15.0
-    (tmp_path / "jitter.json").write_text(json.dumps({**r_long, "netlist_sha1": "other"}))
-    fig = spec_check.jitter_figures(Design(), pl, 2)
-    assert fig["jitter_estimate"] == pytest.approx((11.0 ** 2 + 5.9 ** 2) ** 0.5) and "short form" in fig["jitter_source"]
-    assert short[0]["seeds"] == pl["jitter_seeds"] and short[0]["n_periods"] == pl["jitter_periods"]
-    assert short[0]["phi2_in_transient"] is False and short[0]["static"] is False
-
-
 @pytest.mark.parametrize("c", [cm.Cond(), cm.Cond(mos="mos_ff", res="res_bcs", cap="cap_bcs", temp_c=-40.0, vdd_v=1.32,
                                                code=15), cm.Cond(mc_seed=12, temp_c=85.0)])
 def test_cond_text_round_trip(c):
@@ -112,26 +89,30 @@ def test_bench_key_follows_the_netlist():
     assert sweep.bench_key(Design(), "short") != sweep.bench_key(DESIGNS["c2_half"], "short")
 
 
-def test_run_sims_follows_up_and_resumes_from_its_store(tmp_path, monkeypatch):
+def test_run_sims_starts_each_part_where_it_settled_and_resumes_from_its_store(tmp_path, monkeypatch):
     d = Design()
     calls = []
 
     def fake_sim(d_, kind, c, form, n_first=None):
         calls.append((kind, c))
-        return {"period_s": 1.05 / d_.f_out_hz if c.code == d_.trim_mid else 1.0 / d_.f_out_hz,
-                "n_periods": 10, "n_first": n_first}
+        return {"period_s": 1.0 / d_.f_out_hz, "n_periods": list(n_first or (5, 5)),
+                "n_first": list(n_first) if n_first else None}
 
     monkeypatch.setattr(sweep, "_sim", fake_sim)   # the workers are forked: they see it too
-    store, part = tmp_path / "sims.jsonl", cm.Cond(mc_seed=3)
-    out = sweep.run_sims(d, [("steady", part)], jobs=2, store=store, then=sweep.then_trim(d, [part]))
-    picked = cm.Cond(mc_seed=3, code=run.picked_code(d, 1.05 / d.f_out_hz))
-    assert picked.code != d.trim_mid and set(out) == {("steady", part), ("steady", picked)}
-    assert len(store.read_text().splitlines()) == 2
-    # the picked code starts at the length the part's mid-code run needed
-    assert out[("steady", part)]["n_first"] is None and out[("steady", picked)]["n_first"] == 10
+    store, a, b = tmp_path / "sims.jsonl", cm.Cond(mc_seed=3), cm.Cond(mc_seed=4)
+    out = sweep.run_sims(d, [("steady", a), ("steady", b)], jobs=2, store=store, n_first={("steady", b): (20, 5)})
+    assert set(out) == {("steady", a), ("steady", b)} and len(store.read_text().splitlines()) == 2
+    assert out[("steady", a)]["n_first"] is None and out[("steady", b)]["n_first"] == [20, 5]
 
-    def no_sim(*a):
+    def no_sim(*a_):
         raise AssertionError("a stored result was simulated again")
     monkeypatch.setattr(sweep, "_sim", no_sim)
-    again = sweep.run_sims(d, [("steady", part)], jobs=2, store=store, then=sweep.then_trim(d, [part]))
+    again = sweep.run_sims(d, [("steady", a), ("steady", b)], jobs=2, store=store)
     assert again == out
+
+
+def test_the_longest_simulation_starts_first():
+    assert sweep.cost("steady", (20, 5)) > sweep.cost("steady", None) > sweep.cost("fixed", None)
+    assert sweep.cost("supply", 2) > sweep.cost("supply", 0)
+    with pytest.raises(ValueError, match="unknown simulation kinds"):
+        sweep.run_sims(Design(), [("noise", cm.TYP)])

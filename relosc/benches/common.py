@@ -117,9 +117,10 @@ def trim_sources(code: int, vdd: str = "vdd") -> str:
 
 
 def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[str], name: str,
-         extra: str = "", form: str = "short", after: str = "", options: str = OPTIONS) -> str:
+         extra: str = "", form: str = "short", after: str = "", options: str = OPTIONS,
+         trim: str | None = None) -> str:
     """A full transient deck around the top cell; `after`: control lines run after the
-    transient (meas statements)."""
+    transient (meas statements); `trim`: the trim inputs' sources (default: c.code, fixed)."""
     net = netlist_path(d)
     vec = " ".join(saves)
     return f"""* {title}
@@ -127,7 +128,7 @@ def deck(title: str, d: Design, c: Cond, vdd_src: str, tran: str, saves: list[st
 .temp {c.temp_c}
 {options}
 Vdd vdd 0 {vdd_src}
-{trim_sources(c.code)}
+{trim_sources(c.code) if trim is None else trim}
 Xdut vdd 0 t0 t1 t2 t3 clk50 pulse relosc
 Cl1 clk50 0 {LOAD_F}
 Cl2 pulse 0 {LOAD_F}

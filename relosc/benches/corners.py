@@ -28,9 +28,9 @@ import json
 import sys
 import time
 
-from relosc import spec
+from relosc import reports, spec
 from relosc.benches import common as cm
-from relosc.benches import sweep
+from relosc.benches import run, sweep
 from relosc.sizing import Design
 
 SPEC = spec.load_all()
@@ -186,6 +186,9 @@ def main(argv=None) -> int:
         wall = time.time() - t0
     s = summary(d, figs)
     sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall)
+    if name == "corners" and not a.report:       # the committed full report (docs/reports/corners.json)
+        reports.write("corners", {"parts": {str(c): g for c, g in figs.items()}, "summary": s, "wall_s": wall},
+                      run.netlist_sha1(d))
     md = report_md(d, figs, s, wall, a.full)
     (OUT / "temp.md" if a.temp_only else DOC.with_name(f"{name}.md")).write_text(md)
     print(md)

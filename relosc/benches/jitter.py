@@ -59,7 +59,7 @@ from pathlib import Path
 import numpy as np
 
 from relosc import analysis as an
-from relosc import confidence, hand, sim, sizing, spec
+from relosc import confidence, hand, reports, sim, sizing, spec
 from relosc.benches import common as cm
 from relosc.benches.settling import _inst
 from relosc.blocks import bias, comparator, core, opamp
@@ -617,9 +617,11 @@ def main() -> int:
     r["wall_time_s"] = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "jitter.json").write_text(json.dumps(r, indent=1, default=float))
+    # the committed full report: everything but the noise spectra (build/jitter/jitter.json has them)
+    rep = reports.write("jitter", {k: v for k, v in r.items() if k != "spectra"}, r["netlist_sha1"])
     DOC.write_text(render(r))
     print(DOC.read_text())
-    print(f"wrote {DOC} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
+    print(f"wrote {DOC}, {rep} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
     ok = all(st["ok"] for st in r["static"].values())
     return 0 if ok and bound_ns(r)["upper"] <= r["spec_max_ns"] else 1
 

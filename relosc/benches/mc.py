@@ -14,9 +14,9 @@ import time
 
 import numpy as np
 
-from relosc import confidence, spec
+from relosc import confidence, reports, spec
 from relosc.benches import common as cm
-from relosc.benches import sweep
+from relosc.benches import run, sweep
 from relosc.sizing import Design
 
 OUT = cm.BUILD / "mc"
@@ -121,6 +121,10 @@ def main(argv=None) -> int:
     wall = time.time() - t0
     sweep.write_parts_json(OUT / f"mc-{a.runs}.json", figs, seed=a.seed, stats=stats(figs, rows), wall_s=wall,
                            resumed=n_before > 0)
+    if f"mc-{a.runs}" in reports.COMMANDS and a.seed == 1:     # the committed full report
+        reports.write(f"mc-{a.runs}", {"parts": {str(c): g for c, g in figs.items()}, "seed": a.seed,
+                                       "stats": stats(figs, rows), "wall_s": wall, "resumed": n_before > 0},
+                      run.netlist_sha1(d))
     return write_report(figs, a.seed, wall, n_before > 0, a.runs, rows)
 
 

@@ -29,13 +29,25 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
         if name.startswith("steady_code"):
             code = int(name[len("steady_code"):])
             ck = replace(c, code=code)
-            win = steady.window(d, ck, form)
-            f = steady.window_figures(win, ck)     # held to the deck's meas statements
-            v = {f"period_code{code}": f["period_s"]}
             if code == d.trim_mid:
-                v.update(duty=f["duty_pct"], pulse_width=f["pulse_s"], power=f["power_w"],
-                         startup=f["startup_periods"],
-                         pulse_after_clk50_fall=steady.pulse_after_clk50_fall_s(win, ck))
+                # the part trimmed as on a tester in one power-up: the mid window (period,
+                # start-up, the PULSE/CLK50 edge check), the code picked, the window there
+                f, pw = steady.trimmed(d, ck, form)
+                v = {f"period_code{code}": f["period_s"], "period_picked": f["picked_period_s"],
+                     "picked_code": f["picked_code"], "duty": f["picked_duty_pct"], "pulse_width": f["picked_pulse_s"],
+                     "power": f["picked_power_w"], "startup": f["startup_periods"],
+                     "pulse_after_clk50_fall": steady.pulse_after_clk50_fall_s(pw["mid"], ck),
+                     "n_periods": f["n_periods"], "steady": f}
+            else:      # the long form's other codes, each fixed
+                v = {f"period_code{code}": steady.window_figures(steady.window(d, ck, form), ck)["period_s"]}
+        elif name.startswith("fixed_code"):
+            # the part at one code from power-up, no trim step (a fault whose frequency is far off)
+            code = int(name[len("fixed_code"):])
+            ck = replace(c, code=code)
+            win = steady.window(d, ck, form)
+            f = steady.window_figures(win, ck)
+            v = {f"period_code{code}": f["period_s"], "duty": f["duty_pct"], "pulse_width": f["pulse_s"],
+                 "power": f["power_w"], "startup": steady.startup_periods(win, ck)}
         elif name == "period_half_step":
             # the step check: the bench's period again at half its reltol and a 50 ns step cap
             v = {name: steady.period_s(d, c, form, tstep_s=50e-9, options=steady.TIGHT_OPTIONS)}
@@ -61,17 +73,16 @@ def bench_names(form: str) -> list[str]:
     return names
 
 
-def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None,
-            picked: bool = True) -> dict:
-    return run_many({"": (d, names, picked)}, form, jobs)[""]
+def run_all(d: Design, form: str, names: list[str] | None = None, jobs: int | None = None) -> dict:
+    return run_many({"": (d, names)}, form, jobs)[""]
 
 
 def run_many(cases: dict, form: str, jobs: int | None = None) -> dict:
-    """{key: raw} for cases {key: (design, bench names or None for all, picked)}, all in one
-    pool: the benches of every case first, then the codes a tester picks (measured too)."""
+    """{key: raw} for cases {key: (design, bench names or None for all)}, all in one pool
+    (the mid code's steady bench trims the part as a tester would in the same power-up)."""
     jobs = jobs or cm.n_jobs()
-    todo = {k: (d, names or bench_names(form), picked) for k, (d, names, picked) in cases.items()}
-    for d, _, _ in todo.values():
+    todo = {k: (d, names or bench_names(form)) for k, (d, names) in cases.items()}
+    for d, _ in todo.values():
         cm.netlist_path(d)   # written here, before the workers read it
     res = {k: {} for k in todo}
     times = {k: {} for k in todo}
@@ -87,18 +98,8 @@ def run_many(cases: dict, form: str, jobs: int | None = None) -> dict:
                       f"{v if isinstance(v, str) else 'done'} ({dt:.1f} s)", flush=True)
 
     # the longest benches first, so the pool ends together
-    first = [(k, n) for k, (_, names, _) in todo.items() for n in names]
-    collect(sorted(first, key=lambda kn: BENCH_ORDER.get(kn[1], 2.5)))
-    # the tester's procedure: the code picked from the mid-code period is measured too
-    second = []
-    for k, (d, _, picked) in todo.items():
-        mid = res[k].get(f"period_code{d.trim_mid}")
-        if picked and mid is not None and not isinstance(mid, str):
-            code = picked_code(d, mid)
-            if f"period_code{code}" not in res[k]:
-                second.append((k, f"steady_code{code}"))
-    if second:
-        collect(second)
+    collect(sorted([(k, n) for k, (_, names) in todo.items() for n in names],
+                   key=lambda kn: BENCH_ORDER.get(kn[1], 2.5)))
     for k in res:
         res[k]["_sim_time_s"] = times[k]
     return res
@@ -123,12 +124,10 @@ def figures(d: Design, raw: dict) -> dict:
     if ok("period_code7"):
         fig["f_untrimmed"] = 100.0 * (1.0 / raw["period_code7"] / d.f_out_hz - 1.0)
         fig["f_out_khz"] = 1e-3 / raw["period_code7"]
-        # the tester's procedure: measure at the mid code, pick the code, measure again
-        code = picked_code(d, raw["period_code7"])
-        fig["trim_code"] = code
-        key = f"period_code{code}"
-        if ok(key):
-            fig["f_trimmed"] = 100.0 * (1.0 / raw[key] / d.f_out_hz - 1.0)
+    if ok("period_picked"):
+        # the tester's procedure, in the same power-up: measure at the mid code, pick, measure again
+        fig["trim_code"] = raw["picked_code"]
+        fig["f_trimmed"] = 100.0 * (1.0 / raw["period_picked"] / d.f_out_hz - 1.0)
     if all(ok(f"period_code{k}") for k in range(16)):
         # long form: every code; a higher code adds C2, so each step must lengthen the period
         steps = [100.0 * (raw[f"period_code{k + 1}"] / raw[f"period_code{k}"] - 1.0) for k in range(15)]

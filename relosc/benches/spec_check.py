@@ -1,55 +1,77 @@
-"""The specification check (`make spec`): every row of spec/relosc.toml beside the brief's
-figure, measured on the parts spec/relosc.toml's [checker] names, with margin and
-pass/fail per part. Writes build/spec_report.json; `make unmet` (relosc.unmet) then holds
-the failing rows against spec/unmet.toml.
+"""The specification check: every row of spec/relosc.toml beside the brief's figure, judged
+over its population from the committed full reports, with CI's fixed sample re-measured
+against them.
 
-What runs is data ([checker] in the spec file): typical (the short benches), the listed
-extreme parts (each at the mid code with its start-up from the same power-up transient,
-trimmed as on a tester, measured again), drift at typical from its temperatures, the Monte Carlo seeds
-(each part with its supply steps), and jitter (`make jitter`'s run if it measured this
-netlist, else the short form of the listed seeds and periods). A row is judged on every
-measured part that lies in its population ([row.where]); the jitter row at the upper
-confidence bound of its estimate; a Monte Carlo yield is given with its interval. A row
-with no measured part is "not measured" and never passes.
+`make spec-full` (`--full`) simulates the checker's whole population (spec/relosc.toml's
+[checker]: typical, every extreme part trimmed as on a tester in one power-up, the Monte
+Carlo parts with their supply steps, the drift points) into docs/reports/spec-full.json,
+keyed by the netlist it measured. `make spec` (CI) simulates the sample [checker] names
+(relosc.benches.sample: typical, two extreme parts, two Monte Carlo seeds, the jitter short
+form) and
+- holds each sample figure against the report's figure for the same part, within the
+  bench's own agreement (AGREE; jitter: the report's estimate inside the short form's
+  confidence interval): a current report the sample does not reproduce fails, naming the
+  part and the figure;
+- judges every row on the report's parts of its population and on typical; the jitter row
+  at the upper confidence bound of `make jitter`'s report;
+- where a report measured another netlist (or is missing), judges on the sample alone and
+  lists the rest as "not measured on this design" with the command that re-measures it
+  (`make unmet` prints it; it does not fail CI, and no release is cut while it stands).
+A row with no measured part is "not measured" and never passes. Writes build/spec_report.json.
 """
 import argparse
 import json
 import math
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 
-from relosc import confidence, spec
+from relosc import confidence, reports, spec
 from relosc.benches import common as cm
-from relosc.benches import jitter, run, sweep
+from relosc.benches import jitter, run, sample, sweep
 from relosc.sizing import Design
 
 REPORT = cm.BUILD / "spec_report.json"
 NOTES = {"area": "needs the layout (milestone 3); hand estimate in docs/hand-analysis.md"}
+# a sample figure against the full report's for the same part: the bench's own agreement
+# (the same deck runs in both; what is left is the machine's arithmetic)
+AGREE = {"f_untrimmed": ("abs", 0.01), "f_trimmed": ("abs", 0.01), "trim_code": ("abs", 0),
+         "duty": ("abs", 0.05), "pulse_width": ("rel", 5e-3), "power": ("rel", 5e-3),
+         "startup": ("abs", 0.05), "supply_sens": ("abs", 0.02)}
 
 
 def plan(d: Design, s: dict | None = None) -> dict:
-    """The simulations the check runs, from the spec file's [checker] table."""
+    """The checker's population from the spec file's [checker] table."""
     ck = (s or spec.load_all())["checker"]
-    parts = [cm.Cond(**p, code=d.trim_mid) for p in ck["parts"]]
-    return {"parts": parts,
+    return {"parts": [cm.Cond(**p, code=d.trim_mid) for p in ck["parts"]],
             "mc": [cm.Cond(mc_seed=k, code=d.trim_mid) for k in ck["mc_seeds"]],
             "drift": [cm.Cond(temp_c=t, code=d.trim_mid) for t in ck["drift_temps_c"]],
             "jitter_seeds": tuple(ck["jitter_seeds"]), "jitter_periods": int(ck["jitter_periods"]),
             "confidence": float(ck["confidence"])}
 
 
-def typical(d: Design) -> dict:
-    """Figures of the short benches at typical (reused when `make sim` or the tests measured
-    them on this netlist); a failed bench leaves its message under 'failed'."""
-    saved = run.load_fresh("nominal", "short")
-    if saved is not None:
-        print("typical: the short benches measured on this netlist (build/bench/nominal-short.json)")
-        raw = saved["raw"]
-    else:
-        print("typical (short benches):", flush=True)
-        raw = run.run_all(d, "short")
-        run.save_result("nominal", "short", raw, 0.0)
+# ------------------------------------------------------------ make spec-full
+def full(d: Design, jobs: int | None = None, s: dict | None = None) -> dict:
+    """Simulate the whole checker population; the report's payload (typical figures, every
+    part's figures with the periods it needed, the drift points)."""
+    pl = plan(d, s)
+    t0 = time.time()
+    _, old, _ = reports.status("spec-full", run.netlist_sha1(d))
+    n_first = sample.recorded_lengths(old)          # start each part where it settled before
+    print("typical (short benches):", flush=True)
+    typ_raw = run.run_all(d, "short", jobs=jobs)
+    sims = ([("steady", c) for c in pl["parts"] + pl["mc"]] + [("supply", c) for c in pl["mc"]]
+            + [("fixed", c) for c in pl["drift"]])
+    raw = sweep.run_sims(d, sims, "short", jobs, "spec-full ", n_first=n_first)
+    parts = {str(c): sweep.part_figures(d, c, raw, ("supply",) if c.mc_seed else ()) for c in pl["parts"] + pl["mc"]}
+    drift = {str(c): sweep.part_figures(d, c, raw, (), "fixed") for c in pl["drift"]}
+    return {"typical": run.figures(d, typ_raw), "typical_failed": {k: v for k, v in typ_raw.items() if isinstance(v, str)},
+            "parts": parts, "drift_points": drift, "wall_s": time.time() - t0}
+
+
+# ------------------------------------------------------------ judging
+def typical_figures(d: Design, raw: dict) -> dict:
+    """The spec figures of typical from its short benches; failed benches under 'failed'."""
     fig = run.figures(d, raw)
     bad = [f"{k}: {v}" for k, v in raw.items() if isinstance(v, str)]
     if bad:
@@ -57,46 +79,61 @@ def typical(d: Design) -> dict:
     return fig
 
 
-def jitter_figures(d: Design, pl: dict, jobs: int | None) -> dict:
-    """rms period jitter, its degrees of freedom and its upper bound at pl['confidence']:
-    `make jitter`'s run if it measured this netlist, else the short form."""
-    path = jitter.OUT / "jitter.json"
-    try:
-        r = json.loads(path.read_text())
-        if r.get("netlist_sha1") != run.netlist_sha1(d):
-            r = None
-        src = f"make jitter ({path})"
-    except (OSError, json.JSONDecodeError):
-        r = None
-    if r is None:
-        print(f"jitter (short form: {len(pl['jitter_seeds'])} seed(s) x {pl['jitter_periods']} periods):", flush=True)
-        try:
-            # the static checks are tests (tests/test_jitter.py); here the PHI2 term is the .noise
-            # rms at X they hold the transient to
-            r = jitter.run_all(d, seeds=pl["jitter_seeds"], n_periods=pl["jitter_periods"], breakdown=False,
-                               static=False, phi2_in_transient=False, jobs=jobs, alone=QUADRATURE_SOURCES)
-        except (cm.MeasureError, RuntimeError) as e:
-            return {"jitter_failed": f"FAILED: {e}"}
-        src = "short form"
-    return jitter_bound(r, pl["confidence"], src)
+def drift_pct(typ: dict, points: dict) -> dict:
+    """Typical's drift figure: the f(T)/f(27 C) - 1 of largest size over the drift points, or
+    the failure that kept it from being measured."""
+    bad = [g["failed"] for g in points.values() if "failed" in g]
+    if bad or "f_out_khz" not in typ:
+        return {"drift_failed": bad[0] if bad else "typical not measured"}
+    return {"drift": max((100.0 * (g["f_out_khz"] / typ["f_out_khz"] - 1.0) for g in points.values()), key=abs)}
 
 
-# the jitter's independent check: the transient's sources, each alone, added in quadrature,
-# against the run with all of them. One seed's rms over 16 periods has a relative standard
-# error near 18 %: 40 % holds the two estimates apart by 2.2 sigma and still fails a factor of 2.
-QUADRATURE_SOURCES = ("opamp", "comparator")
+def agreement(sampled: dict, reported: dict) -> list[str]:
+    """Why the sample does not reproduce the report: for each sampled part (and typical) and
+    each AGREE figure either holds, the report lacking the part or the figure, a failed
+    simulation, or a difference past the tolerance."""
+    out = []
+    for part, g in sampled.items():
+        r = reported.get(part)
+        if r is None:
+            out.append(f"{part}: not in the full report")
+            continue
+        if "failed" in g:
+            out.append(f"{part}: the sample's simulation failed: {g['failed']}")
+            continue
+        for fig, (kind, tol) in AGREE.items():
+            if fig not in g and fig not in r:
+                continue
+            if fig not in g or fig not in r:
+                out.append(f"{part}: {fig} in {'the report' if fig in r else 'the sample'} only")
+                continue
+            a, b = g[fig], r[fig]
+            dev = abs(a - b) if kind == "abs" else abs(a / b - 1.0)
+            if not dev <= tol:      # NaN fails
+                out.append(f"{part}: {fig} sample {a:.6g}, report {b:.6g} "
+                           f"({'' if kind == 'abs' else 'relative '}difference {dev:.3g} > {tol:g})")
+    return out
+
+
+# the jitter's independent check: the full report's breakdown (each source alone) added in
+# quadrature against its run with all of them, seed for seed. One seed's rms over 24 periods has
+# a relative standard error near 15 %: 40 % holds the two apart by 2.7 sigma and still fails
+# a factor of 2.
 QUADRATURE_TOL = 0.40
+BREAKDOWN_KEYS = ("op-amp PHI1 source only", "op-amp PHI2 source only", "comparator source only")
 
 
 def quadrature_check(r: dict) -> str | None:
-    """Why the all-sources jitter disagrees with its sources alone in quadrature, or None."""
-    alone = r.get("alone_ns") or {}
+    """Why a jitter run with every source disagrees with its sources alone in quadrature, or
+    None (no breakdown in the run: nothing to hold)."""
+    runs = r.get("runs", {})
+    alone = {k: runs[k]["rms_jitter_ns"] for k in BREAKDOWN_KEYS if k in runs}
     if not alone:
         return None
     rss = math.sqrt(sum(v * v for v in alone.values()))
     first = next(iter(r["rms_jitter_ns_per_seed"].values()))
-    if abs(first / rss - 1.0) > QUADRATURE_TOL:
-        return (f"jitter with every transient source {first:.3g} ns against its sources alone in quadrature "
+    if not abs(first / rss - 1.0) <= QUADRATURE_TOL:
+        return (f"jitter with every source {first:.3g} ns against its sources alone in quadrature "
                 f"{rss:.3g} ns ({', '.join(f'{k} {v:.3g}' for k, v in alone.items())}): more than "
                 f"{100 * QUADRATURE_TOL:g} % apart")
     return None
@@ -114,39 +151,67 @@ def jitter_bound(r: dict, conf: float, src: str) -> dict:
             "jitter_source": (f"{src}: {n_seeds} seed(s) x {r['n_periods']} periods, pooled "
                               f"{r['rms_jitter_ns_pooled']:.3g} ns"
                               + (f", rss with the PHI2 term {extra:.3g} ns from .noise" if extra else "")
-                              + f"; estimate {est:.3g} ns, upper {100 * conf:g} % bound {hi:.3g} ns"
-                              + (f"; sources alone in quadrature {math.sqrt(sum(v * v for v in r['alone_ns'].values())):.3g}"
-                                 f" ns" if r.get("alone_ns") else ""))}
+                              + f"; estimate {est:.3g} ns, upper {100 * conf:g} % bound {hi:.3g} ns")}
 
 
-def measure(d: Design, jobs: int | None = None, s: dict | None = None) -> dict:
-    """Every simulation of the check in one pool (the extreme parts, the drift points, the
-    Monte Carlo parts with their supply steps, and the codes a tester picks),
-    with the jitter run beside it in a process of its own. {'figs': {Cond: figures}, ...}."""
-    t0 = time.time()
+def jitter_agreement(short: dict, full_r: dict, conf: float) -> str | None:
+    """Why the short form's estimate does not hold the full report's: the report's estimate
+    outside the short form's two-sided interval at `conf`."""
+    s, f = jitter.bound_ns(short, conf), jitter.bound_ns(full_r, conf)
+    extra = short.get("phi2_term_ns") or 0.0
+    lo, hi = confidence.rms_interval(short["rms_jitter_ns_pooled"], s["dof"], conf)
+    lo, hi = math.hypot(lo, extra), math.hypot(hi, extra)
+    if not lo <= f["estimate"] <= hi:
+        return (f"jitter: the full report's estimate {f['estimate']:.4g} ns lies outside the short form's "
+                f"{100 * conf:g} % interval {lo:.4g} .. {hi:.4g} ns")
+    return None
+
+
+def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
+    """The check's measurement from the sample and the committed reports: {'figs': {Cond:
+    figures}, 'confidence', 'disagree': [..], 'unmeasured': {'reports': [..], 'parts': [..]},
+    'sources': {report: why}}."""
+    s = s or spec.load_all()
     pl = plan(d, s)
-    typ = typical(d)
-    trimmed = pl["parts"] + pl["mc"]
-    sims = [("supply", c) for c in pl["mc"]] + [("steady", c) for c in trimmed + pl["drift"]]
-    print(f"{len(pl['parts'])} extreme parts, drift, {len(pl['mc'])} Monte Carlo parts and jitter:", flush=True)
-    with ThreadPoolExecutor(1) as th:
-        jit = th.submit(jitter_figures, d, pl, 1)
-        raw = sweep.run_sims(d, sims, "short", jobs, "spec ", then=sweep.then_trim(d, trimmed))
-        picks = sweep.pick_codes(d, trimmed, raw)
-        typ.update(jit.result())
-    figs = {cm.TYP: typ}
-    for c in pl["parts"]:
-        figs[c] = sweep.part_figures(d, c, raw, picks.get(c), ())
-    for c in pl["mc"]:
-        figs[c] = sweep.part_figures(d, c, raw, picks.get(c), ("supply",))
-    drift = [raw[("steady", c)] for c in pl["drift"]]
-    bad = [r for r in drift if isinstance(r, str)]
-    if bad:
-        typ["drift_failed"] = bad[0]
-    elif "f_out_khz" in typ:
-        typ["drift"] = max((100.0 * (1.0 / r["period_s"] / 1e3 / typ["f_out_khz"] - 1.0) for r in drift), key=abs)
+    sha = run.netlist_sha1(d)
+    typ = typical_figures(d, sampled["typical"])
+    samp = sample.part_figures(d, sampled)
+    disagree, stale, sources = [], [], {}
+    st, rep, why = reports.status("spec-full", sha)
+    sources["spec-full"] = why
+    if st == "current":
+        figs = {cm.Cond.parse(k): g for k, g in rep["parts"].items()}
+        disagree += agreement({**{str(c): g for c, g in samp.items()}, "typical": typ},
+                              {**rep["parts"], "typical": rep["typical"]})
+        typ.update(drift_pct(rep["typical"], rep["drift_points"]))
+        lost = [c for c in pl["parts"] + pl["mc"] if c not in figs]
+        for c in lost:
+            figs[c] = {"failed": f"FAILED: not in the full report {reports.path('spec-full').name}"}
+    else:
+        figs = dict(samp)
+        stale.append({"report": "spec-full", "command": reports.COMMANDS["spec-full"], "why": why})
+    conf = pl["confidence"]
+    jst, jrep, jwhy = reports.status("jitter", sha)
+    sources["jitter"] = jwhy
+    short = sampled["jitter"]
+    if jst == "current":
+        typ.update(jitter_bound(jrep, conf, f"make jitter ({reports.path('jitter').name})"))
+        if isinstance(short, str):
+            disagree.append(f"jitter short form: {short}")
+        else:
+            bad = jitter_agreement(short, jrep, conf)
+            if bad:
+                disagree.append(bad)
+    else:
+        stale.append({"report": "jitter", "command": reports.COMMANDS["jitter"], "why": jwhy})
+        typ.update({"jitter_failed": short} if isinstance(short, str) else jitter_bound(short, conf, "short form"))
+    figs[cm.TYP] = typ
     sweep.add_corner_drift(figs)
-    return {"figs": figs, "confidence": pl["confidence"], "wall_s": time.time() - t0}
+    measured = set(figs)
+    population = {cm.TYP, *pl["parts"], *pl["mc"]}
+    return {"figs": figs, "confidence": conf, "disagree": disagree,
+            "unmeasured": {"reports": stale, "parts": sorted(c.part() for c in population - measured)},
+            "sources": sources}
 
 
 def row_parts(rid: str, row: dict, corners: dict, figs: dict) -> list[dict]:
@@ -239,22 +304,36 @@ def extracted_text(x: dict | None) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: number of cores)")
+    ap.add_argument("--jobs", type=int, default=None, help="parallel simulations (default: the cores allowed)")
+    ap.add_argument("--full", action="store_true", help="simulate the whole population into docs/reports/spec-full.json")
     a = ap.parse_args(argv)
     d = Design()
-    m = measure(d, a.jobs)
+    if a.full:
+        payload = full(d, a.jobs)
+        path = reports.write("spec-full", payload, run.netlist_sha1(d))
+        failed = [k for k, g in payload["parts"].items() if "failed" in g] + list(payload["typical_failed"])
+        print(f"wrote {path} ({payload['wall_s'] / 60:.1f} min){'; FAILED: ' + ', '.join(failed) if failed else ''}")
+        return 1 if failed else 0
+    t0 = time.time()
+    m = judge(d, sample.measure(d, a.jobs))
     tab = table(m)
     x = extracted(d)
     print(text(tab))
     print(extracted_text(x))
+    for r in m["unmeasured"]["reports"]:
+        print(f"not measured on this design: {r['why']}")
+    for p in m["disagree"]:
+        print(f"SAMPLE DOES NOT REPRODUCE THE REPORT: {p}")
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(json.dumps({"rows": tab, "parts": {str(c): g for c, g in m["figs"].items()},
                                   "extracted": None if x is None else {k: x[k] for k in ("raw", "gates", "caps_f")},
-                                  "netlist_sha1": run.netlist_sha1(d), "wall_s": m["wall_s"]}, indent=1, default=str))
+                                  "netlist_sha1": run.netlist_sha1(d), "disagree": m["disagree"],
+                                  "unmeasured": m["unmeasured"], "sources": m["sources"],
+                                  "wall_s": time.time() - t0}, indent=1, default=str))
     n_fail = sum(r["status"] != "pass" for r in tab)
-    print(f"wrote {REPORT}; {n_fail} row(s) not met; {m['wall_s'] / 60:.1f} min "
+    print(f"wrote {REPORT}; {n_fail} row(s) not met; {(time.time() - t0) / 60:.1f} min "
           f"(`make unmet` holds them against spec/unmet.toml)")
-    return 0
+    return 1 if m["disagree"] else 0
 
 
 if __name__ == "__main__":

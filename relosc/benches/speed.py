@@ -57,9 +57,10 @@ def _job(args):
         if bench == "steady" and deck_kind == "reference":
             fig = steady.reference_figures(d, c)
             sim_s = fig.pop("sim_s")
-        elif bench == "steady":
-            fig = steady.figures(d, c)
-            sim_s = _sim_s(steady.window(d, c)["deck"])
+        elif bench == "steady":       # the part at its code (the reference deck has no trim step)
+            win = steady.window(d, c)
+            fig = steady.window_figures(win, c)
+            sim_s = _sim_s(win["deck"])
         elif bench == "supply" and deck_kind == "reference":
             text = reference_supply_deck(d, c)
             wv = cm.run(text, "supply")
@@ -79,7 +80,7 @@ def _job(args):
             sim_s = _sim_s(text)
         else:   # start-up is read from the steady bench's own power-up run
             win = steady.window(d, c)
-            fig = {"startup_periods": steady.window_figures(win, c)["startup_periods"]}
+            fig = {"startup_periods": steady.startup_periods(win, c)}
             sim_s = _sim_s(win["deck"])
     except (cm.MeasureError, RuntimeError) as e:
         fig, sim_s = {"failed": str(e)[:200]}, float("nan")

@@ -46,13 +46,19 @@ def freqs_hz(wv: dict, d: Design, c: cm.Cond, tries: tuple) -> list[float]:
     return out
 
 
-def core_freqs_hz(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short") -> list[float]:
-    """Core frequency in the three settled windows (1.08, 1.32, 1.08 V)."""
+def core_freqs_hz(d: Design = Design(), c: cm.Cond = cm.TYP, form: str = "short", first_try: int = 0,
+                  with_try: bool = False):
+    """Core frequency in the three settled windows (1.08, 1.32, 1.08 V); with_try: and the
+    index of the TRIES entry that settled. first_try: where to start (what the part needed
+    before)."""
     last = None
-    for tries in TRIES[form]:
+    for k, tries in enumerate(TRIES[form]):
+        if k < min(first_try, len(TRIES[form]) - 1):
+            continue
         wv = cm.run(supply_deck(d, c, form, tries), "supply")
         try:
-            return freqs_hz(wv, d, c, tries)
+            f = freqs_hz(wv, d, c, tries)
+            return (f, k) if with_try else f
         except cm.NotSettled as e:
             last = e
     raise cm.MeasureError(f"{c}: supply bench not settled with {TRIES[form][-1][0] * 1e6:g} us waits ({last})")

@@ -74,11 +74,11 @@ def measure(jobs: int | None = None) -> dict:
     for d, _ in todo:
         cm.netlist_path(d)      # written once, before the workers read them
     out = {}
-    jobs_ = [(d, "supply", c, "short") for d, c in todo]
+    jobs_ = [(d, "supply", c, "short", None) for d, c in todo]
     with ProcessPoolExecutor(jobs or cm.n_jobs()) as ex:
         ideal = {parts: ex.submit(ideal_sens, parts) for parts in SUBSTITUTIONS}
         budgets = {v: ex.submit(budget, v) for v in BUDGET_VDD_V}
-        for (d, _, c, _), (_, _, raw, wall) in zip(jobs_, ex.map(sweep._task, jobs_)):
+        for (d, _, c, _, _), (_, _, raw, wall) in zip(jobs_, ex.map(sweep._task, jobs_)):
             if isinstance(raw, str):
                 val = raw
             else:

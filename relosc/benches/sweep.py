@@ -1,11 +1,12 @@
 """Parts under conditions: the figures of one part (a Cond: corner, temperature, supply,
 Monte Carlo seed) measured as a tester would, and a parallel runner for many parts.
 
-A part is measured at the mid trim code (untrimmed frequency, duty, pulse, power, and
-start-up from the same power-up transient), then at the code a tester picks from that
-period (trimmed frequency); supply steps are an extra simulation asked for by name. Every
-figure comes from a simulation; a failed one is reported as FAILED with its message and
-fails the part's rows.
+A part is measured as a tester would, in one power-up (relosc.benches.steady.figures):
+at the mid trim code (untrimmed frequency, and start-up from the same transient), then,
+in the same transient, at the code a tester picks from that period (trimmed frequency,
+duty, pulse, power); supply steps are an extra simulation asked for by name. Every figure
+comes from a simulation; a failed one is reported as FAILED with its message and fails
+the part's rows.
 """
 import hashlib
 import json
@@ -16,20 +17,28 @@ from dataclasses import replace
 from pathlib import Path
 
 from relosc.benches import common as cm
-from relosc.benches import run, startup, steady, supply
+from relosc.benches import startup, steady, supply
 from relosc.sizing import Design
 
 EXTRAS = ("supply",)
+KINDS = ("steady", "fixed", "supply")
 
 
-def _sim(d: Design, kind: str, c: cm.Cond, form: str, n_first: int | None = None):
+def _sim(d: Design, kind: str, c: cm.Cond, form: str, n_first=None):
     """One simulation of one part; returns its raw values (a dict) or 'FAILED: ...'.
-    n_first: the CLK50 periods a steady run starts from (what the part's mid-code run needed)."""
+    steady: the part trimmed as on a tester in one power-up (steady.figures); fixed: the
+    part at its own code (c.code) only; supply: the line steps. n_first: where the run
+    starts (the periods, or the supply bench's try, this part needed before)."""
     try:
         if kind == "steady":
             return steady.figures(d, c, form, n_first)
+        if kind == "fixed":
+            win = steady.window(d, c, form, n_first=n_first)
+            return {**steady.window_figures(win, c), "startup_periods": steady.startup_periods(win, c),
+                    "n_periods": win["n_periods"]}
         if kind == "supply":
-            return {"supply_freqs_hz": supply.core_freqs_hz(d, c, form)}
+            freqs, k = supply.core_freqs_hz(d, c, form, first_try=n_first or 0, with_try=True)
+            return {"supply_freqs_hz": freqs, "n_periods": k}
         raise ValueError(f"unknown simulation kind {kind}")
     except (cm.MeasureError, RuntimeError) as e:
         return f"FAILED: {e}"
@@ -39,6 +48,15 @@ def _task(args):
     t0 = time.time()
     d, kind, c, form, n_first = args
     return kind, c, _sim(d, kind, c, form, n_first), time.time() - t0
+
+
+def cost(kind: str, n_first) -> float:
+    """Simulated CLK50 periods a simulation is expected to take (the longest start first)."""
+    if kind == "steady":
+        return float(sum(n_first)) if n_first else float(steady.N_TRY["short"][0] + steady.N_PICK["short"][0])
+    if kind == "supply":
+        return 12.0 + 6.0 * (n_first or 0)
+    return float(n_first or steady.N_TRY["short"][0])
 
 
 def bench_key(d: Design, form: str) -> str:
@@ -65,41 +83,34 @@ def load_store(store: Path | None, key: str) -> dict:
 
 
 def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jobs: int | None = None,
-             label: str = "", store: Path | None = None, then=None) -> dict:
-    """Run (kind, cond) simulations in parallel with progress lines; {(kind, cond): raw}.
-    `then(kind, cond, raw)` names further simulations a result asks for (the code a tester
-    picks), as (kind, cond, n_first); they join the same pool at once, so it never waits
-    for a batch to end.
-    With `store` (a JSON-lines file) every successful result is appended as it finishes and
-    results already there for the same netlist and benches are reused: a long run resumes."""
+             label: str = "", store: Path | None = None, n_first: dict | None = None) -> dict:
+    """Run (kind, cond) simulations in parallel, the longest first, with progress lines;
+    {(kind, cond): raw}. n_first {(kind, cond): periods or try}: where each starts (what the
+    part needed before). With `store` (a JSON-lines file) every successful result is
+    appended as it finishes and results already there for the same netlist and benches are
+    reused: a long run resumes."""
     jobs = jobs or cm.n_jobs()
+    n_first = n_first or {}
+    bad = {k for k, _ in sims} - set(KINDS)
+    if bad:
+        raise ValueError(f"unknown simulation kinds {sorted(bad)} (have {KINDS})")
     cm.netlist_path(d)   # written once, before the workers read it
     key = bench_key(d, form)
     stored = load_store(store, key)
     if store is not None:
         store.parent.mkdir(parents=True, exist_ok=True)
-    out, pending, n_reused, t_start = {}, {}, 0, time.time()
+    out, todo = {}, []
+    for k, c in dict.fromkeys(sims):
+        if (k, str(c)) in stored:
+            out[(k, c)] = stored[(k, str(c))]
+        else:
+            todo.append((k, c))
+    if out:
+        print(f"  {label}{len(out)} simulations reused from {store}", flush=True)
+    todo.sort(key=lambda kc: -cost(kc[0], n_first.get(kc)))
+    t_start = time.time()
     with ProcessPoolExecutor(max_workers=jobs) as ex:
-
-        def ask(k: str, c: cm.Cond, n_first: int | None = None) -> None:
-            nonlocal n_reused
-            if (k, c) in out or (k, c) in pending.values():
-                return
-            if (k, str(c)) in stored:
-                n_reused += 1
-                done(k, c, stored[(k, str(c))])
-            else:
-                pending[ex.submit(_task, (d, k, c, form, n_first))] = (k, c)
-
-        def done(k: str, c: cm.Cond, raw) -> None:
-            out[(k, c)] = raw
-            for k2, c2, n2 in (then(k, c, raw) if then else ()):
-                ask(k2, c2, n2)
-
-        for k, c in sims:
-            ask(k, c)
-        if n_reused:
-            print(f"  {label}{n_reused} simulations reused from {store}", flush=True)
+        pending = {ex.submit(_task, (d, k, c, form, n_first.get((k, c)))): (k, c) for k, c in todo}
         n_run = 0
         while pending:
             finished, _ = wait(pending, return_when=FIRST_COMPLETED)
@@ -110,76 +121,52 @@ def run_sims(d: Design, sims: list[tuple[str, cm.Cond]], form: str = "short", jo
                     with store.open("a") as fh:
                         fh.write(json.dumps({"key": key, "kind": kind, "cond": str(c), "raw": raw}) + "\n")
                 n_run += 1
+                out[(kind, c)] = raw
                 state = raw if isinstance(raw, str) else "done"
                 print(f"  {label}[{n_run} done, {len(pending)} to go] {kind:8s} {c}  {state} ({dt:.0f} s, "
                       f"{time.time() - t_start:.0f} s elapsed)", flush=True)
-                done(kind, c, raw)
     return out
-
-
-def then_trim(d: Design, conds) -> callable:
-    """A `then` for run_sims: each part's mid-code steady result asks for the code a tester
-    picks, simulated from the length the mid-code run needed to settle (the same part settles
-    alike at a neighbouring code; the window is still checked)."""
-    conds = set(conds)
-
-    def follow(kind: str, c: cm.Cond, raw):
-        if kind == "steady" and c in conds and isinstance(raw, dict):
-            return [("steady", replace(c, code=run.picked_code(d, raw["period_s"])), raw.get("n_periods"))]
-        return []
-    return follow
 
 
 def measure_parts(d: Design, conds: list[cm.Cond], form: str = "short", trim: bool = True,
                   extras: tuple = (), jobs: int | None = None, label: str = "",
-                  store: Path | None = None) -> dict:
-    """{cond: figures} for parts at the mid code (cond.code must be d.trim_mid)."""
+                  store: Path | None = None, n_first: dict | None = None) -> dict:
+    """{cond: figures} for parts at the mid code (cond.code must be d.trim_mid); trim=False:
+    at the mid code only (fixed), no code picked."""
     for c in conds:
         if c.code != d.trim_mid:
             raise ValueError(f"{c}: parts are measured from the mid code {d.trim_mid}")
     bad = set(extras) - set(EXTRAS)
     if bad:
         raise ValueError(f"unknown extra simulations {sorted(bad)} (have {EXTRAS})")
-    sims = [("steady", c) for c in conds] + [(k, c) for c in conds for k in extras]
-    raw = run_sims(d, sims, form, jobs, label, store, then_trim(d, conds) if trim else None)
-    picks = pick_codes(d, conds, raw) if trim else {}
-    return {c: part_figures(d, c, raw, picks.get(c), extras) for c in conds}
+    main = "steady" if trim else "fixed"
+    sims = [(main, c) for c in conds] + [(k, c) for c in conds for k in extras]
+    raw = run_sims(d, sims, form, jobs, label, store, n_first)
+    return {c: part_figures(d, c, raw, extras, main) for c in conds}
 
 
-def pick_codes(d: Design, conds: list[cm.Cond], raw: dict) -> dict:
-    """{cond: the cond at the code a tester picks from its mid-code period} (measured parts)."""
-    out = {}
-    for c in conds:
-        r = raw[("steady", c)]
-        if isinstance(r, dict):
-            out[c] = replace(c, code=run.picked_code(d, r["period_s"]))
-    return out
-
-
-def part_figures(d: Design, c: cm.Cond, raw: dict, pick: cm.Cond | None, extras: tuple) -> dict:
-    """Spec-table figures of one part; a failed simulation leaves its message instead."""
-    fig: dict = {}
-    r = raw[("steady", c)]
+def part_figures(d: Design, c: cm.Cond, raw: dict, extras: tuple = (), main: str = "steady") -> dict:
+    """Spec-table figures of one part from its simulations; a failed one leaves its message.
+    From a steady run (trimmed in one power-up): untrimmed frequency and start-up at the mid
+    code, the picked code, and the trimmed frequency, duty, pulse and power there (the
+    one-shot's current moves with the code); from a fixed run: all at the part's code."""
+    r = raw[(main, c)]
     if isinstance(r, str):
         return {"failed": r}
-    fig["f_untrimmed"] = 100.0 * (1.0 / r["period_s"] / d.f_out_hz - 1.0)
-    fig["f_out_khz"] = 1e-3 / r["period_s"]
-    fig["startup"] = r["startup_periods"]          # the mid-code run's own power-up
-    # duty, pulse and power of the part as used: trimmed (the one-shot current moves with the code)
-    used = r
-    if pick is not None:
-        rp = raw[("steady", pick)]
-        fig["trim_code"] = pick.code
-        if isinstance(rp, str):
-            fig["failed"] = rp
-        else:
-            fig["f_trimmed"] = 100.0 * (1.0 / rp["period_s"] / d.f_out_hz - 1.0)
-            used = rp
-    fig["duty"] = used["duty_pct"]
-    fig["pulse_width"] = used["pulse_s"] * 1e6
-    fig["power"] = used["power_w"] * 1e6
+    fig: dict = {"f_untrimmed": 100.0 * (1.0 / r["period_s"] / d.f_out_hz - 1.0), "f_out_khz": 1e-3 / r["period_s"],
+                 "startup": r["startup_periods"], "n_periods": r["n_periods"]}
+    used = ""
+    if main == "steady":
+        fig["trim_code"] = r["picked_code"]
+        fig["f_trimmed"] = 100.0 * (1.0 / r["picked_period_s"] / d.f_out_hz - 1.0)
+        used = "picked_"
+    fig["duty"] = r[f"{used}duty_pct"]
+    fig["pulse_width"] = r[f"{used}pulse_s"] * 1e6
+    fig["power"] = r[f"{used}power_w"] * 1e6
     for kind in extras:
         merge_extra(fig, kind, raw[(kind, c)])
+        if isinstance(raw[(kind, c)], dict):
+            fig[f"n_{kind}"] = raw[(kind, c)]["n_periods"]
     return fig
 
 
