@@ -90,3 +90,8 @@ def status(name: str, netlist_sha1: str, where: Path | None = None) -> tuple[str
         return "stale", rep, (f"{name} measured netlist {rep['netlist_sha1'][:12]} (commit {rep['commit']}), "
                               f"this design's is {netlist_sha1[:12]}: run `{rep['command']}`")
     return "current", rep, f"{name}: measured this netlist (commit {rep['commit']}, {rep['date']})"
+
+
+def made_by(command: str) -> str:
+    """The line a generated document opens with: the command and the commit that made it."""
+    return f"Made by `{command}` on commit {commit()} ({time.strftime('%Y-%m-%d')})."

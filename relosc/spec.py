@@ -2,7 +2,9 @@
 
 Each row's conditions are data (`[row.where]`): the population of parts it holds over.
 `[corners]` gives the kit sections and the temperature/supply points the sweeps sample,
-`[checker]` what `make spec` simulates, `[[deliverable]]` what the brief asks to be built.
+`[checker]` the checker's population and CI's sample, `[[deliverable]]` what the request asks
+to be built. A row's `brief` field is the request's figure, verbatim (printed beside the
+specification's limit, labelled as the request's).
 """
 import tomllib
 from pathlib import Path

@@ -9,7 +9,7 @@ import pytest
 
 from relosc import confidence, spec
 from relosc.benches import common as cm
-from relosc.benches import corners, jitter, report, run, sample, spec_check, sweep
+from relosc.benches import corners, jitter, mc, report, run, sample, spec_check, sweep
 from relosc.sizing import Design
 
 S = spec.load_all()
@@ -28,7 +28,8 @@ def measurement() -> dict:
     good = {rid: _mid(row) for rid, row in ROWS.items() if not row.get("layout")}
     figs = {cm.TYP: dict(good)}
     figs.update({c: dict(good) for c in pl["parts"] + pl["mc"]})
-    return {"figs": figs, "confidence": CONF, "layout": {rid: _mid(r) for rid, r in ROWS.items() if r.get("layout")}}
+    return {"figs": figs, "planned": [cm.TYP, *pl["parts"], *pl["mc"]], "confidence": CONF,
+            "layout": {rid: _mid(r) for rid, r in ROWS.items() if r.get("layout")}}
 
 
 def status(m: dict, rid: str) -> str:
@@ -46,10 +47,10 @@ def _just(row: dict, side: str) -> tuple[float, float]:
     return (lim + eps, lim - eps) if side == "min" else (lim - eps, lim + eps)
 
 
-def test_spec_table_keeps_every_row_in_order_with_the_briefs_figure_and_limit():
+def test_spec_table_keeps_every_row_in_order_with_the_requests_figure_and_the_specs_limit():
     tab = spec_check.table(measurement())
     assert [r["id"] for r in tab] == list(ROWS)
-    assert all(r["brief"] == ROWS[r["id"]]["brief"] and r["limit"] == spec.limit_text(ROWS[r["id"]]).strip()
+    assert all(r["request"] == ROWS[r["id"]]["brief"] and r["limit"] == spec.limit_text(ROWS[r["id"]]).strip()
                for r in tab)
 
 
@@ -68,6 +69,24 @@ def test_row_gate_just_past_each_side(rid, side):
         else:
             m["figs"][cm.TYP][rid] = value
         assert status(m, rid) == expect, (rid, side, value)
+
+
+def _extreme_in(rid: str) -> list:
+    """The checker's extreme parts (no Monte Carlo seed) in a row's population."""
+    return [c for c in spec_check.plan(Design())["parts"] if spec.in_population(ROWS[rid], S["corners"], c)]
+
+
+@pytest.mark.parametrize("rid,side", [(r, s) for r, s in _sides() if not ROWS[r].get("layout") and _extreme_in(r)])
+def test_one_extreme_part_just_past_fails_the_row_while_the_rest_pass(rid, side):
+    inside, outside = _just(ROWS[rid], side)
+    for part in _extreme_in(rid):
+        m = measurement()
+        m["figs"][part][rid] = inside
+        assert status(m, rid) == "pass", (rid, side, part)
+        m["figs"][part][rid] = outside
+        r = {x["id"]: x for x in spec_check.table(m)}[rid]
+        assert r["status"] == "FAIL" and r["failing"] == [part.part()], (rid, side, part, r["failing"])
+        assert r["worst"]["part"] == part.part() and r["margin"] < 0
 
 
 @pytest.mark.parametrize("rid,side", [(r, s) for r, s in _sides() if ROWS[r].get("where", {}).get("mc")])
@@ -91,6 +110,37 @@ def test_a_failed_simulation_is_never_a_pass(rid):
     assert r["status"] == "FAIL" and part.part() in r["failing"]
 
 
+def test_a_planned_part_or_figure_missing_or_not_a_number_fails_naming_it():
+    m = measurement()
+    part = _extreme_in("power")[0]
+    del m["figs"][part]["power"]
+    r = {x["id"]: x for x in spec_check.table(m)}["power"]
+    bad = [p for p in r["parts"] if not p["passes"]]
+    assert r["status"] == "FAIL" and [(p["part"], p["message"]) for p in bad] == [(part.part(), "no power figure")]
+    m = measurement()
+    del m["figs"][part]
+    tab = {x["id"]: x for x in spec_check.table(m)}
+    for rid in ("power", "duty", "f_untrimmed"):
+        assert tab[rid]["status"] == "FAIL" and part.part() in tab[rid]["failing"], rid
+        assert [p["message"] for p in tab[rid]["parts"] if p["part"] == part.part()] == ["no figures for this part"]
+    for bad_value in ("1.2", float("nan"), None, True):
+        m = measurement()
+        m["figs"][part]["power"] = bad_value
+        r = {x["id"]: x for x in spec_check.table(m)}["power"]
+        assert r["status"] == "FAIL" and r["failing"] == [part.part()], bad_value
+        assert "is not a number" in next(p["message"] for p in r["parts"] if p["part"] == part.part())
+
+
+def test_not_measured_pairs_are_left_out_and_a_row_left_empty_is_not_measured():
+    m = measurement()
+    m["unmeasured"] = {"pairs": [["drift", c.part()] for c in m["planned"]]}
+    r = {x["id"]: x for x in spec_check.table(m)}["drift"]
+    assert r["status"] == "not measured" and r["parts"] == []
+    m["unmeasured"] = {"pairs": [["power", _extreme_in("power")[0].part()]]}
+    r = {x["id"]: x for x in spec_check.table(m)}["power"]
+    assert _extreme_in("power")[0].part() not in [p["part"] for p in r["parts"]] and r["status"] == "pass"
+
+
 def test_a_row_without_a_measured_part_is_not_measured_and_unmet():
     m = measurement()
     m["layout"] = {}
@@ -107,17 +157,60 @@ def test_a_part_outside_a_rows_population_does_not_judge_it():
     assert status(m, "power") == "pass" and status(m, "jitter") == "pass"
 
 
-def test_the_worst_part_is_the_least_margin_on_either_side():
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_worst_part_is_the_least_margin_on_either_side_in_both_orders(order):
+    parts = _extreme_in("duty")[:2]
+    vals = [51.9, 48.05]              # 0.1 from the max, 0.05 from the min: the second is the worst
+    if order:
+        parts = parts[::-1]
     m = measurement()
-    parts = [c for c in m["figs"] if c != cm.TYP and not c.mc_seed]
-    m["figs"][parts[0]]["duty"] = 51.9          # 0.1 from the max
-    m["figs"][parts[1]]["duty"] = 48.05         # 0.05 from the min: the worst
+    for c, v in zip(parts, vals):
+        m["figs"][c]["duty"] = v
     r = {x["id"]: x for x in spec_check.table(m)}["duty"]
     assert r["worst"]["part"] == parts[1].part() and r["margin"] == pytest.approx(0.05)
-    at12 = [c for c in parts if c.vdd_v == 1.2]
-    m["figs"][at12[0]]["power"], m["figs"][at12[1]]["power"] = 1.49, 0.2   # bounded above: the largest
+    at12 = _extreme_in("power")[:2]
+    pw = [1.49, 0.2] if not order else [0.2, 1.49]     # bounded above: the largest is the worst
+    m = measurement()
+    for c, v in zip(at12, pw):
+        m["figs"][c]["power"] = v
     r = {x["id"]: x for x in spec_check.table(m)}["power"]
-    assert r["worst"]["value"] == 1.49
+    assert r["worst"]["value"] == 1.49 and r["worst"]["part"] == at12[pw.index(1.49)].part()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_monte_carlo_worst_is_the_least_margin_in_both_orders(order):
+    m = measurement()
+    seeds = [c for c in m["figs"] if c.mc_seed][:2]
+    vals = [0.9, 0.3] if not order else [0.3, 0.9]
+    for c, v in zip(seeds, vals):
+        m["figs"][c]["supply_sens"] = v
+    r = {x["id"]: x for x in spec_check.table(m)}["supply_sens"]
+    assert r["mc_worst"]["value"] == 0.9 and r["mc_worst"]["part"] == seeds[vals.index(0.9)].part()
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_typical_drift_is_the_largest_in_size_in_both_orders(order):
+    pts = {"a": {"f_out_khz": 20.2}, "b": {"f_out_khz": 19.7}}      # +1 % and -1.5 %
+    if order:
+        pts = dict(reversed(list(pts.items())))
+    assert spec_check.drift_pct({"f_out_khz": 20.0}, pts)["drift"] == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_and_monte_carlo_reports_take_min_and_max_in_both_orders(order):
+    hot = cm.Cond(mos="mos_ff", temp_c=85.0)
+    cold = cm.Cond(mos="mos_ss", temp_c=0.0)
+    base = {"f_untrimmed": 0.0, "f_trimmed": 0.0, "duty": 50.0, "pulse_width": 1.0, "startup": 0.5,
+            "f_out_khz": 20.0}
+    figs = {hot: {**base, "power": 2.0, "f_untrimmed": 3.5}, cold: {**base, "power": 0.9, "f_untrimmed": -2.0}}
+    if order:
+        figs = dict(reversed(list(figs.items())))
+    sm = corners.summary(Design(), figs)
+    assert sm["rows"]["power"]["range"] == (0.9, 2.0)
+    assert sm["power_max_part"] == (2.0, str(hot))
+    assert sm["f_untrimmed_typ_passives"] == (-2.0, 3.5)
+    st = mc.stats({cm.Cond(mc_seed=1 + order): {"duty": 49.0}, cm.Cond(mc_seed=2 - order): {"duty": 51.5}})["duty"]
+    assert (st["min"], st["max"]) == (49.0, 51.5)
 
 
 def test_jitter_is_judged_at_its_upper_bound():

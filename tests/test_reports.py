@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from relosc import analysis as an
-from relosc import confidence, reports, spec, unmet
+from relosc import confidence, reports, spec
 from relosc.benches import common as cm
 from relosc.benches import run, sample, spec_check, steady
 from relosc.sizing import Design
@@ -141,8 +141,8 @@ def test_a_current_report_judges_every_part_and_the_sample_reproduces_it(tmp_pat
     _full_report(d, sm, tmp_path, monkeypatch)
     m = spec_check.judge(d, sm)
     pl = spec_check.plan(d)
-    assert m["disagree"] == [] and m["unmeasured"]["parts"] == []
-    assert set(m["figs"]) == {cm.TYP, *pl["parts"], *pl["mc"]}
+    assert m["disagree"] == [] and m["unmeasured"]["pairs"] == []
+    assert set(m["figs"]) == {cm.TYP, *pl["parts"], *pl["mc"]} == set(m["planned"])
     assert [r for r in m["unmeasured"]["reports"] if r["report"] == "spec-full"] == []
 
 
@@ -169,8 +169,11 @@ def test_a_report_missing_a_planned_part_fails_that_part(tmp_path, monkeypatch):
     del payload["parts"][gone]
     reports.write("spec-full", payload, run.netlist_sha1(d))
     m = spec_check.judge(d, sm)
-    assert "failed" in m["figs"][cm.Cond.parse(gone)]
-    assert any(gone.rsplit(" code", 1)[0] in r["failing"] for r in spec_check.table(m) if r["id"] == "f_untrimmed")
+    assert cm.Cond.parse(gone) in m["planned"] and cm.Cond.parse(gone) not in m["figs"]
+    r = {x["id"]: x for x in spec_check.table(m)}["f_untrimmed"]
+    part = cm.Cond.parse(gone).part()
+    assert r["status"] == "FAIL" and part in r["failing"]
+    assert [p["message"] for p in r["parts"] if p["part"] == part] == ["no figures for this part"]
 
 
 def test_a_report_of_another_netlist_leaves_its_parts_not_measured(tmp_path, monkeypatch):
@@ -180,22 +183,12 @@ def test_a_report_of_another_netlist_leaves_its_parts_not_measured(tmp_path, mon
     m = spec_check.judge(d, sm)
     pl, sp = spec_check.plan(d), sample.plan(d)
     assert m["disagree"] == []
-    assert set(m["figs"]) == {cm.TYP, *sp["parts"], *sp["mc"]}
-    assert set(m["unmeasured"]["parts"]) == {c.part() for c in set(pl["parts"] + pl["mc"]) - set(sp["parts"] + sp["mc"])}
+    assert set(m["figs"]) == {cm.TYP, *sp["parts"], *sp["mc"]} == set(m["planned"])
+    rest = {c.part() for c in set(pl["parts"] + pl["mc"]) - set(sp["parts"] + sp["mc"])}
+    assert {p for _, p in m["unmeasured"]["pairs"]} == rest | {c.part() for c in m["planned"]}
+    assert {p for r, p in m["unmeasured"]["pairs"] if r != "drift"} == rest
     assert [r["report"] for r in m["unmeasured"]["reports"]] == ["spec-full", "jitter"]
     assert m["unmeasured"]["reports"][0]["command"] == "make spec-full"
-
-
-def test_unmet_prints_not_measured_parts_without_failing_and_still_catches_the_rest():
-    rows = [{"id": "power", "status": "FAIL", "parts": [{"part": "hot", "value": 2.0, "passes": False}]},
-            {"id": "drift", "status": "not measured", "parts": []}]
-    listed = {"rows": {("power", "cold"): {"id": "power", "part": "cold", "best": 2.0}}, "items": {}, "targets": []}
-    um = {"reports": [{"report": "spec-full", "command": "make spec-full", "why": "stale"}], "parts": ["cold"]}
-    bad = unmet.problems(rows, listed, [], unmeasured=um)
-    assert bad == ["regression: power fails at hot (2.0), which spec/unmet.toml does not hold"], bad
-    assert len(unmet.problems(rows, listed, [], unmeasured=None)) == 3
-    text = unmet.render(rows, listed, spec.load_all(), um)
-    assert "not measured on this design: the spec-full report's rows (stale)" in text and "cold" in text
 
 
 # ------------------------------------------------------------ the one-power-up bench

@@ -94,7 +94,9 @@ def test_power_budget_sums_parts():
 
 
 def test_hand_doc_is_current():
-    assert hand.DOC.read_text() == hand.render(), "docs/hand-analysis.md is stale: run make hand"
+    def body(text: str) -> str:      # the line naming the run (its commit) aside
+        return "\n".join(ln for ln in text.splitlines() if not ln.startswith("Made by `make hand`"))
+    assert body(hand.DOC.read_text()) == body(hand.render()), "docs/hand-analysis.md is stale: run make hand"
 
 
 @pytest.mark.parametrize("k_cm", [0.4, 0.5, 0.6])

@@ -1,4 +1,4 @@
-"""The specification check: every row of spec/relosc.toml beside the brief's figure, judged
+"""The specification check: every row of spec/relosc.toml (the request's figure beside it), judged
 over its population from the committed full reports, with CI's fixed sample re-measured
 against them.
 
@@ -169,14 +169,18 @@ def jitter_agreement(short: dict, full_r: dict, conf: float) -> str | None:
 
 def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
     """The check's measurement from the sample and the committed reports: {'figs': {Cond:
-    figures}, 'confidence', 'disagree': [..], 'unmeasured': {'reports': [..], 'parts': [..]},
-    'sources': {report: why}}."""
+    figures}, 'planned': the parts to judge, 'confidence', 'disagree': [..], 'unmeasured':
+    {'reports': [..], 'pairs': [[row, part], ..]}, 'sources': {report: why}}. With a current
+    full report every part of the checker's population is planned (a part or a figure the
+    report lacks fails); with a stale or missing one, typical and the sample's parts are, and
+    every (row, part) of the rest is 'not measured on this design'."""
     s = s or spec.load_all()
     pl = plan(d, s)
     sha = run.netlist_sha1(d)
     typ = typical_figures(d, sampled["typical"])
     samp = sample.part_figures(d, sampled)
-    disagree, stale, sources = [], [], {}
+    population = [cm.TYP, *pl["parts"], *pl["mc"]]
+    disagree, stale, sources, unmeasured = [], [], {}, set()
     st, rep, why = reports.status("spec-full", sha)
     sources["spec-full"] = why
     if st == "current":
@@ -184,12 +188,15 @@ def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
         disagree += agreement({**{str(c): g for c, g in samp.items()}, "typical": typ},
                               {**rep["parts"], "typical": rep["typical"]})
         typ.update(drift_pct(rep["typical"], rep["drift_points"]))
-        lost = [c for c in pl["parts"] + pl["mc"] if c not in figs]
-        for c in lost:
-            figs[c] = {"failed": f"FAILED: not in the full report {reports.path('spec-full').name}"}
+        planned = population
     else:
         figs = dict(samp)
         stale.append({"report": "spec-full", "command": reports.COMMANDS["spec-full"], "why": why})
+        planned = [cm.TYP, *samp]
+        # drift needs the rest of the population (typical's drift points, a part's 27 C twin)
+        unmeasured |= {("drift", c.part()) for c in planned}
+        unmeasured |= {(rid, c.part()) for rid, row in s["rows"].items() for c in population
+                       if c not in planned and not row.get("layout") and spec.in_population(row, s["corners"], c)}
     conf = pl["confidence"]
     jst, jrep, jwhy = reports.status("jitter", sha)
     sources["jitter"] = jwhy
@@ -206,39 +213,48 @@ def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
         stale.append({"report": "jitter", "command": reports.COMMANDS["jitter"], "why": jwhy})
         typ.update({"jitter_failed": short} if isinstance(short, str) else jitter_bound(short, conf, "short form"))
     figs[cm.TYP] = typ
-    sweep.add_corner_drift(figs)
-    measured = set(figs)
-    population = {cm.TYP, *pl["parts"], *pl["mc"]}
-    return {"figs": figs, "confidence": conf, "disagree": disagree,
-            "unmeasured": {"reports": stale, "parts": sorted(c.part() for c in population - measured)},
-            "sources": sources}
+    sweep.add_corner_drift({c: g for c, g in figs.items() if c != cm.TYP})
+    return {"figs": figs, "planned": planned, "confidence": conf, "disagree": disagree,
+            "unmeasured": {"reports": stale, "pairs": sorted([r, p] for r, p in unmeasured)}, "sources": sources}
 
 
-def row_parts(rid: str, row: dict, corners: dict, figs: dict) -> list[dict]:
-    """The measured parts of a row's population: {part, value, passes, message}."""
+def _number(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def row_parts(rid: str, row: dict, corners: dict, figs: dict, planned: list, skip: set = frozenset()) -> list[dict]:
+    """Every planned part of a row's population: {part, value, passes, message}; a part
+    without figures, without this row's figure, or with one that is not a finite number,
+    fails naming it (the (row, part) pairs in `skip`, not measured on this design, are left
+    out)."""
     out = []
-    for c, g in figs.items():
-        if not spec.in_population(row, corners, c):
+    for c in planned:
+        if not spec.in_population(row, corners, c) or (rid, c.part()) in skip:
             continue
-        msg = g.get(f"{rid}_failed") or (g.get("failed") if rid not in g else None)
-        if rid in g and msg is None and math.isfinite(g[rid]):
-            out.append({"part": c.part(), "value": g[rid], "passes": spec.passes(row, g[rid]), "mc": bool(c.mc_seed)})
-        elif msg is not None or rid in g:
+        g = figs.get(c)
+        v = None if g is None else g.get(rid)
+        msg = ("no figures for this part" if g is None else
+               g.get(f"{rid}_failed") or (g.get("failed") if rid not in g else None))
+        if msg is None and _number(v):
+            out.append({"part": c.part(), "value": v, "passes": spec.passes(row, v), "mc": bool(c.mc_seed)})
+        else:
             out.append({"part": c.part(), "value": None, "passes": False, "mc": bool(c.mc_seed),
-                        "message": msg or f"{rid} = {g[rid]}"})
+                        "message": msg or (f"no {rid} figure" if rid not in g else f"{rid} = {v!r} is not a number")})
     return out
 
 
 def table(m: dict, s: dict | None = None) -> list[dict]:
+    """One entry per row of the spec: its planned parts judged, worst part, Monte Carlo yield."""
     s = s or spec.load_all()
     typ = m["figs"].get(cm.TYP, {})
+    skip = {tuple(p) for p in m.get("unmeasured", {}).get("pairs", [])}
     out = []
     for rid, row in s["rows"].items():
         if row.get("layout"):   # judged on the layout's figure (milestone 3), never on a simulation
             v = m.get("layout", {}).get(rid)
             parts = [] if v is None else [{"part": "layout", "value": v, "passes": spec.passes(row, v), "mc": False}]
         else:
-            parts = row_parts(rid, row, s["corners"], m["figs"])
+            parts = row_parts(rid, row, s["corners"], m["figs"], m["planned"], skip)
         judged = [p for p in parts if p["value"] is not None]
         mc_parts = [p for p in parts if p["mc"]]
         worst = min(judged, key=lambda p: spec.margin(row, p["value"]), default=None)
@@ -251,7 +267,7 @@ def table(m: dict, s: dict | None = None) -> list[dict]:
         note = NOTES.get(rid, "")
         if rid == "jitter" and "jitter_source" in typ:
             note = typ["jitter_source"]
-        out.append({"id": rid, "name": row["name"], "brief": row["brief"], "limit": spec.limit_text(row).strip(),
+        out.append({"id": rid, "name": row["name"], "request": row["brief"], "limit": spec.limit_text(row).strip(),
                     "typical": typ.get(rid), "worst": worst, "mc_worst": mc_worst,
                     "margin": spec.margin(row, worst["value"]) if worst else None, "mc_yield": mc_yield,
                     "status": status, "parts": parts, "failing": failing, "note": note})
@@ -270,7 +286,7 @@ def text(tab: list[dict]) -> str:
     lines = []
     for r in tab:
         lines.append(f"{r['name']}  [{r['status']}]")
-        lines.append(f"    brief: {r['brief']}   our limit: {r['limit']}")
+        lines.append(f"    limit (spec/relosc.toml): {r['limit']}   the request's figure: {r['request']}")
         lines.append(f"    typical {_v(r['typical'])}   worst {_v(r['worst'])}   MC worst {_v(r['mc_worst'])}   "
                      f"margin {_v(r['margin'])}   parts {len(r['parts'])}")
         if r["mc_yield"]:

@@ -183,10 +183,15 @@ def merge_extra(fig: dict, kind: str, raw) -> None:
 
 def add_corner_drift(figs: dict) -> None:
     """Drift of a part at 1.2 V against the same part at 27 C (same code), where both were
-    measured: f(T)/f(27 C) - 1 in %, as the part's 'drift' figure."""
+    measured: f(T)/f(27 C) - 1 in %, as the part's 'drift' figure; a measured part at 27 C
+    and 1.2 V has drift 0 by definition (unless it carries one already)."""
     for c, g in figs.items():
+        if c.vdd_v != 1.2 or c.mc_seed or "f_out_khz" not in g:
+            continue
         ref = figs.get(replace(c, temp_c=27.0))
-        if c.temp_c != 27.0 and c.vdd_v == 1.2 and not c.mc_seed and ref and "f_out_khz" in g and "f_out_khz" in ref:
+        if c.temp_c == 27.0:
+            g.setdefault("drift", 0.0)
+        elif ref and "f_out_khz" in ref:
             g["drift"] = 100.0 * (g["f_out_khz"] / ref["f_out_khz"] - 1.0)
 
 

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from relosc import reports
 from relosc.layout import common
 from relosc.signoff import drc, lvs, pins, rings
 from relosc.sizing import Design
@@ -117,6 +118,7 @@ def main(argv=None) -> int:
         if step == "ringcheck" and cell not in RINGED:
             continue
         text, ok = _step(step, cell)
+        text += reports.made_by(f"make {step}") + "\n"
         (LOGS / f"{cell}-{'ring' if step == 'ringcheck' else step}.txt").write_text(text)
         print(text, end="")
         bad += not ok

@@ -3,7 +3,10 @@
 An always-on clock for sensor front-ends on IHP SG13G2 (1.2 V): a 50 % duty clock
 (CLK50, choppers and SAR) and a 1 µs / 2 % pulse (PULSE, switched-resistor bias),
 built from sg13_lv_nmos/pmos, rppd and cap_cmim. The request is `../shared/brief.md`;
-the principle is section IV.C of `../shared/seeds/000_25e01ea445d07560.txt`.
+the principle is the biofuel-cell analog front-end paper ("From Battery Enabled to Natural
+Harvesting: Enzymatic BioFuel Cell Assisted Integrated Analog Front-End in 130nm CMOS for
+Long-Term Monitoring"), section IV.C, "On-Chip Nanowatt Relaxation Oscillator Using
+Single-Opamp Constant Charge Subtraction".
 
 ## Set-up on a fresh machine
 
