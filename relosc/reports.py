@@ -92,6 +92,9 @@ def status(name: str, netlist_sha1: str, where: Path | None = None) -> tuple[str
     return "current", rep, f"{name}: measured this netlist (commit {rep['commit']}, {rep['date']})"
 
 
-def made_by(command: str) -> str:
-    """The line a generated document opens with: the command and the commit that made it."""
+def made_by(command: str, rep: dict | None = None) -> str:
+    """The line a generated document opens with: the command and the commit that made it
+    (a report's own, when the document renders a committed report)."""
+    if rep is not None:
+        return f"Made by `{rep['command']}` on commit {rep['commit']} ({rep['date']})."
     return f"Made by `{command}` on commit {commit()} ({time.strftime('%Y-%m-%d')})."

@@ -182,17 +182,18 @@ def main(argv=None) -> int:
     made = ""
     if a.report:
         figs, wall = load_parts(OUT / f"{name}.json")
-        made = json.loads((OUT / f"{name}.json").read_text()).get("made", "")
+        made = json.loads((OUT / f"{name}.json").read_text()).get("made", "run not recorded")
     else:
         t0 = time.time()
         figs = run(d, a.temp_only, a.full)
         wall = time.time() - t0
     s = summary(d, figs)
-    made = made or reports.made_by(f"make {'temp' if a.temp_only else name}")
-    sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall, made=made)
     if name == "corners" and not a.report:       # the committed full report (docs/reports/corners.json)
         reports.write("corners", {"parts": {str(c): g for c, g in figs.items()}, "summary": s, "wall_s": wall},
                       run.netlist_sha1(d))
+        made = reports.made_by("make corners", reports.load("corners"))
+    made = made or reports.made_by(f"make {'temp' if a.temp_only else name}")
+    sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall, made=made)
     md = report_md(d, figs, s, wall, a.full, made)
     (OUT / "temp.md" if a.temp_only else DOC.with_name(f"{name}.md")).write_text(md)
     print(md)

@@ -122,12 +122,13 @@ def main(argv=None) -> int:
     figs = run(d, a.runs, a.seed, a.jobs, store=store)
     wall = time.time() - t0
     made = reports.made_by(f"make {'mc500' if a.runs >= 500 else 'mc'}")
-    sweep.write_parts_json(OUT / f"mc-{a.runs}.json", figs, seed=a.seed, stats=stats(figs, rows), wall_s=wall,
-                           resumed=n_before > 0, made=made)
     if f"mc-{a.runs}" in reports.COMMANDS and a.seed == 1:     # the committed full report
         reports.write(f"mc-{a.runs}", {"parts": {str(c): g for c, g in figs.items()}, "seed": a.seed,
                                        "stats": stats(figs, rows), "wall_s": wall, "resumed": n_before > 0},
                       run.netlist_sha1(d))
+        made = reports.made_by("", reports.load(f"mc-{a.runs}"))
+    sweep.write_parts_json(OUT / f"mc-{a.runs}.json", figs, seed=a.seed, stats=stats(figs, rows), wall_s=wall,
+                           resumed=n_before > 0, made=made)
     return write_report(figs, a.seed, wall, n_before > 0, a.runs, rows, made)
 
 
