@@ -1,33 +1,43 @@
 # jitter: rms period jitter at most 20 ns (unmet at its confidence bound)
 
 Row `jitter` of `spec/relosc.toml`, at 1.2 V, 27 C, typical. Since issue 12 the row is
-judged at the upper 95 % confidence bound of the estimate (`relosc/confidence.py`:
-rms * sqrt(dof / chi2_0.05(dof)) over the pooled periods), not at the estimate.
+judged at the upper 95 % confidence bound of the estimate
+(`relosc.confidence.rms_upper_bound`: rms * sqrt(dof / chi2_0.05(dof)) over the pooled
+periods), not at the estimate.
 
 ## Measured
 
-- Spec check (`make spec`, 2026-12-17; short form, 1 seed x 16 CLK50 periods with the PHI1
-  op-amp and comparator trnoise sources, and the PHI2 term from `.noise` at X in
-  quadrature): pooled 15.5 ns, PHI2 term 7.16 ns, estimate 17.1 ns, **upper bound 23.4 ns**
-  (15 degrees of freedom: the bound is 1.44x the transient's rms).
-- `make jitter` (docs/jitter.md, 4 seeds x 24 periods, all three sources in the transient):
-  17.7 ns mean over seeds, 13.1 .. 22.1 ns per seed.
+- Spec check (`make spec` on 4deaa9b, 2026-12-17: the run the README's status section records
+  in that commit; short form, 1 seed x 16 CLK50 periods with the PHI1 op-amp and comparator
+  trnoise sources, and the PHI2 term from `.noise` at X in quadrature): pooled 15.5 ns, PHI2
+  term 7.16 ns, estimate sqrt(15.5^2 + 7.16^2) = 17.1 ns, **upper bound 23.4 ns** (15 degrees
+  of freedom: the bound is `relosc.confidence.rms_upper_bound(1, 15)` = 1.44x the transient's
+  rms, and sqrt((1.437 * 15.5)^2 + 7.16^2) = 23.4 ns). The README of 4deaa9b records the
+  estimate and the bound; the pooled figure and the PHI2 term are from that run's spec report
+  (`build/spec_report.json`, not committed).
+- `make jitter` on a clean clone of 54957a0 (docs/jitter.md as committed in c2eaea9; 4 seeds x
+  24 periods, all three sources in the transient): 17.7 ns mean over seeds, 13.1 .. 22.1 ns
+  per seed.
 
 ## Analysis
 
-- The hand model (`relosc/hand.py`, jitter) gives 11.4 ns: the measured jitter is 1.5x it,
-  so part of the noise is not understood (issue 16).
+- The hand model (`relosc.hand.jitter_ns(Design(), relosc.sizing.derive())`, total (rss)) gives
+  11.4 ns: the measured jitter is 17.7/11.4 = 1.5x it, so part of the noise is not understood
+  (issue 16).
 - More periods shrink the bound toward the estimate (400 periods: bound within 6 % of the
-  estimate), but an estimate of 17.1 .. 17.7 ns leaves about 1.6 ns for that: the design must
-  lower the jitter itself. Breakdown from `make jitter`: op-amp PHI1 source 10.4 ns,
-  comparator 13.1 ns, op-amp PHI2 6.6 ns (they add in quadrature to 18.0 ns).
+  estimate, `relosc.confidence.rms_upper_bound(1, 399)` = 1.062), but an estimate of
+  17.1 .. 17.7 ns leaves about 1.6 ns for that (at 400 periods the estimate may reach
+  20/1.062 = 18.8 ns): the design must lower the jitter itself. Breakdown from `make jitter`
+  (the same run, on 54957a0): op-amp PHI1 source 10.4 ns, comparator 13.1 ns, op-amp PHI2
+  6.6 ns (they add in quadrature to sqrt(10.4^2 + 13.1^2 + 6.6^2) = 18.0 ns).
 
 ## Attempts
 
 None yet as a design change. Milestone 2 changed the bench (a noise source per op-amp
-phase, sized from `.noise` at each operating point), which took the figure from 22 to
-17.7 ns by measuring right, not by a better circuit. Issue 16 carries the design changes
-(comparator noise bandwidth and trip-point slope, op-amp noise at OUT in PHI1, C1/C2 and
-the ramp swing) and a 400-period estimate.
+phase, sized from `.noise` at each operating point), which took the figure from 22 ns
+(`make jitter`, docs/jitter.md as committed in 8036a96) to 17.7 ns (`make jitter` on
+54957a0, above) by measuring right, not by a better circuit. Issue 16 carries the design
+changes (comparator noise bandwidth and trip-point slope, op-amp noise at OUT in PHI1, C1/C2
+and the ramp swing) and a 400-period estimate.
 
 Status: unmet; attempts recorded: 0 of the 3 needed before the row may stand as out of reach.

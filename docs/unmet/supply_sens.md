@@ -1,26 +1,36 @@
 # supply_sens: at most 1 %/V over 1.08 to 1.32 V (unmet at one Monte Carlo part)
 
 Row `supply_sens` of `spec/relosc.toml`: typical, 27 C, and every Monte Carlo part (local
-mismatch). Typical measures 0.07 %/V. `make mc` (40 parts, settled windows, 2026-12-17):
-mean 0.34 %/V, sigma 0.25, and one part outside: **seed 6, 1.005 %/V** (yield 97.5 %,
-95 % interval 86.8 .. 99.9 %). The spec check runs seed 6 beside seeds 1..3, so CI holds the
-figure. Before the benches settled their windows (issue 15) seed 28 was the part outside
-(1.02 %/V); with the pair drawn in 4 fingers and settled windows it measures within the limit.
+mismatch). Typical measures 0.07 %/V (added in 02d58df with the settled-window benches; the
+run that measured it is not recorded). `make mc` (40 parts, settled windows, 2026-12-17;
+docs/mc.md as committed in 02d58df): mean 0.34 %/V, sigma 0.25, and one part outside:
+**seed 6, 1.005 %/V** (yield 97.5 %, 95 % interval 86.8 .. 99.9 %:
+`relosc.confidence.yield_interval_pct(39, 40)`). The spec check runs seed 6 beside seeds
+1..3, so CI holds the figure. Before the benches settled their windows (issue 15) seed 28 was
+the part outside (1.02 %/V; `make mc`, docs/mc.md as committed in a8937be); with the pair
+drawn in 4 fingers and settled windows it measures within the limit (`make mc`, docs/mc.md
+as committed in 02d58df).
 
 ## Analysis (README, docs/supply-terms.md)
 
-The typical 0.07 %/V is the small difference of large terms: the bias generator's current
-rising with VDD (+1.26 %/V), the VCM/VTH divider kicked at PHI2 and recovering through diodes
-in weak inversion (-1.37 %/V), the PHI1 tail's drain-voltage dependence (+1.45 %/V) and a
-fourth term (-1.54 %/V) not yet found. A few % of tail mismatch moves the ramp term by tenths
-of %/V: the spread. The post-extraction op-amp bench adds a finding: X sits 0.9 .. 2.0 mV
-below VCM while OUT ramps (PHI1 open-loop gain about 600), an error that moves with the ramp.
+The typical 0.07 %/V is the small difference of large terms (`make supply-terms`,
+docs/supply-terms.md as committed in 54957a0, its table of ideal sources): the bias
+generator's current rising with VDD (+1.26 %/V), the VCM/VTH divider kicked at PHI2 and
+recovering through diodes in weak inversion (-1.37 %/V), the PHI1 tail's drain-voltage
+dependence (+1.45 %/V) and a fourth term (-1.54 %/V) not yet found. A few % of tail mismatch
+moves the ramp term by tenths of %/V: the spread. The post-extraction op-amp bench adds a
+finding (`make pex`, docs/signoff/pex.md as committed in 7248b01): X sits 0.9 .. 2.0 mV below
+VCM while OUT ramps (-0.93 / -1.59 / -1.99 mV at the ramp's bottom / middle / top), an error
+that moves with the ramp: PHI1 open-loop gain about 600 (OUT's swing C2*VCM/C1 = 0.649 V,
+`relosc.sizing.derive().dv_out_v`, over the error's change of 1.986 - 0.930 = 1.06 mV).
 
 ## Attempts
 
 1. **Op-amp chopper** (milestone 2, measured with the supply bench, not kept): the pair's
    inputs and the mirror's sides swapped on alternate core periods removed the offset's share,
-   but eight chopped parts still spread over -0.18 .. +1.27 %/V.
+   but eight chopped parts still spread over -0.18 .. +1.27 %/V. The variant is not in the
+   repository and its run is not recorded; the figures are those the README's milestone-2
+   findings give (since 21e9000).
 
 Next (issue 16): each term small on its own (a bias and a PHI1 tail that do not move with
 VDD, a VCM not kicked at PHI2, the fourth term found), then the 500-part Monte Carlo.
