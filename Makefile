@@ -48,7 +48,7 @@ hand: check
 	$(PY) -m relosc.sizing
 	$(PY) -m relosc.hand
 
-# SPICE and CDL netlists of the nominal design and the two planted faults -> build/netlist/
+# SPICE and CDL netlists of the design -> build/netlist/
 netlist: check
 	$(PY) -m relosc.blocks.regen
 
@@ -63,11 +63,11 @@ sim-long: check
 	$(PY) -m relosc.benches.run --form long --design nominal
 	$(PY) -m relosc.benches.report --form long
 
-# planted faults (C2 at half size, PHI2 bias at a quarter width), built from the generators
-faults: check
-	$(PY) -m relosc.benches.run --form short --design c2_half || true
-	$(PY) -m relosc.benches.run --form short --design phi2_quarter || true
-	$(PY) -m pytest tests/test_benches.py -q -k fault
+# the deliberate test bugs of tests/faults/ (patches and view edits), each applied to a copy of
+# the tree under build/faults/<fault>/ and caught by its gate: spec check (C2 half, PHI2 bias
+# quarter: 6 simulations in the background), DRC, ring check, LVS, post-extraction settling
+faults: check $(PEX_STAMP)
+	$(PY) -m pytest tests/test_faults.py -q
 
 # hand analysis versus measurement -> docs/hand-vs-measured.md (needs `make sim`)
 hvm: sim
@@ -154,9 +154,10 @@ pex: check $(PEX_STAMP)
 bench-speed: check
 	$(PY) -m relosc.benches.speed
 
-# the tests (CI runs this): pytest (the CI sample in one pool: typical, the planted faults'
-# benches, the sample's extreme and Monte Carlo parts, the jitter short form, the reference
-# decks; static noise checks, every layout gate, gates just past their limits, ...), then the
+# the tests (CI runs this): pytest (the CI sample in one pool: typical, the sample's extreme and
+# Monte Carlo parts, the jitter short form, the reference decks; the deliberate test bugs of
+# tests/faults/ on copies of the tree, their benches beside the sample; static noise checks,
+# every layout gate, gates just past their limits, ...), then the
 # specification check, which reuses the sample just measured, then the unmet list, last,
 # whatever failed before it
 test: check $(PEX_STAMP)

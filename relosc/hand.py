@@ -292,7 +292,7 @@ subtracted charge is C2*(VCM + Vos). With VCM = k*VDD, f ~ ((1-k)*VDD - Vos)/(k*
 Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = {_vos_3sigma_v(d, x)*1e3:.2f} mV gives {pred['supply_sens'].hi:.2f} %/V. The finite
 gain and eps terms are {d.eps_phi2:g}-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
-1e-1..1e-2 and makes it supply-dependent: that is the planted fault. Limit 1 %/V confirmed.
+1e-1..1e-2 and makes it supply-dependent. Limit 1 %/V confirmed.
 
 ## Power budget (typical, 1.2 V)
 

@@ -3,10 +3,9 @@
 `Design` holds the chosen values (the decisions); `derive(design)` computes
 every dependent quantity from the hand analysis and the gm/ID table. Netlists,
 layout and LVS netlists are generated from these numbers, never typed again.
-Planted faults are built by changing a field here (e.g. `c2_scale=0.5`).
 """
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 from relosc import analysis as an
 from relosc import gmid
@@ -28,7 +27,6 @@ class Design:
     rppd_w_m: float = 0.5e-6
     c2_units: int = 4                # C2 without trim = 4 unit cmim ...
     c1_units: int = 5                # ... C1 = 5 units: OUT step C2*VCM/C1 ~ 0.65 V (6 units did not fit 0.04 mm2)
-    c2_scale: float = 1.0            # planted fault: 0.5
     trim_step: float = 0.016         # relative C2 step per LSB
     trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
     # op-amp
@@ -46,7 +44,6 @@ class Design:
     gm_id_out_p: float = 15.0
     i_tail_phi1_a: float = 40e-9
     i2_phi1_over_iref: float = 1.3   # PHI1 stage-2 sink carries Iref plus margin
-    phi2_bias_scale: float = 1.0     # planted fault: 0.25 (PHI2 bias device width)
     # bias generator (weak-inversion beta multiplier) and pulse one-shot
     i_bias_a: float = 40e-9
     k_beta: int = 4                  # beta multiplier ratio: V(R_b) = n*UT*ln(K); 4 keeps R_b small (area)
@@ -129,13 +126,12 @@ def c2_f(d: Design) -> float:
     R looks larger by R_ramp = Cc/(C1*gm1). With C1 = b*C2_main this solves in closed form."""
     b = c1_over_c2_main(d) * (1.0 - d.trim_step * d.trim_mid)
     a = (1.0 - d.k_cm) / d.k_cm * t_core_s(d)
-    c2 = (a - d.cc_f / (b * gm1_phi1_s(d))) / d.r_ohm
-    return c2 * d.c2_scale
+    return (a - d.cc_f / (b * gm1_phi1_s(d))) / d.r_ohm
 
 
 def c1_f(d: Design) -> float:
-    """C1: c1_units unit caps (a C2 fault leaves it at its nominal size)."""
-    return d.c1_units * c_unit_f(replace(d, c2_scale=1.0))
+    """C1: c1_units unit caps."""
+    return d.c1_units * c_unit_f(d)
 
 
 def r_ramp_ohm(d: Design) -> float:
@@ -230,7 +226,6 @@ def opamp_phi2_bandwidth(d: Design, beta: float, dv_out_v: float, dx0: float, w_
 def derive(d: Design = Design()) -> Derived:
     t_core = t_core_s(d)
     c2 = c2_f(d)
-    c2_nom = c2_f(replace(d, c2_scale=1.0))
     c1 = c1_f(d)
     iref = an.iref_a(d.vdd_v, d.k_cm, d.r_ohm + r_ramp_ohm(d))
     dv_out = c2 * d.k_cm * d.vdd_v / c1
@@ -245,10 +240,8 @@ def derive(d: Design = Design()) -> Derived:
         "in": {**size_gm_id(gm1, gm_id_in, d.l_in_m, "nmos"), "w_m": w_in},
         "out_p": size_gm_id(gm2, d.gm_id_out_p, d.l_out_p_m, "pmos"),
     }
-    i_tail_phi2 *= d.phi2_bias_scale
     # in PHI1 Iref reaches OUT through C1: the stage-2 pmos carries the sink current less Iref
     sizes["load"] = size_load(d, sizes["out_p"]["w_m"], i_tail_phi2, i2_phi2, (d.i2_phi1_over_iref - 1) * iref)
-    i2_phi2 = i2_phi2 * d.phi2_bias_scale
     return Derived(t_core_s=t_core, c2_f=c2, c1_f=c1, iref_a=iref, dv_out_v=dv_out,
                    slope_v_per_s=dv_out / t_core, beta=beta, c_load_f=c_load, gm1_s=gm1, gm2_s=gm2,
                    i_tail_phi2_a=i_tail_phi2, i2_phi2_a=i2_phi2,
@@ -349,10 +342,8 @@ def divider_diode(d: Design, l_m: float = 4e-6) -> dict:
 
 def devices(d: Design = Design()) -> dict:
     """Every device size of the block, by sub-block and name: the netlist, the
-    layout and the LVS netlist are all generated from this table. A planted fault
-    (c2_scale, phi2_bias_scale) mis-sizes only its own devices: the rest keeps the
-    nominal sizes, as on a wafer where one device came out wrong."""
-    x = derive(replace(d, c2_scale=1.0, phi2_bias_scale=1.0))
+    layout and the LVS netlist are all generated from this table."""
+    x = derive(d)
     dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
     dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
     w_in = _grid(x.sizes["in"]["w_m"])
@@ -361,8 +352,8 @@ def devices(d: Design = Design()) -> dict:
     ld = x.sizes["load"]
     w_out = _grid(x.sizes["out_p"]["w_m"])
     w_leg = _grid(ld["w_leg_m"])
-    c_unit = c_unit_f(replace(d, c2_scale=1.0))
-    c_trim_lsb = x.c2_f * d.c2_scale * d.trim_step
+    c_unit = c_unit_f(d)
+    c_trim_lsb = x.c2_f * d.trim_step
     ch_mid_units = d.ch_units_max - 15
     # drain voltages of the op-amp's nmos current sources: the tail sits a VGS below VCM,
     # OUT ramps from VTH to VTH + dv_out in PHI1 and sits at the top in PHI2
@@ -392,13 +383,13 @@ def devices(d: Design = Design()) -> dict:
             "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
             # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;
             # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current)
-            "mt2": mirror(tail2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_tail, w_unit_m=W_NBIAS2_DIODE_M),
+            "mt2": mirror(tail2, dn2, L_PHI2_M, nmos_vds_v=vds_tail, w_unit_m=W_NBIAS2_DIODE_M),
             "mts": mos(1e-6, L_MIN_M),
             "mo": mos(w_out, d.l_out_p_m, _fingers(w_out)),
             "soft_p": mos(1e-6, L_SW_P_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
             "c_nbias2": cap_square(d.c_nbias2_f),
             "ms1": mirror(x.i2_phi1_a, dn1, nmos_vds_v=vds_out_phi1),
-            "ms2": mirror(sink2 * d.phi2_bias_scale, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2,
+            "ms2": mirror(sink2, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2,
                           w_unit_m=W_NBIAS2_DIODE_M),
             "mss": mos(3e-6, L_MIN_M),
             "cc": cap_square(d.cc_f),
@@ -425,7 +416,7 @@ def devices(d: Design = Design()) -> dict:
         "core": {
             "r": rppd_segments(d.r_ohm, d),
             "c1_unit": cap_square(c_unit), "c1_m": d.c1_units,
-            "c2_unit": cap_square(c_unit * d.c2_scale), "c2_m": d.c2_units,
+            "c2_unit": cap_square(c_unit), "c2_m": d.c2_units,
             "c_trim": [cap_square(c_trim_lsb * 2 ** i) for i in range(4)],
             # the switch nmos leaks from X in PHI1 (a current error on Iref): narrow
             "tg_n": mos(0.5e-6, L_MIN_M), "tg_p": mos(4e-6, L_SW_P_M), "mdis": mos(1e-6, L_MIN_M),

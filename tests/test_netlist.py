@@ -5,7 +5,7 @@ import pytest
 
 from relosc.blocks import top
 from relosc.blocks.cell import Cell
-from relosc.sizing import Design, devices
+from relosc.sizing import devices
 
 
 @pytest.fixture(scope="module")
@@ -44,4 +44,3 @@ def test_open_net_is_refused():
     c.nmos("m1", {"w": 1e-6, "l": 1e-6}, "a", "floating_gate", "vss")
     assert c.dangling() == ["toy.floating_gate"]
     assert top.relosc().dangling() == []
-    assert top.relosc(Design(c2_scale=0.5)).dangling() == []

@@ -1,6 +1,7 @@
 """Parasitic extraction of the spine cells and the post-extraction gates: the extracted
 op-amp settles in PHI2 within the limit, holds its operating point, R is within 1 % of its
-design; the planted parasitic (o1's route long and wide) fails settling. And the extracted
+design (the parasitic on o1 that must fail settling is tests/faults/o1_route.patch, run by
+tests/test_faults.py on a copy of the tree). And the extracted
 netlist helpers on a small case, and the validation of an extracted netlist on hand-written
 cases: the good one passes; a missing or empty file, no .ENDS, parasitic R/C only, a header
 alone or without ports, one port missing each fail naming the cell and the reason."""
@@ -25,16 +26,15 @@ def measured():
 
 
 @pytest.mark.parametrize("gate", ["t_settle_pex", "r_pex", "input_error_bottom", "input_error_middle",
-                                  "input_error_top", "planted_o1_route_fails"])
+                                  "input_error_top"])
 def test_post_extraction_gate(measured, gate):
     ok, text = post_pex.gates(measured)[gate]
     assert ok, text
 
 
 def test_extraction_adds_wiring_capacitance(measured):
-    good, bad = measured["caps_f"]["opamp"], measured["caps_f"]["opamp_o1route"]
+    good = measured["caps_f"]["opamp"]
     assert all(v > 0 for v in good.values()), good
-    assert bad["o1"] > 10 * good["o1"], (good, bad)
 
 
 def test_wiring_capacitance_sums_a_nets_couplings_not_its_own():
@@ -61,9 +61,8 @@ def test_missing_extraction_tool_names_the_cell(monkeypatch, tmp_path):
         pex.extract("opamp", tmp_path / "a.gds", tmp_path / "a.cdl", tmp_path)
 
 
-def _m(t_settle_s=0.43e-6, t_bad_s=0.94e-6, r_ohm=5.947e6, err_shift_v=0.0):
-    raw = {"t_settle_sch": 0.45e-6, "t_settle_pex": t_settle_s, "t_settle_o1route": t_bad_s, "r_sch": 5.946e6,
-           "r_pex": r_ohm}
+def _m(t_settle_s=0.43e-6, r_ohm=5.947e6, err_shift_v=0.0):
+    raw = {"t_settle_sch": 0.45e-6, "t_settle_pex": t_settle_s, "r_sch": 5.946e6, "r_pex": r_ohm}
     for lv in post_pex.LEVELS:
         raw[f"err_{lv}_sch"], raw[f"err_{lv}_pex"] = -1e-3, -1e-3 + err_shift_v
     return {"raw": raw, "r_design_ohm": 6e6}
@@ -72,7 +71,6 @@ def _m(t_settle_s=0.43e-6, t_bad_s=0.94e-6, r_ohm=5.947e6, err_shift_v=0.0):
 @pytest.mark.parametrize("gate,inside,outside", [
     ("t_settle_pex", {"t_settle_s": 0.7999e-6}, {"t_settle_s": 0.8001e-6}),
     ("t_settle_pex", {"t_settle_s": 0.5e-6}, {"t_settle_s": float("inf")}),
-    ("planted_o1_route_fails", {"t_bad_s": 0.8001e-6}, {"t_bad_s": 0.7999e-6}),
     ("r_pex", {"r_ohm": 6e6 * 1.0099}, {"r_ohm": 6e6 * 1.0101}),
     ("r_pex", {"r_ohm": 6e6 * 0.9901}, {"r_ohm": 6e6 * 0.9899}),
     ("input_error_top", {"err_shift_v": 0.099e-3}, {"err_shift_v": 0.101e-3}),

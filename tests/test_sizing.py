@@ -51,27 +51,6 @@ def test_design_point_hits_20khz_and_settles():
     assert x.gm2_s == pytest.approx(d.pm_ratio * x.beta * x.gm1_s / d.cc_f * x.c_load_f)
 
 
-def test_planted_fault_parameters_change_the_design():
-    base = sizing.derive(Design())
-    half = sizing.derive(Design(c2_scale=0.5))
-    quarter = sizing.derive(Design(phi2_bias_scale=0.25))
-    assert half.c2_f == pytest.approx(base.c2_f / 2)
-    assert half.c1_f == pytest.approx(base.c1_f)  # only C2 is mis-sized
-    assert quarter.i2_phi2_a == pytest.approx(base.i2_phi2_a / 4)
-    # in the device table a fault mis-sizes only its own devices
-    dev0, dev_h, dev_q = (sizing.devices(Design(**k)) for k in ({}, {"c2_scale": 0.5},
-                                                                  {"phi2_bias_scale": 0.25}))
-    assert dev_h["core"]["c2_unit"]["w"] == pytest.approx(dev0["core"]["c2_unit"]["w"] / 2 ** 0.5, rel=1e-3)
-    assert dev_h["opamp"] == dev0["opamp"] and dev_h["core"]["c1_unit"] == dev0["core"]["c1_unit"]
-    assert dev_q["opamp"]["ms2"]["w"] == pytest.approx(dev0["opamp"]["ms2"]["w"] / 4, rel=3e-3)  # 10 nm grid
-    assert dev_q["opamp"]["mt2"]["w"] == pytest.approx(dev0["opamp"]["mt2"]["w"] / 4, rel=3e-3)
-    assert dev_q["core"] == dev0["core"]
-    # half C2 doubles the frequency: far outside every frequency limit
-    rows = spec.load()
-    f_half_pct = 100 * (an.f_core_ideal_hz(Design().r_ohm, half.c2_f, k_cm=Design().k_cm) / 2 / 20e3 - 1)
-    assert not spec.passes(rows["f_untrimmed"], f_half_pct)
-
-
 def test_every_spec_row_has_a_prediction_that_holds_or_is_on_the_unmet_list():
     from relosc import unmet
     rows = spec.load()

@@ -6,7 +6,6 @@ import pytest
 from relosc import spec
 from relosc.benches import common as cm
 from relosc.benches import corners, mc, run, spec_check, sweep
-from relosc.benches.run import DESIGNS
 from relosc.sizing import Design
 
 
@@ -86,7 +85,7 @@ def test_sim_store_with_a_broken_line_names_the_file(tmp_path):
 def test_bench_key_follows_the_netlist():
     assert sweep.bench_key(Design(), "short") == sweep.bench_key(Design(), "short")
     assert sweep.bench_key(Design(), "short") != sweep.bench_key(Design(), "long")
-    assert sweep.bench_key(Design(), "short") != sweep.bench_key(DESIGNS["c2_half"], "short")
+    assert sweep.bench_key(Design(), "short") != sweep.bench_key(Design(r_ohm=1.1 * Design().r_ohm), "short")
 
 
 def test_run_sims_starts_each_part_where_it_settled_and_resumes_from_its_store(tmp_path, monkeypatch):

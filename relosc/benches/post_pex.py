@@ -7,10 +7,11 @@ schematics, each figure beside its schematic value:
     OUT at the ramp's bottom, middle and top while it sinks Iref; the extraction must not
     move it (MAX_ERR_SHIFT_V), and OUT must reach both ends of the ramp;
   - R (relosc.benches.rref_dc): extracted within R_TOL of the designed R.
-A planted parasitic (the op-amp's o1 route drawn long and wide, a layout generator
-parameter) must fail the settling gate. Writes build/pex/post_pex.json and the parasitics
-table docs/signoff/pex.md; exit 1 when a gate fails.
+Writes build/pex/post_pex.json and the parasitics table docs/signoff/pex.md; exit 1 when a
+gate fails. `--settling` extracts the op-amp alone and runs its settling bench only
+(build/pex/settling.json, exit 1 when it fails the gate).
 """
+import argparse
 import json
 import sys
 import time
@@ -28,19 +29,25 @@ OUT = pex.OUT
 DOC = Path(__file__).resolve().parents[2] / "docs" / "signoff" / "pex.md"
 R_TOL = 0.01                 # extracted R within 1 % of the designed R
 MAX_ERR_SHIFT_V = 0.1e-3     # extraction moves the op-amp's input error by less than 0.1 mV
-O1_ROUTE_UM = 800.0          # the planted parasitic: o1's route 800 um long, 10 um wide
 LEVELS = ("bottom", "middle", "top")
 T_SETTLE_MAX_US = report.DESIGN_CHECKS["t_settle_us"][1]
 
 
-def extract_all(d: Design) -> dict:
-    """Layouts and extractions: op-amp, R, and the op-amp with the planted o1 route."""
+def extract_all(d: Design, cells: tuple = ("opamp", "rref")) -> dict:
+    """Layouts (from the generators) and their extractions: {cell: extracted netlist}."""
     nets = {}
-    for key, cell, faults in (("opamp", "opamp", {}), ("rref", "rref", {}),
-                              ("opamp_o1route", "opamp", {"o1_route_um": O1_ROUTE_UM})):
-        gds, cdl = flow.build(cell, d, lc.BUILD, tag="" if not faults else key.split("_", 1)[1], **faults)
-        nets[key] = pex.extract(cell, gds, cdl, OUT, tag="" if not faults else key.split("_", 1)[1])
+    for cell in cells:
+        gds, cdl = flow.build(cell, d, lc.BUILD)
+        nets[cell] = pex.extract(cell, gds, cdl, OUT)
     return nets
+
+
+def o1_cap_f(net: Path, d: Design) -> dict:
+    """Extracted wiring capacitance of X (inm), OUT and o1 (the net on the stage-2 pmos's gate)."""
+    o = sizing.devices(d)["opamp"]
+    o1 = pex.device_net(net, "sg13_lv_pmos", o["mo"]["w"], o["mo"]["l"], 1)
+    c = pex.wiring_cap_f(net, ["inm", "out", o1])
+    return {"X (inm)": c["inm"], "OUT": c["out"], "o1": c[o1]}
 
 
 def _job(args):
@@ -59,21 +66,29 @@ def _job(args):
 def measure(d: Design = Design(), jobs: int | None = None) -> dict:
     t0 = time.time()
     nets = extract_all(d)
-    amp, r_sub, amp_bad = (pex.for_bench(nets[k], c) for k, c in
-                           (("opamp", "opamp"), ("rref", "rref"), ("opamp_o1route", "opamp")))
+    amp, r_sub = (pex.for_bench(nets[c], c) for c in ("opamp", "rref"))
     jobs_ = {"t_settle_sch": ("settling", None, None), "t_settle_pex": ("settling", amp, None),
-             "t_settle_o1route": ("settling", amp_bad, None), "r_sch": ("r", None, None), "r_pex": ("r", r_sub, None)}
+             "r_sch": ("r", None, None), "r_pex": ("r", r_sub, None)}
     jobs_.update({f"err_{lv}_{k}": ("input_error", a, lv) for lv in LEVELS for k, a in (("sch", None), ("pex", amp))})
     with ProcessPoolExecutor(max_workers=jobs or cm.n_jobs()) as ex:
         res = dict(zip(jobs_, ex.map(_job, jobs_.values())))
-    o = sizing.devices(d)["opamp"]
-    caps = {}
-    for key in ("opamp", "opamp_o1route"):
-        o1 = pex.device_net(nets[key], "sg13_lv_pmos", o["mo"]["w"], o["mo"]["l"], 1)
-        c = pex.wiring_cap_f(nets[key], ["inm", "out", o1])
-        caps[key] = {"X (inm)": c["inm"], "OUT": c["out"], "o1": c[o1]}
-    return {"raw": res, "caps_f": caps, "r_design_ohm": d.r_ohm, "wall_s": time.time() - t0,
-            "netlists": {k: str(v) for k, v in nets.items()}}
+    return {"raw": res, "caps_f": {"opamp": o1_cap_f(nets["opamp"], d)}, "r_design_ohm": d.r_ohm,
+            "wall_s": time.time() - t0, "netlists": {k: str(v) for k, v in nets.items()}}
+
+
+def settling_gate(t_s) -> tuple[bool, str]:
+    """(passes, text) of PHI2 settling with an extracted op-amp: within T_SETTLE_MAX_US."""
+    return (isinstance(t_s, float) and t_s * 1e6 <= T_SETTLE_MAX_US,
+            f"PHI2 settling, extracted op-amp: {_f(t_s, 1e6)} us (limit {T_SETTLE_MAX_US:g} us)")
+
+
+def measure_settling(d: Design = Design()) -> dict:
+    """The op-amp alone: laid out, extracted and its PHI2 settling simulated (one simulation,
+    in this process): {'t_settle_pex', 'caps_f', 'gate', 'netlist'}."""
+    net = extract_all(d, ("opamp",))["opamp"]
+    t = _job(("settling", pex.for_bench(net, "opamp"), None))
+    ok, text = settling_gate(t)
+    return {"t_settle_pex": t, "caps_f": o1_cap_f(net, d), "gate": {"pass": ok, "text": text}, "netlist": str(net)}
 
 
 def _f(x, scale=1.0, fmt=".4g"):
@@ -81,17 +96,13 @@ def _f(x, scale=1.0, fmt=".4g"):
 
 
 def gates(m: dict) -> dict:
-    """{gate: (passes, text)}: the extracted cells meet what the schematic met; the planted
-    parasitic fails settling."""
+    """{gate: (passes, text)}: the extracted cells meet what the schematic met."""
     r = m["raw"]
     out = {}
-    ts, tb = r["t_settle_pex"], r["t_settle_o1route"]
-    out["t_settle_pex"] = (isinstance(ts, float) and ts * 1e6 <= T_SETTLE_MAX_US,
+    ts = r["t_settle_pex"]
+    out["t_settle_pex"] = (settling_gate(ts)[0],
                            f"PHI2 settling, extracted op-amp: {_f(ts, 1e6)} us (schematic {_f(r['t_settle_sch'], 1e6)} "
                            f"us; limit {T_SETTLE_MAX_US:g} us)")
-    out["planted_o1_route_fails"] = (not (isinstance(tb, float) and tb * 1e6 <= T_SETTLE_MAX_US),
-                                     f"planted o1 route ({O1_ROUTE_UM:g} um): settling {_f(tb, 1e6)} us, must exceed "
-                                     f"{T_SETTLE_MAX_US:g} us")
     rp = r["r_pex"]
     ok = isinstance(rp, float) and abs(rp / m["r_design_ohm"] - 1.0) <= R_TOL
     out["r_pex"] = (ok, f"R extracted {_f(rp, 1e-6)} MOhm against designed {m['r_design_ohm'] * 1e-6:g} MOhm "
@@ -126,13 +137,10 @@ def report_md(m: dict) -> str:
               f"Designed R {m['r_design_ohm'] * 1e-6:g} MOhm; the kit's rppd model gives the schematic chain "
                   f"{_f(r['r_sch'], 1e-6)} MOhm ({_f(r['r_sch'] / m['r_design_ohm'] - 1, 100, '+.2f')} %).", "",
               "Extracted wiring capacitance of the op-amp's nets (to every other net, kpex):", "",
-              "| net | good layout (fF) | planted o1 route (fF) |", "|---|---|---|"]
+              "| net | wiring capacitance (fF) |", "|---|---|"]
     for net in c["opamp"]:
-        lines.append(f"| {net} | {c['opamp'][net] * 1e15:.1f} | {c['opamp_o1route'][net] * 1e15:.1f} |")
-    lines += ["", f"C2's plate is in the timing core, not laid out yet (issue 18). With the planted route "
-                  f"({O1_ROUTE_UM:g} um of 10 um Metal2 between vss plates on o1) PHI2 settling is "
-                  f"{_f(r['t_settle_o1route'], 1e6)} us against the {T_SETTLE_MAX_US:g} us limit.", "",
-              "Gates:", ""]
+        lines.append(f"| {net} | {c['opamp'][net] * 1e15:.1f} |")
+    lines += ["", "C2's plate is in the timing core, not laid out yet (issue 18).", "", "Gates:", ""]
     lines += [f"- {'pass' if ok else 'FAIL'}: {text}" for ok, text in gates(m).values()]
     return "\n".join(lines) + "\n"
 
@@ -150,7 +158,19 @@ def save(m: dict, d: Design = Design()) -> Path:
 
 def main(argv=None) -> int:
     """Extract, measure, write DOC; an extraction or bench that cannot run writes DOC too,
-    with the reason, and fails."""
+    with the reason, and fails. With --settling: the op-amp's settling alone, to
+    build/pex/settling.json (DOC untouched)."""
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--settling", action="store_true",
+                    help="extract the op-amp only and run its PHI2 settling bench -> build/pex/settling.json")
+    a = ap.parse_args(argv)
+    if a.settling:
+        m = measure_settling()
+        OUT.mkdir(parents=True, exist_ok=True)
+        (OUT / "settling.json").write_text(json.dumps(m, indent=1, default=str))
+        print(f"{'pass' if m['gate']['pass'] else 'FAIL'}: {m['gate']['text']}; o1 wiring capacitance "
+              f"{m['caps_f']['o1'] * 1e15:.1f} fF")
+        return 0 if m["gate"]["pass"] else 1
     DOC.parent.mkdir(parents=True, exist_ok=True)
     try:
         m = measure()

@@ -1,8 +1,8 @@
 """Bench figures against the spec table and against hand analysis.
 
 `python -m relosc.benches.report [--form short|long]` reads build/bench/<design>-<form>.json
-(written by relosc.benches.run), prints the spec check of the nominal design and of the
-planted faults, and writes docs/hand-vs-measured.md.
+(written by relosc.benches.run), prints the spec check of the nominal design and writes
+docs/hand-vs-measured.md.
 """
 import argparse
 import json

@@ -1,11 +1,13 @@
 """Run the benches (in parallel, one process per simulation) and collect figures.
 
-`python -m relosc.benches.run [--form short|long] [--design nominal|c2_half|phi2_quarter]`
-writes build/bench/<design>-<form>.json: {figure: value} in the spec table's units.
+`python -m relosc.benches.run [--form short|long] [--benches a,b] [--jobs N]` writes
+build/bench/nominal-<form>.json (with --benches: nominal-<form>-<a+b>.json): {figure: value}
+in the spec table's units, with the raw bench values and the netlist's SHA-1.
 """
 import argparse
 import json
 import math
+import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -16,7 +18,7 @@ from relosc.benches import common as cm
 from relosc.benches import settling, steady, supply
 from relosc.sizing import Design
 
-DESIGNS = {"nominal": Design(), "c2_half": Design(c2_scale=0.5), "phi2_quarter": Design(phi2_bias_scale=0.25)}
+DESIGNS = {"nominal": Design()}
 OUT = cm.BUILD / "bench"
 
 
@@ -41,7 +43,7 @@ def _task(name: str, d: Design, form: str) -> tuple[str, object, float]:
             else:      # the long form's other codes, each fixed
                 v = {f"period_code{code}": steady.window_figures(steady.window(d, ck, form), ck)["period_s"]}
         elif name.startswith("fixed_code"):
-            # the part at one code from power-up, no trim step (a fault whose frequency is far off)
+            # the part at one code from power-up, no trim step (a part whose frequency is far off)
             code = int(name[len("fixed_code"):])
             ck = replace(c, code=code)
             win = steady.window(d, ck, form)
@@ -105,6 +107,8 @@ def run_many(cases: dict, form: str, jobs: int | None = None) -> dict:
     return res
 
 
+# every bench name _task knows
+BENCH_NAME = re.compile(r"steady_code\d+|fixed_code\d+|period_half_step|static_vdd[\d.]+|supply_freqs|t_settle")
 # bench names by run time, longest first (steady codes: 2.5)
 BENCH_ORDER = {"supply_freqs": 1, "period_half_step": 2, "t_settle": 3}
 
@@ -162,13 +166,14 @@ def netlist_sha1(d: Design) -> str:
     return hashlib.sha1(cm.netlist_path(d).read_bytes()).hexdigest()
 
 
-def save_result(design: str, form: str, raw: dict, wall_s: float, subset: bool = False) -> dict:
-    """build/bench/<design>-<form>[-subset].json with the netlist's hash it was measured on."""
+def save_result(design: str, form: str, raw: dict, wall_s: float, subset: list[str] | None = None) -> dict:
+    """build/bench/<design>-<form>[-<subset joined by +>].json with the netlist's hash it was
+    measured on."""
     d = DESIGNS[design]
     out = {"design": design, "form": form, "raw": raw, "figures": figures(d, raw), "wall_s": wall_s,
            "netlist_sha1": netlist_sha1(d)}
     OUT.mkdir(parents=True, exist_ok=True)
-    path = OUT / f"{design}-{form}{'-subset' if subset else ''}.json"
+    path = OUT / f"{design}-{form}{'-' + '+'.join(subset) if subset else ''}.json"
     path.write_text(json.dumps(out, indent=1, default=float))
     out["path"] = path
     return out
@@ -191,13 +196,22 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--form", choices=("short", "long"), default="short")
     ap.add_argument("--design", choices=sorted(DESIGNS), default="nominal")
+    ap.add_argument("--benches", default=None,
+                    help="comma-separated bench names to run (default: the form's benches); also "
+                         "fixed_code<k> and static_vdd<v>")
     ap.add_argument("--jobs", type=int, default=None)
     a = ap.parse_args(argv)
     d = DESIGNS[a.design]
+    names = [n for n in a.benches.split(",") if n] if a.benches else None
+    if a.benches is not None and not names:
+        ap.error("--benches: no bench named")
+    unknown = [n for n in names or [] if not BENCH_NAME.fullmatch(n)]
+    if unknown:
+        ap.error(f"--benches: unknown bench(es) {', '.join(unknown)}")
     t0 = time.time()
-    print(f"benches ({a.form}) on design {a.design}")
-    raw = run_all(d, a.form, jobs=a.jobs)
-    out = save_result(a.design, a.form, raw, time.time() - t0)
+    print(f"benches ({a.form}) on design {a.design}" + (f": {', '.join(names)}" if names else ""))
+    raw = run_all(d, a.form, names, jobs=a.jobs)
+    out = save_result(a.design, a.form, raw, time.time() - t0, subset=names)
     path = out["path"]
     for k, v in out["figures"].items():
         print(f"  {k:16s} {v:.4g}")

@@ -1,8 +1,8 @@
 """The fixed sample CI re-measures, in one process pool: typical (the short benches), the
-planted spec faults' benches, the extreme parts and Monte Carlo seeds that spec/relosc.toml's
-[checker] names as the sample, the jitter short form, and the reference decks the bench is
-held to. The tests and the specification check share its runs: it is simulated once per
-netlist and bench sources (build/sample/sample.json, keyed by them) and read back after.
+extreme parts and Monte Carlo seeds that spec/relosc.toml's [checker] names as the sample, the
+jitter short form, and the reference decks the bench is held to. The tests and the
+specification check share its runs: it is simulated once per netlist and bench sources
+(build/sample/sample.json, keyed by them) and read back after.
 
 Each sample part starts at the length the committed full report (`make spec-full`) recorded
 for it, so that the same deck runs and the figures can be held to the report's.
@@ -18,16 +18,10 @@ from relosc.benches import jitter, pool, run, settling, startup, steady, supply,
 from relosc.sizing import Design
 
 OUT = cm.BUILD / "sample"
-# the planted spec faults' benches: C2 at half size is caught by its frequency at the mid code
-# (the trim's whole range is the trim model's: tests/test_benches.py); the quarter PHI2 bias
-# by settling and supply steps, the supply figure held to static points
-FAULTS = {"c2_half": ["fixed_code7"],
-          "phi2_quarter": ["fixed_code7", "t_settle", "supply_freqs", "static_vdd1.08", "static_vdd1.32"]}
 # the reference deck of before issue 15, at typical and at the slow, hot, low-supply part
 REFERENCE = (cm.TYP, cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0, vdd_v=1.08))
 # expected CPU cost of a task, in CLK50 periods of the steady bench (the costliest start first)
-COST = {"steady_code7": 10, "fixed_code7": 5, "supply_freqs": 12, "period_half_step": 8, "t_settle": 1, "static": 5,
-        "reference": 8, "jitter": 30}
+COST = {"steady_code7": 10, "supply_freqs": 12, "period_half_step": 8, "t_settle": 1, "reference": 8, "jitter": 30}
 SOURCES = (cm, steady, startup, supply, settling, run, sweep, jitter, pool)
 
 
@@ -56,11 +50,10 @@ def recorded_lengths(rep: dict | None) -> dict:
 
 
 def key(d: Design, pl: dict, n_first: dict) -> str:
-    """What the sample's results depend on: the netlists (nominal and faults), the bench
-    sources, the sample's parts and where they start."""
+    """What the sample's results depend on: the netlist, the bench sources, the sample's parts
+    and where they start."""
     h = hashlib.sha1()
-    for name in ("nominal", *FAULTS):
-        h.update(cm.netlist_path(run.DESIGNS[name]).read_bytes())
+    h.update(cm.netlist_path(d).read_bytes())
     for mod in SOURCES:
         h.update(Path(mod.__file__).read_bytes())
     h.update(repr(sorted((str(c) for c in pl["parts"] + pl["mc"]))).encode())
@@ -88,9 +81,8 @@ def _bench(name: str, d: Design) -> dict:
 def tasks(d: Design, pl: dict, n_first: dict) -> dict:
     """{task name: (fn, args, cost)} of the whole sample."""
     t = {}
-    for name, dz in [("nominal", run.DESIGNS["nominal"])] + [(k, run.DESIGNS[k]) for k in FAULTS]:
-        for b in (run.bench_names("short") if name == "nominal" else FAULTS[name]):
-            t[f"bench {name} {b}"] = (_bench, (b, dz), COST.get(b.split("_vdd")[0], 5))
+    for b in run.bench_names("short"):
+        t[f"bench nominal {b}"] = (_bench, (b, d), COST.get(b, 5))
     for c in pl["parts"] + pl["mc"]:
         kinds = ("steady", "supply") if c.mc_seed else ("steady",)
         for k in kinds:
@@ -102,7 +94,7 @@ def tasks(d: Design, pl: dict, n_first: dict) -> dict:
 
 
 def measure(d: Design = Design(), jobs: int | None = None, s: dict | None = None) -> dict:
-    """The sample's results, simulated once per key: {'typical': raw, 'faults': {name: raw},
+    """The sample's results, simulated once per key: {'typical': raw,
     'parts': {cond: {kind: raw}}, 'jitter': jitter result, 'reference': {cond: figures},
     'key', 'n_first'}; read back from build/sample/sample.json when its key is this one."""
     s = s or spec.load_all()
@@ -118,13 +110,12 @@ def measure(d: Design = Design(), jobs: int | None = None, s: dict | None = None
             return _parse(saved)
     except (OSError, json.JSONDecodeError):
         pass
-    for dz in run.DESIGNS.values():
-        cm.netlist_path(dz)      # written once, before the workers read them
-    print(f"the CI sample ({len(pl['parts'])} extreme parts, {len(pl['mc'])} Monte Carlo seeds, typical, faults, "
+    cm.netlist_path(d)      # written once, before the workers read it
+    print(f"the CI sample ({len(pl['parts'])} extreme parts, {len(pl['mc'])} Monte Carlo seeds, typical, "
           f"jitter short form, reference decks):", flush=True)
     res = pool.run(tasks(d, pl, want), jobs, "sample ")
     out = {"key": k, "n_first": {f"{kk} {c}": v for (kk, c), v in want.items()},
-           "typical": _bench_raw(res, "nominal"), "faults": {f: _bench_raw(res, f) for f in FAULTS},
+           "typical": _bench_raw(res, "nominal"),
            "parts": {str(c): {kind: res[f"{kind} {c}"] for kind in ("steady", "supply") if f"{kind} {c}" in res}
                      for c in pl["parts"] + pl["mc"]},
            "jitter": res["jitter short form"],

@@ -1,8 +1,8 @@
-"""Netlists for a given Design (the planted faults are Designs too).
+"""Netlists for a given Design.
 
-Every generator takes the Design and reads its sizes from relosc.sizing.devices(d);
-a fault is a Design with one field changed (c2_scale, phi2_bias_scale).
-`spice_for(d)` writes build/netlist/<tag>/ once per design.
+Every generator takes the Design and reads its sizes from relosc.sizing.devices(d).
+`spice_for(d)` writes build/netlist/<tag>/ once per design (`nominal` for Design(), else
+the fields that differ from it).
 """
 import dataclasses
 from pathlib import Path
@@ -35,7 +35,7 @@ def spice_for(d: Design) -> Path:
 
 
 def main() -> None:
-    for d in (Design(), Design(c2_scale=0.5), Design(phi2_bias_scale=0.25)):
+    for d in (Design(),):
         p = write_for(d)
         print(f"{tag(d):28s} {p['spice']}  {p['cdl']}")
 

@@ -87,7 +87,7 @@ def cdl_text(top: Cell, dirs: dict | None = None) -> str:
 
 
 def write_netlists(build_dir: Path, d: Design = Design()) -> dict:
-    """SPICE and CDL of the top cell for design d (a planted fault is a Design too)."""
+    """SPICE and CDL of the top cell for design d."""
     bad = relosc(d).dangling()
     if bad:
         raise ValueError(f"relosc netlist has nets with a single connection: {bad}")

@@ -212,7 +212,7 @@ class Row:
     dev_box: db.DBox = None                     # union of the PCells' boxes
     psd_box: db.DBox = None
     top_y: float = 0.0                          # top of the upper track band
-    poly: list = field(default_factory=list)    # gate poly bars (for the planted fault)
+    poly: list = field(default_factory=list)    # gate poly bars
 
 
 def draw_row(top: db.Cell, units: list, x0: float, y0: float) -> Row:
@@ -310,8 +310,7 @@ def _cap(top: db.Cell, dev: dict, x: float, y: float) -> dict:
 
 
 # ---------------------------------------------------------------- the op-amp
-def draw(d: Design = Design(), poly_gap_um: float | None = None, no_ring: bool = False,
-         short: bool = False, o1_route_um: float = 0.0) -> db.Layout:
+def draw(d: Design = Design()) -> db.Layout:
     ly = C.new_layout()
     top = ly.create_cell(CELL)
     p = plan(d)
@@ -372,75 +371,25 @@ def draw(d: Design = Design(), poly_gap_um: float | None = None, no_ring: bool =
     for n, ys in ch_span.items():
         if len(ys) > 1:
             C.box(top, "m3", ch_x[n] - CH_W_UM / 2, min(ys) - PAD_UM / 2, ch_x[n] + CH_W_UM / 2, max(ys) + PAD_UM / 2)
-    # tap bar across the ring between the nmos rows and the n-well (kept with no_ring: an
-    # open bar, no loop, so the nmos bulk is still vss and the layout still matches)
+    # tap bar across the ring between the nmos rows and the n-well
     bar = C.box(top, "activ", s_in.left, bar_y, s_in.right, bar_y + RING_W_UM)
     C.box(top, "m1", bar.left, bar.bottom, bar.right, bar.top)
     C.box(top, "psd", bar.left - 0.1, bar.bottom - 0.1, bar.right + 0.1, bar.top + 0.1)
     C.contacts(top, db.DBox(bar.left + 0.5, bar.bottom, bar.left + 0.5 + _fit(bar.width() - 1.4), bar.top))
-    if not no_ring:
-        C.ring(top, s_in, RING_W_UM, "p")
-        C.label(top, "m1", s_out.left + RING_W_UM / 2, s_out.bottom + RING_W_UM / 2, "vss")
-    else:   # planted fault: no substrate ring; a Metal1 strip where its right side was
-        C.box(top, "m1", s_in.right, s_in.bottom, s_in.right + RING_W_UM, s_in.top)   # joins the vss tracks
-    # pin labels on the Metal2 tracks
+    C.ring(top, s_in, RING_W_UM, "p")
+    C.label(top, "m1", s_out.left + RING_W_UM / 2, s_out.bottom + RING_W_UM / 2, "vss")
+    # pin labels on the Metal2 tracks (vss: on the ring's Metal1, above)
     done = set()
     for r in rows:
         for (band, n), (yt, x1, x2) in r.tracks.items():
-            if n in PINS and n not in done and not (n == "vss" and not no_ring):
+            if n in PINS and n not in done and n != "vss":
                 C.label(top, "m2", x1 + 0.15, yt, n)
                 done.add(n)
-    if poly_gap_um is not None:   # planted fault: a poly stub poly_gap_um below the first gate bar
-        # In database units from the bar as stored, so the gap is exact (Gat.b: 0.18 um). The
-        # stub is 0.4 x 0.3 um, centred under the bar and narrower than it, so that it faces
-        # the bar's bottom edge only (that edge is the bar's alone, not the PCell's gate poly):
-        # one edge pair. Beside the bar, where bar and PCell poly share an edge, 0.17 gave 3.
-        b = row_a.poly[0].to_itype(ly.dbu)
-        gap, hw, h = round(poly_gap_um / ly.dbu), round(0.2 / ly.dbu), round(0.3 / ly.dbu)
-        xc = (b.left + b.right) // 2
-        if b.width() < 2 * hw + round(0.4 / ly.dbu):
-            raise RuntimeError(f"gate bar {b} too narrow for the poly-gap stub")
-        top.shapes(C.layer(ly, "gatpoly")).insert(db.Box(xc - hw, b.bottom - gap - h, xc + hw, b.bottom - gap))
-    if short:        # planted fault: Metal3 bridge between the o1 and out verticals
-        yb = (max(min(ch_span["o1"]), min(ch_span["out"])) + min(max(ch_span["o1"]), max(ch_span["out"]))) / 2
-        C.box(top, "m3", ch_x["o1"], yb - 0.15, ch_x["out"], yb + 0.15)
-    if o1_route_um > 0:   # planted parasitic: a long, wide o1 route below the cell, shielded to vss
-        _o1_route(top, o1_route_um, ch_x, ch_span, s_out)
     return ly
 
 
-O1_ROUTE_W_UM = 10.0
-
-
-def _o1_route(top: db.Cell, length: float, ch_x: dict, ch_span: dict, s_out: db.DBox) -> None:
-    """Planted parasitic (issue 14): a Metal2 strip O1_ROUTE_W_UM wide and `length` um long
-    below the guard ring, running down, on o1; a Metal1 strip under it and a Metal3 strip over
-    it, both of the same outline and on vss, so the route carries a large wiring capacitance
-    to vss and changes nothing else in the netlist. o1's Metal3 channel vertical is extended
-    down past the ring to a Via2 on a Metal2 neck into the strip; the vss Metal3 vertical is
-    extended down onto the Metal3 shield, and a Metal1 stub joins the Metal1 shield to the ring.
-    Only boxes are added; nothing of the good layout is moved."""
-    h = CH_W_UM / 2
-    x1 = ch_x["vss"] - h                      # strip from the vss vertical's left edge to the right
-    x2 = x1 + O1_ROUTE_W_UM
-    if not (x1 < ch_x["o1"] - PAD_UM / 2 and ch_x["o1"] + PAD_UM / 2 < x2):
-        raise RuntimeError("o1 route: the o1 vertical is not over the strip")
-    y_c = s_out.bottom - 1.0                  # Via2 of o1, below the ring
-    y2 = y_c - PAD_UM / 2 - 0.6               # top of the strip (Metal3 shield 0.6 below o1's pad)
-    y1 = y2 - length
-    for lay in ("m1", "m2", "m3"):
-        C.box(top, lay, x1, y1, x2, y2)
-    # o1: Metal3 vertical down to the Via2, Metal2 neck down into the strip
-    C.box(top, "m3", ch_x["o1"] - h, y_c - PAD_UM / 2, ch_x["o1"] + h, min(ch_span["o1"]))
-    _via2(top, ch_x["o1"], y_c)
-    C.box(top, "m2", ch_x["o1"] - TRACK_W_UM / 2, y2 - 0.1, ch_x["o1"] + TRACK_W_UM / 2, y_c)
-    # vss: Metal3 vertical down onto the Metal3 shield, Metal1 stub from the ring to the Metal1 shield
-    C.box(top, "m3", ch_x["vss"] - h, y2 - 0.5, ch_x["vss"] + h, min(ch_span["vss"]))
-    C.box(top, "m1", x1, y2 - 0.5, x1 + 1.0, s_out.bottom + RING_W_UM / 2)
-
-
-def write_gds(d: Design = Design(), path: Path | None = None, **faults) -> Path:
-    ly = draw(d, **faults)
+def write_gds(d: Design = Design(), path: Path | None = None) -> Path:
+    ly = draw(d)
     path = Path(path) if path else C.BUILD / "opamp.gds"
     return C.write(ly, ly.cell(CELL), path)
 

@@ -10,9 +10,6 @@ Each dummy is tied to VSS at its bottom end only; its top end is left open. A du
 ends on VSS has all three terminals on one net, and the kit's LVS (its RF-MOS mapping step
 calls `purge_devices` on the layout netlist only) drops it from the layout but not from the
 schematic: the netlists would not match. So each dummy is a CDL line `vss rdumN_open vss`.
-
-`open_joint=k` leaves out the k-th Metal1 joint (between segments k and k+1): a planted
-open of the rppd leg, which LVS must catch.
 """
 import sys
 from pathlib import Path
@@ -49,11 +46,9 @@ def cdl(d: Design = Design()) -> str:
     return cdl_text(schematic(d), dirs={p: "B" for p in PINS})
 
 
-def draw(d: Design = Design(), open_joint: int | None = None) -> db.Layout:
+def draw(d: Design = Design()) -> db.Layout:
     r = sizing.devices(d)["core"]["r"]
     n = r["n"]
-    if open_joint is not None and not 0 <= open_joint < n - 1:
-        raise ValueError(f"open_joint={open_joint}: the serpentine has joints 0..{n - 2}")
     ly = c.new_layout()
     top = ly.create_cell(CELL)
     seg = c.pcell(ly, "rppd", {"w": c.um(r["w"]), "l": c.um(r["l"]), "b": "0"})
@@ -73,8 +68,6 @@ def draw(d: Design = Design(), open_joint: int | None = None) -> db.Layout:
 
     # joint j joins segments j and j+1: at the top for even j, at the bottom for odd j
     for j in range(n - 1):
-        if j == open_joint:
-            continue
         a, b = head(j, 1 - j % 2), head(j + 1, 1 - j % 2)
         c.box(top, "m1", a.left, a.bottom, b.right, b.top)
 
@@ -107,8 +100,8 @@ def draw(d: Design = Design(), open_joint: int | None = None) -> db.Layout:
     return ly
 
 
-def write_gds(d: Design = Design(), path: Path | None = None, **faults) -> Path:
-    ly = draw(d, **faults)
+def write_gds(d: Design = Design(), path: Path | None = None) -> Path:
+    ly = draw(d)
     return c.write(ly, ly.cell(CELL), path or c.BUILD / f"{CELL}.gds")
 
 

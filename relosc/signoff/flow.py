@@ -29,11 +29,11 @@ def generator(cell: str):
     return importlib.import_module(f"relosc.layout.{cell}")
 
 
-def build(cell: str, d: Design = Design(), out: Path = common.BUILD, tag: str = "", **faults) -> tuple[Path, Path]:
-    """GDS and CDL of one cell (a planted fault is a generator parameter)."""
+def build(cell: str, d: Design = Design(), out: Path = common.BUILD, tag: str = "") -> tuple[Path, Path]:
+    """GDS and CDL of one cell from its generators."""
     g = generator(cell)
     name = cell + (f"-{tag}" if tag else "")
-    gds = g.write_gds(d, out / f"{name}.gds", **faults)
+    gds = g.write_gds(d, out / f"{name}.gds")
     cdl = out / f"{name}.cdl"
     cdl.parent.mkdir(parents=True, exist_ok=True)
     cdl.write_text(g.cdl(d))

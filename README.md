@@ -46,10 +46,10 @@ make test        # the tests; .ci/run runs exactly this
 | `make gmid` | re-runs the gm/ID characterisation (nmos/pmos, L = 0.13..4 µm, 0/27/85 °C) |
 | `make hand` | sizing printout and `docs/hand-analysis.md` |
 | `make mirror` | re-runs the current-mirror characterisation |
-| `make netlist` | SPICE + CDL of the nominal design and of the two planted faults |
+| `make netlist` | SPICE + CDL of the design |
 | `make sim` | short benches at typical, spec check printed, `docs/hand-vs-measured.md` |
 | `make sim-long` | the same, long form (16 codes, 8 periods per window, trim steps checked) |
-| `make faults` | benches of the planted faults (C2 half, PHI2 bias quarter) and their checks |
+| `make faults` | `pytest tests/test_faults.py`: every planted fault of `tests/faults/` (see "Planted faults") applied to a copy of the tree under `build/faults/<fault>/tree` and caught by its gate; the 6 spec-fault simulations run in the background, each bench a subprocess of its own, beside the DRC, LVS, ring-check and extraction runs (15 tests, 5.1 min on this 8-vCPU machine while another characterization loaded it, load about 9; the simulations ended behind the foreground runs); and the check that no fault switch is left in `relosc/` |
 | `make plot` | one steady period as `build/plot/period.png` |
 | `make jitter` | period jitter: noise sources sized from `.noise` (op-amp in PHI1, op-amp in PHI2, ramp comparator), static checks, 4 seeds x 24 periods and each source alone -> `docs/jitter.md` |
 | `make corners` | reduced MOS/RES/CAP x T x VDD cross (the reduction is argued in `relosc/benches/corners.py`), the power row's corners at 1.2 V, each part trimmed as on a tester, temperature sweep -40 .. 125 C: `docs/corners.md` (`--report` re-renders it from `build/corners/corners.json`) |
@@ -64,9 +64,9 @@ make test        # the tests; .ci/run runs exactly this
 | `make drc` | the kit's full DRC deck (`run_drc.py`, `--no_density`: cells are not a finished tile) on each cell, one after another, judged only on a complete run (see "Sign-off gates"); `docs/signoff/<cell>-drc.txt`, written also when the run fails, with the reason |
 | `make lvs` | the kit's LVS (`run_lvs.py`, strict port mode, verdict from its log) with the pin, port-order and finger checks; `docs/signoff/<cell>-lvs.txt`, written also when the run fails |
 | `make ringcheck` | the op-amp's guard ring read from its GDS: a closed p+ ring with Metal1 all along, labelled vss, every MOS gate in one of its windows, each side and tap bar contacted at the kit's 0.36 um pitch to within 1.04 um of its ends (`relosc/signoff/rings.py`); `docs/signoff/opamp-ring.txt` |
-| `make pex` | makes `.venv-pex` (Python 3.12, `requirements-pex.txt`: klayout-pex) once, extracts the op-amp and R (kpex 2.5D, R and C, MIM kept as devices, 2 threads, TICER at 1 ps) into `build/pex/`, and runs the post-extraction benches beside the schematic ones: PHI2 settling with the extracted op-amp, its PHI1 input error at the ramp's ends, R; a planted parasitic (o1's route 800 um long) must fail settling. `docs/signoff/pex.md`; about 1.5 min |
+| `make pex` | makes `.venv-pex` (Python 3.12, `requirements-pex.txt`: klayout-pex) once, extracts the op-amp and R (kpex 2.5D, R and C, MIM kept as devices, 2 threads, TICER at 1 ps) into `build/pex/`, and runs the post-extraction benches beside the schematic ones: PHI2 settling with the extracted op-amp, its PHI1 input error at the ramp's ends, R. `docs/signoff/pex.md`; about 1.5 min. (`python -m relosc.benches.post_pex --settling`: the op-amp's extraction and settling alone, as `tests/faults/o1_route.patch` is checked) |
 | `make bench-speed` | a benchmark, not a test: CPU s of ngspice per simulated CLK50 period of the steady, supply-step and start-up benches beside the reference decks of before issue 15, run side by side; `docs/speed.md` with each deck's figures and what was tried; about 2.5 min on 8 cores |
-| `make test` | pytest (analysis, tables, netlists, short benches at typical, planted faults, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
+| `make test` | pytest (analysis, tables, netlists, short benches at typical, the planted faults of `tests/faults/` on copies of the tree, static noise checks, Monte Carlo seeds, every gate just past its limits, the spec file against what the check runs), then the specification check, then `make unmet`, last, whatever failed before it |
 | `make signoff` | everything that exists so far |
 
 Later milestones add `layout`, `drc`, `lvs`, `pex`, `datasheet`.
@@ -92,6 +92,31 @@ The schematic netlist gives none (the kit's model estimates them from w and ng),
 nothing to hold the drawn ones against; only the post-extraction benches use the drawn values.
 It is on the unmet list (`lvs_mos_junctions`). Resistance and capacitance values are not compared
 as such: they follow from the compared w, l and area, perimeter.
+
+## Planted faults
+
+Each is a deliberate test bug in `tests/faults/`, never a switch in the product: `relosc/`
+has no parameter, design, keyword or constant for any of them (`tests/test_faults.py` greps
+it for the old names). A source fault is a unified diff (`<name>.patch`, applied with
+`patch -p1 --forward --batch` to a copy of `relosc/` and `spec/` under
+`build/faults/<name>/tree`; a patch that does not apply cleanly, with fuzz or reversed, fails
+naming the fault); a view fault is a script whose `apply(path)` edits a copy of a generated
+view. The flow then runs on the copy in a subprocess (cwd and `PYTHONPATH` the copy), and the
+gate must fail; the same flow on the unchanged tree passes in `tests/test_layout.py`,
+`tests/test_pex.py` and the CI sample's typical benches. `tests/faultlib.py` is the harness;
+`make faults` runs them. Measured on 2026-12-17 (tt, 27 C, 1.2 V):
+
+| fault | breaks | gate (flow on the copy) | measured | limit |
+|---|---|---|---|---|
+| `c2_half.patch` | C2's units and trim units at half capacitance (`relosc/sizing.py`) | spec check: `run --benches fixed_code7` | f_untrimmed +97.4 % (39.48 kHz); best trim code in the trim model still far off | -3 .. +3 %; trimmed +-1 % |
+| `phi2_quarter.patch` | the op-amp's PHI2 bias devices mt2, ms2 at a quarter width (`relosc/sizing.py`) | `t_settle`, `supply_freqs`, `fixed_code7`, `static_vdd1.08`, `static_vdd1.32` benches | PHI2 settling never within 1e-3 (inf); supply sensitivity -6.82 %/V (static points -6.82 %/V) | 0.8 us; 1 %/V |
+| `poly_spacing.patch` | a GatPoly stub 0.17 um below the op-amp's first gate bar | DRC, full deck | {Gat.b: 1}; the same at 0.18 um: 0 | exactly one Gat.b; clean at 0.18 |
+| `ring_deleted.patch` | the op-amp's substrate guard ring not drawn (a Metal1 strip where its right side was; LVS still matches) | `rings.check` | "no closed p+ ring" | a closed ring |
+| `rppd_open.patch` | R's serpentine with the Metal1 joint 10 left out | LVS | no match | match |
+| `o1_out_short.patch` | a Metal3 bridge between the o1 and out verticals | LVS | no match | match |
+| `o1_route.patch` | o1's route 800 um long, 10 um wide between vss plates (1.160 pF on o1; LVS still matches) | `post_pex --settling`: the copy's GDS and CDL extracted | PHI2 settling 0.937 us | 0.8 us |
+| `lvs_w_past.py` | Mmin1's w in the op-amp CDL x (1 + 2e-6) | LVS | no match | relative 1e-6 |
+| `lvs_ports_swapped.py` | inp and inm swapped in the op-amp CDL's `.SUBCKT` line | LVS port order (the deck itself matches) | port order FAIL | exact order |
 
 ## Packages
 
@@ -150,8 +175,9 @@ dummies are compared too (tied drain = source to `tail` / `d1`, since the kit's 
 device whose terminals share one net from the layout side only). The pair and the load are
 drawn in an even number of fingers, and `relosc.sizing` now gives the netlist the same
 (`_fingers_matched`: ng 3 -> 4 and 1 -> 2): in weak inversion the current per um moves with the
-finger width, so the netlist draws what the layout has. Planted layout faults, each a
-generator parameter, are caught in `make test`: the rppd leg opened (LVS), a GatPoly stub at
+finger width, so the netlist draws what the layout has. Planted layout faults (since issue 26
+patches in `tests/faults/` on a copy of the tree, see "Planted faults") are caught in
+`make test`: the rppd leg opened (LVS), a GatPoly stub at
 0.17 um (exactly one Gat.b; at 0.18 um it is clean), the guard ring deleted (ring check), o1
 shorted to out (LVS); a 1 % W change fails LVS, a missing pin label the pin check. Extracted
 (kpex), the op-amp settles in PHI2 in 0.430 us (schematic 0.456 us: the extracted fingers carry

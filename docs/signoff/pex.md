@@ -20,18 +20,17 @@ Designed R 6 MOhm; the kit's rppd model gives the schematic chain 5.946 MOhm (-0
 
 Extracted wiring capacitance of the op-amp's nets (to every other net, kpex):
 
-| net | good layout (fF) | planted o1 route (fF) |
-|---|---|---|
-| X (inm) | 8.5 | 8.5 |
-| OUT | 19.6 | 19.6 |
-| o1 | 27.1 | 1160.3 |
+| net | wiring capacitance (fF) |
+|---|---|
+| X (inm) | 8.5 |
+| OUT | 19.6 |
+| o1 | 27.1 |
 
-C2's plate is in the timing core, not laid out yet (issue 18). With the planted route (800 um of 10 um Metal2 between vss plates on o1) PHI2 settling is 0.9365 us against the 0.8 us limit.
+C2's plate is in the timing core, not laid out yet (issue 18).
 
 Gates:
 
 - pass: PHI2 settling, extracted op-amp: 0.4301 us (schematic 0.4557 us; limit 0.8 us)
-- pass: planted o1 route (800 um): settling 0.9365 us, must exceed 0.8 us
 - pass: R extracted 5.947 MOhm against designed 6 MOhm (+-1 %); schematic 5.946 MOhm
 - pass: op-amp input error holding OUT at the ramp's bottom: extracted -0.9274 mV, schematic -0.9303 mV (shift <= 0.1 mV)
 - pass: op-amp input error holding OUT at the ramp's middle: extracted -1.583 mV, schematic -1.586 mV (shift <= 0.1 mV)
