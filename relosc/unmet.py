@@ -203,6 +203,19 @@ def stale_full_reports(netlist_sha1: str) -> set:
     return {name for name in ("spec-full", "jitter") if reports.status(name, netlist_sha1)[0] != "current"}
 
 
+CHARACTERIZATION = ("corners", "mc-40")     # committed reports the rows are not judged on
+
+
+def stale_characterization(netlist_sha1: str) -> list[str]:
+    """Why each characterization report (make corners, make mc) is not of this netlist."""
+    out = []
+    for name in CHARACTERIZATION:
+        st, _, why = reports.status(name, netlist_sha1)
+        if st != "current":
+            out.append(why)
+    return out
+
+
 def main(argv=None) -> int:
     from relosc.benches import run
     from relosc.sizing import Design
@@ -216,6 +229,8 @@ def main(argv=None) -> int:
     sha = run.netlist_sha1(Design())
     stale = stale_full_reports(sha)
     print(render(rep, listed, s, stale))
+    for why in stale_characterization(sha):
+        print(f"  not measured on this design (characterization, not judged): {why}")
     bad = problems(rep, listed, s, stale_reports=stale, netlist_sha1=sha)
     for p in bad:
         print(f"UNMET LIST WRONG: {p}")
