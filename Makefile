@@ -167,9 +167,10 @@ test: check $(PEX_STAMP)
 	$(PY) -m relosc.unmet || rc=1; \
 	exit $$rc
 
-# the main job: every view and every sign-off step (short logs in docs/signoff/), then the
-# tests with the CI sample; the full characterization is `make characterize`
-signoff: hand netlist layout drc lvs ringcheck pex test
+# the main job: every view, every sign-off step (short logs in docs/signoff/) and the CI sample
+# held to the committed full reports (make spec, then the unmet list); the tests are
+# `make test`, the full characterization `make characterize`
+signoff: hand netlist layout drc lvs ringcheck pex spec
 
 clean:
 	rm -rf build

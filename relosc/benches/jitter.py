@@ -631,8 +631,9 @@ def main(argv=None) -> int:
     DOC.write_text(render(r))
     print(DOC.read_text())
     print(f"wrote {DOC}, {rep} and {OUT / 'jitter.json'} ({r['wall_time_s']:.0f} s)")
-    ok = all(st["ok"] for st in r["static"].values())
-    return 0 if ok and bound_ns(r)["upper"] <= r["spec_max_ns"] else 1
+    # a measurement, not a verdict: exit 1 only when a static check failed (the run does not
+    # measure what it claims); the row is judged by the spec check (make spec)
+    return 0 if all(st["ok"] for st in r["static"].values()) else 1
 
 
 if __name__ == "__main__":
