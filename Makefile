@@ -162,7 +162,7 @@ bench-speed: check
 # whatever failed before it
 test: check $(PEX_STAMP)
 	@rc=0; \
-	$(PY) -m pytest tests -q -rxX || rc=1; \
+	$(PY) -m pytest tests -q -rxX --durations=15 || rc=1; \
 	$(PY) -m relosc.benches.spec_check || rc=1; \
 	$(PY) -m relosc.unmet || rc=1; \
 	exit $$rc
