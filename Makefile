@@ -9,6 +9,7 @@ PEX_STAMP := .venv-pex/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
+SHELL     := /bin/bash
 
 .PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
 
@@ -160,11 +161,15 @@ bench-speed: check
 # every layout gate, gates just past their limits, ...), then the
 # specification check, which reuses the sample just measured, then the unmet list, last,
 # whatever failed before it
+# each step's wall and CPU time (its children's included) printed after it
 test: check $(PEX_STAMP)
-	@rc=0; \
-	$(PY) -m pytest tests -q -rxX --durations=15 || rc=1; \
-	$(PY) -m relosc.benches.spec_check || rc=1; \
-	$(PY) -m relosc.unmet || rc=1; \
+	@rc=0; mkdir -p build; W="s wall, %U s user + %S s sys CPU"; \
+	TIMEFORMAT="time of pytest: %R $$W"; \
+	time { $(PY) -m pytest tests -q -rxX --durations=15 --junitxml=build/pytest-junit.xml || rc=1; }; \
+	TIMEFORMAT="time of the specification check: %R $$W"; \
+	time { $(PY) -m relosc.benches.spec_check || rc=1; }; \
+	TIMEFORMAT="time of the unmet list: %R $$W"; \
+	time { $(PY) -m relosc.unmet || rc=1; }; \
 	exit $$rc
 
 # the main job: every view, every sign-off step (short logs in docs/signoff/) and the CI sample

@@ -17,8 +17,9 @@ def _call(fn, args):
     return out, time.time() - t0
 
 
-def run(tasks: dict, jobs: int | None = None, label: str = "") -> dict:
-    """{key: result} of tasks {key: (fn, args, cost)}, at most `jobs` at a time."""
+def run(tasks: dict, jobs: int | None = None, label: str = "", seconds: dict | None = None) -> dict:
+    """{key: result} of tasks {key: (fn, args, cost)}, at most `jobs` at a time; each task's
+    wall time in its worker (s) into `seconds` when given."""
     jobs = jobs or cm.n_jobs()
     order = sorted(tasks, key=lambda k: -tasks[k][2])
     out, t_start = {}, time.time()
@@ -29,6 +30,8 @@ def run(tasks: dict, jobs: int | None = None, label: str = "") -> dict:
             for f in finished:
                 k = pending.pop(f)
                 out[k], dt = f.result()
+                if seconds is not None:
+                    seconds[k] = round(dt, 1)
                 state = out[k] if isinstance(out[k], str) else "done"
                 print(f"  {label}[{len(out)}/{len(tasks)}] {k}  {state} ({dt:.0f} s, "
                       f"{time.time() - t_start:.0f} s elapsed)", flush=True)

@@ -113,8 +113,9 @@ def measure(d: Design = Design(), jobs: int | None = None, s: dict | None = None
     cm.netlist_path(d)      # written once, before the workers read it
     print(f"the CI sample ({len(pl['parts'])} extreme parts, {len(pl['mc'])} Monte Carlo seeds, typical, "
           f"jitter short form, reference decks):", flush=True)
-    res = pool.run(tasks(d, pl, want), jobs, "sample ")
-    out = {"key": k, "n_first": {f"{kk} {c}": v for (kk, c), v in want.items()},
+    secs: dict = {}
+    res = pool.run(tasks(d, pl, want), jobs, "sample ", secs)
+    out = {"key": k, "n_first": {f"{kk} {c}": v for (kk, c), v in want.items()}, "seconds": secs,
            "typical": _bench_raw(res, "nominal"),
            "parts": {str(c): {kind: res[f"{kind} {c}"] for kind in ("steady", "supply") if f"{kind} {c}" in res}
                      for c in pl["parts"] + pl["mc"]},
