@@ -11,7 +11,7 @@ export PDK := ihp-sg13g2
 export PYTHONPATH := $(CURDIR)
 SHELL     := /bin/bash
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms power spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
 
 all: hand
 
@@ -106,6 +106,12 @@ mc500: check
 # diagnostic: supply sensitivity against the op-amp's PHI1 tail current -> docs/supply-terms.md
 supply-terms: check
 	$(PY) -m relosc.benches.supply_terms
+
+# power breakdown: the steady bench on a copy of the netlist with a 0 V source in each VDD
+# branch, at typical and the power row's worst part, the branches held to the total (0.5 %)
+# -> docs/power.md
+power: check
+	$(PY) -m relosc.benches.power
 
 # the specification check (CI): the fixed sample of spec/relosc.toml's [checker] re-measured
 # (relosc.benches.sample), held to the committed full reports, every row judged over its
