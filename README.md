@@ -60,7 +60,7 @@ make test        # the tests; .ci/run runs exactly this
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
 | `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
-| `make power` | power breakdown: the steady bench (mid code, its settled window) on a copy of the netlist, flattened, with a 0 V source in each VDD branch (`BRANCHES` in `relosc/benches/power.py`; a VDD-connected device in no branch is an error naming it), at typical and at the power row's worst part in `docs/reports/spec-full.json` (mos_ff/res_bcs/cap_bcs 85 C 1.2 V today; again at the code the report picked there, for its figure): each branch's current and power, its PHI1 and PHI2 shares, growth hot/typ, the branches held to the VDD source within 0.5 % -> `docs/power.md`; 1.5 min (three simulations side by side, 6 cores) |
+| `make power` | power breakdown: the steady bench (mid code, its settled window) on a copy of the netlist, flattened, with a 0 V source in each VDD branch (`BRANCHES` in `relosc/benches/power.py`; a VDD-connected device in no branch is an error naming it), at typical and at the power row's worst part in `docs/reports/spec-full.json` (mos_ff/res_bcs/cap_bcs 85 C 1.2 V today; again at the code the report picked there, for its figure): each branch's current and power, its PHI1 and PHI2 shares, growth hot/typ, the branches held to the VDD source within 0.5 % -> `docs/power.md`; 1.1 .. 1.5 min in three runs (its three simulations side by side on 6 cores) |
 | `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
 | `make spec` | the specification check, then the unmet list. What it simulates is `spec/relosc.toml`'s `[checker]`: typical (the short benches), 10 extreme parts (each at the mid code, with its start-up from that run's own power-up, then at the code a tester picks, simulated from the length the mid-code run needed to settle), drift at 0 and 85 C, 4 Monte Carlo parts (seeds 1, 2, 3, 6; `make mc` runs 40), jitter (short form: 1 seed x 16 periods with the PHI2 term from `.noise` at X, unless `make jitter` measured this netlist). Each row is judged on every measured part of its population, the jitter row at the upper 95 % bound of its estimate; Monte Carlo yields with their 95 % interval; `build/spec_report.json` |
 | `make unmet` | prints the unmet list (`spec/unmet.toml`) beside the last spec report; fails on a row failing at a part the list does not hold (a regression), and on an entry that now passes or is built (a stale list) |
