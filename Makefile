@@ -8,6 +8,8 @@ STAMP     := $(VENV)/.installed
 PEX_STAMP := .venv-pex/.installed
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+# one thread per ngspice run (its OpenMP would start one per core)
+export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(CURDIR)
 SHELL     := /bin/bash
 

@@ -59,6 +59,10 @@ def run_deck(deck: str, name: str, run_dir: Path | None = None) -> dict:
     if raw.exists():
         raw.unlink()
     os.environ["PDK"] = env.KIT
+    # one thread per ngspice run, also for a deck without `num_threads=1`: ngspice's OpenMP
+    # otherwise starts one thread per core, and several such runs on a 2-core runner spun
+    # against each other (a 5 s static check took 186 s in CI)
+    os.environ["OMP_NUM_THREADS"] = "1"
     NGspiceSimulator.set_compatibility_mode(None)
     with open(out, "w") as of:
         rc = NGspiceSimulator.run(cir.name, timeout=None, stdout=of, stderr=of, cwd=run_dir)

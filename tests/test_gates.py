@@ -400,3 +400,76 @@ def test_jitter_quadrature_check_just_past_its_tolerance():
         fig = spec_check.jitter_bound(r, CONF, "test")
         assert ("jitter" in fig) == ok, (rss_ns, fig)
         assert ("jitter_failed" in fig) != ok
+
+
+# ---------------------------------------------------------------- the jitter report's static checks
+def _static(which: str, ratio: float, seed: int = 1, kind: str = "trrandom") -> dict:
+    return {"which": which, "v_noise_rms_v": 1e-3, "v_tran_rms_v": 1e-3 * ratio, "ratio": ratio, "seed": seed,
+            "kind": kind, "tol": jitter.TOL_STATIC, "ok": True}
+
+
+def _report_static(**ratios) -> dict:
+    r = {"comparator": 1.0, "opamp_phi2": 1.0, **ratios}
+    return {"static": {w: _static(w, x) for w, x in r.items()}}
+
+
+@pytest.mark.parametrize("which", list(jitter.STATIC))
+@pytest.mark.parametrize("side", [-1, 1])
+def test_one_static_check_of_the_report_just_past_its_tolerance_fails_the_jitter_row(which, side):
+    """One source's check just past 1 +- TOL_STATIC (each side), the other inside: the row fails;
+    just inside, it is judged. The report's own 'ok' (True here) is not read."""
+    inside = 1.0 + side * (jitter.TOL_STATIC - 1e-3)
+    past = 1.0 + side * (jitter.TOL_STATIC + 1e-3)
+    assert spec_check.static_report_check(_report_static(**{which: inside})) is None
+    bad = _report_static(**{which: past})
+    assert which in spec_check.static_report_check(bad)
+    r = {"rms_jitter_ns_per_seed": {"seed 1": 16.0}, "n_periods": 16, "rms_jitter_ns_pooled": 16.0,
+         "phi2_term_ns": 0.0, **bad}
+    fig = spec_check.jitter_bound(r, CONF, "make jitter", full=True)
+    assert "jitter" not in fig and which in fig["jitter_failed"]
+    m = measurement()
+    m["figs"][cm.TYP].pop("jitter")
+    m["figs"][cm.TYP].update(fig)
+    assert status(m, "jitter") == "FAIL"
+
+
+@pytest.mark.parametrize("damage", ["no static", "one missing", "not a number", "NaN", "zero noise"])
+def test_a_garbled_static_section_of_the_report_fails(damage):
+    r = _report_static()
+    if damage == "no static":
+        r.pop("static")
+    elif damage == "one missing":
+        r["static"].pop("opamp_phi2")
+    elif damage == "not a number":
+        r["static"]["comparator"]["v_tran_rms_v"] = "1e-3"
+    elif damage == "NaN":
+        r["static"]["opamp_phi2"]["v_noise_rms_v"] = float("nan")
+    else:
+        r["static"]["comparator"]["v_noise_rms_v"] = 0.0
+    assert spec_check.static_report_check(r) is not None
+
+
+@pytest.mark.parametrize("fig", ["v_noise_rms_v", "v_tran_rms_v"])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_the_samples_static_check_just_past_the_report_fails(fig, side):
+    """The sample repeats the report's comparator check (same seed, same deck): each rms within
+    STATIC_AGREE, each side; another seed or source kind, or a failed run, is a disagreement."""
+    rep = _report_static()
+    ok = dict(rep["static"]["comparator"])
+    assert spec_check.static_agreement(ok, rep) is None
+    near = {**ok, fig: ok[fig] * (1 + side * (spec_check.STATIC_AGREE - 1e-4))}
+    assert spec_check.static_agreement(near, rep) is None
+    far = {**ok, fig: ok[fig] * (1 + side * (spec_check.STATIC_AGREE + 1e-4))}
+    assert fig in spec_check.static_agreement(far, rep)
+
+
+def test_the_samples_static_check_of_another_seed_or_a_failed_run_disagrees():
+    rep = _report_static()
+    ok = dict(rep["static"]["comparator"])
+    assert "seed" in spec_check.static_agreement({**ok, "seed": 2}, rep)
+    assert "trnoise" in spec_check.static_agreement({**ok, "kind": "trnoise"}, rep)
+    assert "FAILED" in spec_check.static_agreement("FAILED: ngspice aborted", rep)
+    assert "not in the jitter report" in spec_check.static_agreement(ok, {"static": {}})
+    # the sample's own ratio past the tolerance (the report's figures moved with it) also fails
+    off = _report_static(comparator=1.0 + jitter.TOL_STATIC + 1e-3)
+    assert "outside" in spec_check.static_agreement(dict(off["static"]["comparator"]), off)

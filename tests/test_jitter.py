@@ -88,9 +88,19 @@ def comparator_noise():
     return j.derive("comparator")
 
 
-@pytest.mark.parametrize("kind", ["trnoise", "trrandom"])
-def test_static_check_transient_reproduces_noise(comparator_noise, kind):
-    r = j.static_check(comparator_noise, seed=1, kind=kind)
+def test_the_samples_static_check_reproduces_noise(ci_sample):
+    """The comparator held at its trip point with its trrandom source (the CI sample's run, at
+    the jitter report's seed; spec_check.static_agreement holds it to the report's): the
+    transient rms at o1 within TOL_STATIC of .noise."""
+    r = ci_sample["static"]
+    assert not isinstance(r, str), r
+    assert (r["which"], r["kind"], r["seed"]) == ("comparator", "trrandom", 1)
+    ratio = r["v_tran_rms_v"] / r["v_noise_rms_v"]
+    assert abs(ratio - 1.0) <= j.TOL_STATIC, f"transient {r['v_tran_rms_v']:.4g} V vs .noise {r['v_noise_rms_v']:.4g} V"
+
+
+def test_static_check_with_a_trnoise_source_reproduces_noise(comparator_noise):
+    r = j.static_check(comparator_noise, seed=1, kind="trnoise")
     assert r["ok"], f"transient {r['v_tran_rms_v']:.4g} V vs .noise {r['v_noise_rms_v']:.4g} V (ratio {r['ratio']:.3f})"
 
 
@@ -115,11 +125,13 @@ def test_phi2_source_is_sized_at_the_phi2_operating_point():
 
 
 def test_same_seed_same_number(comparator_noise):
-    """trrandom repeats with `setseed` (ngspice 45's trnoise does not: seeded from the pid)."""
-    a = j.static_check(comparator_noise, seed=7, kind="trrandom")["v_tran_rms_v"]
+    """trrandom repeats with `setseed` (ngspice 45's trnoise does not: seeded from the pid);
+    on a sixth of the check's window (about 140 of the source's samples)."""
+    win = j.static_window_s("comparator", j.Design()) / 6
+    a = j.static_check(comparator_noise, seed=7, kind="trrandom", t_window_s=win)["v_tran_rms_v"]
     cm._CACHE.clear()   # run the identical deck again instead of reading the cached result
-    b = j.static_check(comparator_noise, seed=7, kind="trrandom")["v_tran_rms_v"]
-    c = j.static_check(comparator_noise, seed=8, kind="trrandom")["v_tran_rms_v"]
+    b = j.static_check(comparator_noise, seed=7, kind="trrandom", t_window_s=win)["v_tran_rms_v"]
+    c = j.static_check(comparator_noise, seed=8, kind="trrandom", t_window_s=win)["v_tran_rms_v"]
     assert a == b
     assert c != a
 

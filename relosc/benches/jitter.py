@@ -80,7 +80,7 @@ T_MATCH_S = 100e-9               # a CLK50 edge follows its PHI2 rising edge wit
 T_DISCARD_S = 50e-6              # static check: start of its window
 # static check: a smooth small circuit; gear at default tolerances is 10-30x faster than
 # JITTER_OPTIONS there and gives the same rms within 2 % (measured on one seed)
-STATIC_OPTIONS = ".options method=gear"
+STATIC_OPTIONS = ".options method=gear num_threads=1"
 
 
 def window_s(d: Design) -> float:
@@ -284,7 +284,7 @@ ROLL_OFF_POWER = {"trnoise": 4, "trrandom": 2}
 # and 28 ns steps the solver crawled through each jump (over 20 min, against 97 s with the
 # straight-line trnoise); that check uses trnoise (not repeatable: its rms moves by about 2 %).
 STATIC = {"comparator": ("xr.o1", None, T_DISCARD_S, STATIC_OPTIONS, "trrandom"),
-          "opamp_phi2": ("x", 50e-6, 5e-6, ".options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15", "trnoise")}
+          "opamp_phi2": ("x", 50e-6, 5e-6, ".options method=gear reltol=1e-5 vntol=1e-8 abstol=1e-15 num_threads=1", "trnoise")}
 
 
 def static_window_s(which: str, d: Design) -> float:
@@ -293,9 +293,11 @@ def static_window_s(which: str, d: Design) -> float:
     return STATIC[which][1] or window_s(d)
 
 
-def static_deck(which: str, p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trrandom") -> str:
+def static_deck(which: str, p: dict, d: Design, c: cm.Cond, seed: int, kind: str = "trrandom",
+                t_window_s: float | None = None) -> str:
+    """t_window_s: a window of another length than the check's (a seed-repeat test)."""
     block, (node, _, t_discard_s, options, _) = NOISE[which][0], STATIC[which]
-    t_stop = t_discard_s + static_window_s(which, d)
+    t_stop = t_discard_s + (t_window_s or static_window_s(which, d))
     return (_head(f"relosc static {kind} check, {which}, seed {seed}", d, c) + options + "\n"
             + block(d, c, source_text(p, kind)) + f""".control
 setseed {seed}
@@ -317,7 +319,7 @@ def out_noise_rms_v(p: dict, which: str, d: Design = Design(), kind: str | None 
 
 
 def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TYP, seed: int = 1,
-                 kind: str | None = None, which: str = "comparator") -> dict:
+                 kind: str | None = None, which: str = "comparator", t_window_s: float | None = None) -> dict:
     """A block held at its operating point with its derived trnoise at its input (comparator at
     its trip point, output o1; op-amp in PHI2, output X): rms at the output from the transient
     and from .noise (output density from 1/window up, weighted by the source's own roll-off
@@ -325,7 +327,7 @@ def static_check(p: dict | None = None, d: Design = Design(), c: cm.Cond = cm.TY
     p = p or derive(which, d, c)
     kind = kind or STATIC[which][4]
     v_noise = out_noise_rms_v(p, which, d, kind)
-    w = cm.run(static_deck(which, p, d, c, seed, kind), "static")
+    w = cm.run(static_deck(which, p, d, c, seed, kind, t_window_s), "static")
     t, v = w["time"], w[f"v({STATIC[which][0]})"]
     tu = np.arange(STATIC[which][2], t[-1], p["t_step_s"] / 4)
     v_tran = float(np.std(np.interp(tu, t, v)))

@@ -21,7 +21,11 @@ OUT = cm.BUILD / "sample"
 # the reference deck of before issue 15, at typical and at the slow, hot, low-supply part
 REFERENCE = (cm.TYP, cm.Cond(mos="mos_ss", res="res_wcs", cap="cap_wcs", temp_c=85.0, vdd_v=1.08))
 # expected CPU cost of a task, in CLK50 periods of the steady bench (the costliest start first)
-COST = {"steady_code7": 10, "supply_freqs": 12, "period_half_step": 8, "t_settle": 1, "reference": 8, "jitter": 30}
+COST = {"steady_code7": 10, "supply_freqs": 12, "period_half_step": 8, "t_settle": 1, "reference": 8, "jitter": 30,
+        "static": 4}
+# the jitter report's comparator static check, repeated (trrandom repeats with its seed, so
+# the report's figures must come back); the op-amp's PHI2 one (trnoise) cannot repeat: a test
+STATIC_WHICH, STATIC_SEED = "comparator", 1
 SOURCES = (cm, steady, startup, supply, settling, run, sweep, jitter, pool)
 
 
@@ -68,6 +72,10 @@ def _jitter_short(d: Design, seeds: tuple, n_periods: int) -> dict:
                           phi2_in_transient=False, jobs=1)
 
 
+def _static(d: Design) -> dict:
+    return jitter.static_check(None, d, cm.TYP, seed=STATIC_SEED, which=STATIC_WHICH)
+
+
 def _reference(d: Design, c: cm.Cond) -> dict:
     return steady.reference_figures(d, c)
 
@@ -88,6 +96,7 @@ def tasks(d: Design, pl: dict, n_first: dict) -> dict:
         for k in kinds:
             t[f"{k} {c}"] = (sweep._sim, (d, k, c, "short", n_first.get((k, c))), sweep.cost(k, n_first.get((k, c))))
     t["jitter short form"] = (_jitter_short, (d, pl["jitter_seeds"], pl["jitter_periods"]), COST["jitter"])
+    t["jitter static check"] = (_static, (d,), COST["static"])
     for c in REFERENCE:
         t[f"reference {c}"] = (_reference, (d, c), COST["reference"])
     return t
@@ -95,7 +104,8 @@ def tasks(d: Design, pl: dict, n_first: dict) -> dict:
 
 def measure(d: Design = Design(), jobs: int | None = None, s: dict | None = None) -> dict:
     """The sample's results, simulated once per key: {'typical': raw,
-    'parts': {cond: {kind: raw}}, 'jitter': jitter result, 'reference': {cond: figures},
+    'parts': {cond: {kind: raw}}, 'jitter': jitter result, 'static': the comparator's static
+    check (or its failure), 'reference': {cond: figures},
     'key', 'n_first'}; read back from build/sample/sample.json when its key is this one."""
     s = s or spec.load_all()
     pl = plan(d, s)
@@ -119,7 +129,7 @@ def measure(d: Design = Design(), jobs: int | None = None, s: dict | None = None
            "typical": _bench_raw(res, "nominal"),
            "parts": {str(c): {kind: res[f"{kind} {c}"] for kind in ("steady", "supply") if f"{kind} {c}" in res}
                      for c in pl["parts"] + pl["mc"]},
-           "jitter": res["jitter short form"],
+           "jitter": res["jitter short form"], "static": res["jitter static check"],
            "reference": {str(c): res[f"reference {c}"] for c in REFERENCE}}
     OUT.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(out, indent=1, default=float))

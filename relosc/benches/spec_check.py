@@ -139,10 +139,64 @@ def quadrature_check(r: dict) -> str | None:
     return None
 
 
-def jitter_bound(r: dict, conf: float, src: str) -> dict:
+# the sample's comparator static check repeats the report's (same seed, same deck, trrandom):
+# both rms figures within 1 % (a factor of 2 or another deck cannot pass)
+STATIC_AGREE = 0.01
+
+
+def _finite(v) -> bool:
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def static_report_check(r: dict) -> str | None:
+    """Why the jitter report's static checks (each source's transient rms against .noise, the
+    method the jitter figure rests on) do not hold, or None: each of jitter.STATIC present,
+    its two rms figures finite numbers, their ratio within 1 +- jitter.TOL_STATIC (recomputed:
+    the report's own 'ok' is not read)."""
+    st = r.get("static")
+    if not isinstance(st, dict):
+        return "the jitter report holds no static checks"
+    for which in jitter.STATIC:
+        e = st.get(which)
+        if not isinstance(e, dict):
+            return f"the jitter report holds no static check of {which}"
+        a, b = e.get("v_tran_rms_v"), e.get("v_noise_rms_v")
+        if not (_finite(a) and _finite(b) and b > 0):
+            return f"the jitter report's static check of {which}: rms figures {a!r}, {b!r} are not numbers"
+        if not abs(a / b - 1.0) <= jitter.TOL_STATIC:
+            return (f"the jitter report's static check of {which}: transient {a:.4g} V against .noise "
+                    f"{b:.4g} V, ratio {a / b:.3f} outside 1 +- {jitter.TOL_STATIC:g}")
+    return None
+
+
+def static_agreement(short, r: dict) -> str | None:
+    """Why the sample's static check (sample.STATIC_WHICH) does not repeat the report's, or
+    None: a failed run, another seed or source kind, an rms figure more than STATIC_AGREE off,
+    or a ratio outside 1 +- jitter.TOL_STATIC."""
+    which = sample.STATIC_WHICH
+    if isinstance(short, str) or not isinstance(short, dict):
+        return f"jitter static check ({which}): {short}"
+    e = (r.get("static") or {}).get(which)
+    if not isinstance(e, dict):
+        return f"jitter static check ({which}): not in the jitter report"
+    if (e.get("seed"), e.get("kind")) != (short["seed"], short["kind"]):
+        return (f"jitter static check ({which}): the sample ran seed {short['seed']} {short['kind']}, "
+                f"the report seed {e.get('seed')} {e.get('kind')}")
+    for k in ("v_noise_rms_v", "v_tran_rms_v"):
+        a, b = short[k], e.get(k)
+        if not (_finite(b) and b > 0 and abs(a / b - 1.0) <= STATIC_AGREE):
+            return f"jitter static check ({which}): {k} sample {a:.5g}, report {b!r} (more than {100 * STATIC_AGREE:g} % apart)"
+    ratio = short["v_tran_rms_v"] / short["v_noise_rms_v"]
+    if not abs(ratio - 1.0) <= jitter.TOL_STATIC:
+        return f"jitter static check ({which}): transient/.noise {ratio:.3f} outside 1 +- {jitter.TOL_STATIC:g}"
+    return None
+
+
+def jitter_bound(r: dict, conf: float, src: str, full: bool = False) -> dict:
     """The jitter row's figure: the upper bound of the pooled rms (jitter.bound_ns), and
-    beside it the estimate and its degrees of freedom."""
-    bad = quadrature_check(r)
+    beside it the estimate and its degrees of freedom. The full report (full=True) must also
+    hold static checks that pass (static_report_check)."""
+    bad = quadrature_check(r) or (static_report_check(r) if full else None)
     if bad:
         return {"jitter_failed": f"FAILED: {bad}"}
     bnd = jitter.bound_ns(r, conf)
@@ -202,13 +256,16 @@ def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
     sources["jitter"] = jwhy
     short = sampled["jitter"]
     if jst == "current":
-        typ.update(jitter_bound(jrep, conf, f"make jitter ({reports.path('jitter').name})"))
+        typ.update(jitter_bound(jrep, conf, f"make jitter ({reports.path('jitter').name})", full=True))
         if isinstance(short, str):
             disagree.append(f"jitter short form: {short}")
         else:
             bad = jitter_agreement(short, jrep, conf)
             if bad:
                 disagree.append(bad)
+        bad = static_agreement(sampled.get("static", "not in the sample"), jrep)
+        if bad:
+            disagree.append(bad)
     else:
         stale.append({"report": "jitter", "command": reports.COMMANDS["jitter"], "why": jwhy})
         typ.update({"jitter_failed": short} if isinstance(short, str) else jitter_bound(short, conf, "short form"))

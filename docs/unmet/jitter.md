@@ -18,6 +18,11 @@ periods), not at the estimate.
 - `make jitter` on a clean clone of 54957a0 (docs/jitter.md as committed in c2eaea9; 4 seeds x
   24 periods, all three sources in the transient): 17.7 ns mean over seeds, 13.1 .. 22.1 ns
   per seed.
+- `make jitter` on 735e0a1 (the same netlist; `docs/reports/jitter.json`, the report the row
+  is judged on since issue 25; 4 seeds x 24 periods, all three sources in the transient):
+  pooled **18.4 ns**, 16.4 .. 21.3 ns per seed, **upper 95 % bound 20.9 ns** (95 degrees of
+  freedom); each source alone 9.5 (op-amp PHI1), 8.8 (op-amp PHI2) and 10.6 ns (comparator),
+  sqrt(9.5^2 + 8.8^2 + 10.6^2) = 16.8 ns against 16.8 ns for seed 1 with all of them.
 
 ## Analysis
 
