@@ -59,18 +59,26 @@ def python_exe() -> str:
     return exe
 
 
-def check_cell(gds: Path, top: str) -> None:
-    """Raise DrcRunError unless `gds` reads and holds cell `top` with shapes."""
+def read_cell(gds: Path, top: str, error: type) -> "kdb.Cell":
+    """Cell `top` of `gds`; `error` (the gate's run error) when the file is missing, does not
+    read as a layout, or lacks the cell."""
     if not Path(gds).is_file():
-        raise DrcRunError(f"{gds}: no such GDS")
+        raise error(f"{gds}: no such GDS")
     ly = kdb.Layout()
     try:
         ly.read(str(gds))
     except RuntimeError as e:
-        raise DrcRunError(f"{gds}: not a readable layout: {e}") from None
+        raise error(f"{gds}: not a readable layout: {e}") from None
     cell = ly.cell(top)
     if cell is None:
-        raise DrcRunError(f"{gds}: no cell {top!r}")
+        raise error(f"{gds}: no cell {top!r}")
+    cell._layout = ly       # keep the layout alive with its cell
+    return cell
+
+
+def check_cell(gds: Path, top: str) -> None:
+    """Raise DrcRunError unless `gds` reads and holds cell `top` with shapes."""
+    cell = read_cell(gds, top, DrcRunError)
     if cell.bbox().empty():
         raise DrcRunError(f"{gds}: cell {top!r} has no shapes")
 

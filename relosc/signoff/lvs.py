@@ -29,7 +29,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from relosc.layout.common import KLAYOUT_TECH
-from relosc.signoff.drc import python_exe
+from relosc.signoff.drc import python_exe, read_cell
 
 DECK = KLAYOUT_TECH / "tech" / "lvs" / "run_lvs.py"
 MATCH, NO_MATCH = "Congratulations! Netlists match.", "Netlists don't match"
@@ -43,15 +43,7 @@ class LvsRunError(RuntimeError):
 
 def check_inputs(gds: Path, cdl: Path, top: str) -> None:
     """LvsRunError unless the GDS reads and holds `top` and the CDL defines `.SUBCKT top`."""
-    if not Path(gds).is_file():
-        raise LvsRunError(f"{gds}: no such GDS")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise LvsRunError(f"{gds}: not a readable layout: {e}") from None
-    if ly.cell(top) is None:
-        raise LvsRunError(f"{gds}: no cell {top!r}")
+    read_cell(gds, top, LvsRunError)
     if not Path(cdl).is_file():
         raise LvsRunError(f"{cdl}: no such CDL")
     subckt_ports(cdl, top, LvsRunError)
