@@ -38,7 +38,17 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    README's milestone-2 findings (committed in fb90634): their run is not recorded. Not
    enough: the bias currents and the divider still grow with temperature.
 
-Next (issue 17): a bias whose currents are flat over temperature (a PTAT and a CTAT share,
+2. **Where it goes, measured branch by branch** (`make power` on c153b17, `docs/power.md`:
+   the steady bench on a flattened copy of the netlist with a 0 V source in each VDD branch,
+   the branches adding up to the VDD source and to `docs/reports/spec-full.json`'s figure of
+   the same part): at mos_ff/res_bcs/cap_bcs 85 C 1.2 V against typical, the VCM/VTH divider
+   303 against 19 nA (x15.7), the op-amp's stage-2 pmos 641 against 342 nA, its input stage
+   186 against 96 nA, the beta multiplier and the nbias2 leg 158 and 159 against 101 and
+   102 nA (x1.56 each, against PTAT/R's x1.33), the pulse comparator 181 against 92 nA, the
+   phase logic 68 against 27 nA. This replaces the figures above whose run was not recorded
+   (the divider's 300 nA). A measurement, not a design attempt: the count of attempts stays.
+
+Next (issue 27, current sources; issue 28, the divider): a bias whose currents are flat over temperature (a PTAT and a CTAT share,
 or a reference tied to R), cascoded or pmos copies where the drain voltage adds current, a
 divider whose current does not grow 16x.
 
