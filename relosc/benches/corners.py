@@ -30,7 +30,8 @@ import time
 
 from relosc import reports, spec
 from relosc.benches import common as cm
-from relosc.benches import run, sweep
+from relosc.benches import sweep
+from relosc.benches.run import netlist_sha1   # (this module has a run() of its own)
 from relosc.sizing import Design
 
 SPEC = spec.load_all()
@@ -190,7 +191,7 @@ def main(argv=None) -> int:
     s = summary(d, figs)
     if name == "corners" and not a.report:       # the committed full report (docs/reports/corners.json)
         reports.write("corners", {"parts": {str(c): g for c, g in figs.items()}, "summary": s, "wall_s": wall},
-                      run.netlist_sha1(d))
+                      netlist_sha1(d))
         made = reports.made_by("make corners", reports.load("corners"))
     made = made or reports.made_by(f"make {'temp' if a.temp_only else name}")
     sweep.write_parts_json(OUT / f"{name}.json", figs, summary=s, wall_s=wall, made=made)

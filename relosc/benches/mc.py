@@ -16,7 +16,8 @@ import numpy as np
 
 from relosc import confidence, reports, spec
 from relosc.benches import common as cm
-from relosc.benches import run, sweep
+from relosc.benches import sweep
+from relosc.benches.run import netlist_sha1   # (this module has a run() of its own)
 from relosc.sizing import Design
 
 OUT = cm.BUILD / "mc"
@@ -125,7 +126,7 @@ def main(argv=None) -> int:
     if f"mc-{a.runs}" in reports.COMMANDS and a.seed == 1:     # the committed full report
         reports.write(f"mc-{a.runs}", {"parts": {str(c): g for c, g in figs.items()}, "seed": a.seed,
                                        "stats": stats(figs, rows), "wall_s": wall, "resumed": n_before > 0},
-                      run.netlist_sha1(d))
+                      netlist_sha1(d))
         made = reports.made_by("", reports.load(f"mc-{a.runs}"))
     sweep.write_parts_json(OUT / f"mc-{a.runs}.json", figs, seed=a.seed, stats=stats(figs, rows), wall_s=wall,
                            resumed=n_before > 0, made=made)
