@@ -69,8 +69,9 @@ extracted block's benches.
 
 Long jobs, out of CI (times measured on this 8-vCPU host): `make spec-full` 22 min (b1faa3a),
 `make jitter` 45 min (735e0a1), `make power` 1.1 .. 1.5 min, `make pex` about 1.5 min,
-`make faults` 5.1 min, `make bench-speed` about 2.5 min; `make corners` and `make mc` have
-not been run on this netlist (see Status).
+`make faults` 5.1 min, `make bench-speed` about 2.5 min, `make corners` 59 min on 5 cores
+shared with other work (f1a4b7f; 78 parts); `make mc` has not been run to its end on this
+netlist (see Status).
 
 ## Status
 
@@ -94,8 +95,13 @@ sample reproducing both. Limits are the specification's (`spec/relosc.toml`).
 
 Views: the op-amp and R are laid out, DRC-clean (both decks), LVS-matched in strict port
 mode, the op-amp's guard ring checked, both extracted and their post-extraction benches
-passing (`docs/signoff/`). The other cells and the top are not drawn. `make corners` and
-`make mc` have not measured this netlist (no report; printed by `make unmet`, not judged). The
+passing (`docs/signoff/`). The other cells and the top are not drawn. Characterization (printed,
+not judged): `make corners` on f1a4b7f (`docs/reports/corners.json`, `docs/corners.md`, this
+netlist, 78 parts) finds the rows as the check does (power up to 2.39 uW at 1.2 V; the most any
+part draws, 2.88 uW, at mos_ff/res_typ/cap_typ 85 C 1.32 V, outside the power row's 1.2 V);
+`make mc` was stopped at 41 of its 80 simulations to leave the machine to CI (the finished
+ones are kept in `build/mc/sims.jsonl`, which a later `make mc` resumes from): no
+`docs/reports/mc-40.json`, so `make unmet` prints it as not measured on this design. The
 unmet list (`make unmet`) holds 13 row entries and 18 items not built; why each row is not
 met and what was tried is in `docs/unmet/<row>.md`. No release while it holds them.
 
