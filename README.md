@@ -99,7 +99,7 @@ passing (`docs/signoff/`). The other cells and the top are not drawn. Characteri
 not judged): `make corners` on f1a4b7f (`docs/reports/corners.json`, `docs/corners.md`, this
 netlist, 78 parts) finds the rows as the check does (power up to 2.39 uW at 1.2 V; the most any
 part draws, 2.88 uW, at mos_ff/res_typ/cap_typ 85 C 1.32 V, outside the power row's 1.2 V);
-`make mc` was stopped at 41 of its 80 simulations to leave the machine to CI (the finished
+`make mc` was stopped at 50 of its 80 simulations to leave the machine to CI (the finished
 ones are kept in `build/mc/sims.jsonl`, which a later `make mc` resumes from): no
 `docs/reports/mc-40.json`, so `make unmet` prints it as not measured on this design. The
 unmet list (`make unmet`) holds 13 row entries and 18 items not built; why each row is not
