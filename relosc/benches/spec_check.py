@@ -144,10 +144,6 @@ def quadrature_check(r: dict) -> str | None:
 STATIC_AGREE = 0.01
 
 
-def _finite(v) -> bool:
-    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
-
-
 def static_report_check(r: dict) -> str | None:
     """Why the jitter report's static checks (each source's transient rms against .noise, the
     method the jitter figure rests on) do not hold, or None: each of jitter.STATIC present,
@@ -161,7 +157,7 @@ def static_report_check(r: dict) -> str | None:
         if not isinstance(e, dict):
             return f"the jitter report holds no static check of {which}"
         a, b = e.get("v_tran_rms_v"), e.get("v_noise_rms_v")
-        if not (_finite(a) and _finite(b) and b > 0):
+        if not (_number(a) and _number(b) and b > 0):
             return f"the jitter report's static check of {which}: rms figures {a!r}, {b!r} are not numbers"
         if not abs(a / b - 1.0) <= jitter.TOL_STATIC:
             return (f"the jitter report's static check of {which}: transient {a:.4g} V against .noise "
@@ -184,7 +180,7 @@ def static_agreement(short, r: dict) -> str | None:
                 f"the report seed {e.get('seed')} {e.get('kind')}")
     for k in ("v_noise_rms_v", "v_tran_rms_v"):
         a, b = short[k], e.get(k)
-        if not (_finite(b) and b > 0 and abs(a / b - 1.0) <= STATIC_AGREE):
+        if not (_number(b) and b > 0 and abs(a / b - 1.0) <= STATIC_AGREE):
             return f"jitter static check ({which}): {k} sample {a:.5g}, report {b!r} (more than {100 * STATIC_AGREE:g} % apart)"
     ratio = short["v_tran_rms_v"] / short["v_noise_rms_v"]
     if not abs(ratio - 1.0) <= jitter.TOL_STATIC:
