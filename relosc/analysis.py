@@ -254,6 +254,12 @@ def rppd_area_m2(r_ohm: float, w_m: float = 0.5e-6, rsheet_ohm: float = 260.0,
     return n_seg * pitch_m * (seg_l_m + 2 * head_m)
 
 
+def mos_area_m2(w_m: float, l_m: float, ng: int = 1, sd_m: float = 0.6e-6, edge_m: float = 0.4e-6) -> float:
+    """Drawn area of a MOS in ng fingers: ng gates of L with a source/drain strip of sd_m
+    (contact and spacing) between and beside them, each finger W/ng tall plus edge_m."""
+    return (ng * (l_m + sd_m) + sd_m) * (w_m / ng + edge_m)
+
+
 def cmim_area_m2(c_f: float, c_area_f_per_m2: float = 1.5e-3, spacing_m: float = 2.0e-6) -> float:
     """Area of a square cmim of value c_f with a ring of spacing (1.5 fF/um^2)."""
     side = math.sqrt(c_f / c_area_f_per_m2)

@@ -85,8 +85,31 @@ def jitter_ns(d: Design, x: sizing.Derived) -> dict:
 
 def small_cmim_area_m2(d: Design) -> float:
     dev = sizing.devices(d)
-    caps = [dev["bias"]["c_su"], dev["opamp"]["c_soft"], dev["logic"]["c_gap"]] + [dev["logic"]["c_nov"]] * 2
+    caps = ([dev["bias"]["c_su"], dev["opamp"]["c_soft"], dev["logic"]["c_gap"]] + [dev["logic"]["c_nov"]] * 2
+            + [dev["divider"]["c_kick"]])
     return sum(an.cmim_area_m2(c["w"] * c["l"] * sizing.C_CMIM_F_PER_M2) for c in caps)
+
+
+# Devices issue 27 added (cascodes, stack feet, the ncas2 leg), by sub-block and name in
+# sizing.devices(); and the PHI2 copies it re-drew (2 um fingers under cascodes), beside their
+# issue-26 sizes (W, L, fingers) whose area the fixed part already held
+ISSUE27_ADDED = {"bias": ("mnc1", "mnc2", "mn_pc", "mp_nc2", "mnc_n2", "mnc_n2"),
+                 "opamp": ("mtc1", "msc1", "mtc2", "msc2"), "pulse_comparator": ("m2f",),
+                 "logic": ("n_foot",) * 3}
+ISSUE27_REDRAWN = {"opamp": {"mt2": (26.83e-6, 0.5e-6, 7), "ms2": (90.32e-6, 0.5e-6, 23),
+                             "ms1": (8.94e-6, 2e-6, 2)}}
+ROUTING_FACTOR = 2.0      # wiring and spacing around a device row, over the devices' own area
+
+
+def issue27_mos_area_m2(d: Design) -> float:
+    """Drawn area the devices of issue 27 add (the added ones, and the re-drawn PHI2 copies
+    and PHI1 sink less their former size), times ROUTING_FACTOR."""
+    dev = sizing.devices(d)
+    a = sum(an.mos_area_m2(dev[b][n]["w"], dev[b][n]["l"], dev[b][n]["ng"])
+            for b, names in ISSUE27_ADDED.items() for n in names)
+    a += sum(an.mos_area_m2(dev[b][n]["w"], dev[b][n]["l"], dev[b][n]["ng"]) - an.mos_area_m2(*old)
+             for b, olds in ISSUE27_REDRAWN.items() for n, old in olds.items())
+    return ROUTING_FACTOR * a
 
 
 def area_parts_um2(d: Design, x: sizing.Derived) -> dict:
@@ -99,14 +122,22 @@ def area_parts_um2(d: Design, x: sizing.Derived) -> dict:
         "cmim C2 + trim array": an.cmim_area_m2(x.c2_f) + 4 * an.cmim_area_m2(c_trim_f / 4),
         "cmim C_P + trim array": an.cmim_area_m2(x.c_pulse_f) + 4 * an.cmim_area_m2(c_pulse_trim_f / 4),
         "cmim dummies (ring, 8 units of C2/8)": 8 * an.cmim_area_m2(x.c2_f / 8),
-        "small cmim (start-up, soft PHI2 end, toggle delay, phase gaps)": small_cmim_area_m2(d),
-        "cmim VCM (two, its capacitive divider) and nbias2 decoupling": (
-            an.cmim_area_m2(d.k_cm * d.c_vcm_f) + an.cmim_area_m2((1 - d.k_cm) * d.c_vcm_f) + an.cmim_area_m2(d.c_nbias2_f)),
+        "small cmim (start-up, soft PHI2 end, toggle delay, phase gaps, VCM kick)": small_cmim_area_m2(d),
+        "cmim VCM (two, its capacitive divider), nbias2 and ncas2 decoupling": (
+            an.cmim_area_m2(d.k_cm * d.c_vcm_f) + an.cmim_area_m2((1 - d.k_cm) * d.c_vcm_f)
+            + an.cmim_area_m2(d.c_nbias2_f) + an.cmim_area_m2(d.c_ncas2_f)),
         "op-amp, comparators, logic, bias, wiring": d.fixed_area_m2,
+        "MOS added in issue 27 (cascodes, feet, ncas2 leg, re-drawn PHI2 copies), with wiring": issue27_mos_area_m2(d),
     }
     parts = {k: v * 1e12 for k, v in parts.items()}
     parts["sum"] = sum(parts.values())
     parts["bounding box (sum / 0.7 fill)"] = parts["sum"] / 0.7
+    # the kit's MIM rules (MIM.a .. MIM.h, MIM.gR: sg13g2_maximal.drc and beol/6_11_mim.drc) name
+    # no layer below Metal5, so a cmim may cover transistors and Metal1-4 wiring
+    mos = [k for k in parts if k.startswith(("op-amp, comparators", "MOS added"))]
+    cmim = sum(v for k, v in parts.items() if k.startswith(("cmim", "small cmim")))
+    under = min(sum(parts[k] for k in mos), cmim)
+    parts["bounding box, the MOS rows under the cmim ((sum - MOS) / 0.7)"] = (parts["sum"] - under) / 0.7
     return parts
 
 
@@ -301,9 +332,13 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 
 Total {pred['power'].lo:.3f} uW against 1.5 uW. At the worst combination (85 C PTAT bias,
 res_bcs: bias x{kelvin_ratio(85.0)/0.9:.2f}, Iref x{1/0.9:.2f}) the estimate is {p_corner:.2f} uW.
-This estimate scales currents only; it has no leakage and no drain-voltage gain of the nmos
-copies, which both grow at mos_ff and 85 C (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um
-there). The measured figures over corners are in [corners.md](corners.md).
+Every nmos copy is cascoded (issue 27: docs/architecture.md, "Current sources"), so the copies
+carry their sizing at every drain voltage and the bias scales as PTAT/R: the corner estimate
+scales currents only. It has no leakage (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um at
+mos_ff, 85 C), no growth of the VCM/VTH divider's diodes (x16 from typical to ff, 85 C: about
+300 nA there) and no excess of the beta multiplier over PTAT/R at mos_ff (its V(R_b) runs 1.28x
+UT*ln K at ff, 85 C against 1.10x at tt, 27 C). The measured figures over corners are in
+[corners.md](corners.md).
 
 ## Jitter
 
@@ -338,8 +373,11 @@ there: {pred['startup'].hi:.2f} CLK50 periods from the end of the VDD ramp. Limi
 
 {_table([(k, f"{v:.0f}") for k, v in area.items()], ("part", "um^2"))}
 
-{pred['area'].hi:.4f} mm^2 against 0.04 mm^2: the budget holds with little margin; the
-rppd reference (w = {d.rppd_w_m*1e6:g} um, {an.rppd_squares(d.r_ohm):.0f} squares) is the largest item. Limit confirmed.
+{pred['area'].hi:.4f} mm^2 against 0.04 mm^2 with every part side by side; with the MOS rows under the
+cmim arrays (the kit's MIM rules name no layer below Metal5) {area["bounding box, the MOS rows under the cmim ((sum - MOS) / 0.7)"] * 1e-6:.4f} mm^2. The
+rppd reference (w = {d.rppd_w_m*1e6:g} um, {an.rppd_squares(d.r_ohm):.0f} squares) is the largest item. The limit holds
+only with the MOS rows under the cmim (issue 27 added {area["MOS added in issue 27 (cascodes, feet, ncas2 leg, re-drawn PHI2 copies), with wiring"]:.0f} um^2 of MOS and 0.5 pF of
+ncas2 decoupling); the layout decides.
 
 ## Pulse width
 

@@ -31,7 +31,10 @@ class Design:
     trim_mid: int = 7                # nominal code: range -2.4/+2.7 sigma of R*C
     # op-amp
     eps_phi2: float = 1e-3           # PHI2 settling error target (the settling bench resolves 1e-3)
-    t_settle_budget_s: float = 0.7e-6  # PHI2 settling must end here (pulse min 0.8 us, margin)
+    t_settle_budget_s: float = 0.6e-6  # PHI2 settling to eps by the tanh model (t_settle_phi2_s): the pulse is
+                                       # at least 0.8 us. (Issue 27: was 0.7 us by the piecewise model, which
+                                       # the tanh one and the bench put at 0.42 and 0.456 us: margin spent as
+                                       # current)
     cc_f: float = 0.4e-12
     cx_f: float = 0.3e-12            # parasitic at X (pair gates, switches, trim array)
     c_out_f: float = 0.15e-12        # comparator input + wiring at OUT
@@ -43,12 +46,16 @@ class Design:
     gm_id_in: float = 18.0           # first guess only: the pair's gm/ID follows from its tail current (offset sets W)
     gm_id_out_p: float = 15.0
     i_tail_phi1_a: float = 40e-9
-    i2_phi1_over_iref: float = 1.3   # PHI1 stage-2 sink carries Iref plus margin
+    i2_phi1_over_iref: float = 2.5   # PHI1 stage-2 sink carries Iref plus margin (cascoded: over the whole ramp)
     # bias generator (weak-inversion beta multiplier) and pulse one-shot
     i_bias_a: float = 40e-9
-    k_beta: int = 4                  # beta multiplier ratio: V(R_b) = n*UT*ln(K); 4 keeps R_b small (area)
+    k_beta: int = 4                  # beta multiplier ratio: V(R_b) = k_vrb*UT*ln(K); 4 keeps R_b small (area)
+    k_vrb: float = 1.10              # V(R_b)/(UT*ln K) of the cascoded multiplier (bulks at VSS, so the slope
+                                     # factor does not enter; the bias cell alone, op at tt 27 C: 39.5 mV
+                                     # against UT*ln 4 = 35.8 mV; 1.28 at ff 85 C, 1.10 at ss 0 C)
     n_slope: float = 1.22            # subthreshold slope factor (gm/ID table: 1/(n UT) ~ 31.6)
-    t_comp_pulse_s: float = 0.1e-6   # pulse comparator delay, budgeted in C_P
+    t_comp_pulse_s: float = 0.15e-6  # pulse comparator delay, budgeted in C_P (issue 27: 0.16 us measured at
+                                     # typical with I_b at its design value, 0.1 us before)
     ch_units_max: int = 70           # one-shot current: (70 - code) units ...
     ch_units_per_ib: int = 40        # ... of I_b/40 = 1 nA each
     i_comp_pulse_phi2_a: float = 0.8e-6  # pulse comparator tail, on in PHI2 only
@@ -57,6 +64,9 @@ class Design:
     i_div_a: float = 20e-9            # divider: diodes at VSG = VDD/5, so x16 at ff, 85 C (300 nA); at 8 nA
                                      # leakage at the taps moved f by +2.2 % at ss, 0 C (+0.8 % at 20 nA)
     c_nbias2_f: float = 1e-12        # nbias2 decoupling against the PHI2 switch kicks
+    c_ncas2_f: float = 0.5e-12       # ncas2 decoupling: the PHI2 sink's cascode has OUT on its drain
+    c_vcm_kick_f: float = 4.5e-15    # PHI2 -> VCM: cancels the charge the op-amp's input gate draws from VCM when
+                                     # its tail steps at PHI2's edges (5.4 fC at typical: VCM fell 4.6 mV)
     c_vcm_f: float = 1e-12           # VCM decoupling (cmim: a MOS cap's gate leakage pulled VCM down 10 mV),
                                      # split k_cm to VDD and 1 - k_cm to VSS: a capacitive divider of the
                                      # diodes' ratio, so VCM is right at power-up and through supply steps
@@ -150,8 +160,10 @@ def c_unit_f(d: Design) -> float:
 
 
 def r_bias_ohm(d: Design) -> float:
-    """Beta multiplier in weak inversion: I = n*UT*ln(K)/R_b."""
-    return d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta) / d.i_bias_a
+    """Beta multiplier in weak inversion, cascoded (mn1 and mn2 at equal drain voltages):
+    I = k_vrb*UT*ln(K)/R_b. Both nmos have their bulk at VSS, so mn2's source voltage acts
+    with 1/UT, not 1/(n*UT): V(R_b) = UT*ln(K), times the k_vrb the kit's model gives."""
+    return d.k_vrb * an.thermal_voltage_v() * math.log(d.k_beta) / d.i_bias_a
 
 
 def i_charge_a(d: Design, code: int | None = None) -> float:
@@ -210,16 +222,24 @@ def t_settle_phi2_s(d: Design, beta: float, dv_out_v: float, dx0: float, i_tail_
 
 def opamp_phi2_bandwidth(d: Design, beta: float, dv_out_v: float, dx0: float, w_in_m: float):
     """Loop bandwidth wu = beta*gm1/Cc (rad/s), PHI2 tail current and pair gm/ID that settle
-    in t_settle_budget_s. The pair's width is set by offset, so gm/ID follows from the tail
-    current: t_slew*wu = swing*beta*(gm/ID)/2 is fixed by gm/ID, and
-    wu = (swing*beta*(gm/ID)/2 + ln(dx0/eps))/t_budget; I_tail = 2*wu*Cc/(beta*gm/ID).
-    A budget: the full slew plus linear settling from dx0 is longer than the tanh model of
-    t_settle_phi2_s (by about 10 %), so the sizing keeps that margin."""
-    gm_id = d.gm_id_in
-    for _ in range(30):
-        wu = (slew_swing_v(d, dv_out_v) * beta * gm_id / 2 + math.log(dx0 / d.eps_phi2)) / d.t_settle_budget_s
-        i_tail = 2 * wu * d.cc_f / (beta * gm_id)
+    to eps_phi2 in t_settle_budget_s by the tanh model (t_settle_phi2_s: slewing and linear
+    settling of the weak-inversion pair in one). The pair's width is set by offset, so its
+    gm/ID follows from the tail current: the tail is found by bisection on the model. (Before
+    issue 27 the budget was 0.7 us of a full slew plus linear settling from dx0, about 10 %
+    longer than the tanh model for the same current.)"""
+    def t_of(i_tail):
         gm_id = gmid.gm_id_at_density("nmos", d.l_in_m, i_tail / 2 / w_in_m)
+        return t_settle_phi2_s(d, beta, dv_out_v, dx0, i_tail, gm_id, d.eps_phi2), gm_id
+    lo, hi = 1e-8, 1e-4
+    for _ in range(80):
+        mid = math.sqrt(lo * hi)
+        if t_of(mid)[0] > d.t_settle_budget_s:
+            lo = mid
+        else:
+            hi = mid
+    i_tail = hi
+    gm_id = t_of(i_tail)[1]
+    wu = beta * gm_id * i_tail / 2 / d.cc_f
     return wu, i_tail, gm_id
 
 
@@ -268,13 +288,33 @@ L_PHI2_M = 0.5e-6              # nmos PHI2 bias devices and their reference (sma
 W_PBC_DIODE_M = 2e-6           # pbc diode (L_SHORT_M) carries I_b: the pulse comparator's unit
 W_LOGIC_N_M = 0.3e-6
 W_LOGIC_P_M = 1.0e-6
-W_BIAS_DIODE_M = 4e-6          # beta-multiplier unit (nbias and pbias diodes): I_b / 4 um
-W_NBIAS2_DIODE_M = 4e-6        # nmos reference of the PHI2 bias devices; its copies are drawn in
-                               # fingers of the same width (a 1 um diode under 4 um copies ran them 1.6x)
-                               # (a 1 um diode sits higher, narrow-width effect: its copies ran 1.6x)
-I_NBIAS2_A_FRAC = 2.0          # nbias2 leg current / I_b. Halved (a 2 um diode at the same density, or
-                               # the 4 um one at half), the PHI2 copies ran 10-20 % above their sizing and
-                               # the settling hand model fell 14-25 % off: kept at 2 (100 nA always on)
+W_BIAS_DIODE_M = 4e-6          # beta-multiplier pmos unit (pbias diode): I_b / 4 um
+W_NBIAS_DIODE_M = 4e-6         # beta-multiplier nmos unit (nbias diode, L_MIR_M): I_b / 4 um; every nbias
+                               # copy and cascode is drawn in fingers of this width. nbias sits at 52 mV
+                               # (1.7 UT) at ff 85 C, where the cascoded pair's V(R_b) runs 1.28x UT*ln K
+                               # (1.10x at tt 27 C). At 2 um: 75 mV and 1.17x there (bias cell alone, op),
+                               # hot power 1.93 -> 1.77 uW, but the drift at 85 C went from -1.20 to -1.45 %
+                               # (the tail less super-PTAT): kept at 4 um
+W_NBIAS2_DIODE_M = 2e-6        # nmos reference of the PHI2 bias devices (L_PHI2_M); its copies and their
+                               # cascodes are drawn in fingers of the same width: under 4 um fingers a 2 um
+                               # diode's copies ran 1.34x (tt 27 C), 1.21x (ff 85 C), 1.48x (ss 0 C)
+                               # (narrow-width effect; a 1 um diode's 1.6x)
+I_NBIAS2_A_FRAC = 1.0          # nbias2 leg current / I_b (issue 27: halved from 2). Its copies are cascoded
+                               # (on ncas2, a leg of its own), so their drains sit at V(nbias2) like the
+                               # diode's; the 2 um diode keeps the density of the former 4 um one at 2 I_b
+                               # (20 nA/um). Uncascoded, with the leg halved, the PHI2 copies had run
+                               # 10-20 % above their sizing
+PHI2_KICK = 1.3                # the PHI2 copies' current over their static sizing: their drains step from
+                               # 0 to V(nbias2) when PHI2 switches them in, and the charge through their
+                               # gate-drain overlap lifts nbias2 by about 8 mV for the pulse (diag of the
+                               # block at typical: 1.37x with 1 pF on nbias2); the copies are drawn for
+                               # their current over this. (Switched at their sources instead, nbias2 fell
+                               # 14 mV and they ran at 0.68x.)
+PCMP_ON_EXTRA_S = 0.6e-6       # the pulse comparator is biased while PHI1 is low: PHI2, the phase gaps and
+                               # osr's four gates, 1.6 us per core period at typical (diag of the block)
+PCMP_KICK = 1.3                # its switched tail runs 1.3x its sizing (1.05 uA against 0.8 uA at typical:
+                               # the pbc line is lifted when the tail devices' drains are switched in)
+NC2_SHARE = 4                  # the ncas2 leg carries I_b/4
 PBC_SHARE = 4                  # the pbc line carries 1/4 of a pulse-comparator unit's current
                                # (its diode and nmos copy are 1/4 wide): 88 nA always on before
 # one-shot current: pmos units mirrored straight from pbias (the beta multiplier's pmos
@@ -325,7 +365,9 @@ def mirror(i_a: float, density_a_per_m: float, l_m: float = L_MIR_M, nmos_vds_v:
            w_unit_m: float = W_BIAS_DIODE_M) -> dict:
     """Copy of a diode (finger width w_unit_m) at density_a_per_m carrying i_a. An nmos copy
     whose drain sits at nmos_vds_v gets the drain-voltage gain of the mirror table
-    (relosc.mirror) divided out. The copy is drawn in fingers of about the diode's width:
+    (relosc.mirror) divided out; a cascoded copy (nmos_vds_v None: its cascode, the same
+    device on the diode's stacked cascode gate, holds its drain at the diode's) has none.
+    The copy is drawn in fingers of about the diode's width:
     in weak inversion an sg13_lv_nmos finger of 10 um carries 1.7x the current per um of a
     4 um one (a 64 um finger 5.8x), so a copy in wide fingers is not a copy."""
     gain = 1.0 if nmos_vds_v is None else mirror_tab.ratio("nmos", l_m, density_a_per_m, nmos_vds_v)
@@ -344,7 +386,8 @@ def devices(d: Design = Design()) -> dict:
     """Every device size of the block, by sub-block and name: the netlist, the
     layout and the LVS netlist are all generated from this table."""
     x = derive(d)
-    dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # nbias / pbias density
+    dn1 = d.i_bias_a / W_BIAS_DIODE_M                      # pbias density
+    dn1n = d.i_bias_a / W_NBIAS_DIODE_M                    # nbias density
     dn2 = d.i_bias_a * I_NBIAS2_A_FRAC / W_NBIAS2_DIODE_M  # nbias2 density
     w_in = _grid(x.sizes["in"]["w_m"])
     tail2 = x.i_tail_phi2_a - d.i_tail_phi1_a
@@ -355,42 +398,53 @@ def devices(d: Design = Design()) -> dict:
     c_unit = c_unit_f(d)
     c_trim_lsb = x.c2_f * d.trim_step
     ch_mid_units = d.ch_units_max - 15
-    # drain voltages of the op-amp's nmos current sources: the tail sits a VGS below VCM,
-    # OUT ramps from VTH to VTH + dv_out in PHI1 and sits at the top in PHI2
-    vds_tail = d.k_cm * d.vdd_v - x.sizes["in"]["vgs_v"]
-    # the PHI1 sink must carry i2_phi1 at the bottom of the ramp (OUT = VTH), where its
-    # drain-voltage gain is least; sized at mid-ramp it fell below Iref there and X rose 60 mV
-    vds_out_phi1 = d.k_th * d.vdd_v
-    vds_out_phi2 = d.k_th * d.vdd_v + x.dv_out_v
+    # every nmos copy of the op-amp is cascoded (issue 27): its drain sits at its diode's, so
+    # none is sized for a drain voltage (before, the PHI1 sink was sized at the bottom of the
+    # ramp, OUT = VTH, and ran up to 2x that at the top)
     n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)   # pulse-comparator tail in pbc units
     w_ch_unit = W_BIAS_DIODE_M / d.ch_units_per_ib          # I_b/40 at the pbias density
     return {
         "bias": {
-            "mn1": mos(W_BIAS_DIODE_M, L_MIR_M), "mn2": mos(d.k_beta * W_BIAS_DIODE_M, L_MIR_M, d.k_beta),
+            "mn1": mos(W_NBIAS_DIODE_M, L_MIR_M), "mn2": mos(d.k_beta * W_NBIAS_DIODE_M, L_MIR_M, d.k_beta),
+            # cascodes: mnc1 (stacked diode, ncas) and mnc2 at the densities of mn1 and mn2
+            "mnc1": mos(W_NBIAS_DIODE_M, L_MIR_M), "mnc2": mos(d.k_beta * W_NBIAS_DIODE_M, L_MIR_M, d.k_beta),
             "mp1": mos(W_BIAS_DIODE_M, L_MIR_M), "mp2": mos(W_BIAS_DIODE_M, L_MIR_M),
-            "mn_pc": mos(W_BIAS_DIODE_M / PBC_SHARE, L_MIR_M), "mp_pc": mos(W_PBC_DIODE_M / PBC_SHARE, L_SHORT_M),
+            "mn_pc": mos(W_NBIAS_DIODE_M / PBC_SHARE, L_MIR_M), "mp_pc": mos(W_PBC_DIODE_M / PBC_SHARE, L_SHORT_M),
             "mst": mos(0.5e-6, 1e-6), "mst_p": mos(W_BIAS_DIODE_M / 8, L_MIR_M),
-            "mst_n": mos(W_BIAS_DIODE_M / 4, L_MIR_M), "c_su": cap_square(50e-15),
+            "mst_n": mos(W_NBIAS_DIODE_M / 4, L_MIR_M), "c_su": cap_square(50e-15),
             "mp_n2": mirror(d.i_bias_a * I_NBIAS2_A_FRAC, dn1), "mn_n2": mos(W_NBIAS2_DIODE_M, L_PHI2_M),
+            # ncas2 leg: I_b/NC2_SHARE through two stacked diodes at nbias2's density
+            "mp_nc2": mos(W_BIAS_DIODE_M / NC2_SHARE, L_MIR_M),
+            "mnc_n2": mos(W_NBIAS2_DIODE_M / (I_NBIAS2_A_FRAC * NC2_SHARE), L_PHI2_M),
             "rb": rppd_segments(x.r_bias_ohm, d),
         },
-        "divider": {"mp": divider_diode(d),
+        "divider": {"mp": divider_diode(d), "c_kick": cap_square(d.c_vcm_kick_f),
                     "c_vcm_top": cap_square(d.k_cm * d.c_vcm_f), "c_vcm_bot": cap_square((1 - d.k_cm) * d.c_vcm_f)},
         "opamp": {
             "min": mos(w_in, d.l_in_m, _fingers_matched(w_in)),
             "mld": mos(_grid(ld["w_m"]), d.l_load_m, _fingers_matched(ld["w_m"])),
             "mld2": mos(w_leg, d.l_out_p_m, _fingers(w_leg)), "mlds": mos(4e-6, L_SW_P_M),
-            "mt1": mirror(d.i_tail_phi1_a, dn1, nmos_vds_v=vds_tail),
+            # PHI1 tail, cascoded (mtc1 on ncas): its drain sits at V(nbias) like mn1's, so it
+            # copies I_b's density at every VDD and corner (uncascoded, with its drain at the tail,
+            # 0.54-0.67 V, it rose 59 %/V with VDD)
+            "mt1": mirror(d.i_tail_phi1_a, dn1n, w_unit_m=W_NBIAS_DIODE_M),
+            "mtc1": mirror(d.i_tail_phi1_a, dn1n, w_unit_m=W_NBIAS_DIODE_M),
             # PHI2 sources at L_PHI2_M: a quarter of the gate charge of L = 2 um devices;
-            # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current)
-            "mt2": mirror(tail2, dn2, L_PHI2_M, nmos_vds_v=vds_tail, w_unit_m=W_NBIAS2_DIODE_M),
+            # those, switched at their drains, kicked nbias2 up by 24 mV (x1.8 current). Cascoded
+            # (mtc2, msc2 on ncas2, the switch between cascode and copy): the copy's drain sits at
+            # V(nbias2) in PHI2, so it carries its sizing at every VDD and corner
+            "mt2": mirror(tail2 / PHI2_KICK, dn2, L_PHI2_M, w_unit_m=W_NBIAS2_DIODE_M),
+            "mtc2": mirror(tail2 / PHI2_KICK, dn2, L_PHI2_M, w_unit_m=W_NBIAS2_DIODE_M),
             "mts": mos(1e-6, L_MIN_M),
             "mo": mos(w_out, d.l_out_p_m, _fingers(w_out)),
             "soft_p": mos(1e-6, L_SW_P_M), "soft_n": mos(0.15e-6, 10e-6), "c_soft": cap_square(100e-15),
-            "c_nbias2": cap_square(d.c_nbias2_f),
-            "ms1": mirror(x.i2_phi1_a, dn1, nmos_vds_v=vds_out_phi1),
-            "ms2": mirror(sink2, dn2, L_PHI2_M, nmos_vds_v=vds_out_phi2,
-                          w_unit_m=W_NBIAS2_DIODE_M),
+            "c_nbias2": cap_square(d.c_nbias2_f), "c_ncas2": cap_square(d.c_ncas2_f),
+            # PHI1 sink, cascoded (msc1 on ncas): i2_phi1 over the whole ramp, at every VDD (its
+            # drain rides on OUT: uncascoded it carried 1.8x Iref at typical, 3.4x at ff 85 C)
+            "ms1": mirror(x.i2_phi1_a, dn1n, w_unit_m=W_NBIAS_DIODE_M),
+            "msc1": mirror(x.i2_phi1_a, dn1n, w_unit_m=W_NBIAS_DIODE_M),
+            "ms2": mirror(sink2 / PHI2_KICK, dn2, L_PHI2_M, w_unit_m=W_NBIAS2_DIODE_M),
+            "msc2": mirror(sink2 / PHI2_KICK, dn2, L_PHI2_M, w_unit_m=W_NBIAS2_DIODE_M),
             "mss": mos(3e-6, L_MIN_M),
             "cc": cap_square(d.cc_f),
         },
@@ -403,6 +457,7 @@ def devices(d: Design = Design()) -> dict:
             "min": mos(8e-6, 1e-6), "mld": mos(4e-6, 1e-6),
             "m2": mos(2e-6, 1e-6), "m2ld": mos(n_pc / 2 * W_PBC_DIODE_M, L_SHORT_M, n_pc // 2),
             "m2s": mos(2e-6, L_SW_P_M), "mpd": mos(0.5e-6, L_SW_P_M), "mpre": mos(0.3e-6, L_MIN_M),
+            "m2f": mos(1e-6, L_MIN_M),
         },
         "oneshot": {
             "mch": mos(_grid(ch_mid_units * w_ch_unit), L_MIR_M, _fingers(ch_mid_units * w_ch_unit, W_CH_FINGER_M)),
@@ -425,49 +480,44 @@ def devices(d: Design = Design()) -> dict:
                   "n_out": mos(1e-6, L_MIN_M), "p_out": mos(3e-6, L_SW_P_M),
                   "n_weak": mos(0.3e-6, 1e-6), "p_weak": mos(0.3e-6, 1e-6), "c_gap": cap_square(100e-15),
                   "c_nov": cap_square(50e-15),
-                  "n_starved": mos(0.3e-6, 4e-6), "p_starved": mos(0.3e-6, 4e-6)},
+                  "n_starved": mos(0.3e-6, 4e-6), "p_starved": mos(0.3e-6, 4e-6),
+                  "n_foot": mos(W_LOGIC_N_M, L_MIN_M)},
     }
 
 
 def i_bias_real_a(d: Design = Design()) -> float:
-    """The beta multiplier's current as built: mn2 (K units) has its drain near VDD and
-    mn1 its drain at its gate, so mn2 acts K*r times wider (r from the mirror table):
-    V(R_b) = n*UT*ln(K*r), above the n*UT*ln(K) that sized R_b. Every bias-derived
-    current scales with it (the pulse width does not: it is R_b*C_P)."""
-    vsg_p = gmid.vgs_at_density_v("pmos", L_MIR_M, d.i_bias_a / W_BIAS_DIODE_M)
-    v_rb = d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta)
-    r = mirror_tab.ratio("nmos", L_MIR_M, d.i_bias_a / W_BIAS_DIODE_M, d.vdd_v - vsg_p - v_rb)
-    return d.n_slope * an.thermal_voltage_v() * math.log(d.k_beta * r) / r_bias_ohm(d)
+    """The beta multiplier's current as built. Cascoded (mnc1, mnc2), mn1 and mn2 sit at
+    equal drain voltages, so the current is the design's I_b = k_vrb*UT*ln(K)/R_b. (Before
+    issue 27 mn2's drain sat near VDD and mn1's at its gate: mn2 acted K*r times wider, r from
+    the mirror table, 1.3x the design's current at typical and 27 %/V with VDD.)"""
+    return d.i_bias_a
 
 
 def supply_currents_a(d: Design = Design(), x: Derived | None = None) -> dict:
-    """Average supply current of each part (the power budget split), with the bias
-    current as built (i_bias_real_a) and the nmos copy of the pbc leg at its drain voltage."""
+    """Average supply current of each part (the power budget split). Every nmos copy is
+    cascoded (issue 27): it carries its sizing at every drain voltage, so the PHI1 sink is
+    i2_phi1 over the whole ramp and the pbc line a quarter of I_b; the PHI2 copies are drawn
+    for their current over PHI2_KICK and carry it in PHI2."""
     x = x or derive(d)
     duty_phi2 = d.t_pulse_s / x.t_core_s
     s = i_bias_real_a(d) / d.i_bias_a
-    dn1 = d.i_bias_a * s / W_BIAS_DIODE_M
-    r_pc = mirror_tab.ratio("nmos", L_MIR_M, dn1, 0.8)
-    i_pbc_a = s * r_pc * d.i_bias_a      # one pulse-comparator unit; the line carries 1/PBC_SHARE
+    i_pbc_a = s * d.i_bias_a            # one pulse-comparator unit; the line carries 1/PBC_SHARE
     n_pc = 2 * round(d.i_comp_pulse_phi2_a / d.i_bias_a / 2)
-    # the PHI1 sink is sized at the bottom of the ramp; over the ramp it carries the mean of
-    # its drain-voltage gain (OUT from VTH to VTH + dv_out) over the gain at VTH
-    vds = [d.k_th * d.vdd_v + x.dv_out_v * f for f in (0.0, 0.25, 0.5, 0.75, 1.0)]
-    r_ms1 = [mirror_tab.ratio("nmos", L_MIR_M, dn1, v) for v in vds]
-    ramp_gain = (sum(r_ms1[1:-1]) + (r_ms1[0] + r_ms1[-1]) / 2) / 4 / r_ms1[0]
+    duty_pcmp = (d.t_pulse_s + PCMP_ON_EXTRA_S) / x.t_core_s
     return {
         "reference R (Iref)": x.iref_a,
-        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": s * ramp_gain * x.i2_phi1_a - x.iref_a,
+        "op-amp stage-2 PMOS, PHI1 (I2 - Iref)": s * x.i2_phi1_a - x.iref_a,
         "op-amp kick charge C2*VCM via stage 2": x.c2_f * d.k_cm * d.vdd_v / x.t_core_s,
         "op-amp stage-1 tail, PHI1": s * d.i_tail_phi1_a,
         "op-amp PHI2 bias (tail + stage 2) x duty": s * an.avg_current_a(x.i_tail_phi2_a + x.i2_phi2_a, duty_phi2),
         "bias generator (2 branches)": s * 2 * d.i_bias_a,
         "comparator (ramp, tail + load)": s * 1.5 * d.i_comp_a,
-        "comparator (pulse, PHI2 only: n_pc pbc units) + C_P charge": an.avg_current_a(
-            n_pc * i_pbc_a + s * i_charge_a(d), duty_phi2),
+        "comparator (pulse, while PHI1 is low: n_pc pbc units) + C_P charge": an.avg_current_a(
+            n_pc * i_pbc_a * PCMP_KICK, duty_pcmp) + an.avg_current_a(s * i_charge_a(d), duty_phi2),
         "PHI2 bias reference leg (nbias2)": s * d.i_bias_a * I_NBIAS2_A_FRAC,
+        "PHI2 cascode bias leg (ncas2)": s * d.i_bias_a / NC2_SHARE,
         "start-up sense leg (pmos I_b/8)": s * d.i_bias_a / 8,
-        "pulse-comparator bias line (pbc, nmos copy at 0.8 V)": i_pbc_a / PBC_SHARE,
+        "pulse-comparator bias line (pbc, cascoded nmos copy)": i_pbc_a / PBC_SHARE,
         "VCM / threshold divider": d.i_div_a,
         "logic (dynamic)": d.i_logic_a,
     }

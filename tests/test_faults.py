@@ -127,11 +127,13 @@ def test_o1_route_fails_post_extraction_settling():
 # ---------------------------------------------------------------- spec faults: sizes, then their benches
 def test_spec_fault_patches_size_only_their_devices(fault_benches):
     """What the patches' headers say: C2 (its units and trim units) at half capacitance, the
-    PHI2 bias devices mt2 and ms2 at a quarter width; every other device as in the product."""
+    PHI2 bias devices mt2 and ms2 (and their cascodes mtc2, msc2, their twins since issue 27) at a
+    quarter width; every other device as in the product."""
     from relosc import sizing
     nom = json.loads(json.dumps(sizing.devices(Design())))
     half, quarter = (faultlib.sizes(f, fault_benches.tree(f)) for f in ("c2_half", "phi2_quarter"))
-    changed = {"c2_half": [("core", "c2_unit"), ("core", "c_trim")], "phi2_quarter": [("opamp", "mt2"), ("opamp", "ms2")]}
+    changed = {"c2_half": [("core", "c2_unit"), ("core", "c_trim")],
+               "phi2_quarter": [("opamp", "mt2"), ("opamp", "ms2"), ("opamp", "mtc2"), ("opamp", "msc2")]}
     for fault, devs in (("c2_half", half), ("phi2_quarter", quarter)):
         keep = {b: {k: v for k, v in blk.items() if (b, k) not in changed[fault]} for b, blk in devs.items()}
         want = {b: {k: v for k, v in blk.items() if (b, k) not in changed[fault]} for b, blk in nom.items()}
@@ -139,7 +141,7 @@ def test_spec_fault_patches_size_only_their_devices(fault_benches):
     # cmim squares on the 10 nm grid: the area within 0.5 %
     for a, b in zip([nom["core"]["c2_unit"]] + nom["core"]["c_trim"], [half["core"]["c2_unit"]] + half["core"]["c_trim"]):
         assert b["w"] * b["l"] == pytest.approx(a["w"] * a["l"] / 2, rel=5e-3), (a, b)
-    for k in ("mt2", "ms2"):
+    for k in ("mt2", "ms2", "mtc2", "msc2"):
         assert quarter["opamp"][k]["w"] == pytest.approx(nom["opamp"][k]["w"] / 4, rel=3e-3), k   # 10 nm grid
 
 

@@ -39,14 +39,18 @@ def test_design_point_hits_20khz_and_settles():
     x = sizing.derive(d)
     # f_core = (1 - k_cm)/(k_cm*(R + R_ramp)*C2) and CLK50 = f_core/2 = 20 kHz
     assert an.f_core_ideal_hz(d.r_ohm + sizing.r_ramp_ohm(d), x.c2_f, k_cm=d.k_cm) / 2 == pytest.approx(20e3)
-    # the op-amp as sized slews and settles to eps within the budget: slew of OUT from
-    # about ground to VTH + dv_out at I_tail/Cc, then tau = Cc/(beta*gm1) from dx0 to eps
+    # the op-amp as sized settles to eps within the budget by the tanh model (issue 27; before,
+    # a full slew of OUT plus linear settling from dx0 took the budget, 0.7 us): OUT's swing
+    # from about ground to VTH + dv_out, tau = Cc/(beta*gm1), v_lin = I_tail/gm1
     dx0 = x.c2_f / (x.c1_f + x.c2_f + d.cx_f)
+    gm_id = gmid.gm_id_at_density("nmos", d.l_in_m, x.i_tail_phi2_a / 2 / x.sizes["in"]["w_m"])
+    t_s = sizing.t_settle_phi2_s(d, x.beta, x.dv_out_v, dx0, x.i_tail_phi2_a, gm_id, d.eps_phi2)
+    assert t_s == pytest.approx(d.t_settle_budget_s, rel=1e-6)
+    # the conservative piecewise form takes longer for the same current
     t_slew = (x.dv_out_v + d.k_th * d.vdd_v) * d.cc_f / x.i_tail_phi2_a
     tau = d.cc_f / (x.beta * x.gm1_s)
-    assert t_slew + tau * np.log(dx0 / d.eps_phi2) == pytest.approx(d.t_settle_budget_s, rel=1e-6)
+    assert t_slew + tau * np.log(dx0 / d.eps_phi2) > d.t_settle_budget_s
     # gm1 is what the tail gives at the pair's gm/ID (width set by offset), p2 at pm_ratio
-    gm_id = gmid.gm_id_at_density("nmos", d.l_in_m, x.i_tail_phi2_a / 2 / x.sizes["in"]["w_m"])
     assert x.gm1_s == pytest.approx(gm_id * x.i_tail_phi2_a / 2, rel=1e-3)
     assert x.gm2_s == pytest.approx(d.pm_ratio * x.beta * x.gm1_s / d.cc_f * x.c_load_f)
 
@@ -100,9 +104,14 @@ def test_mirror_copies_are_drawn_in_fingers_of_their_diode():
     # inversion: a copy wider than its diode must be drawn in fingers of about its width
     dev = sizing.devices(Design())
     op = dev["opamp"]
-    for name, unit in (("ms1", sizing.W_BIAS_DIODE_M), ("mt2", sizing.W_NBIAS2_DIODE_M),
-                       ("ms2", sizing.W_NBIAS2_DIODE_M)):
+    for name, unit in (("ms1", sizing.W_NBIAS_DIODE_M), ("msc1", sizing.W_NBIAS_DIODE_M),
+                       ("mt1", sizing.W_NBIAS_DIODE_M), ("mtc1", sizing.W_NBIAS_DIODE_M),
+                       ("mt2", sizing.W_NBIAS2_DIODE_M), ("mtc2", sizing.W_NBIAS2_DIODE_M),
+                       ("ms2", sizing.W_NBIAS2_DIODE_M), ("msc2", sizing.W_NBIAS2_DIODE_M)):
         m = op[name]
         assert m["w"] >= unit and abs(m["w"] / m["ng"] / unit - 1) <= 0.25, (name, m)
+    # each cascode is its copy's twin (issue 27): its source then sits at the diode's drain voltage
+    for copy, cas in (("mt1", "mtc1"), ("ms1", "msc1"), ("mt2", "mtc2"), ("ms2", "msc2")):
+        assert op[copy] == op[cas]
     assert sizing.mirror(40e-9, 10e-9 / 1e-6)["ng"] == 1
     assert sizing.mirror(400e-9, 10e-9 / 1e-6)["ng"] == 10

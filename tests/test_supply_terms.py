@@ -28,10 +28,13 @@ def test_ideal_netlist_replaces_only_the_named_parts():
     assert "Iid_tail tail vss 4e-08" in full and "Eid_vcm vcm vss vdd vss 0.6" in full
     bias = full[full.index(".SUBCKT bias "):]
     bias = bias[:bias.index(".ENDS")]
-    assert "xmn1 " in bias and "xrb0 " in bias and "Iid_xmn1 vdd nbias 4e-08" in bias
+    # the cascoded diode leg (mnc1 stacked on mn1) stays, fed at ncas (issue 27)
+    assert "xmn1 " in bias and "xmnc1 " in bias and "xrb0 " in bias and "Iid_xmnc1 vdd ncas 4e-08" in bias
     assert "xmn2 " not in bias and "xmst " not in bias      # the loop and its start-up are gone
+    assert "xmt1 " not in full and "xmtc1 " not in full     # the cascoded tail is one ideal source
     only_vcm = st.ideal_netlist_text(Design(), ("vcm",))
-    assert "xmn2 " in only_vcm and "Iid_" not in only_vcm and "xmt1 tail nbias vss" in only_vcm
+    assert "xmn2 " in only_vcm and "Iid_" not in only_vcm and "xmtc1 tail ncas tc1" in only_vcm
+    assert "xmt1 tc1 nbias vss" in only_vcm
 
 
 def test_charge_budget_splits_a_constant_error_by_time():

@@ -61,6 +61,12 @@ MENDED = [
     "**t_settle_us** (milestone 2): with the PHI2 reference leg halved (a 2 um diode at the same "
     "density, or the 4 um one at half) the PHI2 copies ran 10-20 % above their sizing and the model "
     "fell 14-25 % off; the leg stays at 2 I_b",
+    "**power** and **t_settle_us** (issue 27): with every nmos copy cascoded the copies carry their "
+    "sizing (before, the uncascoded beta multiplier ran 1.28x its design current and the copies "
+    "added their drain-voltage gain, which is why the PHI2 reference leg could not be halved); the "
+    "budget's PHI2 copies are drawn for their current over the 1.3x lift of nbias2 when PHI2 switches "
+    "them in (`sizing.PHI2_KICK`), and the pulse comparator is counted while PHI1 is low (1.6 us per "
+    "core period) at 1.3x its sizing, as measured",
 ]
 
 

@@ -50,11 +50,13 @@ SWEEPS = (("i_tail_phi1_a", (40e-9, 60e-9, 80e-9), 1e9, "PHI1 tail (nA)", SEEDS)
 DOC = cm.BUILD.parent / "docs" / "supply-terms.md"
 IDEAL = {"bias": "bias generator", "vcm": "VCM/VTH divider", "tail": "PHI1 tail"}
 SUBSTITUTIONS = (("bias",), ("vcm",), ("bias", "vcm"), ("bias", "vcm", "tail"))
-# the bias generator's diodes that stay, fed by ideal currents (I_b multiples): the rest of
-# the generator (the beta multiplier's other branch, its start-up, the mirrors) goes
-KEEP_BIAS = {"xmn1": ("vdd", "nbias", 1.0), "xmp2": ("pbias", "vss", 1.0),
-             "xmn_n2": ("vdd", "nbias2", sizing.I_NBIAS2_A_FRAC), "xmp_pc": ("pbc", "vss", 1.0 / sizing.PBC_SHARE),
-             "xrb0": ("vdd", "vrb", 1.0)}
+# the bias generator's diodes that stay, fed by ideal currents (I_b multiples) where a source
+# is named (a stacked diode is fed through the cascode diode above it): the rest of the
+# generator (the beta multiplier's other branch, its start-up, the mirrors) goes
+KEEP_BIAS = {"xmn1": None, "xmnc1": ("vdd", "ncas", 1.0), "xmp2": ("pbias", "vss", 1.0),
+             "xmn_n2": ("vdd", "nbias2", sizing.I_NBIAS2_A_FRAC),
+             "xmnc_n2b": None, "xmnc_n2": ("vdd", "ncas2", 1.0 / sizing.NC2_SHARE),
+             "xmp_pc": ("pbc", "vss", 1.0 / sizing.PBC_SHARE), "xrb0": ("vdd", "vrb", 1.0)}
 
 
 def tasks() -> list[tuple]:
@@ -140,17 +142,21 @@ def ideal_netlist_text(d: Design, parts: tuple[str, ...]) -> str:
     if "bias" in parts:
         i0, i1 = _subckt_span(lines, "bias")
         body = [ln for ln in lines[i0 + 1:i1] if ln.split() and (ln.split()[0] in KEEP_BIAS or ln.startswith("xrb"))]
-        src = [f"Iid_{k} {a} {b} {d.i_bias_a * m:.6g}" for k, (a, b, m) in KEEP_BIAS.items()]
+        src = [f"Iid_{k} {v[0]} {v[1]} {d.i_bias_a * v[2]:.6g}" for k, v in KEEP_BIAS.items() if v]
         lines = lines[:i0 + 1] + body + src + lines[i1:]
     if "vcm" in parts:
         i0, i1 = _subckt_span(lines, "divider")
         lines = lines[:i0 + 1] + [f"Eid_vcm vcm vss vdd vss {d.k_cm:g}", f"Eid_vth vth vss vdd vss {d.k_th:g}"] + lines[i1:]
     if "tail" in parts:
         i0, i1 = _subckt_span(lines, "opamp")
-        k = next(i for i in range(i0, i1) if lines[i].startswith("xmt1 "))
-        if lines[k].split()[1:4] != ["tail", "nbias", "vss"]:
-            raise ValueError(f"opamp: xmt1 is not the PHI1 tail (tail, nbias, vss): {lines[k]}")
+        # the cascoded PHI1 tail (mtc1 on ncas over mt1 on nbias) becomes one ideal source
+        k = next(i for i in range(i0, i1) if lines[i].startswith("xmtc1 "))
+        k1 = next(i for i in range(i0, i1) if lines[i].startswith("xmt1 "))
+        if lines[k].split()[1:4] != ["tail", "ncas", "tc1"] or lines[k1].split()[1:4] != ["tc1", "nbias", "vss"]:
+            raise ValueError(f"opamp: xmtc1/xmt1 are not the PHI1 tail (tail, ncas, tc1 / tc1, nbias, vss): "
+                             f"{lines[k]} / {lines[k1]}")
         lines[k] = f"Iid_tail tail vss {d.i_tail_phi1_a:.6g}"
+        del lines[k1]
     return "\n".join(lines) + "\n"
 
 

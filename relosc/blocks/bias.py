@@ -9,20 +9,28 @@ from relosc.sizing import Design
 
 @cache
 def bias(d: Design = Design()) -> Cell:
-    """I_b = n*UT*ln(K)/R_b. Outputs: nbias (I_b per 4 um nmos at L = 2 um),
-    pbias (same for pmos; also the one-shot units), nbias2 (8x denser nmos, PHI2
-    devices), pbc (pmos at L = 0.5 um, pulse comparator) and vrb = I_b*R_b (one-shot
-    threshold)."""
+    """I_b = k_vrb*UT*ln(K)/R_b (PTAT/R: the nmos pair is cascoded). Outputs: nbias (I_b per
+    4 um nmos at L = 2 um) and ncas (the cascode gate of every nbias copy: a diode stacked on
+    mn1), pbias (I_b per 4 um pmos; also the one-shot units), nbias2 (I_b per 2 um nmos at
+    L = 0.5 um, the PHI2 devices) and ncas2 (their cascode gate, a leg of its own), pbc (pmos at
+    L = 0.5 um, pulse comparator) and vrb = I_b*R_b (one-shot threshold)."""
     b = sizing.devices(d)["bias"]
-    c = Cell("bias", ["nbias", "nbias2", "pbias", "pbc", "vrb", "vdd", "vss"])
+    c = Cell("bias", ["nbias", "ncas", "nbias2", "ncas2", "pbias", "pbc", "vrb", "vdd", "vss"])
+    # nmos pair cascoded so mn1 and mn2 see equal drain voltages: mnc1 is stacked on the
+    # diode mn1 (gate and drain at ncas), mnc2 (K units like mn2) takes mn2's drain to
+    # V(vrb) + V(nbias), so V_DS(mn2) = V_DS(mn1) = V(nbias) at every VDD and corner and
+    # I_b = UT*ln(K)/R_b (PTAT/R). ncas is also the cascode gate of every nbias copy.
     c.nmos("mn1", b["mn1"], "nbias", "nbias", "vss")
-    c.nmos("mn2", b["mn2"], "pbias", "nbias", "vrb")
-    c.pmos("mp1", b["mp1"], "nbias", "pbias", "vdd")
+    c.nmos("mnc1", b["mnc1"], "ncas", "ncas", "nbias")
+    c.nmos("mn2", b["mn2"], "n2c", "nbias", "vrb")
+    c.nmos("mnc2", b["mnc2"], "pbias", "ncas", "n2c")
+    c.pmos("mp1", b["mp1"], "ncas", "pbias", "vdd")
     c.pmos("mp2", b["mp2"], "pbias", "pbias", "vdd")
     c.rppd_chain("rb", b["rb"], "vrb", "vss")
     # pbc: a pmos line of its own for the PHI2-switched pulse comparator, so its turn-on
     # kicks land here and not on pbias, which sets the one-shot current
-    c.nmos("mn_pc", b["mn_pc"], "pbc", "nbias", "vss")
+    c.nmos("mnc_pc", b["mn_pc"], "pbc", "ncas", "pcc")      # cascoded like every nbias copy
+    c.nmos("mn_pc", b["mn_pc"], "pcc", "nbias", "vss")
     c.pmos("mp_pc", b["mp_pc"], "pbc", "pbc", "vdd")
     # start-up: su follows VDD up through c_su, mst then pulls pbias into nbias until
     # the loop runs; running, mst_n (I_b/4) beats mst_p (I_b/8) and holds su at VSS,
@@ -31,8 +39,15 @@ def bias(d: Design = Design()) -> Cell:
     c.pmos("mst_p", b["mst_p"], "su", "pbias", "vdd")
     c.nmos("mst_n", b["mst_n"], "su", "nbias", "vss")
     c.nmos("mst", b["mst"], "pbias", "su", "nbias")
+    # PHI2 reference leg (nbias2) and, in a leg of its own, the PHI2 cascodes' gate ncas2: two
+    # stacked diodes at nbias2's density, so the copies' drains sit near V(nbias2). Stacked on
+    # mn_n2 instead, the charge OUT's PHI2 step puts on ncas2 (through the sink cascode's Cgd)
+    # ran through the stacked diode into nbias2: +18 mV there, the PHI2 currents x1.7
     c.pmos("mp_n2", b["mp_n2"], "nbias2", "pbias", "vdd")
     c.nmos("mn_n2", b["mn_n2"], "nbias2", "nbias2", "vss")
+    c.pmos("mp_nc2", b["mp_nc2"], "ncas2", "pbias", "vdd")
+    c.nmos("mnc_n2", b["mnc_n2"], "ncas2", "ncas2", "nc2m")
+    c.nmos("mnc_n2b", b["mnc_n2"], "nc2m", "nc2m", "vss")
     return c
 
 

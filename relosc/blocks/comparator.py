@@ -16,15 +16,16 @@ from relosc.blocks.logic import inverter
 
 
 def _preamp_and_output(c: Cell, k: dict, in_diode: str, in_out: str, tail: str, load_src: str,
-                       out: str, n_inv: int = 2, load_drain: str = "o2", pgate: str = "pbias") -> None:
-    """pmos pair (in_diode on the mirror's diode side), nmos mirror, nmos CS stage with a
-    pmos current load from load_src, n_inv inverters to `out`: with two, out = 1 while
-    in_diode < in_out."""
+                       out: str, n_inv: int = 2, load_drain: str = "o2", pgate: str = "pbias",
+                       m2_src: str = "vss") -> None:
+    """pmos pair (in_diode on the mirror's diode side), nmos mirror, nmos CS stage (source on
+    m2_src) with a pmos current load from load_src, n_inv inverters to `out`: with two,
+    out = 1 while in_diode < in_out."""
     c.pmos("mina", k["min"], "da", in_diode, tail)
     c.pmos("minb", k["min"], "o1", in_out, tail)
     c.nmos("mlda", k["mld"], "da", "da", "vss")
     c.nmos("mldb", k["mld"], "o1", "da", "vss")
-    c.nmos("m2", k["m2"], "o2", "o1", "vss")
+    c.nmos("m2", k["m2"], "o2", "o1", m2_src)
     c.pmos("m2ld", k["m2ld"], load_drain, pgate, load_src)
     nodes = ["o2"] + [f"o{3 + i}" for i in range(n_inv - 1)] + [out]
     for i, (a, y) in enumerate(zip(nodes[:-1], nodes[1:])):
@@ -52,9 +53,14 @@ def pulse_comparator(d: Design = Design()) -> Cell:
     c.pmos("mt", k["mt"], "tsw", "pbc", "vdd")
     c.pmos("mts", k["mts"], "tail", "osr", "tsw")
     c.pmos("m2s", k["m2s"], "o2", "osr", "lsw")
-    _preamp_and_output(c, k, "vcp", "vref", "tail", "vdd", "done", n_inv=3, load_drain="lsw", pgate="pbc")
+    _preamp_and_output(c, k, "vcp", "vref", "tail", "vdd", "done", n_inv=3, load_drain="lsw", pgate="pbc",
+                       m2_src="o2f")
     # PHI1: o1 low, o2 high = the state of V(C_P) < V(R_b), so PHI2 starts without an
     # early `done`. Neither pull meets a conducting path (the current sources are cut off).
     c.nmos("mpre", k["mpre"], "o1", "osr", "vss")
     c.pmos("mpd", k["mpd"], "o2", "osrb", "vdd")
+    # m2's foot, off in PHI1: mpd holds o2 at VDD against m2, which is off but, at L = 1 um,
+    # leaked about 12 nA/um at ff, 85 C; in series with a minimum-length nmos that is off too
+    # (1.75 nA/um there) the stack leaks a fraction of that
+    c.nmos("m2f", k["m2f"], "o2f", "osrb", "vss")
     return c

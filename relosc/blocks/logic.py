@@ -22,7 +22,16 @@ def inverter(strength: str = "normal") -> Cell:
     transition near 1 uA)."""
     n, p = _sz(strength)
     c = Cell(INV_NAMES[strength], ["a", "y", "vdd", "vss"])
-    c.nmos("mn", n, "y", "a", "vss")
+    if strength == "weak":
+        # the long nmos (L = 1 um) leaks about 12 nA/um off at ff, 85 C, seven times a
+        # minimum-length one: a minimum-length nmos in series (the same gate) cuts the stack's
+        # leakage and adds little to the on resistance. (The starved inverters, L = 4 um, are
+        # left alone: footed, they slowed the block's start-up from 0.50 to 0.94 CLK50 periods
+        # at typical for 8 nA of supply current.)
+        c.nmos("mn", n, "y", "a", "nf")
+        c.nmos("mnf", sizing.devices()["logic"]["n_foot"], "nf", "a", "vss")
+    else:
+        c.nmos("mn", n, "y", "a", "vss")
     c.pmos("mp", p, "y", "a", "vdd")
     return c
 

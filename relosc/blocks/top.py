@@ -6,6 +6,8 @@ from pathlib import Path
 
 import hdl21 as h
 
+from relosc import sizing
+
 from relosc.blocks.bias import bias, divider
 from relosc.blocks.cell import Cell
 from relosc.sizing import Design
@@ -24,10 +26,11 @@ TRIM = {f"trim{i}": f"trim{i}" for i in range(4)}
 def relosc(d: Design = Design()) -> Cell:
     c = Cell("relosc", PINS)
     s = {"vdd": "vdd", "vss": "vss"}
-    c.inst("bias", bias(d), nbias="nbias", nbias2="nbias2", pbias="pbias", pbc="pbc", vrb="vrb", **s)
+    c.inst("bias", bias(d), nbias="nbias", ncas="ncas", nbias2="nbias2", ncas2="ncas2", pbias="pbias", pbc="pbc",
+           vrb="vrb", **s)
     c.inst("div", divider(d), vcm="vcm", vth="vth", **s)
     c.inst("amp", opamp(d), inp="vcm", inm="x", out="out", phi2b="phi2b", nbias="nbias",
-           nbias2="nbias2", **s)
+           ncas="ncas", nbias2="nbias2", ncas2="ncas2", **s)
     c.inst("tcore", core(d), x="x", out="out", phi1="phi1", phi2="phi2", phi2b="phi2b", **TRIM, **s)
     c.inst("rcmp", ramp_comparator(d), inp="out", thr="vth", cmp="cmp", pbias="pbias", **s)
     c.inst("os", oneshot(d), osr="osr", osrb="osrb", done="done", vrb="vrb", pbias="pbias", pbc="pbc",
@@ -35,6 +38,9 @@ def relosc(d: Design = Design()) -> Cell:
     c.inst("ph", phase_logic(), cmp="cmp", done="done", phi1="phi1", phi1b="phi1b", phi2="phi2",
            phi2b="phi2b", osr="osr", osrb="osrb", **s)
     c.inst("obuf", outputs(), phi1="phi1", phi1b="phi1b", phi2="phi2", phi2b="phi2b", clk50="clk50", pulse="pulse", **s)
+    # PHI2 -> VCM: when the op-amp's tail steps at PHI2's edges, its input gate draws charge
+    # from VCM; this cmim puts the opposite charge on VCM with the same edge
+    c.cmim("cvk", sizing.devices(d)["divider"]["c_kick"], "vcm", "phi2")
     return c
 
 

@@ -1,6 +1,6 @@
 # relosc hand analysis (milestone 1a)
 
-Made by `make hand` on commit b1faa3a72c1e+changes (2026-12-17).
+Made by `make hand` on commit 9268c8642053+changes (2026-12-17).
 Generated from `relosc/analysis.py`, `relosc/sizing.py` and
 `relosc/hand.py`; every number below is computed there, none is typed in. The
 topology is in [architecture.md](architecture.md). Design point: VDD 1.2 V,
@@ -11,15 +11,15 @@ CLK50 20 kHz from a 40 kHz core (toggle /2).
 | row | the request's figure | limit (spec/relosc.toml) | hand prediction | verdict |
 |---|---|---|---|---|
 | Frequency after 4-bit trim | 20 kHz +-1 % after a 4-bit trim | -1 .. 1 % | -6.932 .. 9.448 % | FAILS |
-| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -18.79 .. 24.9 % | FAILS |
+| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -19.34 .. 25.44 % | FAILS |
 | Temperature drift | drift at most +-1.5 % from 0 to 85 C | -1.5 .. 1.5 % | -0.8906 .. 0.42 % | holds |
-| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 0.9393 %/V | holds |
+| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 1.598 %/V | FAILS |
 | Duty of the 50 % clock | 50 % output duty 50 +-2 % | 48 .. 52 % | 49.95 .. 50.05 % | holds |
-| Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8432 .. 1.166 us | holds |
-| Total power | total power at most 1.5 uW | <= 1.5 uW | 1.203 .. 1.556 uW | FAILS |
+| Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8099 .. 1.199 us | holds |
+| Total power | total power at most 1.5 uW | <= 1.5 uW | 0.9434 .. 1.211 uW | holds |
 | rms period jitter | rms period jitter at most 20 ns | <= 20 ns | 0 .. 11.44 ns | holds |
 | Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.5 periods | holds |
-| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.03988 mm2 | holds |
+| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.04162 mm2 | FAILS |
 
 Every limit is the specification's (spec/relosc.toml), over the population its row names (its
 [row.where]); none is eased. A row the prediction does not meet is on the unmet list
@@ -44,25 +44,25 @@ Every limit is the specification's (spec/relosc.toml), over the population its r
 
 - In PHI2 the op-amp drives C1 in series with C2 (+Cx = 0.3 pF at X): feedback factor
   beta = C1/(C1+C2+Cx) = 0.500; load at OUT 1.64 pF.
-- Budget: settle within 0.7 us (the pulse is at least 0.8 us). X starts
+- Budget: settle within 0.6 us (the pulse is at least 0.8 us). X starts
   C2/(C1+C2+Cx) = 0.450 of VCM away and must come within eps = 0.001 of VCM.
 - OUT is high-impedance when C2 joins X: it follows X down to about ground, then slews up
-  0.89 V (VTH + C2*VCM/C1) at I_tail/Cc: 368 ns.
+  0.89 V (VTH + C2*VCM/C1) at I_tail/Cc: 384 ns.
 - The pair's width is set by its offset (23.8 um), so it runs in weak inversion and its
   gm/ID follows from the tail current; slew time times loop bandwidth is then fixed by gm/ID, and
   the bandwidth and tail are solved together (`sizing.opamp_phi2_bandwidth`). Sizing gm1 alone and
   the tail for a separate slew budget gave 3x the gm1 intended and p2 below the loop bandwidth
   (ringing, 0.88 us).
-- Two-stage Miller op-amp, Cc = 0.4 pF: gm1 = 14.74 uS, PHI2 tail 0.97 uA,
-  gm2 = 60.4 uS (p2 at 2.0x the loop bandwidth), stage 2 4.03 uA.
-- Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = 25.98 uS gives
-  t_s = (C1||C2)*ln(dx0/eps)/gm_eff = 332 ns of linear settling after the slew.
-- PHI1 (low power): tail 40 nA, stage-2 sink 100 nA (must carry Iref = 77 nA
+- Two-stage Miller op-amp, Cc = 0.4 pF: gm1 = 14.15 uS, PHI2 tail 0.93 uA,
+  gm2 = 58.0 uS (p2 at 2.0x the loop bandwidth), stage 2 3.87 uA.
+- Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = 24.94 uS gives
+  t_s = (C1||C2)*ln(dx0/eps)/gm_eff = 346 ns of linear settling after the slew.
+- PHI1 (low power): tail 40 nA, stage-2 sink 193 nA (must carry Iref = 77 nA
   while OUT ramps down).
 - gm/ID sizing (`size_gm_id`, table `relosc/data/gmid_sg13_lv.csv`): input pair nmos
   L = 2 um, W = 23.8 um (offset target 0.8 mV), at
-  0.48 uA per side: gm/ID 30.5; stage-2 pmos L = 0.5 um at gm/ID 15:
-  W = 4.36 um, gm/gds 118.
+  0.46 uA per side: gm/ID 30.6; stage-2 pmos L = 0.5 um at gm/ID 15:
+  W = 4.18 um, gm/gds 118.
 
 ## Untrimmed frequency over corners
 
@@ -72,7 +72,7 @@ cmim each move +-10 %, so R*C spans 0.81 .. 1.21 and f moves
 product meets the specification's +-3 % over those corners: the row is unmet
 ([unmet/f_untrimmed.md](unmet/f_untrimmed.md)). What the principle does hold is everything
 else: over the MOS corners, 0..85 C and 1.08..1.32 V at typical passives the prediction is
--1.434 .. 1.439 % (drift, 3-sigma op-amp offset against VDD - VCM, supply).
+-1.98 .. 1.984 % (drift, 3-sigma op-amp offset against VDD - VCM, supply).
 
 ## Trim: step, range, population
 
@@ -99,7 +99,7 @@ settling error add under 0.1 %. Limit +-1.5 % confirmed.
 Ideally zero: Iref and the subtracted charge both scale with VDD. What remains is
 the op-amp offset Vos: X sits at VCM + Vos, so Iref ~ (VDD - VCM - Vos)/R while the
 subtracted charge is C2*(VCM + Vos). With VCM = k*VDD, f ~ ((1-k)*VDD - Vos)/(k*VDD + Vos), i.e.
-Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = 3.21 mV gives 0.94 %/V. The finite
+Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = 5.45 mV gives 1.60 %/V. The finite
 gain and eps terms are 0.001-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 1e-1..1e-2 and makes it supply-dependent. Limit 1 %/V confirmed.
@@ -109,24 +109,29 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 | part | average supply current (nA) |
 |---|---|
 | reference R (Iref) | 77.3 |
-| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 103.0 |
+| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 115.9 |
 | op-amp kick charge C2*VCM via stage 2 | 77.3 |
-| op-amp stage-1 tail, PHI1 | 55.7 |
-| op-amp PHI2 bias (tail + stage 2) x duty | 278.0 |
-| bias generator (2 branches) | 111.4 |
-| comparator (ramp, tail + load) | 41.8 |
-| comparator (pulse, PHI2 only: n_pc pbc units) + C_P charge | 77.1 |
-| PHI2 bias reference leg (nbias2) | 111.4 |
-| start-up sense leg (pmos I_b/8) | 7.0 |
-| pulse-comparator bias line (pbc, nmos copy at 0.8 V) | 23.0 |
+| op-amp stage-1 tail, PHI1 | 40.0 |
+| op-amp PHI2 bias (tail + stage 2) x duty | 191.6 |
+| bias generator (2 branches) | 80.0 |
+| comparator (ramp, tail + load) | 30.0 |
+| comparator (pulse, while PHI1 is low: n_pc pbc units) + C_P charge | 69.1 |
+| PHI2 bias reference leg (nbias2) | 40.0 |
+| PHI2 cascode bias leg (ncas2) | 10.0 |
+| start-up sense leg (pmos I_b/8) | 5.0 |
+| pulse-comparator bias line (pbc, cascoded nmos copy) | 10.0 |
 | VCM / threshold divider | 20.0 |
 | logic (dynamic) | 20.0 |
 
-Total 1.203 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
-res_bcs: bias x1.33, Iref x1.11) the estimate is 1.56 uW.
-This estimate scales currents only; it has no leakage and no drain-voltage gain of the nmos
-copies, which both grow at mos_ff and 85 C (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um
-there). The measured figures over corners are in [corners.md](corners.md).
+Total 0.943 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
+res_bcs: bias x1.33, Iref x1.11) the estimate is 1.21 uW.
+Every nmos copy is cascoded (issue 27: docs/architecture.md, "Current sources"), so the copies
+carry their sizing at every drain voltage and the bias scales as PTAT/R: the corner estimate
+scales currents only. It has no leakage (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um at
+mos_ff, 85 C), no growth of the VCM/VTH divider's diodes (x16 from typical to ff, 85 C: about
+300 nA there) and no excess of the beta multiplier over PTAT/R at mos_ff (its V(R_b) runs 1.28x
+UT*ln K at ff, 85 C against 1.10x at tt, 27 C). The measured figures over corners are in
+[corners.md](corners.md).
 
 ## Jitter
 
@@ -169,25 +174,30 @@ there: 0.50 CLK50 periods from the end of the VDD ramp. Limit 5 periods confirme
 | part | um^2 |
 |---|---|
 | rppd R (with dummies) | 12209 |
-| rppd R_b bias/pulse (with dummies) | 2358 |
+| rppd R_b bias/pulse (with dummies) | 2096 |
 | cmim C1 | 2168 |
 | cmim C2 + trim array | 2573 |
-| cmim C_P + trim array | 1324 |
+| cmim C_P + trim array | 1381 |
 | cmim dummies (ring, 8 units of C2/8) | 2299 |
-| small cmim (start-up, soft PHI2 end, toggle delay, phase gaps) | 388 |
-| cmim VCM (two, its capacitive divider) and nbias2 decoupling | 1594 |
+| small cmim (start-up, soft PHI2 end, toggle delay, phase gaps, VCM kick) | 401 |
+| cmim VCM (two, its capacitive divider), nbias2 and ncas2 decoupling | 2004 |
 | op-amp, comparators, logic, bias, wiring | 3000 |
-| sum | 27913 |
-| bounding box (sum / 0.7 fill) | 39875 |
+| MOS added in issue 27 (cascodes, feet, ncas2 leg, re-drawn PHI2 copies), with wiring | 1005 |
+| sum | 29136 |
+| bounding box (sum / 0.7 fill) | 41624 |
+| bounding box, the MOS rows under the cmim ((sum - MOS) / 0.7) | 35902 |
 
-0.0399 mm^2 against 0.04 mm^2: the budget holds with little margin; the
-rppd reference (w = 0.5 um, 23077 squares) is the largest item. Limit confirmed.
+0.0416 mm^2 against 0.04 mm^2 with every part side by side; with the MOS rows under the
+cmim arrays (the kit's MIM rules name no layer below Metal5) 0.0359 mm^2. The
+rppd reference (w = 0.5 um, 23077 squares) is the largest item. The limit holds
+only with the MOS rows under the cmim (issue 27 added 1005 um^2 of MOS and 0.5 pF of
+ncas2 decoupling); the layout decides.
 
 ## Pulse width
 
-PHI2 ends when C_P = 1.296 pF, charged by the bias current I_b, reaches
-V(R_b) = I_b*R_b (R_b = 1.094 MOhm): t = R_b*C_P + t_comp, independent of I_b.
-After the shared trim the spread is the comparator delay (+-50 % of 100 ns),
-3-sigma offset on 44 mV, 2 % mirror error and 1 % R_b/R mismatch:
-0.8432 .. 1.166 us. Untrimmed it would follow R*C (-19/+21 %), which is
+PHI2 ends when C_P = 1.358 pF, charged by the bias current I_b, reaches
+V(R_b) = I_b*R_b (R_b = 0.986 MOhm): t = R_b*C_P + t_comp, independent of I_b.
+After the shared trim the spread is the comparator delay (+-50 % of 150 ns),
+3-sigma offset on 39 mV, 2 % mirror error and 1 % R_b/R mismatch:
+0.8099 .. 1.199 us. Untrimmed it would follow R*C (-19/+21 %), which is
 why the row's condition names the trim code.
