@@ -32,10 +32,10 @@ recorded.
        │     1,2,4,8 × 1.6 % of C2;    │                   │ CMP↑ sets Φ2 latch │
        │     bit 1: TG to C2 top,      │                   │ PCMP resets it     │
        │     bit 0: held at VSS (nmos) │                   └──┬──────────┬──────┘
-  β-multiplier bias (rppd R_b 1.09 MΩ, I_b = 40 nA, K = 4)      │Φ1/Φ2     │Φ2
+  β-multiplier bias (rppd R_b 0.99 MΩ, I_b = 40 nA, K = 4)      │Φ1/Φ2     │Φ2
        │ mirrors: op-amp Φ1/Φ2, comparators, one-shot          ▼          ▼
        │                                                ┌─────────┐  ┌───────────┐
-  one-shot: C_P (1.30 pF) charged by (70−code)·I_b/40,  │ TOGGLE  │  │ AND(Φ2,   │
+  one-shot: C_P (1.36 pF) charged by (70−code)·I_b/40,  │ TOGGLE  │  │ AND(Φ2,   │
   PCMP trips at V(R_b) = I_b·R_b                        │ ÷2    qm├─▶│  qm)      │
   → t = 40·R_b·C_P/(70−code) + t_comp ≈ 1 µs            └──┬──────┘  └────┬──────┘
  VCM / VTH divider (5 diodes, 20 nA): VCM = 0.6 VDD, VTH = 0.2 VDD    CLK50 (20 kHz)  PULSE (1 µs, 20 kHz)
@@ -71,21 +71,133 @@ charge-balanced time). The period is set by R and C2 alone; C1 only sets the swi
 Two-stage Miller op-amp: nmos input pair (CM = VCM = 0.72 V), pmos mirror load,
 one pmos common-source second stage (not switched) with an nmos current sink, Miller
 cap Cc = 0.4 pF. Each nmos current source is two devices on static gate biases: a Φ1
-device (nbias) that is always on and a Φ2 device (nbias2) switched in at its drain.
-The Φ2 switches' gate (phi2l) turns on at once and fades out after Φ2 through a weak
-pull-down (soft end, less kick on X). Sizes and currents: `relosc/sizing.py`
-(`make hand` prints them); every nmos copy is sized with the mirror table, since
-an L = 2 µm copy in weak inversion carries up to 1.75x its diode's current at a
-high drain voltage (the mirror table from `make mirror`, committed in 931bc50:
-`relosc.mirror.ratio("nmos", 2e-6, 10e-9 / 1e-6, 0.9)` = 1.75 at nbias's 10 nA/µm and a
-0.9 V drain), and every copy is drawn in fingers of its diode's width (an
-sg13_lv_nmos finger of 10 µm carries 1.7x the current per µm of a 4 µm one in weak
-inversion: found with the power mismatch of docs/hand-vs-measured.md in 732b773; its run is
-not recorded). The PHI2 tail and bandwidth are solved together from the pair's gm/ID
-(its width is set by offset), with p2 at 2x the loop bandwidth and the mirror load
-at L = 2 µm (at 4 µm its pole sat near the loop bandwidth and the loop rang: 0.88 µs
-settling in docs/hand-vs-measured.md, 732b773; its run is not recorded). The planted fault
-"Φ2 bias device at a quarter width" is the Φ2 device of the stage-2 sink and tail at 1/4 width.
+device (nbias) that is always on and a Φ2 device (nbias2) switched in; since issue 27 each
+is cascoded (section "Current sources (issue 27)"), the Φ2 switch sitting between the Φ2
+device and its cascode. The Φ2 switches' gate (phi2l) turns on at once and falls after Φ2
+through a weak pull-down (within about 80 ns: it is not the slow fade it was meant to be; the
+next issue's Φ2 transient). Sizes and currents: `relosc/sizing.py` (`make hand` prints them).
+Every copy is drawn in fingers of its diode's width (an sg13_lv_nmos finger of 10 µm carries
+1.7x the current per µm of a 4 µm one in weak inversion: found with the power mismatch of
+docs/hand-vs-measured.md in 732b773; its run is not recorded). The PHI2 tail and bandwidth are
+solved together from the pair's gm/ID (its width is set by offset) for settling in 0.6 µs by
+the tanh model (`sizing.opamp_phi2_bandwidth`), with p2 at 2x the loop bandwidth and the
+mirror load at L = 2 µm (at 4 µm its pole sat near the loop bandwidth and the loop rang:
+0.88 µs settling in docs/hand-vs-measured.md, 732b773; its run is not recorded). The planted
+fault "Φ2 bias device at a quarter width" is the Φ2 devices of the stage-2 sink and tail (and
+their cascodes) at 1/4 width.
+
+## Current sources (issue 27)
+
+Before issue 27 every current in the block moved with its drain voltage: an sg13_lv_nmos in
+weak inversion (L = 2 µm, 10 nA/µm) carries 1.67x its diode's current with its drain at
+0.8 V, and a long channel does not cure it (L = 8 µm: 1.39x at tt, 27 C; 1.61x at ff, 85 C,
+where the diode, at VGS = 1.7 UT, is not even saturated). These are ratios from an operating
+point of a diode and same-size copies at L = 0.5, 2, 4 and 8 µm and drain voltages 0.1 to
+1.0 V at tt 27 C, ff 85 C and ss 0 C (a bench script of this issue, not committed; the L = 0.5
+to 2 µm rows agree with `make mirror`'s table). The halo-implanted devices' output
+conductance is not a short-channel effect: only a cascode holds a copy's drain. So:
+
+- **Beta multiplier, cascoded** (`relosc/blocks/bias.py`): mnc1 is a diode stacked on the
+  diode mn1 (its gate and drain are ncas), mnc2 (K units, like mn2) cascodes mn2 on ncas.
+  In weak inversion the cascode's source sits UT·ln(W2/W1) above mnc1's, and mn2's source
+  sits UT·ln K above VSS: with K units in both, mn1 and mn2 see the same drain voltage at
+  every VDD and corner. I_b = k_vrb·UT·ln K/R_b (the bulks are on VSS, so the slope factor
+  does not enter); the kit gives k_vrb = 1.10 at tt 27 C (bias cell alone, operating point:
+  V(R_b) 39.5 mV against UT·ln 4 = 35.8 mV), 1.28 at ff 85 C and 1.10 at ss 0 C. R_b is sized
+  with it: 0.99 MΩ (was 1.09 MΩ for n·UT·ln K, while the uncascoded pair ran at 1.28x its
+  design current, 51 nA). I_b moves 2 %/V with VDD (27 %/V before), from the pmos mirror's
+  drain voltages (mp1 at VDD − V(ncas), mp2 at its VSG: 1.01x); a pmos cascode would need two
+  pmos VSG and two nmos VGS in one leg, which do not fit 1.08 V at ss, 0 C, and the term it
+  would remove is 0.12 %/V of supply sensitivity (below): not added. Start-up: unchanged.
+- **Every nbias copy cascoded on ncas**: the PHI1 tail (mt1 under mtc1), the PHI1 sink (ms1
+  under msc1) and the pbc line's nmos (mn_pc under mnc_pc). A copy and its cascode have the
+  diode pair's densities, so the copy's drain sits at V(nbias). Headroom: the tail node sits
+  at 0.55 (1.08 V) to 0.69 V; the sink's drain is OUT, which ends its ramp at 0.17 V at
+  1.08 V; in weak inversion the cascode stays in control to within a few UT of V(nbias)
+  (0.13 V at tt, 0.19 V at ss, 0 C): the slow cold part below runs.
+- **PHI1 sink at 2.5 Iref, not 1.2**: cascoded, the sink is a constant (PTAT/R) current over
+  the ramp and over VDD, while Iref = (1 − k_cm)·VDD/R grows 22 % from 1.08 to 1.32 V. The
+  stage-2 pmos carries the difference, and after each PHI2 it must take back the charge the
+  pmos pushed into OUT while the PHI2 sink turned off (X 60 to 110 mV above VCM, then
+  recovered at the rate of sink − Iref). At 1.2 Iref the part lost control at 1.32 V (core
+  periods 23.5 .. 29.6 µs: no settled window), at 1.5 Iref the recovery took 4 µs at 1.08 V
+  and 8 µs at 1.32 V (S = −3.3 %/V), at 2.0 Iref −1.12 %/V, at 2.5 Iref −0.83 %/V (with the
+  VCM term below still in). 2.5 Iref costs 0.05 µW at typical against 2.0 (step table).
+- **PHI2 reference leg halved** (I_NBIAS2_A_FRAC 2 → 1: 40 nA) with its diode at 2 µm
+  (the same 20 nA/µm as the 4 µm one at 80 nA), the copies and their cascodes in 2 µm fingers
+  (under 4 µm fingers a 2 µm diode's copies run 1.34x at tt, 1.21x at ff 85 C, 1.48x at ss
+  0 C: narrow-width effect, bench script of this issue). mt2 and ms2 are cascoded (mtc2, msc2
+  on ncas2), the PHI2 switch between cascode and copy (the copy's drain then steps only from 0
+  to V(nbias2), 0.17 V, when PHI2 starts). ncas2 comes from a leg of its own (I_b/4 through two
+  stacked 0.5 µm diodes at nbias2's density) with 0.5 pF to VSS: stacked on the nbias2 diode, the
+  charge OUT's PHI2 step puts on ncas2 through msc2's gate-drain overlap ran through the stacked
+  diode into nbias2 (+18 mV, PHI2 currents 1.7x). The copies' own drain step still lifts nbias2
+  by about 6 mV for the pulse: they are drawn for their current over PHI2_KICK = 1.3 and carry
+  their sizing in PHI2 (0.88 µA tail, 3.68 µA sink at typical; 1.37x before the correction).
+  Switched at their sources instead, nbias2 fell 14 mV (the floating sources rise to 0.25 V
+  in PHI1) and they ran at 0.68x. Long L (≥ 8 µm) was not an option here: ms2 alone would be
+  about 1400 µm wide at 8 µm.
+- **PHI2 devices re-sized with the tanh model for 0.6 µs** (`t_settle_budget_s`): the PHI2
+  tail is 0.93 µA (0.97 µA from the 0.7 µs piecewise budget). The measured 0.456 µs of before
+  was not model margin: the PHI2 copies ran 1.3-1.4x their sizing (the uncascoded multiplier's
+  1.28x and the copies' drain-voltage gain). With the currents as sized the bench settles in
+  0.567 µs.
+- **Pulse comparator's PHI1 leak closed**: in PHI1 mpd holds o2 at VDD against m2 (2/1 µm,
+  off, about 12 nA/µm at ff 85 C); m2's source now goes through m2f (1/0.13 µm, gate osrb, off
+  in PHI1). With the pbc line cascoded, the pulse comparator's PHI2 tail went from 2.33 to
+  1.42 µA at ff/bcs/bcs 85 C (operating-point trace of the block).
+- **Logic**: the weak inverters (keepers, nmos 0.3/1 µm) get a minimum-length nmos foot with
+  the same gate. The starved inverters (0.3/4 µm) were footed too and then left alone: footed,
+  the block's start-up went from 0.50 to 0.94 CLK50 periods at typical for 8 nA.
+- **Pulse width**: the comparator delay budgeted in C_P is 0.15 µs (was 0.1): with I_b at its
+  design value the pulse comparator is slower (1.065 µs at typical, 1.205 µs at the slow cold
+  part, against the row's 1.2 µs); C_P is 1.36 pF.
+- **VCM kick cap** (4.5 fF cmim, PHI2 → VCM, `c_vcm_kick_f`): when the op-amp's tail steps at
+  PHI2's start its input gate draws 5.4 fC from VCM (VCM −4.6 mV, measured with a 0 V source in
+  the op-amp's inp lead on the settling bench), and the divider's weak-inversion diodes restore
+  it at a speed that grows steeply with VDD: the divider's share of the supply sensitivity was
+  −1.36 %/V once the bias and tail no longer moved with VDD. The cap puts the opposite charge
+  on VCM with the same edge (PHI2 rises 0 → VDD) and takes it back at PHI2's end: the divider's
+  share is −0.10 %/V. It is an interim measure on the next issue's ground (VCM and the PHI2
+  transient), kept because without it the current sources alone left S at −0.85 %/V at
+  typical and −0.74 .. −1.34 %/V at four Monte Carlo parts (step 8).
+
+Steps (each measured with the benches of `relosc/benches` at typical: steady (trimmed in one
+power-up), supply steps, settling; ff/bcs/bcs 85 C 1.2 V steady; typical at 0 and 85 C at the
+mid code for drift; Monte Carlo seeds with their supply steps; runs of this issue's working
+tree, not recorded; a Monte Carlo seed draws a different part once devices are added, so the
+seeds compare within a row, not across rows):
+
+| step | P typ (µW) | P ff/bcs/bcs 85 C (µW) | S typ (%/V) | S at MC seeds (%/V) | drift 0 / 85 C (%) | PHI2 settling (µs) | f typ (kHz) |
+|---|---|---|---|---|---|---|---|
+| 0 before (b1faa3a design) | 1.152 | 2.389 | −0.07 | −0.35, −0.12, +1.005 (1, 2, 6) | +0.27 / −0.50 | 0.456 | 20.085 |
+| 1 beta multiplier cascoded, R_b for k_vrb | 0.988 | 2.158 | −1.02 | −0.94, −0.69, −2.06 | +0.11 / −0.17 | 0.539 | 19.881 |
+| 2 PHI1 tail cascoded | 0.999 | 2.154 | −2.39 | −1.93, −2.18, −5.74 | +0.36 / −0.69 | 0.540 | 20.014 |
+| 3 PHI1 sink cascoded, 1.2 Iref | 0.959 | 2.032 | not settled at 1.32 V | −2.92, −9.98, not settled | −1.75 / −0.15 | | 19.876 |
+| 3b sink 1.5 Iref | 0.983 | 2.069 | −3.32 | −2.12, −2.75, −6.93 | +0.38 / −0.81 | | 19.907 |
+| 4 PHI2 cascodes, nbias2 leg halved (ncas2 stacked) | 1.072 | 2.071 | −3.75 | −2.47, −3.10, −15.6 | +0.25 / −0.75 | 0.549 | 19.931 |
+| 4b ncas2 in a leg of its own, 0.5 pF | 1.020 | 2.007 | −3.52 | −1.65, −2.53, −19.0 | +0.28 / −0.77 | 0.516 | 19.913 |
+| 4c sink 2.5 Iref | 1.117 | 2.174 | −1.08 | −0.35, −0.50, −0.50 | | | 19.931 |
+| 5 PHI2 re-sized (tanh, 0.6 µs), PHI2_KICK | 1.019 | 2.048 | −0.83 | −0.12, −0.25, −0.24 | +0.62 / −1.20 | 0.567 | 19.971 |
+| 5b sink 2.0 Iref (tried, not kept) | 0.972 | 1.964 | −1.12 | −0.44, −0.58, −0.65 | +0.58 / −1.11 | | 19.978 |
+| 6 leaks (m2f, logic feet, pbc cascode), nbias 2 µm, start-up switch 0.13 µm | 0.995 | 1.768 | −0.82 | −0.95, −0.71, −1.26 | +0.62 / −1.45 | 0.569 | 19.967 |
+| 7 as 6, nbias 4 µm, start-up switch 1 µm | 0.982 | 1.925 | −0.84 | −0.95, −0.72, −1.33 | +0.62 / −1.20 | 0.567 | 19.970 |
+| 8 as 7, feet on the weak inverters only | 0.990 | 1.942 | −0.85 | −0.94, −0.74, −0.94, −1.34 (1, 2, 3, 6) | +0.62 / −1.20 | 0.567 | 19.970 |
+| 9 VCM kick cap, t_comp 0.15 µs (the design) | 0.977 | 1.924 | +0.28 | +0.16, +0.36, +0.17, −0.35 (1, 2, 3, 6) | +0.50 / −0.89 | 0.567 | 19.889 |
+
+Step 9 also: pulse 1.019 µs at typical, 0.855 µs at ff/bcs/bcs 85 C, 1.150 µs at the slow cold
+part (ss/wcs/wcs 0 C 1.08 V, 1.205 µs at step 8); start-up 0.50 periods at typical, 2.39 at the
+slow cold part (2.48 before); the slow cold part draws 0.699 µW and runs (untrimmed −16.7 %).
+Power at 85 C, 1.2 V, res_bcs (mid code, fixed): ff 1.90 (cap_wcs) / 1.93 (cap_bcs), fs 1.38 /
+1.42, sf 1.44 / 1.47, tt 1.37 / 1.40 µW: the 1.3 µW target is not met at 85 C with res_bcs at
+any MOS corner (docs/unmet/power.md). At ff/bcs/bcs 85 C the remaining supply current is
+about 1.6 µA: the VCM/VTH divider 0.30 µA (the next issue's), the PHI1 sink 0.35 µA (the beta
+multiplier runs 1.52x its typical current there against PTAT/R's 1.33x: k_vrb 1.28 and the
+start-up switch's leak), the PHI2 op-amp 0.26 µA, the bias legs 0.24 µA.
+
+Supply-sensitivity terms of the design (`make supply-terms`' substitutions, typical): bias
+generator +0.12 %/V, VCM/VTH divider −0.10 %/V, PHI1 tail +0.02 %/V, the rest (all three
+ideal) +0.22 %/V; before: +1.26, −1.37, +1.45 and −1.54 %/V (docs/supply-terms.md).
 
 ## Comparators
 

@@ -17,4 +17,18 @@ section Area budget): 0.0399 mm2 with a 70 % fill factor (27913 um2 / 0.7 = 3987
 C1 2.98 pF, C2 2.68 pF with its trim, C_P and the decoupling cmim) are most of it. The layout
 issues (13, 18, 19, 20) measure it from the GDS bounding box.
 
+Issue 27 (current sources that hold still, docs/architecture.md) added MOS: the cascodes of
+the beta multiplier, of the PHI1 tail and sink, of the pbc line and of the PHI2 tail and sink,
+the ncas2 leg, the feet of the pulse comparator and of the logic's keepers, and re-drew the PHI2
+copies in 2 um fingers; and 0.5 pF of ncas2 decoupling and a 4.5 fF cmim at VCM. Their hand area
+(`relosc.hand.issue27_mos_area_m2`: each device's drawn area by `relosc.analysis.mos_area_m2`
+times a routing factor of 2, the re-drawn copies less their former size) is about 1000 um2; the
+estimate is 0.0416 mm2 with every part side by side (`make hand`, docs/hand-analysis.md, section
+Area budget). Where the area comes from: the kit's MIM rules (MIM.a to MIM.h and MIM.gR, in
+`libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc` and `beol/6_11_mim.drc`) name no
+layer below Metal5, so a cmim may cover transistors and their Metal1-4 wiring (its bottom plate
+is Metal5, which is then not available for routing there). With the MOS rows (the fixed 3000
+um2 and the issue's 1000 um2) under the cmim arrays (about 10800 um2 of cmim) the estimate is
+0.0359 mm2, 10 % under the limit. The layout issues decide it from the GDS.
+
 Status: not built.

@@ -48,8 +48,26 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    phase logic 68 against 27 nA. This replaces the figures above whose run was not recorded
    (the divider's 300 nA). A measurement, not a design attempt: the count of attempts stays.
 
-Next (issue 27, current sources; issue 28, the divider): a bias whose currents are flat over temperature (a PTAT and a CTAT share,
-or a reference tied to R), cascoded or pmos copies where the drain voltage adds current, a
-divider whose current does not grow 16x.
+3. **Issue 27, current sources that hold still** (docs/architecture.md, section "Current
+   sources (issue 27)", with the step table): the beta multiplier and every nmos copy cascoded
+   (I_b PTAT/R, 2 %/V), the PHI1 sink a constant 2.5 Iref instead of 1.8 .. 3.4 Iref riding on
+   OUT, the PHI2 reference leg halved and the PHI2 devices sized for their current as built and
+   re-sized for 0.6 us by the tanh model, the pulse comparator's PHI1 leak closed, the logic's
+   keepers footed, the pbc line cascoded. Measured with the repository's benches on the working
+   tree of issue 27 (runs not recorded; the full reports are re-measured after it): typical
+   1.152 -> 0.977 uW, mos_ff/res_bcs/cap_bcs 85 C 1.2 V 2.389 -> 1.924 uW; at 85 C, 1.2 V and
+   res_bcs (mid code): ff 1.90 / 1.93, fs 1.38 / 1.42, sf 1.44 / 1.47, tt 1.37 / 1.40 uW
+   (cap_wcs / cap_bcs): the specification's 1.5 uW is still broken at ff, 85 C, and the issue's
+   1.3 uW target at every corner listed. What is left at ff/bcs/bcs 85 C (about 1.6 uA, an
+   operating-point trace of the block): the VCM/VTH divider 0.30 uA (diodes at a fixed VSG, the
+   next issue's), the PHI1 sink 0.35 uA (PTAT, and the multiplier runs 1.52x its typical current
+   there against PTAT/R's 1.33x: V(R_b)/(UT ln K) is 1.28 at ff 85 C against 1.10 at tt 27 C, with
+   nbias at 1.7 UT; a 2 um nmos unit took it to 1.17 and the hot power to 1.77 uW, but moved the
+   drift at 85 C from -1.20 to -1.45 %: not kept), the PHI2 op-amp 0.26 uA, the bias legs 0.24 uA.
 
-Status: unmet; attempts recorded: 1 of the 3 needed before the row may stand as out of reach.
+Next: the divider replaced (the next issue, VCM), the multiplier's excess at ff 85 C (a
+denser nmos unit with the drift held by other means), and the PHI1 sink's 2.5 Iref, which the
+PHI2 -> PHI1 transition needs to recover in time (the next issue's PHI2 transient: a smaller
+kick needs less sink).
+
+Status: unmet; attempts recorded: 2 of the 3 needed before the row may stand as out of reach.

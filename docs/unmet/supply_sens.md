@@ -32,7 +32,21 @@ that moves with the ramp: PHI1 open-loop gain about 600 (OUT's swing C2*VCM/C1 =
    repository and its run is not recorded; the figures are those the README's milestone-2
    findings give (since 21e9000).
 
-Next (issue 16): each term small on its own (a bias and a PHI1 tail that do not move with
-VDD, a VCM not kicked at PHI2, the fourth term found), then the 500-part Monte Carlo.
+2. **Issue 27, current sources that hold still** (docs/architecture.md, section "Current
+   sources (issue 27)", with the step table; runs of the issue's working tree, not recorded):
+   with the beta multiplier and every nmos copy cascoded the bias and tail terms vanished and S
+   at typical went to -1.0 .. -3.7 %/V, the terms they had balanced left alone: the VCM kick
+   (-1.36 %/V) and, with a cascoded PHI1 sink, the stage-2 margin sink - Iref, which a constant
+   sink leaves to shrink as Iref grows with VDD (at 1.2 Iref the part lost control at 1.32 V).
+   A 2.5 Iref sink and a 4.5 fF cmim from PHI2 to VCM, which puts back the charge the op-amp's
+   input gate takes from VCM at PHI2's edges, leave S = +0.28 %/V at typical and +0.16, +0.36,
+   +0.17, -0.35 %/V at Monte Carlo seeds 1, 2, 3, 6 of the new netlist (a seed draws another part
+   once devices are added); terms (`make supply-terms`' substitutions): bias +0.12, divider
+   -0.10, PHI1 tail +0.02, the rest +0.22 %/V. The charge budget's parts: PHI2 +0.31, first 2 us
+   of PHI1 +0.41, rest of the ramp -0.19, C2 at PHI2's end -0.05 %/V. Not yet measured: `make mc`
+   (40 parts) on the new netlist.
 
-Status: unmet; attempts recorded: 1 of the 3 needed before the row may stand as out of reach.
+Next: the 40-part Monte Carlo on this netlist; the PHI2 -> PHI1 transition (the first 2 us of
+PHI1, the next issue's PHI2 transient).
+
+Status: unmet; attempts recorded: 2 of the 3 needed before the row may stand as out of reach.
