@@ -46,7 +46,8 @@ class Design:
     gm_id_in: float = 18.0           # first guess only: the pair's gm/ID follows from its tail current (offset sets W)
     gm_id_out_p: float = 15.0
     i_tail_phi1_a: float = 40e-9
-    i2_phi1_over_iref: float = 2.5   # PHI1 stage-2 sink carries Iref plus margin (cascoded: over the whole ramp)
+    i2_phi1_over_iref: float = 1.8   # PHI1 stage-2 sink carries Iref plus margin (cascoded: over the whole ramp;
+                                     # 2.5 -> 1.8 saved 48 nW typical, 95 nW at ff/bcs/bcs 85 C)
     # bias generator (weak-inversion beta multiplier) and pulse one-shot
     i_bias_a: float = 40e-9
     k_beta: int = 4                  # beta multiplier ratio: V(R_b) = k_vrb*UT*ln(K); 4 keeps R_b small (area)
