@@ -99,8 +99,12 @@ def test_one_finger_fewer_in_the_cdl_fails(views):
 
 
 def test_the_drawn_fingers_match(views):
+    """Every MOS of the CDL is compared: one per group of parallel devices (the deck combines
+    them; the dummies of each pair are one), 19 today."""
     r = _lvs(views, "opamp", views["opamp"][1].read_text(), "ng4")
-    assert r["fingers"]["ok"] and r["fingers"]["compared"] == 15, r["fingers"]
+    mos = lvs.cdl_mos(views["opamp"][1], "opamp")
+    groups = {(m["model"], m["g"], m["b"], m["l"], frozenset((m["d"], m["s"]))) for m in mos}
+    assert r["fingers"]["ok"] and r["fingers"]["compared"] == len(groups), (len(groups), r["fingers"])
 
 
 def _swap_ports(text: str, cell: str, a: str, b: str) -> str:

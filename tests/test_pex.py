@@ -55,6 +55,27 @@ def test_bench_copy_renames_the_subcircuit(tmp_path):
     assert pex.instance("Xa", (path, name, ports + ["sub!"]), {"inm": "x", "vss": "0"}) == "Xa x out vdd 0 0 amp_pex"
 
 
+@pytest.mark.parametrize("bench", ["settling", "opamp_dc"])
+def test_an_extracted_opamp_takes_its_bias_ports_from_the_bias_cell(bench, tmp_path):
+    """The benches wire an extracted op-amp by port name, as they wire the schematic one: each
+    bias input (nbias, ncas, nbias2, ncas2; ncas and ncas2 since issue 27) is on the net of the
+    bias cell's port of that name, in whatever order kpex lists the ports; kpex's sub! on ground."""
+    from relosc.benches import common as cm
+    from relosc.benches import opamp_dc, settling
+    from relosc.blocks import bias, opamp
+    from relosc.sizing import Design
+    ports = list(reversed(opamp.opamp().ports)) + ["sub!"]
+    amp = (tmp_path / "opamp_pex.spice", "opamp_pex", ports)
+    deck = (settling.settling_deck(Design(), cm.TYP, amp=amp) if bench == "settling" else
+            opamp_dc.dc_deck(Design(), cm.TYP, amp=amp))
+    lines = {ln.split()[0]: ln.split() for ln in deck.splitlines() if ln.split()[:1] in (["Xa"], ["Xb"])}
+    assert lines["Xa"][-1] == "opamp_pex" and lines["Xb"][-1] == "bias", lines
+    xa, xb = dict(zip(ports, lines["Xa"][1:-1])), dict(zip(bias.bias().ports, lines["Xb"][1:-1]))
+    for p in ("nbias", "ncas", "nbias2", "ncas2"):
+        assert xa[p] == xb[p], (p, lines["Xa"], lines["Xb"])
+    assert xa["sub!"] == "0", lines["Xa"]
+
+
 def test_missing_extraction_tool_names_the_cell(monkeypatch, tmp_path):
     monkeypatch.setattr(pex, "KPEX", tmp_path / "nokit-kpex")
     with pytest.raises(pex.PexError, match="opamp: .*make pex"):

@@ -213,7 +213,8 @@ def test_cell_not_in_gds_fails(tmp_path):
 # ---------------------------------------------------------------- the op-amp
 @pytest.fixture(scope="module")
 def opamp(tmp_path_factory):
-    """The op-amp's GDS and its ring's geometry (um): outer box, window box and tap bar box."""
+    """The op-amp's GDS and its ring's geometry (um): outer box, window box (all its windows)
+    and the lowest tap bar's box."""
     out = tmp_path_factory.mktemp("ring-opamp")
     gds, _ = flow.build("opamp", Design(), out, tag="ringtest")
     ly = db.Layout()
@@ -224,9 +225,12 @@ def opamp(tmp_path_factory):
     assert len(ring) == 1, ring
     holes = sorted((db.Polygon(list(ring[0].each_point_hole(h))).bbox() for h in range(ring[0].holes())),
                    key=lambda b: b.bottom)
-    assert len(holes) == 2, holes    # the tap bar splits the window in two
+    assert len(holes) >= 2, holes    # the tap bars split the window (one between nmos rows and n-well)
     o, lo, hi = (b.to_dtype(ly.dbu) for b in (ring[0].bbox(), holes[0], holes[1]))
-    return {"gds": gds, "outer": o, "window": lo + hi, "bar": db.DBox(lo.left, lo.top, lo.right, hi.bottom)}
+    window = db.DBox()
+    for h in holes:
+        window += h.to_dtype(ly.dbu)
+    return {"gds": gds, "outer": o, "window": window, "bar": db.DBox(lo.left, lo.top, lo.right, hi.bottom)}
 
 
 def test_opamp_ring_passes(opamp):

@@ -1,29 +1,42 @@
 """Layout of the two-stage op-amp (relosc.blocks.opamp) from the kit's SG13_dev PCells.
 
 Placement plan (bottom to top, x from 0 to the right):
-  row A (nmos): input pair min1/min2 as 4 + 4 single-finger PCells, common centroid
-                D A B B A A B B A D (D: dummy), then mt1, mts, mt2
-  row B (nmos): ms1, mss, ms2, msn
-  substrate tap bar (joins the guard ring's sides between row B and the n-well)
-  row P (pmos, one NWell with an n-tap ring): msp, mirror load D A B B A D, mo
-  channel:      one Metal3 vertical per net that leaves its row (right of the rows)
+  row A (nmos): input pair min1/min2 as single-finger PCells, common centroid
+                D (A B B A)^n D (D: dummy; n = fingers per device / 2, 4 + 4 today), never split
+  nmos groups, each starting a row of its own, its devices left to right; a row is filled up to
+  ROW_MAX_UM and a device whose fingers do not fit goes on in the next row (more PCells):
+                tails:    mt1, mtc1 (PHI1 copy, cascode on ncas), mt2, mts, mtc2 (PHI2 copy, switch,
+                          cascode on ncas2)
+                sink 1:   ms1, msc1 (PHI1 copy, cascode on ncas), msn
+                sink 2:   ms2, mss, msc2 (PHI2 copy, switch, cascode on ncas2): three rows today
+  substrate tap bars (join the guard ring's sides): between two nmos rows wherever the rows would
+                otherwise stand more than WINDOW_MAX_UM between two ties (LU.b: every N+ Activ within
+                20 um of a pSD tie; one bar today, below the sink-2 rows), and between the nmos rows
+                and the n-well
+  row P (pmos, one NWell with an n-tap ring): msp, mirror load D A B B A D, mo (then the PHI2 load
+                legs mld1f/mld2f and their switches mls1/mls2, when relosc.sizing gives them a width)
+  channel:      one Metal3 vertical per net that leaves its row or joins a cap (right of the rows)
   guard ring:   substrate ring (Activ + pSD + Cont + Metal1, vss) around rows and channel
-  caps:         cnb2, cc, csoft in a column right of the ring, plates brought down to
+  caps:         cnb2, cnc2, cc, csoft in a column right of the ring, plates brought down to
                 Metal4 by via stacks, Metal4 to the channel.
 Each row: gate nets on Metal2 tracks below it (poly bar + contacts + Metal1 stub per
 device), source/drain nets on Metal2 tracks above it (Metal1 strips extended up).
 
-Widths split into fingers on the 10 nm grid whose sum is the schematic's w exactly:
-the kit's LVS combines the parallel pieces (same L, same nets) back into one device.
+Every size comes from relosc.sizing.devices(d): the finger count and width of each device, so
+its rows, bars and channel follow when the sizes change. Widths split into fingers on the
+10 nm grid whose sum is the schematic's w exactly (split_w), drawn as PCells of equal-width
+fingers: the kit's LVS combines the parallel pieces (same L, same nets) back into one device
+whose gate count is the schematic's ng.
 Dummies are in `schematic(d)` too and are compared by LVS: gate and bulk on the rail,
 drain = source = a signal net (nmos: `tail`, the pair's common source; pmos: `d1`), so the
 kit's LVS deck keeps them (it purges only devices with all terminals on one net).
 
-Helpers that common.py lacks are here: `split_w`, `Unit`, `Row`, `_cap`.
+Helpers that common.py lacks are here: `split_w`, `Unit`, `Dev`, `pack`, `Row`, `_cap`.
 All coordinates in um.
 """
 import sys
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import klayout.db as db
@@ -37,7 +50,8 @@ from relosc.sizing import Design
 
 CELL = "opamp"
 PINS = list(opamp_block.opamp().ports)    # the block's interface, in the order a parent instantiates it
-PIN_DIRS = {"inp": "I", "inm": "I", "out": "O", "phi2b": "I", "nbias": "I", "nbias2": "I", "vdd": "B", "vss": "B"}
+PIN_DIRS = {"inp": "I", "inm": "I", "out": "O", "phi2b": "I", "nbias": "I", "ncas": "I", "nbias2": "I",
+            "ncas2": "I", "vdd": "B", "vss": "B"}
 
 UNIT_GAP_UM = 1.0           # Activ to Activ between PCell instances in a row
 TRACK_W_UM = 0.30           # Metal2 track width
@@ -48,6 +62,14 @@ CHANNEL_PITCH_UM = 0.80
 CH_W_UM = 0.30              # Metal3 channel vertical width
 RING_W_UM = 0.36
 CAP_GAP_UM = 3.0
+ROW_GAP_UM = 1.2            # between two rows (upper track band to lower track band)
+ROW_MAX_UM = 48.0           # a group's row is filled up to this width (the pair row, 36 um today, is never split)
+WINDOW_MAX_UM = 38.0        # nmos rows between two ties (inner edges) at most this tall: every N+ Activ
+                            # within 19 um of the ring or a tap bar (LU.b: 20 um)
+# channel order, left to right: these first, these last (o1 and out side by side at the right),
+# any other net that leaves its row between them in the order the rows meet it
+CH_FIRST = ("vss", "nbias", "ncas", "nbias2", "ncas2", "phi2b", "phi2l", "tail")
+CH_LAST = ("d1", "o1", "out")
 
 
 def _um(x_m: float) -> float:
@@ -73,22 +95,22 @@ class Unit:
     gate: str
 
 
-def _fingers(name: str, kind: str, dev: dict, s: str, dn: str, g: str, n_max_units: int = 0) -> list[Unit]:
-    """A multi-finger device as at most two PCells (fingers of equal width each) with
-    alternating source/drain strips."""
-    ng = dev["ng"]
-    ws = split_w(_um(dev["w"]), ng)
-    groups: list[tuple[float, int]] = []
-    for w in ws:
-        if groups and groups[-1][0] == w:
-            groups[-1] = (w, groups[-1][1] + 1)
-        else:
-            groups.append((w, 1))
-    out = []
-    for i, (w, n) in enumerate(groups):
-        strips = [s if k % 2 == 0 else dn for k in range(n + 1)]
-        out.append(Unit(f"{name}_{i}", kind, w, _um(dev["l"]), n, strips, g))
-    return out
+@dataclass
+class Dev:
+    """A device of the schematic to draw: its finger widths (um, split_w of its w and ng), L,
+    source and drain nets (strips s d s d ... in each PCell), gate net. `pack` cuts it into
+    PCells of equal-width fingers."""
+    name: str
+    kind: str
+    widths: list
+    l: float
+    s: str
+    d: str
+    gate: str
+
+
+def _dev(name: str, kind: str, dev: dict, s: str, dn: str, g: str) -> Dev:
+    return Dev(name, kind, split_w(_um(dev["w"]), dev["ng"]), _um(dev["l"]), s, dn, g)
 
 
 def _even(ng: int) -> int:
@@ -120,28 +142,91 @@ def _cc_row(kind: str, w_a: list, w_b: list, l: float, side_a: tuple, side_b: tu
 
 
 def plan(d: Design) -> dict:
-    """Rows of units (bottom to top) from the sizing table; dummies listed separately."""
+    """The groups of devices (bottom to top; each group a list of items, an item a Dev or a
+    block of Units kept in one row) from the sizing table; dummies listed separately."""
     o = sizing.devices(d)["opamp"]
     pair_w = split_w(_um(o["min"]["w"]), _even(o["min"]["ng"]))
     a_w = [pair_w[0], pair_w[-1]] + pair_w[1:-1] if len(pair_w) > 2 else list(pair_w)
     dummies: list[Unit] = []
-    row_a = _cc_row("nmos", a_w, list(pair_w), _um(o["min"]["l"]), ("min1", ["tail", "d1"], "inm"),
-                    ("min2", ["tail", "o1"], "inp"), ("mdn", ["tail", "tail"], "vss"), dummies)
-    row_a += _fingers("mt1", "nmos", o["mt1"], "vss", "tail", "nbias")
-    row_a += _fingers("mts", "nmos", o["mts"], "tail", "t2", "phi2l")
-    row_a += _fingers("mt2", "nmos", o["mt2"], "vss", "t2", "nbias2")
-    row_b = (_fingers("ms1", "nmos", o["ms1"], "vss", "out", "nbias")
-             + _fingers("mss", "nmos", o["mss"], "out", "s2", "phi2l")
-             + _fingers("ms2", "nmos", o["ms2"], "vss", "s2", "nbias2")
-             + _fingers("msn", "nmos", o["soft_n"], "phi2l", "vss", "phi2b"))
+    pair = _cc_row("nmos", a_w, list(pair_w), _um(o["min"]["l"]), ("min1", ["tail", "d1"], "inm"),
+                   ("min2", ["tail", "o1"], "inp"), ("mdn", ["tail", "tail"], "vss"), dummies)
+    n = "nmos"
+    tails = [_dev("mt1", n, o["mt1"], "vss", "tc1", "nbias"), _dev("mtc1", n, o["mtc1"], "tc1", "tail", "ncas"),
+             _dev("mt2", n, o["mt2"], "vss", "t2", "nbias2"), _dev("mts", n, o["mts"], "t2", "tc2", "phi2l"),
+             _dev("mtc2", n, o["mtc2"], "tc2", "tail", "ncas2")]
+    sink1 = [_dev("ms1", n, o["ms1"], "vss", "sc1", "nbias"), _dev("msc1", n, o["msc1"], "sc1", "out", "ncas"),
+             _dev("msn", n, o["soft_n"], "phi2l", "vss", "phi2b")]
+    sink2 = [_dev("ms2", n, o["ms2"], "vss", "s2", "nbias2"), _dev("mss", n, o["mss"], "s2", "sc2", "phi2l"),
+             _dev("msc2", n, o["msc2"], "sc2", "out", "ncas2")]
     load_w = split_w(_um(o["mld"]["w"]), _even(o["mld"]["ng"]))
-    row_p = _fingers("msp", "pmos", o["soft_p"], "vdd", "phi2l", "phi2b")
-    row_p += _cc_row("pmos", load_w, load_w, _um(o["mld"]["l"]), ("mld1", ["vdd", "d1"], "d1"),
-                     ("mld2", ["vdd", "o1"], "d1"), ("mdp", ["d1", "d1"], "vdd"), dummies)
-    row_p += _fingers("mo", "pmos", o["mo"], "vdd", "out", "o1")
-    caps = [("cnb2", o["c_nbias2"], "nbias2", "vss"), ("cc", o["cc"], "o1", "out"),
-            ("csoft", o["c_soft"], "phi2l", "vss")]
-    return {"rows": [row_a, row_b, row_p], "dummies": dummies, "caps": caps}
+    load = _cc_row("pmos", load_w, load_w, _um(o["mld"]["l"]), ("mld1", ["vdd", "d1"], "d1"),
+                   ("mld2", ["vdd", "o1"], "d1"), ("mdp", ["d1", "d1"], "vdd"), dummies)
+    p = "pmos"
+    prow = [_dev("msp", p, o["soft_p"], "vdd", "phi2l", "phi2b"), load, _dev("mo", p, o["mo"], "vdd", "out", "o1")]
+    if o["mld2"]["w"] > 0:   # the block's PHI2 load legs, drawn when sizing gives them a width
+        prow += [_dev("mld1f", p, o["mld2"], "sl1", "d1", "d1"), _dev("mls1", p, o["mlds"], "vdd", "sl1", "phi2b"),
+                 _dev("mld2f", p, o["mld2"], "sl2", "o1", "d1"), _dev("mls2", p, o["mlds"], "vdd", "sl2", "phi2b")]
+    caps = [("cnb2", o["c_nbias2"], "nbias2", "vss"), ("cnc2", o["c_ncas2"], "ncas2", "vss"),
+            ("cc", o["cc"], "o1", "out"), ("csoft", o["c_soft"], "phi2l", "vss")]
+    return {"nmos": [[pair], tails, sink1, sink2], "pmos": [prow], "dummies": dummies, "caps": caps}
+
+
+@lru_cache(maxsize=None)
+def _activ(kind: str, wf: float, l: float, ng: int) -> tuple[float, float]:
+    """(width, height) of the Activ of a PCell of ng fingers of width wf (um), measured on a
+    scratch layout."""
+    ly = _scratch()
+    c = C.pcell(ly, kind, {"w": C.um(wf * ng * 1e-6), "l": C.um(l * 1e-6), "ng": str(ng)})
+    a = db.DBox()
+    for b in _shapes(c, "activ"):
+        a += b
+    return round(a.width(), 4), round(a.height(), 4)
+
+
+@lru_cache(maxsize=1)
+def _scratch() -> db.Layout:
+    return C.new_layout()
+
+
+def _units_w(units: list) -> float:
+    return sum(_activ(u.kind, u.wf, u.l, u.ng)[0] for u in units) + UNIT_GAP_UM * (len(units) - 1)
+
+
+def _piece(dev: Dev, k: int, wf: float, ng: int) -> Unit:
+    """PCell k of a Dev: ng fingers of width wf, strips s d s d ... from the left."""
+    return Unit(f"{dev.name}_{k}", dev.kind, wf, dev.l, ng, [dev.s if j % 2 == 0 else dev.d for j in range(ng + 1)],
+                dev.gate)
+
+
+def pack(groups: list) -> list[list[Unit]]:
+    """Rows of PCell units from groups of items (see plan): every group starts a row; a block
+    goes whole into the current row, or into the next one if it does not fit; a Dev's fingers
+    fill the row up to ROW_MAX_UM (runs of equal width, one PCell each) and go on in the next
+    row (an empty row takes at least one finger)."""
+    rows: list[list[Unit]] = []
+    for group in groups:
+        row: list[Unit] = []
+        for item in group:
+            if isinstance(item, list):
+                if row and _units_w(row + item) > ROW_MAX_UM:
+                    rows.append(row)
+                    row = []
+                row += item
+                continue
+            left, k = list(item.widths), 0
+            while left:
+                wf = left[0]
+                ng = next((i for i, w in enumerate(left) if w != wf), len(left))   # the run of width wf
+                while ng > 1 and _units_w(row + [_piece(item, k, wf, ng)]) > ROW_MAX_UM:
+                    ng -= 1
+                if row and _units_w(row + [_piece(item, k, wf, ng)]) > ROW_MAX_UM:
+                    rows.append(row)        # not one finger more fits: the next row
+                    row = []
+                    continue
+                row.append(_piece(item, k, wf, ng))
+                left, k = left[ng:], k + 1
+        rows.append(row)
+    return rows
 
 
 # ---------------------------------------------------------------- schematic
@@ -215,16 +300,32 @@ class Row:
     poly: list = field(default_factory=list)    # gate poly bars
 
 
+def _row_nets(units: list) -> tuple[list, list]:
+    """(gate nets, source/drain nets) of a row, each in the order the row meets them."""
+    return (list(dict.fromkeys(u.gate for u in units)), list(dict.fromkeys(n for u in units for n in u.strips)))
+
+
+def _dev_offset(n_gates: int) -> float:
+    """From a row's bottom to its devices' Activ: gate tracks, then the poly bar zone."""
+    return (n_gates - 1) * TRACK_PITCH_UM + PAD_UM + 0.45 + POLY_BAR_H_UM + 0.18 + 0.2
+
+
+def row_height(units: list) -> float:
+    """Height of a row as draw_row draws it (lower track band to the top of the upper one)."""
+    gates, sds = _row_nets(units)
+    act_h = max(_activ(u.kind, u.wf, u.l, u.ng)[1] for u in units)
+    return _dev_offset(len(gates)) + act_h + 0.6 + PAD_UM + (len(sds) - 1) * TRACK_PITCH_UM
+
+
 def draw_row(top: db.Cell, units: list, x0: float, y0: float) -> Row:
     ly = top.layout()
     cells = [C.pcell(ly, u.kind, {"w": C.um(u.wf * u.ng * 1e-6), "l": C.um(u.l * 1e-6), "ng": str(u.ng)})
              for u in units]
-    gates = list(dict.fromkeys(u.gate for u in units))
-    sds = list(dict.fromkeys(n for u in units for n in u.strips))
+    gates, sds = _row_nets(units)
     row = Row(units, y0, units[0].kind)
     # lower band: gate tracks, then the poly bar zone, then the devices
     y_track_lo = {n: y0 + PAD_UM / 2 + (len(gates) - 1 - k) * TRACK_PITCH_UM for k, n in enumerate(gates)}
-    y_dev = y0 + (len(gates) - 1) * TRACK_PITCH_UM + PAD_UM + 0.45 + POLY_BAR_H_UM + 0.18 + 0.2
+    y_dev = y0 + _dev_offset(len(gates))
     x = x0
     lo_x: dict = {n: [] for n in gates}
     hi_x: dict = {n: [] for n in sds}
@@ -314,24 +415,49 @@ def draw(d: Design = Design()) -> db.Layout:
     ly = C.new_layout()
     top = ly.create_cell(CELL)
     p = plan(d)
-    row_a_units, row_b_units, row_p_units = p["rows"]
-    # rows, bottom to top
-    row_a = draw_row(top, row_a_units, 0.0, 0.0)
-    row_b = draw_row(top, row_b_units, 0.0, row_a.top_y + 1.2)
-    bar_y = row_b.top_y + 1.0                          # substrate tap bar between nmos and pmos
+    # nmos rows, bottom to top; a tap bar wherever the next row would make its window too tall
+    rows: list[Row] = []
+    bars: list[float] = []                             # bottom y of each tap bar
+    y, win_bottom = 0.0, -1.0                          # win_bottom: inner edge of the tie below
+    for units in pack(p["nmos"]):
+        if rows and y + row_height(units) + 1.0 - win_bottom > WINDOW_MAX_UM:
+            bars.append(rows[-1].top_y + 1.0)
+            win_bottom = bars[-1] + RING_W_UM
+            y = win_bottom + 1.0
+        rows.append(draw_row(top, units, 0.0, y))
+        y = rows[-1].top_y + ROW_GAP_UM
+    row_a = rows[0]                                    # the input pair's row
+    bar_y = rows[-1].top_y + 1.0                       # substrate tap bar between nmos and pmos
+    bars.append(bar_y)
     nring_in_bottom = bar_y + RING_W_UM + 1.0 + 0.31 + RING_W_UM   # inside the n-tap ring
-    row_p = draw_row(top, row_p_units, 0.0, nring_in_bottom + 0.5)
-    rows = [row_a, row_b, row_p]
-    # n-well: an n-tap ring (vdd) around the pmos row, one NWell box over ring and row
-    p_in = _fit_box(db.DBox(min(row_p.dev_box.left, min(t[1] for t in row_p.tracks.values())) - 0.7, nring_in_bottom,
-                   max(row_p.dev_box.right, max(t[2] for t in row_p.tracks.values())) + 0.7, row_p.top_y + 0.5))
+    prows: list[Row] = []
+    y = nring_in_bottom + 0.5
+    for units in pack(p["pmos"]):
+        prows.append(draw_row(top, units, 0.0, y))
+        y = prows[-1].top_y + ROW_GAP_UM
+    rows += prows
+    # n-well: an n-tap ring (vdd) around the pmos rows, one NWell box over ring and rows
+    p_tracks = [t for r in prows for t in r.tracks.values()]
+    p_in = _fit_box(db.DBox(min(min(r.dev_box.left for r in prows), min(t[1] for t in p_tracks)) - 0.7,
+                            nring_in_bottom,
+                            max(max(r.dev_box.right for r in prows), max(t[2] for t in p_tracks)) + 0.7,
+                            prows[-1].top_y + 0.5))
     n_out = C.ring(top, p_in, RING_W_UM, "n")
     nwell = n_out.enlarged(0.31, 0.31)
     C.box(top, "nwell", nwell.left, nwell.bottom, nwell.right, nwell.top)
-    # channel of Metal3 verticals, right of everything drawn so far
+    # channel of Metal3 verticals, right of everything drawn so far: every net on tracks of
+    # more than one row or band (but the rails, tied by their rings), and every cap's net
     right = max(max(r.dev_box.right for r in rows), nwell.right,
                 max(t[2] for r in rows for t in r.tracks.values()))
-    ch_nets = ["vss", "nbias2", "nbias", "phi2b", "phi2l", "d1", "o1", "out"]
+    where: dict = {}
+    for k, r in enumerate(rows):
+        for band, n in r.tracks:
+            where.setdefault(n, set()).add((k, band))
+    cap_nets = [n for cap in p["caps"] for n in cap[2:]]
+    met = list(dict.fromkeys(list(where) + cap_nets))
+    ch_set = {n for n, s in where.items() if len(s) > 1 and n not in ("vdd", "vss")} | set(cap_nets)
+    ch_nets = sorted(ch_set, key=lambda n: (0, CH_FIRST.index(n)) if n in CH_FIRST else
+                     (2, CH_LAST.index(n)) if n in CH_LAST else (1, met.index(n)))
     ch_x = {n: right + 1.2 + CH_W_UM / 2 + k * CHANNEL_PITCH_UM for k, n in enumerate(ch_nets)}
     ch_right = max(ch_x.values()) + CH_W_UM / 2
     # substrate guard ring around rows, n-well and channel
@@ -371,11 +497,12 @@ def draw(d: Design = Design()) -> db.Layout:
     for n, ys in ch_span.items():
         if len(ys) > 1:
             C.box(top, "m3", ch_x[n] - CH_W_UM / 2, min(ys) - PAD_UM / 2, ch_x[n] + CH_W_UM / 2, max(ys) + PAD_UM / 2)
-    # tap bar across the ring between the nmos rows and the n-well
-    bar = C.box(top, "activ", s_in.left, bar_y, s_in.right, bar_y + RING_W_UM)
-    C.box(top, "m1", bar.left, bar.bottom, bar.right, bar.top)
-    C.box(top, "psd", bar.left - 0.1, bar.bottom - 0.1, bar.right + 0.1, bar.top + 0.1)
-    C.contacts(top, db.DBox(bar.left + 0.5, bar.bottom, bar.left + 0.5 + _fit(bar.width() - 1.4), bar.top))
+    # tap bars across the ring: between nmos windows, and between the nmos rows and the n-well
+    for by in bars:
+        bar = C.box(top, "activ", s_in.left, by, s_in.right, by + RING_W_UM)
+        C.box(top, "m1", bar.left, bar.bottom, bar.right, bar.top)
+        C.box(top, "psd", bar.left - 0.1, bar.bottom - 0.1, bar.right + 0.1, bar.top + 0.1)
+        C.contacts(top, db.DBox(bar.left + 0.5, bar.bottom, bar.left + 0.5 + _fit(bar.width() - 1.4), bar.top))
     C.ring(top, s_in, RING_W_UM, "p")
     C.label(top, "m1", s_out.left + RING_W_UM / 2, s_out.bottom + RING_W_UM / 2, "vss")
     # pin labels on the Metal2 tracks (vss: on the ring's Metal1, above)
