@@ -11,8 +11,7 @@ Placement plan (bottom to top, x from 0 to the right):
                 sink 2:   ms2, mss, msc2 (PHI2 copy, switch, cascode on ncas2): three rows today
   substrate tap bars (join the guard ring's sides): between two nmos rows wherever the rows would
                 otherwise stand more than WINDOW_MAX_UM between two ties (LU.b: every N+ Activ within
-                20 um of a pSD tie; one bar today, below the sink-2 rows), and between the nmos rows
-                and the n-well
+                20 um of a pSD tie; one such bar today), and between the nmos rows and the n-well
   row P (pmos, one NWell with an n-tap ring): msp, mirror load D A B B A D, mo (then the PHI2 load
                 legs mld1f/mld2f and their switches mls1/mls2, when relosc.sizing gives them a width)
   channel:      one Metal3 vertical per net that leaves its row or joins a cap (right of the rows)
