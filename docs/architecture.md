@@ -115,14 +115,16 @@ conductance is not a short-channel effect: only a cascode holds a copy's drain. 
   at 0.55 (1.08 V) to 0.69 V; the sink's drain is OUT, which ends its ramp at 0.17 V at
   1.08 V; in weak inversion the cascode stays in control to within a few UT of V(nbias)
   (0.13 V at tt, 0.19 V at ss, 0 C): the slow cold part below runs.
-- **PHI1 sink at 2.5 Iref, not 1.2**: cascoded, the sink is a constant (PTAT/R) current over
+- **PHI1 sink at 1.8 Iref, not 1.2**: cascoded, the sink is a constant (PTAT/R) current over
   the ramp and over VDD, while Iref = (1 − k_cm)·VDD/R grows 22 % from 1.08 to 1.32 V. The
   stage-2 pmos carries the difference, and after each PHI2 it must take back the charge the
   pmos pushed into OUT while the PHI2 sink turned off (X 60 to 110 mV above VCM, then
-  recovered at the rate of sink − Iref). At 1.2 Iref the part lost control at 1.32 V (core
-  periods 23.5 .. 29.6 µs: no settled window), at 1.5 Iref the recovery took 4 µs at 1.08 V
-  and 8 µs at 1.32 V (S = −3.3 %/V), at 2.0 Iref −1.12 %/V, at 2.5 Iref −0.83 %/V (with the
-  VCM term below still in). 2.5 Iref costs 0.05 µW at typical against 2.0 (step table).
+  recovered at the rate of sink − Iref). Before the VCM kick cap (below): at 1.2 Iref the part
+  lost control at 1.32 V (core periods 23.5 .. 29.6 µs: no settled window), at 1.5 Iref the
+  recovery took 4 µs at 1.08 V and 8 µs at 1.32 V (S = −3.3 %/V), at 2.0 Iref −1.12 %/V, at
+  2.5 Iref −0.83 %/V (steps 3, 3b, 5b, 5). With the kick cap in, 2.5 Iref gave S +0.28 %/V
+  and 1.8 Iref −0.13 %/V at typical (step 10), 48 nW less at typical and 95 nW less at
+  ff/bcs/bcs 85 C: the sink is 1.8 Iref.
 - **PHI2 reference leg halved** (I_NBIAS2_A_FRAC 2 → 1: 40 nA) with its diode at 2 µm
   (the same 20 nA/µm as the 4 µm one at 80 nA), the copies and their cascodes in 2 µm fingers
   (under 4 µm fingers a 2 µm diode's copies run 1.34x at tt, 1.21x at ff 85 C, 1.48x at ss
@@ -183,21 +185,40 @@ seeds compare within a row, not across rows):
 | 6 leaks (m2f, logic feet, pbc cascode), nbias 2 µm, start-up switch 0.13 µm | 0.995 | 1.768 | −0.82 | −0.95, −0.71, −1.26 | +0.62 / −1.45 | 0.569 | 19.967 |
 | 7 as 6, nbias 4 µm, start-up switch 1 µm | 0.982 | 1.925 | −0.84 | −0.95, −0.72, −1.33 | +0.62 / −1.20 | 0.567 | 19.970 |
 | 8 as 7, feet on the weak inverters only | 0.990 | 1.942 | −0.85 | −0.94, −0.74, −0.94, −1.34 (1, 2, 3, 6) | +0.62 / −1.20 | 0.567 | 19.970 |
-| 9 VCM kick cap, t_comp 0.15 µs (the design) | 0.977 | 1.924 | +0.28 | +0.16, +0.36, +0.17, −0.35 (1, 2, 3, 6) | +0.50 / −0.89 | 0.567 | 19.889 |
+| 9 VCM kick cap, t_comp 0.15 µs | 0.977 | 1.924 | +0.28 | +0.16, +0.36, +0.17, −0.35 (1, 2, 3, 6) | +0.50 / −0.89 | 0.567 | 19.889 |
+| 9b as 9, divider 10 nA (tried, not kept) | 0.965 | 1.742 | −0.68 | −0.83, −0.62, −1.34 (1, 2, 6) | | | 19.895 |
+| 10 as 9, PHI1 sink 1.8 Iref (the design) | 0.929 | 1.830 | −0.13 | −0.11, −0.03, −0.66 (1, 2, 6) | | | 19.920 |
+| 10b as 10, divider 12 nA (tried, not kept) | 0.920 | 1.692 | −0.72 | −0.73, −0.60, −1.27 (1, 2, 6) | +0.57 / −0.82 | 0.572 | 19.922 |
+| 10c as 10, nbias unit 2 µm (tried, not kept) | 0.943 | 1.727 | −0.15 | −0.12, −0.03, −0.87 (1, 2, 6) | +0.45 / −1.01 | 0.570 | 19.917 |
 
 Step 9 also: pulse 1.019 µs at typical, 0.855 µs at ff/bcs/bcs 85 C, 1.150 µs at the slow cold
 part (ss/wcs/wcs 0 C 1.08 V, 1.205 µs at step 8); start-up 0.50 periods at typical, 2.39 at the
 slow cold part (2.48 before); the slow cold part draws 0.699 µW and runs (untrimmed −16.7 %).
 Power at 85 C, 1.2 V, res_bcs (mid code, fixed): ff 1.90 (cap_wcs) / 1.93 (cap_bcs), fs 1.38 /
 1.42, sf 1.44 / 1.47, tt 1.37 / 1.40 µW: the 1.3 µW target is not met at 85 C with res_bcs at
-any MOS corner (docs/unmet/power.md). At ff/bcs/bcs 85 C the remaining supply current is
-about 1.6 µA: the VCM/VTH divider 0.30 µA (the next issue's), the PHI1 sink 0.35 µA (the beta
-multiplier runs 1.52x its typical current there against PTAT/R's 1.33x: k_vrb 1.28 and the
-start-up switch's leak), the PHI2 op-amp 0.26 µA, the bias legs 0.24 µA.
+any MOS corner (docs/unmet/power.md).
 
-Supply-sensitivity terms of the design (`make supply-terms`' substitutions, typical): bias
-generator +0.12 %/V, VCM/VTH divider −0.10 %/V, PHI1 tail +0.02 %/V, the rest (all three
-ideal) +0.22 %/V; before: +1.26, −1.37, +1.45 and −1.54 %/V (docs/supply-terms.md).
+The design (step 10), `make power` (docs/power.md, on e98b660) at ff/bcs/bcs 85 C and the mid
+code: 1.840 µW, 1.533 µA: the VCM/VTH divider 0.303 µA (x15.7 its typical current; the next
+issue's), the op-amp's stage-2 pmos 0.456 µA (0.179 in PHI1: the sink less Iref; the beta
+multiplier runs 1.59x its typical current there against PTAT/R's 1.33x: k_vrb 1.28 and the
+start-up switch's leak), the bias legs 0.231 µA, the input stage 0.126 µA, the ramp and pulse
+comparators 0.113 and 0.101 µA, the logic 0.068 µA. Without the divider's current the part
+would draw 1.476 µW. Tried and not kept (step table): a divider of 10 or 12 nA (the hot part
+1.74 and 1.69 µW) moves S by −0.6 to −1.0 %/V: the divider's diodes restore VCM after the
+PHI2 kick, and their restoring conductance grows steeply with VDD, so a weaker divider is a
+larger supply term (the next issue's VCM reference replaces it); the nbias unit at 2 µm
+(k_vrb 1.17 at ff 85 C) saves 0.10 µW at the hot part but halves every nbias copy's area:
+Monte Carlo seed 6 went to −0.87 %/V and the drift at 85 C to −1.01 %.
+
+Supply-sensitivity terms of the design (`make supply-terms` on c08c93d, docs/supply-terms.md,
+typical, S −0.133 %/V): the ideal-source substitutions give the bias generator +0.19 %/V and
+the VCM/VTH divider −0.13 %/V; the PHI1 tail's share is not measured on this netlist: with all
+three ideal the supply-step bench did not settle at 1.32 V (core periods alternating 25.128 /
+25.133 µs, 2.0e-4 apart against the bench's 2e-4), and the report shows that failure. The
+charge budget's parts: PHI2 +0.32, first 2 µs of PHI1 +0.35, rest of the ramp −0.31, C2 at
+PHI2's end −0.29 %/V: the issue's ±0.3 %/V target is missed by three of them by 0.01 .. 0.05
+%/V. Before issue 27: bias +1.26, divider −1.37, PHI1 tail +1.45, the rest −1.54 %/V.
 
 ## Comparators
 

@@ -50,24 +50,26 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
 
 3. **Issue 27, current sources that hold still** (docs/architecture.md, section "Current
    sources (issue 27)", with the step table): the beta multiplier and every nmos copy cascoded
-   (I_b PTAT/R, 2 %/V), the PHI1 sink a constant 2.5 Iref instead of 1.8 .. 3.4 Iref riding on
+   (I_b PTAT/R, 2 %/V), the PHI1 sink a constant 1.8 Iref instead of 1.8 .. 3.4 Iref riding on
    OUT, the PHI2 reference leg halved and the PHI2 devices sized for their current as built and
    re-sized for 0.6 us by the tanh model, the pulse comparator's PHI1 leak closed, the logic's
-   keepers footed, the pbc line cascoded. Measured with the repository's benches on the working
-   tree of issue 27 (runs not recorded; the full reports are re-measured after it): typical
-   1.152 -> 0.977 uW, mos_ff/res_bcs/cap_bcs 85 C 1.2 V 2.389 -> 1.924 uW; at 85 C, 1.2 V and
-   res_bcs (mid code): ff 1.90 / 1.93, fs 1.38 / 1.42, sf 1.44 / 1.47, tt 1.37 / 1.40 uW
-   (cap_wcs / cap_bcs): the specification's 1.5 uW is still broken at ff, 85 C, and the issue's
-   1.3 uW target at every corner listed. What is left at ff/bcs/bcs 85 C (about 1.6 uA, an
-   operating-point trace of the block): the VCM/VTH divider 0.30 uA (diodes at a fixed VSG, the
-   next issue's), the PHI1 sink 0.35 uA (PTAT, and the multiplier runs 1.52x its typical current
-   there against PTAT/R's 1.33x: V(R_b)/(UT ln K) is 1.28 at ff 85 C against 1.10 at tt 27 C, with
-   nbias at 1.7 UT; a 2 um nmos unit took it to 1.17 and the hot power to 1.77 uW, but moved the
-   drift at 85 C from -1.20 to -1.45 %: not kept), the PHI2 op-amp 0.26 uA, the bias legs 0.24 uA.
+   keepers footed, the pbc line cascoded. The step table's runs are of the working tree of
+   issue 27 (not recorded): typical 1.152 -> 0.929 uW, mos_ff/res_bcs/cap_bcs 85 C 1.2 V
+   2.389 -> 1.830 uW. `make power` on e98b660 (docs/power.md), the design as committed: 1.840 uW
+   at that part and the mid code, of which the VCM/VTH divider draws 0.303 uA (0.364 uW, x15.7
+   its typical current: diodes at a fixed VSG); without it the part would draw 1.476 uW. The
+   rest at that part: the op-amp's stage-2 pmos 0.456 uA (0.179 in PHI1, the sink less Iref:
+   the multiplier runs 1.59x its typical current there against PTAT/R's 1.33x), the bias legs
+   0.231, the input stage 0.126, the comparators 0.113 and 0.101, the logic 0.068 uA.
+   Tried and not kept: the divider at 10 and 12 nA (1.74, 1.69 uW at the hot part) moved the
+   supply sensitivity by -0.6 to -1.0 %/V (its diodes restore VCM after the PHI2 kick with a
+   conductance that grows steeply with VDD); the nbias unit at 2 um (1.73 uW) put Monte Carlo
+   seed 6 at -0.87 %/V and the drift at 85 C at -1.01 %. The spec report on the new netlist
+   (docs/reports/spec-full.json) holds the row's verdict over the checker's population.
 
-Next: the divider replaced (the next issue, VCM), the multiplier's excess at ff 85 C (a
-denser nmos unit with the drift held by other means), and the PHI1 sink's 2.5 Iref, which the
-PHI2 -> PHI1 transition needs to recover in time (the next issue's PHI2 transient: a smaller
-kick needs less sink).
+Next: the divider replaced by a reference whose current does not grow exponentially (the next
+issue's first item: with its 0.364 uW gone the hot part is at 1.48 uW, at the limit, so the
+multiplier's excess at ff 85 C is the next share to cut, with the drift and the Monte Carlo
+spread held).
 
 Status: unmet; attempts recorded: 2 of the 3 needed before the row may stand as out of reach.
