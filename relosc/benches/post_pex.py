@@ -133,8 +133,8 @@ def report_md(m: dict) -> str:
         row(f"op-amp input error, OUT at the ramp's {lv}", r[f"err_{lv}_sch"], r[f"err_{lv}_pex"], 1e3, "mV")
     row("R (VDD to X)", r["r_sch"], r["r_pex"], 1e-6, "MOhm")
     lines += ["", "The schematic's MOS junctions are the kit model's estimate from w and ng (as = ad = 0 in the",
-              "netlist); the extracted fingers carry their drawn areas and perimeters: that, more than the",
-              "wiring, moves the settling time.", "",
+              "netlist); the extracted fingers carry their drawn areas and perimeters, and the extracted nets",
+              "their wiring capacitance (below): both move the settling time.", "",
               f"Designed R {m['r_design_ohm'] * 1e-6:g} MOhm; the kit's rppd model gives the schematic chain "
                   f"{_f(r['r_sch'], 1e-6)} MOhm ({_f(r['r_sch'] / m['r_design_ohm'] - 1, 100, '+.2f')} %).", "",
               "Extracted wiring capacitance of the op-amp's nets (to every other net, kpex):", "",
