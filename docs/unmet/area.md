@@ -31,4 +31,14 @@ is Metal5, which is then not available for routing there). With the MOS rows (th
 um2 and the issue's 1000 um2) under the cmim arrays (about 10800 um2 of cmim) the estimate is
 0.0359 mm2, 10 % under the limit. The layout issues decide it from the GDS.
 
+The op-amp as drawn on the issue-27 schematic (`python -m relosc.signoff.flow layout opamp` on
+c08c93d, the sizes of e98b660; the run's printout is not committed): 7831 um2 (94.96 x 82.47
+um) against 5591 um2 before, 2240 um2 more where the hand estimate allows about 1000 um2 for
+all of issue 27's MOS. The column of its four cmim (cc, cnb2, the new 0.5 pF cnc2 and csoft)
+sets the cell's height; the PHI2 sink's 2 x 71 fingers take three rows. With this op-amp the
+side-by-side estimate is about 0.0416 + 0.0022 = 0.0438 mm2 (over the limit), and with the MOS
+under the cmim arrays about 0.038 mm2: the block fits only with its cmim placed over circuits
+(the op-amp's own caps column over its rows, or the op-amp under C1/C2). The timing-core and
+whole-block layout issues decide it from the GDS.
+
 Status: not built.
