@@ -141,14 +141,16 @@ def verdicts(rep: dict, s: dict, stale_reports: set) -> tuple[dict, set, list[st
 
 
 def problems(rep: dict, listed: dict, s: dict, root: Path = ROOT, stale_reports: set = frozenset(),
-             netlist_sha1: str | None = None) -> list[str]:
+             netlist_sha1: str | None = None, char: tuple | None = None) -> list[str]:
     """What makes the list wrong: a report of another netlist, a report that lacks rows or
-    planned parts, regressions, stale entries, unknown ids, missing documents."""
+    planned parts, regressions, stale entries, unknown ids, missing documents. `char`
+    (characterization_fails' answer) adds the figures the characterization reports hold
+    outside their rows' limits."""
     out = []
     if netlist_sha1 is not None and rep["netlist_sha1"] != netlist_sha1:
         return [f"the spec report measured netlist {str(rep['netlist_sha1'])[:12]}, this design's is "
                 f"{netlist_sha1[:12]}: no measurement of this design (run `make spec`)"]
-    fails, skip, out = verdicts(rep, s, set(stale_reports))
+    fails, skip, out = with_characterization(verdicts(rep, s, set(stale_reports)), listed, s, char)
     for key in sorted(fails.keys() - listed["rows"].keys()):
         out.append(f"regression: {key[0]} fails at {key[1]} ({fails[key]}), which spec/unmet.toml does not hold")
     for key in sorted(listed["rows"].keys() - fails.keys()):
@@ -172,8 +174,8 @@ def _fig(v) -> str:
     return f"{v:.4g}" if _number(v) else str(v)
 
 
-def render(rep: dict, listed: dict, s: dict, stale_reports: set = frozenset()) -> str:
-    fails, skip, _ = verdicts(rep, s, set(stale_reports))
+def render(rep: dict, listed: dict, s: dict, stale_reports: set = frozenset(), char: tuple | None = None) -> str:
+    fails, skip, _ = with_characterization(verdicts(rep, s, set(stale_reports)), listed, s, char)
     lines = [f"UNMET LIST (spec/unmet.toml): {len(listed['rows'])} row entries, {len(listed['items'])} items not built, "
              f"{len(listed.get('targets', []))} targets not reached"]
     for (rid, part), e in listed["rows"].items():
@@ -206,6 +208,50 @@ def stale_full_reports(netlist_sha1: str) -> set:
 CHARACTERIZATION = ("corners", "mc-40")     # committed reports the rows are not judged on
 
 
+def characterization_fails(s: dict, netlist_sha1: str, where: dict | None = None) -> tuple[dict, bool]:
+    """({(row, part): value or message} of every figure a current characterization report
+    (make corners, make mc) holds outside its row's limit, or not a number, at a part of the
+    row's population; whether every characterization report is current). The rows are judged
+    on the checker's population; these are figures not met all the same, so the list holds
+    them. `where` {report name: path} reads other files (tests)."""
+    from relosc.benches import common as cm
+    fails, current = {}, True
+    for name in CHARACTERIZATION:
+        st, rep, _ = reports.status(name, netlist_sha1, (where or {}).get(name))
+        if st != "current":
+            current = False
+            continue
+        for text, figs in rep["parts"].items():
+            c = cm.Cond.parse(text)
+            for rid, row in s["rows"].items():
+                if rid not in figs or not spec.in_population(row, s["corners"], c):
+                    continue
+                v = figs[rid]
+                if not _number(v):
+                    fails.setdefault((rid, c.part()), f"{v!r} is not a number ({name})")
+                elif not spec.passes(row, v):
+                    fails.setdefault((rid, c.part()), v)
+    return fails, current
+
+
+def with_characterization(judged: tuple, listed: dict, s: dict, char: tuple | None) -> tuple:
+    """verdicts' (fails, skip, problems) with the characterization reports' figures not met
+    added (a part the spec report judged keeps its verdict). While a characterization report
+    is not current, a listed entry at a part outside the checker's population is not
+    measured on this design (skipped), not stale."""
+    fails, skip, out = judged
+    if char is None:
+        return fails, skip, out
+    cfails, current = char
+    pop = population(s)
+    fails = {**{(rid, part): v for (rid, part), v in cfails.items()
+                if pop.get(rid) is not None and part not in pop[rid]}, **fails}
+    if not current:
+        skip = skip | {(rid, part) for rid, part in listed["rows"]
+                       if (rid, part) not in fails and pop.get(rid) is not None and part not in pop[rid]}
+    return fails, skip, out
+
+
 def stale_characterization(netlist_sha1: str) -> list[str]:
     """Why each characterization report (make corners, make mc) is not of this netlist."""
     out = []
@@ -228,10 +274,11 @@ def main(argv=None) -> int:
         return 2
     sha = run.netlist_sha1(Design())
     stale = stale_full_reports(sha)
-    print(render(rep, listed, s, stale))
+    char = characterization_fails(s, sha)
+    print(render(rep, listed, s, stale, char))
     for why in stale_characterization(sha):
-        print(f"  not measured on this design (characterization, not judged): {why}")
-    bad = problems(rep, listed, s, stale_reports=stale, netlist_sha1=sha)
+        print(f"  not measured on this design (characterization): {why}")
+    bad = problems(rep, listed, s, stale_reports=stale, netlist_sha1=sha, char=char)
     for p in bad:
         print(f"UNMET LIST WRONG: {p}")
     print("unmet list: " + ("does not match the check (see above)" if bad else "matches the check"))

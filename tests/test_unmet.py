@@ -216,3 +216,74 @@ def test_targets_are_printed_with_their_best_figure(tmp_path):
     p.write_text('[[target]]\nid = "fast"\n')
     with pytest.raises(unmet.UnmetError, match="needs id, what, best and limit"):
         unmet.load(p)
+
+
+# ---------------------------------------------------------------- characterization reports
+# make corners and make mc are not judged by the checker, but a figure they hold outside its
+# row's limit at a part of the row's population is a figure not met: the list must hold it.
+MC29 = "mos_tt/res_typ/cap_typ 27C 1.2V mc29"
+FF_TYP_85 = "mos_ff/res_typ/cap_typ 85C 1.2V"
+
+
+def _char(tmp_path, mc=None, corners=None, sha="abc") -> dict:
+    """Characterization reports in tmp_path: {name: path}; parts {part text with code: figures}."""
+    where = {}
+    for name, parts in (("mc-40", mc or {}), ("corners", corners or {})):
+        p = tmp_path / f"{name}.json"
+        p.write_text(json.dumps({"report": name, "netlist_sha1": sha, "command": "make x", "commit": "c",
+                                 "date": "d", "parts": parts}))
+        where[name] = p
+    return where
+
+
+def _chk(tmp_path, listed_rows, mc=None, corners=None, sha="abc", rep_sha="abc"):
+    where = _char(tmp_path, mc, corners, rep_sha)
+    char = unmet.characterization_fails(S, sha, where)
+    return unmet.problems(_report(), _listed(listed_rows, ["gadget", "probe"]), S_D, tmp_path, char=char), char
+
+
+@pytest.mark.parametrize("value,fails", [(1.0001, True), (1.0, False), (0.2, False)])
+def test_a_monte_carlo_part_of_make_mc_just_past_the_limit_must_be_listed(tmp_path, value, fails):
+    mc = {f"mos_tt/res_typ/cap_typ 27C 1.2V code7 mc{k}": {"supply_sens": v}
+          for k, v in ((28, 0.3), (29, value), (30, 0.5))}
+    bad, char = _chk(tmp_path, [], mc=mc)
+    assert (("supply_sens", MC29) in char[0]) is fails and char[1] is True
+    assert bool(bad) is fails and all(b.startswith(f"regression: supply_sens fails at {MC29}") for b in bad)
+    listed_bad, _ = _chk(tmp_path, [("supply_sens", MC29)], mc=mc)
+    assert listed_bad == ([] if fails else [f"stale: spec/unmet.toml holds supply_sens at {MC29}, "
+                                            "which the check now meets or did not run"])
+
+
+@pytest.mark.parametrize("value,fails", [(1.5001, True), (1.5, False)])
+def test_a_corner_of_make_corners_just_past_the_power_limit_must_be_listed(tmp_path, value, fails):
+    corners = {f"{FF_TYP_85} code7": {"power": value, "duty": 50.0},
+               "mos_tt/res_typ/cap_typ 85C 1.2V code7": {"power": 1.2, "duty": 50.0}}
+    bad, char = _chk(tmp_path, [], corners=corners)
+    assert set(char[0]) == ({("power", FF_TYP_85)} if fails else set())
+    assert len(bad) == int(fails)
+
+
+def test_a_corner_outside_the_rows_population_or_judged_by_the_checker_is_not_added(tmp_path):
+    corners = {"mos_ff/res_typ/cap_typ 85C 1.32V code7": {"power": 2.2},     # power is held at 1.2 V
+               "mos_tt/res_typ/cap_typ 125C 1.2V code7": {"power": 1.7},     # and over 0 .. 85 C
+               f"{HOT} code7": {"power": 1.6}}                               # the checker's part: its verdict stands
+    bad, char = _chk(tmp_path, [], corners=corners)
+    assert set(char[0]) == {("power", HOT)} and bad == []
+
+
+def test_a_characterization_figure_that_is_not_a_number_is_not_met(tmp_path):
+    bad, char = _chk(tmp_path, [], mc={"mos_tt/res_typ/cap_typ 27C 1.2V code7 mc29": {"supply_sens": "FAILED: x"}})
+    assert "not a number" in char[0][("supply_sens", MC29)] and bad[0].startswith("regression: supply_sens")
+
+
+def test_a_stale_or_missing_characterization_report_leaves_its_entries_not_measured(tmp_path):
+    mc = {"mos_tt/res_typ/cap_typ 27C 1.2V code7 mc29": {"supply_sens": 1.2}}
+    bad, char = _chk(tmp_path, [("supply_sens", MC29)], mc=mc, sha="abc", rep_sha="old")
+    assert char == ({}, False) and bad == []
+    text = unmet.render(_report(), _listed([("supply_sens", MC29)]), S, char=char)
+    assert f"row supply_sens: at {MC29}: best so far 0, this run not measured on this design" in text
+    gone = {"mc-40": tmp_path / "none.json", "corners": tmp_path / "none2.json"}
+    assert unmet.characterization_fails(S, "abc", gone) == ({}, False)
+    # a checker part is never skipped: its entry is judged on the spec report
+    bad = unmet.problems(_report(), _listed([("power", HOT)], ["gadget", "probe"]), S_D, tmp_path, char=({}, False))
+    assert bad and bad[0].startswith(f"stale: spec/unmet.toml holds power at {HOT}")

@@ -1,6 +1,6 @@
 # relosc hand analysis (milestone 1a)
 
-Made by `make hand` on commit 9268c8642053+changes (2026-12-17).
+Made by `make hand` on commit d489fb3fb4ec+changes (2026-12-17).
 Generated from `relosc/analysis.py`, `relosc/sizing.py` and
 `relosc/hand.py`; every number below is computed there, none is typed in. The
 topology is in [architecture.md](architecture.md). Design point: VDD 1.2 V,
@@ -11,15 +11,15 @@ CLK50 20 kHz from a 40 kHz core (toggle /2).
 | row | the request's figure | limit (spec/relosc.toml) | hand prediction | verdict |
 |---|---|---|---|---|
 | Frequency after 4-bit trim | 20 kHz +-1 % after a 4-bit trim | -1 .. 1 % | -6.932 .. 9.448 % | FAILS |
-| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -19.34 .. 25.44 % | FAILS |
+| Frequency untrimmed over corners | 20 kHz +-3 % untrimmed over corners | -3 .. 3 % | -19.06 .. 25.16 % | FAILS |
 | Temperature drift | drift at most +-1.5 % from 0 to 85 C | -1.5 .. 1.5 % | -0.8906 .. 0.42 % | holds |
-| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 1.598 %/V | FAILS |
+| Supply sensitivity | supply sensitivity at most 1 %/V over 1.08 to 1.32 V | <= 1 %/V | 0 .. 1.262 %/V | FAILS |
 | Duty of the 50 % clock | 50 % output duty 50 +-2 % | 48 .. 52 % | 49.95 .. 50.05 % | holds |
 | Width of the 2 % pulse | 2 % pulse 1 us +-20 % | 0.8 .. 1.2 us | 0.8099 .. 1.199 us | holds |
-| Total power | total power at most 1.5 uW | <= 1.5 uW | 0.9434 .. 1.211 uW | holds |
+| Total power | total power at most 1.5 uW | <= 1.5 uW | 0.8785 .. 1.125 uW | holds |
 | rms period jitter | rms period jitter at most 20 ns | <= 20 ns | 0 .. 11.44 ns | holds |
 | Start-up | start-up within 5 periods | <= 5 periods | 0 .. 0.5 periods | holds |
-| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.04162 mm2 | FAILS |
+| Area | area at most 0.04 mm2 | <= 0.04 mm2 | 0 .. 0.04155 mm2 | FAILS |
 
 Every limit is the specification's (spec/relosc.toml), over the population its row names (its
 [row.where]); none is eased. A row the prediction does not meet is on the unmet list
@@ -57,7 +57,7 @@ Every limit is the specification's (spec/relosc.toml), over the population its r
   gm2 = 58.0 uS (p2 at 2.0x the loop bandwidth), stage 2 3.87 uA.
 - Paper form: gm_eff = beta*gm1*(C1||C2)/Cc = 24.94 uS gives
   t_s = (C1||C2)*ln(dx0/eps)/gm_eff = 346 ns of linear settling after the slew.
-- PHI1 (low power): tail 40 nA, stage-2 sink 193 nA (must carry Iref = 77 nA
+- PHI1 (low power): tail 40 nA, stage-2 sink 139 nA (must carry Iref = 77 nA
   while OUT ramps down).
 - gm/ID sizing (`size_gm_id`, table `relosc/data/gmid_sg13_lv.csv`): input pair nmos
   L = 2 um, W = 23.8 um (offset target 0.8 mV), at
@@ -72,7 +72,7 @@ cmim each move +-10 %, so R*C spans 0.81 .. 1.21 and f moves
 product meets the specification's +-3 % over those corners: the row is unmet
 ([unmet/f_untrimmed.md](unmet/f_untrimmed.md)). What the principle does hold is everything
 else: over the MOS corners, 0..85 C and 1.08..1.32 V at typical passives the prediction is
--1.98 .. 1.984 % (drift, 3-sigma op-amp offset against VDD - VCM, supply).
+-1.701 .. 1.706 % (drift, 3-sigma op-amp offset against VDD - VCM, supply).
 
 ## Trim: step, range, population
 
@@ -99,7 +99,7 @@ settling error add under 0.1 %. Limit +-1.5 % confirmed.
 Ideally zero: Iref and the subtracted charge both scale with VDD. What remains is
 the op-amp offset Vos: X sits at VCM + Vos, so Iref ~ (VDD - VCM - Vos)/R while the
 subtracted charge is C2*(VCM + Vos). With VCM = k*VDD, f ~ ((1-k)*VDD - Vos)/(k*VDD + Vos), i.e.
-Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = 5.45 mV gives 1.60 %/V. The finite
+Vos/(k*(1-k)*VDD^2) per volt; 3-sigma Vos = 4.31 mV gives 1.26 %/V. The finite
 gain and eps terms are 0.001-level and do not move with VDD while the bias is
 supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 1e-1..1e-2 and makes it supply-dependent. Limit 1 %/V confirmed.
@@ -109,7 +109,7 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 | part | average supply current (nA) |
 |---|---|
 | reference R (Iref) | 77.3 |
-| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 115.9 |
+| op-amp stage-2 PMOS, PHI1 (I2 - Iref) | 61.8 |
 | op-amp kick charge C2*VCM via stage 2 | 77.3 |
 | op-amp stage-1 tail, PHI1 | 40.0 |
 | op-amp PHI2 bias (tail + stage 2) x duty | 191.6 |
@@ -123,8 +123,8 @@ supply-independent (beta multiplier). A PHI2 bias at 1/4 width leaves eps near
 | VCM / threshold divider | 20.0 |
 | logic (dynamic) | 20.0 |
 
-Total 0.943 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
-res_bcs: bias x1.33, Iref x1.11) the estimate is 1.21 uW.
+Total 0.878 uW against 1.5 uW. At the worst combination (85 C PTAT bias,
+res_bcs: bias x1.33, Iref x1.11) the estimate is 1.12 uW.
 Every nmos copy is cascoded (issue 27: docs/architecture.md, "Current sources"), so the copies
 carry their sizing at every drain voltage and the bias scales as PTAT/R: the corner estimate
 scales currents only. It has no leakage (an off sg13_lv_nmos of L >= 0.5 um leaks 12 nA/um at
@@ -182,15 +182,15 @@ there: 0.50 CLK50 periods from the end of the VDD ramp. Limit 5 periods confirme
 | small cmim (start-up, soft PHI2 end, toggle delay, phase gaps, VCM kick) | 401 |
 | cmim VCM (two, its capacitive divider), nbias2 and ncas2 decoupling | 2004 |
 | op-amp, comparators, logic, bias, wiring | 3000 |
-| MOS added in issue 27 (cascodes, feet, ncas2 leg, re-drawn PHI2 copies), with wiring | 1005 |
-| sum | 29136 |
-| bounding box (sum / 0.7 fill) | 41624 |
+| MOS added in issue 27 (cascodes, feet, ncas2 leg, re-drawn PHI2 copies), with wiring | 953 |
+| sum | 29085 |
+| bounding box (sum / 0.7 fill) | 41550 |
 | bounding box, the MOS rows under the cmim ((sum - MOS) / 0.7) | 35902 |
 
-0.0416 mm^2 against 0.04 mm^2 with every part side by side; with the MOS rows under the
+0.0415 mm^2 against 0.04 mm^2 with every part side by side; with the MOS rows under the
 cmim arrays (the kit's MIM rules name no layer below Metal5) 0.0359 mm^2. The
 rppd reference (w = 0.5 um, 23077 squares) is the largest item. The limit holds
-only with the MOS rows under the cmim (issue 27 added 1005 um^2 of MOS and 0.5 pF of
+only with the MOS rows under the cmim (issue 27 added 953 um^2 of MOS and 0.5 pF of
 ncas2 decoupling); the layout decides.
 
 ## Pulse width

@@ -38,15 +38,21 @@ that moves with the ramp: PHI1 open-loop gain about 600 (OUT's swing C2*VCM/C1 =
    at typical went to -1.0 .. -3.7 %/V, the terms they had balanced left alone: the VCM kick
    (-1.36 %/V) and, with a cascoded PHI1 sink, the stage-2 margin sink - Iref, which a constant
    sink leaves to shrink as Iref grows with VDD (at 1.2 Iref the part lost control at 1.32 V).
-   A 2.5 Iref sink and a 4.5 fF cmim from PHI2 to VCM, which puts back the charge the op-amp's
-   input gate takes from VCM at PHI2's edges, leave S = +0.28 %/V at typical and +0.16, +0.36,
-   +0.17, -0.35 %/V at Monte Carlo seeds 1, 2, 3, 6 of the new netlist (a seed draws another part
-   once devices are added); terms (`make supply-terms`' substitutions): bias +0.12, divider
-   -0.10, PHI1 tail +0.02, the rest +0.22 %/V. The charge budget's parts: PHI2 +0.31, first 2 us
-   of PHI1 +0.41, rest of the ramp -0.19, C2 at PHI2's end -0.05 %/V. Not yet measured: `make mc`
-   (40 parts) on the new netlist.
+   Then a 4.5 fF cmim from PHI2 to VCM was added, which puts back the charge the op-amp's
+   input gate takes from VCM at PHI2's edges, and the sink set to 1.8 Iref (2.5 Iref gave
+   +0.28 %/V at typical, 1.8 Iref -0.13 %/V; docs/architecture.md, step table). On the design as committed (netlist 2934efa,
+   e98b660): `make spec-full` (docs/reports/spec-full.json) gives S = -0.133 %/V at typical
+   and |S| = 0.114, 0.028, 0.316, 0.661 %/V at the checker's Monte Carlo seeds 1, 2, 3, 6: the
+   row's population passes (before: 1.005 %/V at seed 6). `make mc` (40 parts,
+   docs/reports/mc-40.json, docs/mc.md): |S| mean 0.34, sigma 0.26 %/V, at most 1.002 %/V
+   (seed 29, over the limit by 0.002 %/V; 39 of 40 parts within it), 5 parts over the issue's
+   0.7 %/V target (seeds 29, 23, 20, 14, 35). `make supply-terms` (docs/supply-terms.md, on
+   c08c93d): bias +0.19, divider -0.13 %/V; the charge budget's parts PHI2 +0.32, first 2 us of
+   PHI1 +0.35, rest of the ramp -0.31, C2 at PHI2's end -0.29 %/V.
 
-Next: the 40-part Monte Carlo on this netlist; the PHI2 -> PHI1 transition (the first 2 us of
-PHI1, the next issue's PHI2 transient).
+Next: the Monte Carlo spread (sigma 0.26 %/V; the op-amp's offset, sigma 0.30 %/V by the
+operating-point Monte Carlo of the next issue's text, is its largest share) and the PHI2 ->
+PHI1 transition (the first 2 us of PHI1): the next issue (VCM and the PHI2 transient, offset
+under 0.5 mV).
 
 Status: unmet; attempts recorded: 2 of the 3 needed before the row may stand as out of reach.
