@@ -67,43 +67,48 @@ cores had made a 5 s static check take 186 s; every run is now one thread
 (`OMP_NUM_THREADS=1`, `relosc/sim.py`). About 6.7 of CI's 30 minutes are left for the
 extracted block's benches.
 
-Long jobs, out of CI (times measured on this 8-vCPU host): `make spec-full` 22 min (b1faa3a),
+Long jobs, out of CI (times measured on this 8-vCPU host): `make spec-full` 9.8 min on 5 cores
+shared with other work (e98b660; 22 min on b1faa3a's design),
 `make jitter` 45 min (735e0a1), `make power` 1.1 .. 1.5 min, `make pex` about 1.5 min,
-`make faults` 5.1 min, `make bench-speed` about 2.5 min, `make corners` 59 min on 5 cores
-shared with other work (f1a4b7f; 78 parts); `make mc` has not been run to its end on this
-netlist (see Status).
+`make faults` 5.1 min, `make bench-speed` about 2.5 min, `make corners` 33 min on 5 cores
+shared with other work (e98b660; 78 parts; 59 min on f1a4b7f's design), `make mc` 27 min on 5
+cores shared with other work (e98b660; 80 simulations), `make supply-terms` 25.5 min on one
+core (c08c93d).
 
 ## Status
 
-Made by `make test` in the CI run above (clean clone of 25be438): every row judged over the
-checker's population from `docs/reports/spec-full.json` (`make spec-full` on b1faa3a, netlist
-d6c6f01) and `docs/reports/jitter.json` (`make jitter` on 735e0a1, the same netlist), the CI
-sample reproducing both. Limits are the specification's (`spec/relosc.toml`).
+Made by `make spec` on the issue-27 netlist (2934efa; the CI sample at e98b660 with the reports
+below): every row judged over the checker's population from `docs/reports/spec-full.json`
+(`make spec-full` on e98b660, netlist 2934efa), the CI sample reproducing it, and the jitter row
+JITTER_SOURCE. Limits are the specification's (`spec/relosc.toml`).
 
 | row | limit | typical | worst (part) | verdict |
 |---|---|---|---|---|
-| frequency after the 4-bit trim | -1 .. 1 % | 0.42 | 9.79 (mos_ff/res_bcs/cap_bcs 27 C 1.2 V) | FAIL at 2 of 7 parts |
-| frequency untrimmed | -3 .. 3 % | 0.42 | 24.2 (mos_ff/res_bcs/cap_bcs 0 C 1.2 V) | FAIL at 7 of 15 parts |
-| temperature drift 0 .. 85 C | -1.5 .. 1.5 % | -0.50 | -0.66 (mos_ss/res_wcs/cap_wcs) | pass |
-| supply sensitivity | <= 1 %/V | 0.072 | 1.005 (Monte Carlo seed 6) | FAIL at 1 of 5 parts |
+| frequency after the 4-bit trim | -1 .. 1 % | -0.40 | 9.12 (mos_ff/res_bcs/cap_bcs 27 C 1.2 V) | FAIL at 2 of 7 parts |
+| frequency untrimmed | -3 .. 3 % | -0.40 | 23.6 (mos_ff/res_bcs/cap_bcs 0 C 1.32 V) | FAIL at 7 of 15 parts |
+| temperature drift 0 .. 85 C | -1.5 .. 1.5 % | -0.77 | -1.10 (mos_ss/res_wcs/cap_wcs) | pass |
+| supply sensitivity | <= 1 %/V | 0.133 | 0.661 (Monte Carlo seed 6) | pass (`make mc`: 39 of 40 parts, 1.002 at seed 29) |
 | duty of CLK50 | 48 .. 52 % | 50.0 | 50.0 | pass |
-| PULSE width | 0.8 .. 1.2 us | 1.021 | 1.152 (mos_ss/res_wcs/cap_wcs 27 C 1.2 V) | pass |
-| power | <= 1.5 uW | 1.152 | 2.389 (mos_ff/res_bcs/cap_bcs 85 C 1.2 V) | FAIL at 1 of 10 parts |
-| rms period jitter (upper 95 % bound) | <= 20 ns | 20.88 (estimate 18.4) | 20.88 | FAIL |
-| start-up | <= 5 periods | 0.49 | 2.46 (mos_ss/res_typ/cap_typ 0 C 1.08 V) | pass |
+| PULSE width | 0.8 .. 1.2 us | 1.021 | 1.151 (mos_ss/res_wcs/cap_wcs 27 C 1.2 V) | pass |
+| power | <= 1.5 uW | 0.929 | 1.83 (mos_ff/res_bcs/cap_bcs 85 C 1.2 V) | FAIL at 1 of 10 parts |
+| rms period jitter (upper 95 % bound) | <= 20 ns | JITTER_TYP | JITTER_TYP | FAIL |
+| start-up | <= 5 periods | 0.50 | 3.36 (mos_ss/res_typ/cap_typ 0 C 1.08 V) | pass |
 | area | <= 0.04 mm2 | | | not measured (needs the whole layout) |
 
-Views: the op-amp and R are laid out, DRC-clean (both decks), LVS-matched in strict port
-mode, the op-amp's guard ring checked, both extracted and their post-extraction benches
-passing (`docs/signoff/`). The other cells and the top are not drawn. Characterization (printed,
-not judged): `make corners` on f1a4b7f (`docs/reports/corners.json`, `docs/corners.md`, this
-netlist, 78 parts) finds the rows as the check does (power up to 2.39 uW at 1.2 V; the most any
-part draws, 2.88 uW, at mos_ff/res_typ/cap_typ 85 C 1.32 V, outside the power row's 1.2 V);
-`make mc` was stopped at 50 of its 80 simulations to leave the machine to CI (the finished
-ones are kept in `build/mc/sims.jsonl`, which a later `make mc` resumes from): no
-`docs/reports/mc-40.json`, so `make unmet` prints it as not measured on this design. The
-unmet list (`make unmet`) holds 13 row entries and 18 items not built; why each row is not
-met and what was tried is in `docs/unmet/<row>.md`. No release while it holds them.
+Views: the op-amp (redrawn for issue 27's cascoded current sources: 7831 um2) and R are laid
+out, DRC-clean (both decks), LVS-matched in strict port mode, the op-amp's guard ring checked,
+both extracted and their post-extraction benches passing (`docs/signoff/`; the extracted op-amp
+settles in 0.655 us against the schematic's 0.572 us, limit 0.8 us). The other cells and the top
+are not drawn. Characterization (not judged by the checker; its misses are listed), on this
+netlist: `make corners` on e98b660 (`docs/reports/corners.json`, `docs/corners.md`, 78 parts)
+finds the rows as the check does (power 0.79 .. 1.83 uW at 1.2 V); `make mc` on e98b660
+(`docs/reports/mc-40.json`, `docs/mc.md`, 40 parts): supply sensitivity |S| mean 0.34, sigma
+0.26 %/V, 39 of 40 parts within 1 %/V (seed 29 at 1.002 %/V), power 0.86 .. 1.11 uW. The unmet
+list (`make unmet`) holds 34 row entries (22 of them at parts of `make corners` and `make mc`
+the checker does not run), 18 items not built and 3 targets of issue 27 not reached (power 1.3
+uW at every corner, each supply term within 0.3 %/V, every Monte Carlo part within 0.7 %/V); why
+each row is not met and what was tried is in `docs/unmet/<row>.md`. No release while it holds
+them.
 
 ## Specification, full reports and the CI sample
 
@@ -118,7 +123,9 @@ supply ranges, trim code, Monte Carlo), and `[checker]`: the checker's populatio
   whole checker population), `make jitter` (4 seeds x 24 periods with each source alone and
   the static checks), `make corners`, `make mc`; `make characterize` runs all four. Rows are
   judged over the checker population from `spec-full` and `jitter`; `corners` and `mc` are
-  characterization (printed, not judged).
+  characterization: not judged by the checker, but every figure they hold outside its row's
+  limit at a part of the row's population must be on the unmet list (`make unmet`,
+  `relosc.unmet.characterization_fails`), as long as the report measured this netlist.
 - **One power-up per part**: each part runs from the VDD ramp at the mid trim code until its
   window has settled; the transient then stops, the deck picks the tester's code from that
   window's period (in ngspice's control language, `relosc.benches.steady.pick_deck`), steps

@@ -67,9 +67,31 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    seed 6 at -0.87 %/V and the drift at 85 C at -1.01 %. The spec report on the new netlist
    (docs/reports/spec-full.json) holds the row's verdict over the checker's population.
 
-Next: the divider replaced by a reference whose current does not grow exponentially (the next
-issue's first item: with its 0.364 uW gone the hot part is at 1.48 uW, at the limit, so the
-multiplier's excess at ff 85 C is the next share to cut, with the drift and the Monte Carlo
-spread held).
+   `make corners` on e98b660 (docs/reports/corners.json) finds one more part of the row's
+   population over the limit: mos_ff/res_typ/cap_typ 85 C 1.2 V, 1.712 uW (the unmet list holds
+   it with the checker's part).
 
-Status: unmet; attempts recorded: 2 of the 3 needed before the row may stand as out of reach.
+4. **A switched-capacitor VCM/VTH reference in place of the divider** (a prototype on the
+   issue-27 netlist, kept on the branch `issue27-scref`, not merged; its runs are the
+   repository's step benches on that branch, not recorded): each tap held by a capacitive
+   divider of its ratio (k*C_h to VDD, (1 - k)*C_h to VSS) and refreshed by a flying one
+   (k*C_f from m to a, (1 - k)*C_f from m to VSS): in PHI2 m is reset to VSS with a at VSS;
+   after PHI2 a rises (phi2b through two inverters) with m floating, so m = k*VDD (its charge is
+   zero), and in PHI1 m joins the tap through a transmission gate. No DC current: with C_f 1 pF,
+   C_h 0.3 pF at VCM (0.3 and 0.1 pF at VTH) the hot part drew 1.511 uW at the mid code
+   (1.464 uW with the start-up switch mst at L = 4 um), typical 0.924 uW, drift +0.23 / -0.20 %,
+   VCM within 2e-4 of its settled value in four core periods. Not kept: S = -0.86 %/V at
+   typical and -0.73, -0.83, -1.71 %/V at Monte Carlo seeds 1, 2, 6. During PHI2 VCM sits on
+   C_h alone and falls 0.9 .. 1.9 mV (alternating between the two core periods of a CLK50
+   period); that this is the supply term is a guess, not isolated by a run. With C_h = C_f =
+   1 pF the supply bench did not settle (core periods alternating 24.992 / 24.997 us). VTH sat 0.6 % above its ratio at
+   typical and 6.7 % below it at ff 85 C (cause not isolated; its flying top plate is 60 fF).
+
+Next: the reference of attempt 4 with the PHI2 kick cancelled or taken by a flying divider that
+stays connected through PHI2 (two flying dividers swapped each core period), VTH's flying caps
+larger than the switches' leakage, and the start-up switch at L = 4 um: the next issue's first
+item (VCM reference), which this row waits for; then the multiplier's excess at ff 85 C, with
+the drift and the Monte Carlo spread held.
+
+Status: unmet; attempts recorded: 3. The analysis does not show the row out of reach: without the
+divider's current the hot part is at 1.48 uW, and attempt 4's reference reached 1.46 .. 1.51 uW there.
