@@ -83,7 +83,8 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    VCM within 2e-4 of its settled value in four core periods. Not kept: S = -0.86 %/V at
    typical and -0.73, -0.83, -1.71 %/V at Monte Carlo seeds 1, 2, 6. During PHI2 VCM sits on
    C_h alone and falls 0.9 .. 1.9 mV (alternating between the two core periods of a CLK50
-   period); that this is the supply term is a guess, not isolated by a run. With C_h = C_f =
+   period), but it is not the supply term: with the PHI2 -> VCM kick cap at 0.1 fF and at 9 fF
+   (4.5 fF in the design) S was -0.82 and -0.94 %/V at typical; the term is not isolated yet. With C_h = C_f =
    1 pF the supply bench did not settle (core periods alternating 24.992 / 24.997 us). VTH sat 0.6 % above its ratio at
    typical and 6.7 % below it at ff 85 C (cause not isolated; its flying top plate is 60 fF).
 
