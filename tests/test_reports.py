@@ -15,7 +15,7 @@ import pytest
 from relosc import analysis as an
 from relosc import confidence, reports, spec
 from relosc.benches import common as cm
-from relosc.benches import run, sample, spec_check, steady
+from relosc.benches import jitter, run, sample, spec_check, steady
 from relosc.sizing import Design
 
 TWO_RUN = Path(__file__).parent / "cases" / "two_run_figures.json"
@@ -88,15 +88,51 @@ def _short(rms: float, n: int = 16, extra: float = 0.0) -> dict:
             "phi2_term_ns": extra}
 
 
+def _report_short(rms: float = 25.0, extra: float = 6.7, seeds=(1,), n: int = 16) -> dict:
+    """A jitter report holding the short form `make jitter` stores, and a full run of 4 x 24."""
+    return {**_short(18.0, 24), "rms_jitter_ns_per_seed": {f"seed {k}": 18.0 for k in range(1, 5)},
+            "short_form": {**_short(rms, n, extra), "seeds": list(seeds)}}
+
+
+@pytest.mark.parametrize("fig", ["rms_jitter_ns_pooled", "phi2_term_ns"])
+@pytest.mark.parametrize("side", [-1, 1])
+def test_the_jitter_short_form_just_past_the_reports_fails(fig, side):
+    """The sample repeats the short form the report stores (same seeds, periods, deck): each of
+    its pooled rms and PHI2 term within SHORT_AGREE, each side."""
+    rep = _report_short()
+    ok = _short(25.0, 16, 6.7)
+    assert spec_check.jitter_agreement(ok, rep, (1,), 16) is None
+    near = {**ok, fig: ok[fig] * (1 + side * (spec_check.SHORT_AGREE - 1e-4))}
+    assert spec_check.jitter_agreement(near, rep, (1,), 16) is None
+    far = {**ok, fig: ok[fig] * (1 + side * (spec_check.SHORT_AGREE + 1e-4))}
+    assert fig in spec_check.jitter_agreement(far, rep, (1,), 16)
+
+
+def test_the_jitter_short_form_of_other_seeds_periods_a_failed_run_or_none_disagrees():
+    rep, ok = _report_short(), _short(25.0, 16, 6.7)
+    assert "seeds" in spec_check.jitter_agreement(ok, rep, (1, 2), 16)
+    assert "seeds" in spec_check.jitter_agreement(_short(25.0, 24, 6.7), rep, (1,), 24)
+    assert "FAILED" in spec_check.jitter_agreement("FAILED: ngspice aborted", rep, (1,), 16)
+    assert "not in the jitter report" in spec_check.jitter_agreement(ok, _short(18.0, 24), (1,), 16)
+    assert "phi2_term_ns" in spec_check.jitter_agreement({**ok, "phi2_term_ns": None}, rep, (1,), 16)
+    # a factor of 2 either way cannot pass
+    for f in (0.5, 2.0):
+        assert spec_check.jitter_agreement({**ok, "rms_jitter_ns_pooled": 25.0 * f}, rep, (1,), 16)
+
+
 @pytest.mark.parametrize("side", ["lo", "hi"])
-def test_the_jitter_short_form_holds_the_full_report_within_its_interval(side):
+def test_the_short_form_score_says_inside_or_outside_its_interval(side):
+    """The score (printed, not judged): the full estimate against the short form's interval, just
+    inside and just outside each end."""
     conf = 0.95
-    lo, hi = confidence.rms_interval(15.0, 15, conf)
+    sf = _short(15.0, 16, 0.0)
+    lo, hi = confidence.rms_interval(15.0, jitter.bound_ns(sf, conf)["dof"], conf)
     edge = lo if side == "lo" else hi
     inside, outside = (edge * 1.001, edge * 0.999) if side == "lo" else (edge * 0.999, edge * 1.001)
-    full = lambda est: {**_short(est, 400), "rms_jitter_ns_per_seed": {f"seed {k}": est for k in range(25)}}
-    assert spec_check.jitter_agreement(_short(15.0), full(inside), conf) is None
-    assert "outside the short form" in spec_check.jitter_agreement(_short(15.0), full(outside), conf)
+    rep = lambda est: {**_short(est, 400), "rms_jitter_ns_per_seed": {f"seed {k}": est for k in range(25)},
+                       "short_form": {**sf, "seeds": [1]}}
+    assert jitter.short_form_score(rep(inside), conf)["inside"] is True
+    assert jitter.short_form_score(rep(outside), conf)["inside"] is False
 
 
 def test_rms_interval_brackets_the_estimate_and_agrees_with_the_upper_bound():

@@ -516,6 +516,46 @@ def run_all(d: Design = Design(), c: cm.Cond = cm.TYP, seeds=SEEDS, jobs: int | 
     }
 
 
+SHORT_KEYS = ("rms_jitter_ns_pooled", "rms_jitter_ns_per_seed", "phi2_term_ns", "rms_jitter_ns", "n_periods",
+              "n_flipflop_races", "netlist_sha1")
+
+
+def short_form(d: Design = Design(), seeds: tuple = (1,), n_periods: int = 16, jobs: int | None = None) -> dict:
+    """The short form the spec check's CI sample runs (the [checker]'s jitter seeds and periods;
+    the PHI2 term from .noise, no static checks): `make jitter` runs it too and stores it, so
+    the sample is held to the same draw."""
+    return run_all(d, seeds=tuple(seeds), n_periods=n_periods, breakdown=False, static=False,
+                   phi2_in_transient=False, jobs=jobs)
+
+
+def short_form_score(r: dict, conf: float) -> dict:
+    """A score, not a gate: whether the full estimate (bound_ns) lies inside the stored short
+    form's two-sided interval at `conf` (its pooled rms over its degrees of freedom, the PHI2
+    term in quadrature)."""
+    sf = r["short_form"]
+    dof = bound_ns(sf, conf)["dof"]
+    lo, hi = confidence.rms_interval(sf["rms_jitter_ns_pooled"], dof, conf)
+    lo, hi = math.hypot(lo, sf["phi2_term_ns"] or 0.0), math.hypot(hi, sf["phi2_term_ns"] or 0.0)
+    est = bound_ns(r, conf)["estimate"]
+    return {"lo_ns": lo, "hi_ns": hi, "estimate_ns": est, "inside": lo <= est <= hi, "dof": dof}
+
+
+def _short_form_lines(r: dict) -> str:
+    """docs/jitter.md's lines on the stored short form (the CI sample repeats it) and its score."""
+    sf = r.get("short_form")
+    if not isinstance(sf, dict):
+        return "- short form: not run with this report"
+    conf = float(spec.load_all()["checker"]["confidence"])
+    sc = short_form_score(r, conf)
+    return (f"- short form, as the CI sample runs it (seeds {sf['seeds']} x {sf['n_periods']} periods, PHI2 term "
+            f"{sf['phi2_term_ns']:.4g} ns from .noise): pooled {sf['rms_jitter_ns_pooled']:.4g} ns; the CI sample "
+            f"must repeat it within 1 %\n"
+            f"- score (not a gate): the full estimate {sc['estimate_ns']:.4g} ns lies "
+            f"{'inside' if sc['inside'] else 'outside'} the short form's {100 * conf:g} % interval "
+            f"{sc['lo_ns']:.4g} .. {sc['hi_ns']:.4g} ns ({sc['dof']} degrees of freedom): one short draw falls "
+            f"outside its own interval one time in {1 / (1 - conf):.0f}")
+
+
 # ------------------------------------------------------------------ report
 HAND_SIGMA = {"opamp": "_sigma_opamp_uv", "opamp_phi2": "_sigma_x_phi2_uv", "comparator": "_sigma_comp_uv"}
 WHERE = {"opamp": "op-amp inp, PHI1 (whole PHI1 loop referred there; deciding output OUT)",
@@ -603,6 +643,7 @@ the whole PHI2 -> PHI1 change); that moves the divider by a whole core period, n
 - upper 95 % confidence bound of the pooled rms ({n_seeds} seed(s) x {r['n_periods']} periods, {dof} degrees of
   freedom{', PHI2 term from .noise in quadrature' if r.get('phi2_term_ns') else ''}): **{hi_ns:.4g} ns**
 - spec: at most {r['spec_max_ns']:g} ns, judged at that bound: {verdict}
+{_short_form_lines(r)}
 
 Reading: in PHI2, X follows the op-amp's inp, so C2 leaves PHI2 charged to VCM plus the
 noise at X then: a charge error C2 v_n per core period that the balance remembers,
@@ -624,6 +665,9 @@ def main(argv=None) -> int:
         return 0
     t0 = time.time()
     r = run_all()
+    ck = spec.load_all()["checker"]
+    sf = short_form(Design(), tuple(ck["jitter_seeds"]), int(ck["jitter_periods"]))
+    r["short_form"] = {"seeds": list(ck["jitter_seeds"]), **{k: sf[k] for k in SHORT_KEYS}}
     r["wall_time_s"] = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "jitter.json").write_text(json.dumps(r, indent=1, default=float))

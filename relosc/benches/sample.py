@@ -68,8 +68,7 @@ def key(d: Design, pl: dict, n_first: dict) -> str:
 def _jitter_short(d: Design, seeds: tuple, n_periods: int) -> dict:
     """The jitter short form: the PHI2 term from .noise at X (its static check is a test),
     one transient per seed with the other sources; no breakdown (the full report has it)."""
-    return jitter.run_all(d, seeds=seeds, n_periods=n_periods, breakdown=False, static=False,
-                          phi2_in_transient=False, jobs=1)
+    return jitter.short_form(d, seeds, n_periods, jobs=1)
 
 
 def _static(d: Design) -> dict:

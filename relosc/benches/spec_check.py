@@ -9,9 +9,9 @@ keyed by the netlist it measured. `make spec` (CI) simulates the sample [checker
 (relosc.benches.sample: typical, two extreme parts, two Monte Carlo seeds, the jitter short
 form) and
 - holds each sample figure against the report's figure for the same part, within the
-  bench's own agreement (AGREE; jitter: the report's estimate inside the short form's
-  confidence interval): a current report the sample does not reproduce fails, naming the
-  part and the figure;
+  bench's own agreement (AGREE; jitter: `make jitter` runs the sample's short form too, same
+  seeds, periods and deck, and the sample repeats it within SHORT_AGREE): a current report
+  the sample does not reproduce fails, naming the part and the figure;
 - judges every row on the report's parts of its population and on typical; the jitter row
   at the upper confidence bound of `make jitter`'s report;
 - where a report measured another netlist (or is missing), judges on the sample alone and
@@ -204,16 +204,31 @@ def jitter_bound(r: dict, conf: float, src: str, full: bool = False) -> dict:
                               + f"; estimate {est:.3g} ns, upper {100 * conf:g} % bound {hi:.3g} ns")}
 
 
-def jitter_agreement(short: dict, full_r: dict, conf: float) -> str | None:
-    """Why the short form's estimate does not hold the full report's: the report's estimate
-    outside the short form's two-sided interval at `conf`."""
-    s, f = jitter.bound_ns(short, conf), jitter.bound_ns(full_r, conf)
-    extra = short.get("phi2_term_ns") or 0.0
-    lo, hi = confidence.rms_interval(short["rms_jitter_ns_pooled"], s["dof"], conf)
-    lo, hi = math.hypot(lo, extra), math.hypot(hi, extra)
-    if not lo <= f["estimate"] <= hi:
-        return (f"jitter: the full report's estimate {f['estimate']:.4g} ns lies outside the short form's "
-                f"{100 * conf:g} % interval {lo:.4g} .. {hi:.4g} ns")
+# the sample's jitter short form repeats the one `make jitter` stores in its report (same seeds,
+# periods and deck; trrandom repeats with its seed): the pooled rms and the PHI2 term within 1 %
+SHORT_AGREE = 0.01
+
+
+def jitter_agreement(short, r: dict, seeds: tuple, n_periods: int) -> str | None:
+    """Why the sample's jitter short form does not repeat the report's (jitter.short_form, run
+    by `make jitter` with the [checker]'s seeds and periods), or None: a failed run, none in
+    the report, other seeds or another period count, the pooled rms or the PHI2 term more
+    than SHORT_AGREE apart. Comparing one short draw with the full estimate is a score
+    (jitter.short_form_score, printed in docs/jitter.md), not this gate: a draw of 16 periods
+    falls outside its own 95 % interval one time in twenty."""
+    if isinstance(short, str) or not isinstance(short, dict):
+        return f"jitter short form: {short}"
+    e = r.get("short_form")
+    if not isinstance(e, dict):
+        return "jitter short form: not in the jitter report (run `make jitter`)"
+    if (tuple(e.get("seeds") or ()), e.get("n_periods")) != (tuple(seeds), n_periods):
+        return (f"jitter short form: the sample ran seeds {list(seeds)} x {n_periods} periods, the report "
+                f"seeds {e.get('seeds')} x {e.get('n_periods')}")
+    for k in ("rms_jitter_ns_pooled", "phi2_term_ns"):
+        a, b = short.get(k), e.get(k)
+        if not (_number(a) and _number(b) and b > 0 and abs(a / b - 1.0) <= SHORT_AGREE):
+            return (f"jitter short form: {k} sample {a!r}, report {b!r} "
+                    f"(more than {100 * SHORT_AGREE:g} % apart)")
     return None
 
 
@@ -253,12 +268,9 @@ def judge(d: Design, sampled: dict, s: dict | None = None) -> dict:
     short = sampled["jitter"]
     if jst == "current":
         typ.update(jitter_bound(jrep, conf, f"make jitter ({reports.path('jitter').name})", full=True))
-        if isinstance(short, str):
-            disagree.append(f"jitter short form: {short}")
-        else:
-            bad = jitter_agreement(short, jrep, conf)
-            if bad:
-                disagree.append(bad)
+        bad = jitter_agreement(short, jrep, pl["jitter_seeds"], pl["jitter_periods"])
+        if bad:
+            disagree.append(bad)
         bad = static_agreement(sampled.get("static", "not in the sample"), jrep)
         if bad:
             disagree.append(bad)
