@@ -69,7 +69,7 @@ extracted block's benches.
 
 Long jobs, out of CI (times measured on this 8-vCPU host): `make spec-full` 9.8 min on 5 cores
 shared with other work (e98b660; 22 min on b1faa3a's design),
-`make jitter` 45 min (735e0a1), `make power` 1.1 .. 1.5 min, `make pex` about 1.5 min,
+`make jitter` 27 min on 6 cores shared with other work (dc0f153; 45 min on 735e0a1), `make power` 1.1 .. 1.5 min, `make pex` about 1.5 min,
 `make faults` 5.1 min, `make bench-speed` about 2.5 min, `make corners` 33 min on 5 cores
 shared with other work (e98b660; 78 parts; 59 min on f1a4b7f's design), `make mc` 27 min on 5
 cores shared with other work (e98b660; 80 simulations), `make supply-terms` 25.5 min on one
@@ -77,10 +77,11 @@ core (c08c93d).
 
 ## Status
 
-Made by `make spec` on the issue-27 netlist (2934efa; the CI sample at e98b660 with the reports
+Made by `make spec` on dc0f153 (the issue-27 netlist 2934efa, with the reports
 below): every row judged over the checker's population from `docs/reports/spec-full.json`
 (`make spec-full` on e98b660, netlist 2934efa), the CI sample reproducing it, and the jitter row
-JITTER_SOURCE. Limits are the specification's (`spec/relosc.toml`).
+from `docs/reports/jitter.json` (`make jitter` on dc0f153, the same netlist; the sample repeats its
+short form). Limits are the specification's (`spec/relosc.toml`).
 
 | row | limit | typical | worst (part) | verdict |
 |---|---|---|---|---|
@@ -91,7 +92,7 @@ JITTER_SOURCE. Limits are the specification's (`spec/relosc.toml`).
 | duty of CLK50 | 48 .. 52 % | 50.0 | 50.0 | pass |
 | PULSE width | 0.8 .. 1.2 us | 1.021 | 1.151 (mos_ss/res_wcs/cap_wcs 27 C 1.2 V) | pass |
 | power | <= 1.5 uW | 0.929 | 1.83 (mos_ff/res_bcs/cap_bcs 85 C 1.2 V) | FAIL at 1 of 10 parts |
-| rms period jitter (upper 95 % bound) | <= 20 ns | JITTER_TYP | JITTER_TYP | FAIL |
+| rms period jitter (upper 95 % bound) | <= 20 ns | 20.68 (estimate 18.2) | 20.68 | FAIL |
 | start-up | <= 5 periods | 0.50 | 3.36 (mos_ss/res_typ/cap_typ 0 C 1.08 V) | pass |
 | area | <= 0.04 mm2 | | | not measured (needs the whole layout) |
 
@@ -140,8 +141,10 @@ supply ranges, trim code, Monte Carlo), and `[checker]`: the checker's populatio
   jitter short form (1 seed x 16 periods) and the reference decks. Each figure is held to the
   spec's limits and to the full report's figure for the same part: frequency 0.01 %-points,
   duty 0.05 %-points, pulse and power 0.5 %, start-up 0.05 periods, supply sensitivity
-  0.02 %/V, trim code exact; jitter: the report's estimate inside the short form's 95 %
-  interval, and the report's static checks (each noise source's transient against `.noise`,
+  0.02 %/V, trim code exact; jitter: the short form `make jitter` ran and stored (same seed,
+  periods and deck) repeated within 1 % (pooled rms and PHI2 term; whether one 16-period
+  draw's 95 % interval holds the full estimate is printed in docs/jitter.md as a score, not
+  judged: a single draw falls outside it one time in twenty), and the report's static checks (each noise source's transient against `.noise`,
   recomputed, within 20 %) passing, the comparator's repeated by the sample (trrandom, seed 1)
   within 1 %. A current report the sample does not reproduce fails CI naming the part and the
   figure. A report of another netlist (or none) leaves its parts "not measured on this

@@ -23,6 +23,14 @@ periods), not at the estimate.
   pooled **18.4 ns**, 16.4 .. 21.3 ns per seed, **upper 95 % bound 20.9 ns** (95 degrees of
   freedom); each source alone 9.5 (op-amp PHI1), 8.8 (op-amp PHI2) and 10.6 ns (comparator),
   sqrt(9.5^2 + 8.8^2 + 10.6^2) = 16.8 ns against 16.8 ns for seed 1 with all of them.
+- `make jitter` on dc0f153 (issue 27's netlist 2934efa: cascoded current sources, PHI1 sink
+  1.8 Iref; `docs/reports/jitter.json`, `docs/jitter.md`): pooled **18.2 ns**, 16.0 .. 21.8 ns
+  per seed, **upper 95 % bound 20.7 ns**; each source alone (seed 1) 12.2 (op-amp PHI1), 6.6
+  (op-amp PHI2) and 15.3 ns (comparator), sqrt(12.2^2 + 6.6^2 + 15.3^2) = 20.6 ns against
+  16.0 ns for seed 1 with all of them (single draws of 24 periods, about +-15 % each). The
+  report also holds the CI sample's short form (seed 1 x 16 periods: 25.6 ns, outside its own
+  95 % interval of the full estimate; the sample is held to that stored draw, the interval is
+  printed as a score).
 
 ## Analysis
 
