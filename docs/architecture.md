@@ -164,7 +164,8 @@ conductance is not a short-channel effect: only a cascode holds a copy's drain. 
   transient), kept because without it the current sources alone left S at −0.85 %/V at
   typical and −0.74 .. −1.34 %/V at four Monte Carlo parts (step 8).
 
-Steps (each measured with the benches of `relosc/benches` at typical: steady (trimmed in one
+Steps (each measured with the benches of `relosc/benches` at typical (step 10's drift and
+settling from `make spec-full` on e98b660, docs/reports/spec-full.json): steady (trimmed in one
 power-up), supply steps, settling; ff/bcs/bcs 85 C 1.2 V steady; typical at 0 and 85 C at the
 mid code for drift; Monte Carlo seeds with their supply steps; runs of this issue's working
 tree, not recorded; a Monte Carlo seed draws a different part once devices are added, so the
@@ -187,7 +188,7 @@ seeds compare within a row, not across rows):
 | 8 as 7, feet on the weak inverters only | 0.990 | 1.942 | −0.85 | −0.94, −0.74, −0.94, −1.34 (1, 2, 3, 6) | +0.62 / −1.20 | 0.567 | 19.970 |
 | 9 VCM kick cap, t_comp 0.15 µs | 0.977 | 1.924 | +0.28 | +0.16, +0.36, +0.17, −0.35 (1, 2, 3, 6) | +0.50 / −0.89 | 0.567 | 19.889 |
 | 9b as 9, divider 10 nA (tried, not kept) | 0.965 | 1.742 | −0.68 | −0.83, −0.62, −1.34 (1, 2, 6) | | | 19.895 |
-| 10 as 9, PHI1 sink 1.8 Iref (the design) | 0.929 | 1.830 | −0.13 | −0.11, −0.03, −0.66 (1, 2, 6) | | | 19.920 |
+| 10 as 9, PHI1 sink 1.8 Iref (the design) | 0.929 | 1.830 | −0.13 | −0.11, −0.03, −0.66 (1, 2, 6) | +0.45 / −0.77 | 0.572 | 19.920 |
 | 10b as 10, divider 12 nA (tried, not kept) | 0.920 | 1.692 | −0.72 | −0.73, −0.60, −1.27 (1, 2, 6) | +0.57 / −0.82 | 0.572 | 19.922 |
 | 10c as 10, nbias unit 2 µm (tried, not kept) | 0.943 | 1.727 | −0.15 | −0.12, −0.03, −0.87 (1, 2, 6) | +0.45 / −1.01 | 0.570 | 19.917 |
 
