@@ -87,7 +87,10 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    (4.5 fF in the design) S was -0.82 and -0.94 %/V at typical. The fall during PHI2 depends
    on VDD (3.5 .. 4.2 mV at 1.08 V, 0.1 .. 0.8 mV at 1.32 V, typical part, power-up transients of
    0.2 ms), and VCM before PHI2 sits at 0.6024 .. 0.6033 VDD at 1.08 V and 0.6001 .. 0.6007 VDD
-   at 1.32 V: the term is in the switches or the op-amp's input, not isolated yet. With C_h = C_f =
+   at 1.32 V. Nor is it the switches' charge or the refresh's strength: S stayed -1.03, -0.87,
+   -0.85 and -0.96 %/V with the switches at L = 0.5 um, at twice the width, with the
+   transmission gate's pmos as wide as its nmos, and with C_f = 2 pF (-0.86 %/V as drawn; the
+   same step benches, typical). The term is not isolated yet. With C_h = C_f =
    1 pF the supply bench did not settle (core periods alternating 24.992 / 24.997 us). VTH sat 0.6 % above its ratio at
    typical and 6.7 % below it at ff 85 C (cause not isolated; its flying top plate is 60 fF).
 
