@@ -90,7 +90,8 @@ conditions in docs/corners.md as committed in 7efa934). The README of 4deaa9b re
    at 1.32 V. Nor is it the switches' charge or the refresh's strength: S stayed -1.03, -0.87,
    -0.85 and -0.96 %/V with the switches at L = 0.5 um, at twice the width, with the
    transmission gate's pmos as wide as its nmos, and with C_f = 2 pF (-0.86 %/V as drawn; the
-   same step benches, typical). The term is not isolated yet. With C_h = C_f =
+   same step benches, typical); with the hold dividers alone (1.3 pF at VCM, no refresh) it was
+   -2.08 %/V. The term is not isolated yet. With C_h = C_f =
    1 pF the supply bench did not settle (core periods alternating 24.992 / 24.997 us). VTH sat 0.6 % above its ratio at
    typical and 6.7 % below it at ff 85 C (cause not isolated; its flying top plate is 60 fF).
 
