@@ -13,7 +13,7 @@ export OMP_NUM_THREADS := 1
 export PYTHONPATH := $(CURDIR)
 SHELL     := /bin/bash
 
-.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms power spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
+.PHONY: all venv check gmid mirror hand netlist sim sim-long faults hvm plot jitter corners corners-full temp mc mc500 supply-terms power two-run spec spec-full characterize unmet layout drc lvs ringcheck pex bench-speed test signoff clean distclean
 
 all: hand
 
@@ -108,6 +108,11 @@ mc500: check
 # diagnostic: supply sensitivity against the op-amp's PHI1 tail current -> docs/supply-terms.md
 supply-terms: check
 	$(PY) -m relosc.benches.supply_terms
+
+# the two-power-up procedure on the CI sample's parts (mid code, then the picked code), which
+# the one-power-up bench is held to -> tests/cases/two_run_figures.json (about 4 min)
+two-run: check
+	$(PY) -m relosc.benches.two_run
 
 # power breakdown: the steady bench on a copy of the netlist with a 0 V source in each VDD
 # branch, at typical and the power row's worst part, the branches held to the total (0.5 %)

@@ -15,7 +15,7 @@ import pytest
 from relosc import analysis as an
 from relosc import confidence, reports, spec
 from relosc.benches import common as cm
-from relosc.benches import jitter, run, sample, spec_check, steady
+from relosc.benches import jitter, run, sample, spec_check, steady, two_run
 from relosc.sizing import Design
 
 TWO_RUN = Path(__file__).parent / "cases" / "two_run_figures.json"
@@ -252,6 +252,17 @@ PAIR = {"f_untrimmed": ("abs", 0.01), "f_trimmed": ("abs", 0.01), "trim_code": (
 def _two_run() -> dict:
     data = json.loads(TWO_RUN.read_text())
     return {cm.Cond.parse(k): v for k, v in data["parts"].items()}
+
+
+def test_the_two_power_up_figures_measured_this_netlist():
+    """tests/cases/two_run_figures.json (`make two-run`) must be of this design's netlist: the
+    one-power-up bench is held to the two-power-up procedure on the same circuit."""
+    data = json.loads(TWO_RUN.read_text())
+    sha = run.netlist_sha1(Design())
+    assert data.get("netlist_sha1") == sha, (
+        f"{TWO_RUN.name} measured netlist {str(data.get('netlist_sha1'))[:12]}, this design's is {sha[:12]}: "
+        f"run `make two-run`")
+    assert {str(c) for c in _two_run()} == {str(c) for c in two_run.parts()}
 
 
 @pytest.mark.parametrize("part", list(_two_run()), ids=str)

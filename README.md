@@ -199,6 +199,7 @@ supply ranges, trim code, Monte Carlo), and `[checker]`: the checker's populatio
 | `make mc` | 40 fixed-seed Monte Carlo parts (MOS, rppd and cmim mismatch), each trimmed and with its supply steps: `docs/reports/mc-40.json`, `docs/mc.md`, histograms in `build/mc/` |
 | `make mc500` | the same with 500 parts: `docs/mc500.md`. Every finished simulation is kept in `build/mc/sims.jsonl` (keyed by the netlist and bench sources), so an interrupted run resumes where it stopped; `--report` re-renders a report from `build/mc/mc-<runs>.json` |
 | `make supply-terms` | diagnostic: supply sensitivity against the PHI1 tail current and VCM's decoupling (design variants, typical and two Monte Carlo parts), and each part's share (bias generator, divider, PHI1 tail replaced by ideal sources in the bench's netlist copy) -> `docs/supply-terms.md` |
+| `make two-run` | the two-power-up procedure the one-power-up bench replaced (a power-up at the mid code, the tester's code from its period, a second power-up at that code) on the CI sample's parts: `tests/cases/two_run_figures.json`, keyed by the netlist; the tests hold the sample's one-power-up figures to it and fail when it measured another netlist; about 4 min |
 | `make power` | power breakdown: the steady bench (mid code, its settled window) on a copy of the netlist, flattened, with a 0 V source in each VDD branch (`BRANCHES` in `relosc/benches/power.py`; a VDD-connected device in no branch is an error naming it), at typical and at the power row's worst part in `docs/reports/spec-full.json` (mos_ff/res_bcs/cap_bcs 85 C 1.2 V today; again at the code the report picked there, for its figure): each branch's current and power, its PHI1 and PHI2 shares, growth hot/typ, the branches held to the VDD source within 0.5 % -> `docs/power.md`; 1.1 .. 1.5 min in three runs (its three simulations side by side on 6 cores) |
 | `make corners-full` | every row's whole population from `spec/relosc.toml` (5 MOS x 3 RES x 3 CAP x 0/27/85 C x 1.08/1.2/1.32 V = 405 parts, each trimmed): `docs/corners-full.md`. Not run yet; at about 70 s of one core per simulation and two simulations a part, about 2 h on 8 cores |
 | `make spec` | the specification check (CI's part of it): the sample of `[checker]` re-measured (`relosc.benches.sample`, or its results from the tests' run of the same netlist and benches), held to `docs/reports/spec-full.json` and `jitter.json`, every row judged over the checker population from them, the jitter row at the upper 95 % bound, Monte Carlo yields with their 95 % interval -> `build/spec_report.json`; then `make unmet`. Exit 1 when the sample does not reproduce a current report |
