@@ -665,9 +665,10 @@ def main(argv=None) -> int:
         return 0
     t0 = time.time()
     r = run_all()
-    ck = spec.load_all()["checker"]
-    sf = short_form(Design(), tuple(ck["jitter_seeds"]), int(ck["jitter_periods"]))
-    r["short_form"] = {"seeds": list(ck["jitter_seeds"]), **{k: sf[k] for k in SHORT_KEYS}}
+    from relosc.benches import sample     # sample imports this module
+    pl = sample.plan(Design())
+    sf = short_form(Design(), pl["jitter_seeds"], pl["jitter_periods"])
+    r["short_form"] = {"seeds": list(pl["jitter_seeds"]), **{k: sf[k] for k in SHORT_KEYS}}
     r["wall_time_s"] = time.time() - t0
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "jitter.json").write_text(json.dumps(r, indent=1, default=float))

@@ -18,9 +18,9 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
-from relosc import reports, spec
+from relosc import reports
 from relosc.benches import common as cm
-from relosc.benches import run, steady
+from relosc.benches import run, sample, steady
 from relosc.sizing import Design
 
 OUT = Path(__file__).resolve().parents[2] / "tests" / "cases" / "two_run_figures.json"
@@ -42,11 +42,9 @@ def figures(d: Design, c: cm.Cond, form: str = "short") -> dict:
 
 
 def parts(s: dict | None = None) -> list[cm.Cond]:
-    """Typical and the CI sample's extreme and Monte Carlo parts ([checker] of the spec file)."""
-    ck = (s or spec.load_all())["checker"]
-    d = Design()
-    return ([cm.TYP] + [cm.Cond(**p, code=d.trim_mid) for p in ck["sample_parts"]]
-            + [cm.Cond(mc_seed=k, code=d.trim_mid) for k in ck["sample_mc_seeds"]])
+    """Typical and the CI sample's extreme and Monte Carlo parts (sample.plan)."""
+    pl = sample.plan(Design(), s)
+    return [cm.TYP] + pl["parts"] + pl["mc"]
 
 
 def _one(c: cm.Cond) -> tuple[str, dict]:
