@@ -284,6 +284,8 @@ def test_a_stale_or_missing_characterization_report_leaves_its_entries_not_measu
     assert f"row supply_sens: at {MC29}: best so far 0, this run not measured on this design" in text
     gone = {"mc-40": tmp_path / "none.json", "corners": tmp_path / "none2.json"}
     assert unmet.characterization_fails(S, "abc", gone) == ({}, False)
+    (tmp_path / "garbled.json").write_text('{"report": "mc-40", "netlist_sha1": "abc", "parts": {')
+    assert unmet.characterization_fails(S, "abc", {**gone, "mc-40": tmp_path / "garbled.json"}) == ({}, False)
     # a checker part is never skipped: its entry is judged on the spec report
     bad = unmet.problems(_report(), _listed([("power", HOT)], ["gadget", "probe"]), S_D, tmp_path, char=({}, False))
     assert bad and bad[0].startswith(f"stale: spec/unmet.toml holds power at {HOT}")
